@@ -1,0 +1,41 @@
+KIT ?= ihp-sg13g2
+PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+ROOT := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+
+short_ihp-sg13g2 := sg13g2
+SHORT := $(short_$(KIT))
+ifeq ($(SHORT),)
+$(error unknown kit $(KIT); the kits are ihp-sg13g2)
+endif
+
+SIZING ?= designs/comparator/$(SHORT).json
+BUILD := build/$(SHORT)
+LAYOUT_SOURCES := $(wildcard $(ROOT)/dibso/*.py $(ROOT)/dibso/layout/*.py)
+klayout_path_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: install test build signoff views clean
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+test: install
+	$(PYTHON) -m pytest -q
+
+build: install
+	$(PYTHON) -m dibso.cli build --kit $(KIT) $(BUILD)
+
+signoff: build
+	signoff run signoff/comparator_$(SHORT).toml
+
+# refresh the committed netlists from the last build
+views:
+	cp $(BUILD)/*.spice designs/comparator/$(SHORT)/
+
+%.gds: $(SIZING) $(LAYOUT_SOURCES)
+	KLAYOUT_PATH=$(klayout_path_$(KIT)) $(KLAYOUT) -zz -rd kit=$(KIT) -rd sizing=$(SIZING) \
+	    -rd cell=$(notdir $*) -rd output=$@ -r $(ROOT)/dibso/layout/draw.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,150 @@
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+
+@dataclass(frozen=True)
+class Finger:
+    cell: db.Cell
+    activ: db.Box
+    source: db.Box
+    drain: db.Box
+    gate: db.Box
+
+
+@dataclass(frozen=True)
+class Slot:
+    device: str | None
+    drain: str
+    gate: str
+    source: str
+    width_nm: int
+    length_nm: int
+
+
+@dataclass
+class Channel:
+    nets: list[str]
+    y: dict[str, int] = field(default_factory=dict)
+    x: dict[str, list[int]] = field(default_factory=dict)
+
+
+def _snap(value: float, grid: int) -> int:
+    return int(round(value / grid)) * grid
+
+
+def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[str, ...],
+              groups: list[list[list[Slot]]], grid_nm: int) -> db.Box:
+    """Draw groups of finger rows, their channels, trunks and tap ring; return the ring's outer box."""
+    index = primitives.index
+    pitch = primitives.pitch
+    half_track = primitives.track // 2
+    half_via = primitives.via // 2
+    half_pad = primitives.via_metal // 2
+
+    def box(layer, left, bottom, right, top_edge):
+        top.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
+
+    def via1(x, y):
+        box("via1", x - half_via, y - half_via, x + half_via, y + half_via)
+        box("metal1", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+
+    channels: list[Channel] = []
+    dummies: list[tuple[str, db.Box]] = []
+    row_right = 0
+    bottom_edge = 0
+    for group in groups:
+        bottom_count = max(len(_nets(row, ("source", "drain"))) for row in group)
+        top_count = max(len(_nets(row, ("gate",))) for row in group)
+        for row in group:
+            fingers = [primitives.finger(polarity, slot.width_nm, slot.length_nm) for slot in row]
+            activ_width = max(finger.activ.width() for finger in fingers)
+            height = max(finger.activ.height() for finger in fingers)
+            step = _snap(activ_width + primitives.finger_space + grid_nm / 2, 2 * grid_nm)
+            center = bottom_edge + half_track + pitch * bottom_count + height // 2
+            lower = Channel(_nets(row, ("source", "drain")))
+            upper = Channel(_nets(row, ("gate",)))
+            for number, net in enumerate(lower.nets):
+                lower.y[net] = center - height // 2 - pitch * (number + 1)
+            for number, net in enumerate(upper.nets):
+                upper.y[net] = center + height // 2 + 900 + pitch * number
+
+            # fingers and their stubs to the channels
+            for column, (slot, finger) in enumerate(zip(row, fingers)):
+                x = column * step - finger.activ.left
+                y = _snap(center - finger.activ.height() / 2, grid_nm) - finger.activ.bottom
+                top.insert(db.CellInstArray(finger.cell.cell_index(), db.Trans(x, y)))
+                moved = db.Trans(x, y)
+                source, drain, gate = (moved * finger.source, moved * finger.drain, moved * finger.gate)
+                if slot.device is None:
+                    box("metal1", source.left, source.top - 1, source.right, gate.top)
+                    box("metal1", drain.left, drain.top - 1, drain.right, gate.top)
+                    bar = db.Box(source.left, gate.bottom, drain.right, gate.top)
+                    top.shapes(index["metal1"]).insert(bar)
+                    dummies.append(("left" if column == 0 else "right", bar))
+                    continue
+                for strip, net in ((source, slot.source), (drain, slot.drain)):
+                    xc = strip.center().x
+                    box("metal1", strip.left, lower.y[net] - half_pad, strip.right, strip.bottom + 1)
+                    via1(xc, lower.y[net])
+                    lower.x.setdefault(net, []).append(xc)
+                xc = gate.center().x
+                half_stub = source.width() // 2
+                box("metal1", xc - half_stub, gate.bottom, xc + half_stub, upper.y[slot.gate] + half_pad)
+                via1(xc, upper.y[slot.gate])
+                upper.x.setdefault(slot.gate, []).append(xc)
+                row_right = max(row_right, x + finger.activ.right)
+            row_right = max(row_right, (len(row) - 1) * step + activ_width)
+            channels += [lower, upper]
+            bottom_edge = center + height // 2 + 900 + pitch * (top_count - 1) + half_track + pitch // 2
+
+    # trunks on the third metal, one per net
+    nets = list(ports) + sorted({net for channel in channels for net in channel.nets} - set(ports))
+    trunk_x = {net: row_right + 2 * pitch + pitch * number for number, net in enumerate(nets)}
+    content_top = bottom_edge
+    spans = {net: [] for net in nets}
+    for channel in channels:
+        for net, y in channel.y.items():
+            xs = channel.x[net]
+            box("metal2", min(xs) - half_track, y - half_track, trunk_x[net] + half_track, y + half_track)
+            box("via2", trunk_x[net] - half_via, y - half_via, trunk_x[net] + half_via, y + half_via)
+            spans[net].append(y)
+
+    # tap ring around the content
+    content = db.Box(-pitch, -pitch // 2, trunk_x[nets[-1]] + pitch, content_top)
+    ring = primitives.ring(top, content.enlarged(600, 600), polarity)
+    ring_inner = ring.enlarged(-primitives.tap_metal, -primitives.tap_metal)
+    for side, bar in dummies:
+        if side == "left":
+            box("metal1", ring_inner.left - 1, bar.bottom, bar.left + 1, bar.top)
+        else:
+            box("metal1", bar.right - 1, bar.bottom, ring_inner.right + 1, bar.top)
+
+    rail_y = ring.bottom + primitives.tap_metal // 2
+    for net in nets:
+        x = trunk_x[net]
+        low = min(spans[net], default=content_top) - half_track
+        if net == rail:
+            low = rail_y - half_track
+            via1(x, rail_y)
+            box("via2", x - half_via, rail_y - half_via, x + half_via, rail_y + half_via)
+            box("metal2", x - 200, rail_y - 200, x + 200, rail_y + 200)
+        box("metal3", x - half_track, low, x + half_track, content_top)
+        if net in ports:
+            box("metal3_pin", x - half_track, content_top - pitch, x + half_track, content_top)
+            top.shapes(index["metal3_label"]).insert(db.Text(net, db.Trans(x, content_top - pitch // 2)))
+    return ring
+
+
+def _nets(row: list[Slot], terminals: tuple[str, ...]) -> list[str]:
+    nets = []
+    for slot in row:
+        if slot.device is None:
+            continue
+        for terminal in terminals:
+            net = getattr(slot, terminal)
+            if net not in nets:
+                nets.append(net)
+    return nets

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The table below holds the findings of the design review of the comparator plan, one row each. Each row gives the failing case, its severity, the change made to the design and the test or run that is planned to cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - R1
+     - The pelgrom_area fault command read the extracted Monte Carlo of the current sign-off run, which a fault copy does not carry. The clean copy then failed as well, and every CI run would have ended in a sign-off failure.
+     - blocks sign-off
+     - The prediction check has two stages. The model stage (the fault's command) reads only the schematic Monte Carlo that ``make study`` writes before ``signoff run``, and the extraction stage reads the report after it (the comparator plan, section Own checks and the study).
+     - Planned: a test that runs the model stage in a copy without the sign-off run folder, which must pass clean and fail with the pelgrom_area patch, and a ``signoff run`` that reports the fault caught.
+   * - R2
+     - On sky130A the NMOS pair never works alone at a Monte Carlo point once the PMOS pair is shortened for headroom. A 30% wider NMOS device then plants about 4.4 mV, which offset_spread catches only while sigma is above 1.53 mV, and a design that meets the stretch sigma hides the fault.
+     - blocks sign-off
+     - wide_input widens a device of the pair that works alone at a Monte Carlo point (the PMOS pair at 0.4 V on sky130A, the NMOS pair at 0.8 V on ihp-sg13g2). ``dibso size`` prints the planted offset and its margin against the spread row (the comparator plan, section Faults).
+     - Planned: ``signoff run`` at the final sizing of each kit, which must report wide_input caught at that point.
+   * - R3
+     - Offset and hysteresis over mismatch were judged only at tt. A sizing with 2.83 mV sigma at tt reaches 3.12 mV at 125 C, and at -40 C the hysteresis (about 12.8 mV nominal) has samples below 10 mV, with no pending key for either miss.
+     - wrong result
+     - Monte Carlo rows at ss_cold and ff_hot are part of the locked limits, with all three common-mode points from one run. The sizer holds V_H plus and minus 2.5 sigma(V_H) inside the hysteresis window at those corners, and ``dibso verify`` exits non-zero on a miss not listed under dibso:verify (the comparator plan, section Rows).
+     - Planned: the ``_extremes`` rows in each ``signoff run``, and a recorded run of ``dibso verify --corners all --mc 40`` before each release.
+   * - R4
+     - The headroom rule held only the tails in saturation. On ihp-sg13g2 at ss_cold and 0.8 V the NMOS pair works alone, and a mirror diode at gm/ID 10 leaves it 0.02 V of drain-source voltage, which an area-minimising search would choose.
+     - wrong result
+     - Each device in the signal path must stay in saturation at all corners, at both ends of the common-mode range, over the trip sweep and in both latched states. A sizing that breaks this is refused with the device, corner and condition named (the comparator plan, section Headroom).
+     - Planned: a sizer test with VSG(M3) = 0.64 V at ihp-sg13g2 ss_cold, 0.8 V, which must be refused.
+   * - R5
+     - The hysteresis equation left out the drain imbalance of the latched state. The decision nodes sit 0.3 V to 0.6 V apart, and through the output conductance of the feeds (gm/gds of 100 to 200, tens at L = 0.15 um) each trip moves inwards by several millivolts, enough to take the -40 C hysteresis below 10 mV and the prediction outside its band.
+     - blocks sign-off
+     - The model carries the drain terms (gds of the feeds, channel-length modulation of M11 and M12) from the characterisation tables, and the sizer keeps their sum under 10% of V_trip by its choice of lengths or by cascoding the feeds. The hysteresis is centred for equal ratio margins over temperature, about 13.2 mV cold and 22.6 mV hot (the comparator plan, section Hysteresis).
+     - Planned: the hand model held within 20% of the trip bench at tt and ss_cold, at 0.4 V and 0.8 V, before and after extraction, and the hysteresis rows at ss_cold.
+   * - R6
+     - The CI estimate counted 120 fault runs where signoff makes several hundred, and costed each run as its model load alone. With the three Monte Carlo common-mode points as separate runs, sky130A alone needed about an hour on two cores.
+     - blocks sign-off
+     - The trip and delay benches sweep the common mode inside one run (alterparam keeps the mismatch sample) and print one figure per Monte Carlo point. The study Monte Carlo runs once, and the CI budget counts runs (the comparator plan, section CI).
+     - Planned: ``bash .ci/run`` timed under ``taskset -c 0,1`` with an empty HOME and recorded in runs/ by each change to CI, which must end within 60 minutes.
+   * - R7
+     - A 1 uA reference spreads by 3.4 (xhigh_po) to 4.2 (rhigh) from ss_cold to ff_hot. Tails that meet the delay limit at ss_cold (about 1.6 uA into 40 fF) reach 20 uA at ff_hot with the NMOS branch counted twice, and with the self-biased buffer growing tenfold from ss_cold to tt the supply limit is exceeded.
+     - blocks sign-off
+     - The reference runs at 0.25 uA to 0.5 uA and is mirrored up, and its resistor is chosen by temperature coefficient. The supply current is budgeted branch by branch at ff_hot, the delay at ss_cold with the buffer included, and the buffer current is solved at each corner (the comparator plan, section Budgets).
+     - Planned: the supply row at ff_hot and the delay row at ss_cold after extraction, and one comparison of the per-branch estimate with the supply bench.
+   * - R8
+     - sky130A applies its mismatch geometry factors per instance. A 16 um device written with nf draws once with a factor of 1.04, while the extracted layout has 16 fingers at 1.35 each, so the extracted sigma is up to 30% above the schematic one, and one A_VT fitted over all sizes misstates the input and latch devices by 10% to 40%.
+     - wrong result
+     - Each drawn finger is its own instance at its drawn width on both kits. Mismatch is characterised at the finger sizes the sizer may use, and the sizer takes the fitted value at the size it picks (the comparator plan, sections Netlists and layout, and Characterisation).
+     - Planned: schematic and extracted sigma within 10% at sky130A 0.8 V, and a char fit residual under 5% at the finger sizes of the sizer.
+   * - R9
+     - Taking dbeta/beta from the strong-inversion current ratio reads (gm/ID) dVT as beta mismatch. sky130A, which has no beta term, then got an A_beta of about 1.2 %um, and adding the two sigmas linearly made the latch share 27% to 50% too large.
+     - wrong result
+     - dVT and dbeta/beta are solved together for each sample from a weak-inversion and a strong-inversion bias point, and the two terms are combined in quadrature (the comparator plan, sections Characterisation and Offset).
+     - Planned: a synthetic sample set with VT mismatch only, which must return A_beta near zero, and a sky130A fit whose A_beta is consistent with zero.
+   * - R10
+     - A structure check that groups gates by their poly net compares the OP group (M10, M12) with the ON group (M13, M11). A latch drawn as dummy, M10, M13, M11, M12, dummy then passes as a common centroid, although the two devices of each trip's mirror sit three pitches apart.
+     - wrong result
+     - The layout-structure check extracts the devices with KLayout's netlist extraction, maps each finger to its schematic name through its gate, source and drain nets, and checks each named pair, M10 with M12 and M13 with M11 included (the comparator plan, section Own checks and the study).
+     - Planned: a test case latch in that order, which must fail, and the check on the built cmp_latch of each kit, which must pass.
+   * - R11
+     - The half-area Monte Carlo ratio was held to a band meant for one sigma. Two independent 40-sample sigmas give a ratio that scatters by about 16%, so an exact model misses the 25% band about one time in eight at each point.
+     - wrong result
+     - The half-area sizing keeps each instance in the same order and scales W and L of matched devices by 1/sqrt(2). The same seeds then give paired draws, and the ratio is held within 10% (the comparator plan, section Sizing).
+     - Planned: the study repeated with seeds 0 and 1, whose Monte Carlo ratios must agree within 5%.
+
+Status
+------
+
+The repository holds only the ihp-sg13g2 central cells (cmp_pair_n, cmp_pair_p and cmp_latch), which CI signs off for DRC, LVS and extraction. None of the tests and runs in the last column exists yet. Later releases add them as the sizer, the benches, the remaining cells and the sky130A flow are built.

@@ -1,0 +1,30 @@
+# Central cells
+
+The central cells hold the matched devices of the comparator. Every gate finger is its own device in the netlist, at its drawn width, so the schematic and the extracted netlist carry the same mismatch draws. Dummies are drawn in the layout only. LVS drops them because all their terminals sit on the rail.
+
+## Ports
+
+| Cell | Port | Net |
+| --- | --- | --- |
+| cmp_pair_n | INP, INN | gates of M1N and M2N |
+| | DN1, DN2 | drains of M1N and M2N |
+| | VBN | gate of the tail |
+| | VSS | ground, tail source, substrate and p-tap ring |
+| cmp_pair_p | INP, INN | gates of M1P and M2P |
+| | DP1, DP2 | drains of M1P and M2P |
+| | VBP | gate of the tail |
+| | VDD | supply, tail source, n-well and n-tap ring |
+| cmp_latch | OP, ON | decision nodes |
+| | VSS | ground, sources, substrate and p-tap ring |
+
+In cmp_latch, M10 (drain and gate at OP) and M13 (drain and gate at ON) are the diodes, and M11 (gate ON, drain OP) and M12 (gate OP, drain ON) are the cross pair.
+
+## Layout
+
+Each matched group is drawn as two rows of fingers. Every row is a palindrome that holds half of each device's fingers, and the second row starts one device later than the first (A B B A over B A A B). Every device of a group therefore has its centroid at the group centre, which puts M10 with M12 and M13 with M11 on common centroids as well as the diode pair and the cross pair. Fingers of different widths are centred on the row axis, so the centroids agree in both axes. Each row ends in a dummy at each side whose gate, source and drain are tied to the tap ring by first metal.
+
+Sources and drains are wired down, and gates up, on first metal to horizontal second-metal tracks, one per net beside each row. Each net has one vertical third-metal trunk to the right of the rows, which joins its tracks. The ports are labelled on the third-metal trunks at the top of the cell. The rail trunk also drops to the tap ring through both vias.
+
+A closed tap ring with contacts and first metal surrounds each cell: p-tap in pSD around the NMOS cells and n-tap inside the n-well around cmp_pair_p. On ihp-sg13g2 the transistors are the kit's SG13_dev nmos and pmos PCells with one gate each. The gate contacts, taps and wiring are drawn by the project.
+
+The GDS is made by `make` (build/KIT/CELL.gds) and never committed. The netlists in designs/comparator/sg13g2 are written by `dibso build` from the sizing and are held equal to the built ones by the rebuilt check of signoff.
