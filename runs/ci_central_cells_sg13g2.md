@@ -14,6 +14,6 @@ Command: `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, in a fresh
 | --- | --- | --- |
 | cmp_pair_n | 601.13 | 60.55 |
 | cmp_pair_p | 481.04 | 50.51 |
-| cmp_latch | 529.20 | 53.40 |
+| cmp_latch | 529.20 | 58.41 |
 
 The areas and capacitances are the figures of the same `signoff run` (drc, lvs and pex with parasitics = "c").
