@@ -15,7 +15,8 @@ BUILD := build/$(SHORT)
 LAYOUT_SOURCES := $(wildcard $(ROOT)/dibso/*.py $(ROOT)/dibso/layout/*.py)
 klayout_path_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: install test build signoff views clean
+.PHONY: install test build cells check-structure signoff views clean
+CELLS := cmp_pair_n cmp_pair_p cmp_latch
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
@@ -23,8 +24,14 @@ install:
 test: install
 	$(PYTHON) -m pytest -q
 
-build: install
+build: install cells
+
+# no install here, because fault copies rebuild with this target
+cells:
 	$(PYTHON) -m dibso.cli build --kit $(KIT) $(BUILD)
+
+check-structure:
+	$(PYTHON) -m dibso.checks.structure --kit $(KIT) --netlists $(BUILD) $(CELLS:%=$(BUILD)/%.gds)
 
 signoff: build
 	signoff run signoff/comparator_$(SHORT).toml

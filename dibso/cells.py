@@ -24,6 +24,7 @@ class CellPlan:
     polarity: str
     terminals: tuple[Terminals, ...]
     groups: tuple[tuple[str, ...], ...]
+    pairs: tuple[tuple[str, str], ...]
 
 
 def _n(name, drain, gate, source):
@@ -34,7 +35,8 @@ def _p(name, drain, gate, source):
     return Terminals(name, "p", drain, gate, source, "VDD")
 
 
-# matched groups are drawn as common-centroid rows, one group above the next
+# matched groups are drawn as common-centroid rows, one group above the next;
+# pairs are the devices whose centroids the structure check holds together
 CELL_PLANS = {
     "cmp_pair_n": CellPlan(
         name="cmp_pair_n",
@@ -47,6 +49,7 @@ CELL_PLANS = {
             _n("MTAIL", "TN", "VBN", "VSS"),
         ),
         groups=(("MTAIL",), ("M1N", "M2N")),
+        pairs=(("M1N", "M2N"),),
     ),
     "cmp_pair_p": CellPlan(
         name="cmp_pair_p",
@@ -59,6 +62,7 @@ CELL_PLANS = {
             _p("MTAIL", "TP", "VBP", "VDD"),
         ),
         groups=(("MTAIL",), ("M1P", "M2P")),
+        pairs=(("M1P", "M2P"),),
     ),
     "cmp_latch": CellPlan(
         name="cmp_latch",
@@ -72,6 +76,7 @@ CELL_PLANS = {
             _n("M13", "ON", "ON", "VSS"),
         ),
         groups=(("M10", "M12", "M11", "M13"),),
+        pairs=(("M10", "M13"), ("M11", "M12"), ("M10", "M12"), ("M13", "M11")),
     ),
 }
 

@@ -114,7 +114,9 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
 
     # tap ring around the content
     content = db.Box(-pitch, -pitch // 2, trunk_x[nets[-1]] + pitch, content_top)
-    ring = primitives.ring(top, content.enlarged(600, 600), polarity)
+    inner = content.enlarged(600, 600)
+    primitives.ring(top, inner, polarity)
+    ring = primitives.ring_outline(inner)
     ring_inner = ring.enlarged(-primitives.tap_metal, -primitives.tap_metal)
     for side, bar in dummies:
         if side == "left":

@@ -91,8 +91,13 @@ class Primitives:
         cell.shapes(self.index["metal1"]).insert(gate)
         return Finger(cell=cell, activ=activ, source=source, drain=drain, gate=gate)
 
-    def ring(self, cell: db.Cell, inner: db.Box, polarity: str) -> db.Box:
-        """Closed tap ring outside `inner`; returns the outer edge of its Metal1."""
+    def ring_outline(self, inner: db.Box) -> db.Box:
+        """Outer edge of the first metal of the tap ring drawn outside `inner`."""
+        margin = (TAP_WIDTH - TAP_METAL) // 2
+        return inner.enlarged(TAP_WIDTH - margin, TAP_WIDTH - margin)
+
+    def ring(self, cell: db.Cell, inner: db.Box, polarity: str) -> None:
+        """Closed tap ring with contacts and first metal outside `inner`."""
         outer = inner.enlarged(TAP_WIDTH, TAP_WIDTH)
         activ = db.Region(outer) - db.Region(inner)
         cell.shapes(self.index["activ"]).insert(activ)
@@ -107,7 +112,6 @@ class Primitives:
             cell.shapes(self.index["psd"]).insert(psd)
         else:
             cell.shapes(self.index["nwell"]).insert(outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
-        return outer.enlarged(-metal_margin, -metal_margin)
 
     def _ring_contacts(self, cell: db.Cell, inner: db.Box, outer: db.Box) -> None:
         pitch = CONTACT + CONTACT_SPACE
