@@ -40,9 +40,12 @@ signoff: build
 views:
 	cp $(BUILD)/*.spice designs/comparator/$(SHORT)/
 
+# the kit's PCell library writes a fixed file name in TMPDIR, so every drawing gets its own
 %.gds: $(SIZING) $(LAYOUT_SOURCES)
-	KLAYOUT_PATH=$(klayout_path_$(KIT)) $(KLAYOUT) -zz -rd kit=$(KIT) -rd sizing=$(SIZING) \
+	rm -rf $@.tmp && mkdir -p $@.tmp
+	TMPDIR=$(abspath $@.tmp) KLAYOUT_PATH=$(klayout_path_$(KIT)) $(KLAYOUT) -zz -rd kit=$(KIT) -rd sizing=$(SIZING) \
 	    -rd cell=$(notdir $*) -rd output=$@ -r $(ROOT)/dibso/layout/draw.py
+	rm -rf $@.tmp
 
 clean:
 	rm -rf build

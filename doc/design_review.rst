@@ -41,7 +41,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - The CI estimate counted 120 fault runs where signoff makes several hundred, and costed each run as its model load alone. With the three Monte Carlo common-mode points as separate runs, sky130A alone needed about an hour on two cores.
      - blocks sign-off
      - The trip and delay benches sweep the common mode inside one run (alterparam keeps the mismatch sample) and print one figure per Monte Carlo point. The study Monte Carlo runs once, and the CI budget counts runs (the comparator plan, section CI).
-     - Planned: ``bash .ci/run`` timed under ``taskset -c 0,1`` with an empty HOME and recorded in runs/ by each change to CI, which must end within 60 minutes.
+     - ``bash .ci/run`` timed under ``taskset -c 0,1`` with an empty HOME and recorded in runs/ by each change to CI, which must end within 60 minutes. The runs so far hold only the central cells, so the Monte Carlo count is not yet tested.
    * - R7
      - A 1 uA reference spreads by 3.4 (xhigh_po) to 4.2 (rhigh) from ss_cold to ff_hot. Tails that meet the delay limit at ss_cold (about 1.6 uA into 40 fF) reach 20 uA at ff_hot with the NMOS branch counted twice, and with the self-biased buffer growing tenfold from ss_cold to tt the supply limit is exceeded.
      - blocks sign-off
@@ -61,7 +61,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - A structure check that groups gates by their poly net compares the OP group (M10, M12) with the ON group (M13, M11). A latch drawn as dummy, M10, M13, M11, M12, dummy then passes as a common centroid, although the two devices of each trip's mirror sit three pitches apart.
      - wrong result
      - The layout-structure check extracts the devices with KLayout's netlist extraction, maps each finger to its schematic name through its gate, source and drain nets, and checks each named pair, M10 with M12 and M13 with M11 included (the comparator plan, section Own checks and the study).
-     - Planned: a test case latch in that order, which must fail, and the check on the built cmp_latch of each kit, which must pass.
+     - On ihp-sg13g2: a test case latch in that order fails the structure check with M10/M12 three pitches apart, and the built cmp_latch passes (the structure tests, and ``make check-structure`` in CI). Planned: the same on sky130A.
    * - R11
      - The half-area Monte Carlo ratio was held to a band meant for one sigma. Two independent 40-sample sigmas give a ratio that scatters by about 16%, so an exact model misses the 25% band about one time in eight at each point.
      - wrong result
@@ -71,4 +71,4 @@ The table below holds the findings of the design review of the comparator plan, 
 Status
 ------
 
-The repository holds only the ihp-sg13g2 central cells (cmp_pair_n, cmp_pair_p and cmp_latch), which CI signs off for DRC, LVS and extraction. None of the tests and runs in the last column exists yet. Later releases add them as the sizer, the benches, the remaining cells and the sky130A flow are built.
+The repository holds the ihp-sg13g2 central cells (cmp_pair_n, cmp_pair_p and cmp_latch), which CI signs off for DRC, LVS and extraction, and the layout-structure check with its two layout faults. Apart from R6 and R10, the tests and runs in the last column do not exist yet. Later releases add them as the sizer, the benches, the remaining cells and the sky130A flow are built.

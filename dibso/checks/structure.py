@@ -41,7 +41,7 @@ LAYERS = {
 }
 
 # the ring needs a contact within this distance of every point along it
-RING_CONTACT_REACH_UM = 1.0
+RING_CONTACT_REACH_UM = 0.5
 
 
 @dataclass(frozen=True)
@@ -69,6 +69,7 @@ class Finger:
     gate: str | None
     source: str | None
     drain: str | None
+    shorted: bool
 
 
 @dataclass
@@ -200,8 +201,9 @@ class Extraction:
             polarity = device.device_class().name[0].lower()
             nets = [device.net_for_terminal(terminal) for terminal in ("G", "S", "D")]
             names = [net.name if net is not None and net.name else None for net in nets]
+            shorted = None not in nets and len({net.cluster_id for net in nets}) == 1
             centre = device.trans.disp
-            result.append(Finger(centre.x, centre.y, polarity, *names))
+            result.append(Finger(centre.x, centre.y, polarity, *names, shorted))
         return result
 
     def net_name_at(self, point: db.Point) -> str | None:
@@ -242,15 +244,20 @@ def check_cell(gds: Path, schematic_path: Path, kit_name: str) -> CellReport:
     named: dict[str, list[Finger]] = {name: [] for name in schematic.devices}
     dummies = []
     for finger in fingers:
-        if finger.gate == finger.source == finger.drain == plan.rail:
-            dummies.append(finger)
+        if finger.shorted:
+            if finger.gate == plan.rail:
+                dummies.append(finger)
+            else:
+                report.errors.append(f"{cell}: dummy at ({finger.x_um:.3f}, {finger.y_um:.3f}) um is tied to "
+                                     f"net {finger.gate or 'unnamed'}, not to {plan.rail}")
             continue
         candidates = [device.name for device in schematic.devices.values()
                       if _terminals_match(finger, device, schematic.ports)]
         if len(candidates) != 1:
             raise StructureError(
-                f"{cell}: finger at ({finger.x_um:.3f}, {finger.y_um:.3f}) um with gate {finger.gate}, "
-                f"source {finger.source} and drain {finger.drain} cannot be mapped to one device "
+                f"{cell}: finger at ({finger.x_um:.3f}, {finger.y_um:.3f}) um with gate {finger.gate or 'unlabelled'}, "
+                f"source {finger.source or 'unlabelled'} and drain {finger.drain or 'unlabelled'} "
+                f"cannot be mapped to one device "
                 f"(candidates: {', '.join(candidates) or 'none'})")
         named[candidates[0]].append(finger)
     for name, device in schematic.devices.items():
@@ -275,7 +282,7 @@ def check_cell(gds: Path, schematic_path: Path, kit_name: str) -> CellReport:
     for number, row in enumerate(_rows(fingers, grid), 1):
         for end, finger in (("left", row[0]), ("right", row[-1])):
             if finger not in dummies:
-                owner = next((name for name, owned in named.items() if finger in owned), "a device")
+                owner = next((name for name, owned in named.items() if finger in owned), "an untied dummy")
                 report.errors.append(f"{cell}: row {number} (y {finger.y_um:.3f} um) ends {end} in {owner}, "
                                      f"not in a dummy tied to {plan.rail}")
 
@@ -335,15 +342,21 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("layouts", nargs="+", type=Path, help="CELL.gds files")
     arguments = parser.parse_args(argv)
 
+    try:
+        kit = kit_named(arguments.kit)
+        if kit.name not in LAYERS:
+            raise StructureError(f"no structure layers for kit {kit.name}")
+    except (StructureError, KitError) as error:
+        print(f"FAIL {error}")
+        print("structure FAIL")
+        return 1
+
     failed = False
     for gds in arguments.layouts:
         try:
-            kit = kit_named(arguments.kit)
-            if kit.name not in LAYERS:
-                raise StructureError(f"no structure layers for kit {kit.name}")
             report = check_cell(gds, arguments.netlists / (gds.stem + ".spice"), kit.name)
-        except (StructureError, KitError) as error:
-            print(f"FAIL {gds.stem}: {error}")
+        except StructureError as error:
+            print(f"FAIL {error}")
             failed = True
             continue
         for line in report.lines:
