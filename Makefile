@@ -5,15 +5,18 @@ PDK_ROOT ?= /opt/pdk
 ROOT := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
 short_ihp-sg13g2 := sg13g2
+short_sky130 := sky130
 SHORT := $(short_$(KIT))
 ifeq ($(SHORT),)
-$(error unknown kit $(KIT); the kits are ihp-sg13g2)
+$(error unknown kit $(KIT); the kits are ihp-sg13g2 and sky130)
 endif
 
 SIZING ?= designs/comparator/$(SHORT).json
 BUILD := build/$(SHORT)
 LAYOUT_SOURCES := $(wildcard $(ROOT)/dibso/*.py $(ROOT)/dibso/layout/*.py)
+# sky130 cells are drawn from the project's own primitives, without the kit's PCells
 klayout_path_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+klayout_path_sky130 :=
 
 .PHONY: install test build cells check-structure signoff views clean
 CELLS := cmp_pair_n cmp_pair_p cmp_latch

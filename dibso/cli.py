@@ -12,7 +12,7 @@ from .netlist import cell_netlist
 from .units import DataError, read_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-DEFAULT_SIZING = {"ihp-sg13g2": "designs/comparator/sg13g2.json"}
+DEFAULT_SIZING = {"ihp-sg13g2": "designs/comparator/sg13g2.json", "sky130": "designs/comparator/sky130.json"}
 
 
 def build(kit_name: str, output: Path, sizing_path: str | None, cells: list[str], gds: bool) -> None:

@@ -1,10 +1,22 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from types import MappingProxyType
+from typing import Mapping
 
 
 class KitError(ValueError):
     """The kit name is not one of the kits described here."""
+
+
+@dataclass(frozen=True)
+class PolyResistor:
+    model: str
+    sheet_ohm: float
+    sheet_low_ohm: float
+    sheet_high_ohm: float
+    # widths of the kit's fixed-width variants (model_0p35 and so on)
+    widths_um: tuple[float, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -18,6 +30,11 @@ class Kit:
     min_width_um: float
     min_length_um: float
     finger_parameter: str
+    # unit suffix of w and l in netlists; empty where the kit's models scale by 1e-6 themselves
+    size_suffix: str = "u"
+    resistors: tuple[PolyResistor, ...] = ()
+    layers: Mapping[str, tuple[int, int]] = field(default_factory=dict)
+    rules_um: Mapping[str, float] = field(default_factory=dict)
 
 
 SG13G2 = Kit(
@@ -32,7 +49,76 @@ SG13G2 = Kit(
     finger_parameter="ng",
 )
 
-KITS = {kit.name: kit for kit in (SG13G2,)}
+FIXED_RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+SKY130 = Kit(
+    name="sky130",
+    pdk="sky130A",
+    supply_v=1.8,
+    nmos_model="sky130_fd_pr__nfet_01v8",
+    pmos_model="sky130_fd_pr__pfet_01v8",
+    grid_um=0.005,
+    min_width_um=0.42,
+    min_length_um=0.15,
+    finger_parameter="nf",
+    size_suffix="",
+    # sheet resistance at the nominal, low and high resistor corners
+    resistors=(
+        PolyResistor("sky130_fd_pr__res_generic_po", 48.2, 42.1, 55.6),
+        PolyResistor("sky130_fd_pr__res_high_po", 325.0, 277.0, 370.0, FIXED_RESISTOR_WIDTHS_UM),
+        PolyResistor("sky130_fd_pr__res_xhigh_po", 2000.0, 1700.0, 2300.0, FIXED_RESISTOR_WIDTHS_UM),
+    ),
+    # layers and periphery rules of the project's own primitives
+    layers=MappingProxyType({
+        "nwell": (64, 20),
+        "diff": (65, 20),
+        "tap": (65, 44),
+        "poly": (66, 20),
+        "licon": (66, 44),
+        "npc": (95, 20),
+        "nsdm": (93, 44),
+        "psdm": (94, 20),
+        "li1": (67, 20),
+        "li1_label": (67, 5),
+        "mcon": (67, 44),
+        "met1": (68, 20),
+        "met1_label": (68, 5),
+        "via": (68, 44),
+        "met2": (69, 20),
+        "met2_pin": (69, 16),
+        "met2_label": (69, 5),
+    }),
+    rules_um=MappingProxyType({
+        "diff_space": 0.27,
+        "diff_extension": 0.25,
+        "poly_endcap": 0.13,
+        "licon_size": 0.17,
+        "licon_space": 0.17,
+        "licon_diff_enclosure": 0.04,
+        "licon_diff_enclosure_end": 0.06,
+        "licon_tap_enclosure_end": 0.12,
+        "licon_gate_space": 0.055,
+        "licon_poly_enclosure": 0.05,
+        "licon_poly_enclosure_end": 0.08,
+        "poly_licon_diff_space": 0.19,
+        "npc_licon_enclosure": 0.1,
+        "npc_gate_space": 0.09,
+        "li1_space": 0.17,
+        "li1_licon_enclosure_end": 0.08,
+        "mcon_size": 0.17,
+        "mcon_space": 0.19,
+        "met1_mcon_enclosure_end": 0.06,
+        "met1_space": 0.14,
+        "via_size": 0.15,
+        "via_metal_enclosure_end": 0.085,
+        "met2_space": 0.14,
+        "implant_enclosure": 0.125,
+        "nwell_enclosure": 0.18,
+        "nwell_width": 0.84,
+    }),
+)
+
+KITS = {kit.name: kit for kit in (SG13G2, SKY130)}
 
 
 def kit_named(name: str) -> Kit:

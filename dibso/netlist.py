@@ -5,8 +5,8 @@ from .kits import Kit
 from .units import Device, Sizing
 
 
-def _micron(value: float) -> str:
-    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+def _micron(value: float, kit: Kit) -> str:
+    return f"{value:.4f}".rstrip("0").rstrip(".") + kit.size_suffix
 
 
 def finger_lines(device: Device, kit: Kit) -> list[str]:
@@ -14,7 +14,7 @@ def finger_lines(device: Device, kit: Kit) -> list[str]:
     size = device.size
     return [
         f"X{device.name}_{finger} {device.drain} {device.gate} {device.source} {device.bulk} {model} "
-        f"w={_micron(size.width_um)} l={_micron(size.length_um)} {kit.finger_parameter}=1"
+        f"w={_micron(size.width_um, kit)} l={_micron(size.length_um, kit)} {kit.finger_parameter}=1"
         for finger in range(1, size.fingers + 1)
     ]
 

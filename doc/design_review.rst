@@ -61,7 +61,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - A structure check that groups gates by their poly net compares the OP group (M10, M12) with the ON group (M13, M11). A latch drawn as dummy, M10, M13, M11, M12, dummy then passes as a common centroid, although the two devices of each trip's mirror sit three pitches apart.
      - wrong result
      - The layout-structure check extracts the devices with KLayout's netlist extraction, maps each finger to its schematic name through its gate, source and drain nets, and checks each named pair, M10 with M12 and M13 with M11 included (the comparator plan, section Own checks and the study).
-     - On ihp-sg13g2: a test case latch in that order fails the structure check with M10/M12 three pitches apart, and the built cmp_latch passes (the structure tests, and ``make check-structure`` in CI). Planned: the same on sky130A.
+     - On ihp-sg13g2 and on sky130A: a test case latch in that order fails the structure check with M10/M12 three pitches apart, and the built cmp_latch passes (the structure tests, and ``make check-structure`` in CI for each kit).
    * - R11
      - The half-area Monte Carlo ratio was held to a band meant for one sigma. Two independent 40-sample sigmas give a ratio that scatters by about 16%, so an exact model misses the 25% band about one time in eight at each point.
      - wrong result
@@ -71,4 +71,4 @@ The table below holds the findings of the design review of the comparator plan, 
 Status
 ------
 
-The repository holds the ihp-sg13g2 central cells (cmp_pair_n, cmp_pair_p and cmp_latch), which CI signs off for DRC, LVS and extraction, and the layout-structure check with its two layout faults. Apart from R6 and R10, the tests and runs in the last column do not exist yet. Later releases add them as the sizer, the benches, the remaining cells and the sky130A flow are built.
+The repository holds the central cells (cmp_pair_n, cmp_pair_p and cmp_latch) on ihp-sg13g2 and on sky130A, which CI signs off for DRC, LVS and extraction, and the layout-structure check with its two layout faults on both kits. Apart from R6 and R10, the tests and runs in the last column do not exist yet. Later releases add them as the sizer, the benches and the remaining cells are built.

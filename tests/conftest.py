@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from dibso.cli import DEFAULT_SIZING
 from dibso.kits import kit_named
 from dibso.units import read_sizing
 
@@ -41,3 +42,10 @@ def write_table(tmp_path):
         path.write_text(json.dumps(value, indent=2))
         return path
     return write
+
+
+@pytest.fixture(scope="session", params=sorted(DEFAULT_SIZING))
+def each_kit(request):
+    """A kit with its short name (as in build/ and designs/) and its committed sizing."""
+    sizing_path = ROOT / DEFAULT_SIZING[request.param]
+    return kit_named(request.param), sizing_path.stem, sizing_path

@@ -1,7 +1,8 @@
 import pytest
 
 from dibso.cells import CELL_PLANS, cell_devices
-from dibso.units import DataError, sizing_from
+from dibso.kits import kit_named
+from dibso.units import DataError, read_sizing, sizing_from
 
 PAIR = "cmp_pair_n"
 
@@ -24,10 +25,25 @@ def change(table, devices, field, value):
 
 
 @pytest.mark.parametrize("cell", CELL_PLANS)
-def test_committed_sizing_passes(sizing, kit, cell):
+def test_committed_sizing_passes(each_kit, cell):
+    kit, _, sizing_path = each_kit
+    sizing = read_sizing(sizing_path)
     devices = cell_devices(cell, sizing, kit)
     assert [device.name for device in devices] == [terminals.name for terminals in CELL_PLANS[cell].terminals]
     assert all(device.size == sizing.cells[cell].devices[device.name] for device in devices)
+
+
+# the ihp-sg13g2 table relabelled as sky130, at that kit's minimum and just below it
+@pytest.mark.parametrize("field, limit, past", [("width_um", 0.42, 0.415), ("length_um", 0.15, 0.145)])
+def test_sky130_minimum(table, field, limit, past):
+    table["kit"] = "sky130"
+    kit = kit_named("sky130")
+    change(table, ("MTAIL",), field, limit)
+    checked = {device.name: device.size for device in check(table, kit)}
+    assert getattr(checked["MTAIL"], field) == limit
+    change(table, ("MTAIL",), field, past)
+    with pytest.raises(DataError, match="below the kit minimum"):
+        check(table, kit)
 
 
 @pytest.mark.parametrize("devices, field, limit, past, message", LIMITS)

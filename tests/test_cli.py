@@ -7,14 +7,16 @@ def test_unknown_kit_returns_two(tmp_path, capsys):
     error = capsys.readouterr().err
     assert "nokit" in error
     assert "ihp-sg13g2" in error
+    assert "sky130" in error
     assert not (tmp_path / "out").exists()
 
 
-def test_netlists_only_match_committed(tmp_path, root, capsys):
-    assert main(["build", "--kit", "ihp-sg13g2", "--no-gds", str(tmp_path)]) == 0
+def test_netlists_only_match_committed(each_kit, tmp_path, root, capsys):
+    kit, short_name, _ = each_kit
+    assert main(["build", "--kit", kit.name, "--no-gds", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(f"{cell}.spice" for cell in CELL_PLANS)
     for cell in CELL_PLANS:
-        committed = root / "designs" / "comparator" / "sg13g2" / f"{cell}.spice"
+        committed = root / "designs" / "comparator" / short_name / f"{cell}.spice"
         assert (tmp_path / f"{cell}.spice").read_text() == committed.read_text()
     assert capsys.readouterr().out.count("wrote ") == len(CELL_PLANS)
 

@@ -8,10 +8,19 @@ from pathlib import Path
 import pytest
 
 from dibso.cells import CELL_PLANS
+from dibso.kits import SKY130
+from dibso.units import read_sizing
 
 FACTS_SCRIPT = Path(__file__).parent / "cases" / "gds_facts.py"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KLAYOUT_TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+# port labels, the trunk metal under them, gate poly and diffusion
+FACT_LAYERS = {
+    "ihp-sg13g2": {"label": (30, 25), "metal": (30, 0), "poly": (5, 0), "diffusion": (1, 0)},
+    "sky130": {name: SKY130.layers[own] for name, own in
+               (("label", "met2_label"), ("metal", "met2"), ("poly", "poly"), ("diffusion", "diff"))},
+}
 
 
 def tools_missing():
@@ -21,34 +30,36 @@ def tools_missing():
     return missing
 
 
-def make_gds(root, sizing_path, targets):
-    command = ["make", "-f", str(root / "Makefile"), "KIT=ihp-sg13g2", f"SIZING={sizing_path}",
+def make_gds(root, kit_name, sizing_path, targets):
+    command = ["make", "-f", str(root / "Makefile"), f"KIT={kit_name}", f"SIZING={sizing_path}",
                *(str(target) for target in targets)]
     return subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=300)
 
 
-def gds_facts(path):
+def gds_facts(path, layers):
     # the klayout binary serves where the python module is absent
     try:
         import klayout.db  # noqa: F401
     except ImportError:
-        result = subprocess.run(["klayout", "-zz", "-rd", f"gds={path}", "-r", str(FACTS_SCRIPT)],
+        result = subprocess.run(["klayout", "-zz", "-rd", f"gds={path}", "-rd", f"layers={json.dumps(layers)}",
+                                 "-r", str(FACTS_SCRIPT)],
                                 capture_output=True, text=True, timeout=120, check=True)
         return json.loads(result.stdout.strip().splitlines()[-1])
     spec = importlib.util.spec_from_file_location("gds_facts", FACTS_SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.gds_facts(str(path))
+    return module.gds_facts(str(path), layers)
 
 
 @pytest.fixture(scope="module")
-def drawn(root, sizing_path, tmp_path_factory):
+def drawn(root, each_kit, tmp_path_factory):
     assert not tools_missing(), f"layout cannot be drawn without {', '.join(tools_missing())}"
-    folder = tmp_path_factory.mktemp("layout")
+    kit, short_name, sizing_path = each_kit
+    folder = tmp_path_factory.mktemp(f"layout_{short_name}")
     targets = {cell: folder / f"{cell}.gds" for cell in CELL_PLANS}
-    result = make_gds(root, sizing_path, targets.values())
+    result = make_gds(root, kit.name, sizing_path, targets.values())
     assert result.returncode == 0, result.stderr
-    return {cell: gds_facts(path) for cell, path in targets.items()}
+    return read_sizing(sizing_path), {cell: gds_facts(path, FACT_LAYERS[kit.name]) for cell, path in targets.items()}
 
 
 def test_drawing_tools_present():
@@ -57,28 +68,31 @@ def test_drawing_tools_present():
 
 @pytest.mark.parametrize("cell", CELL_PLANS)
 def test_one_top_cell(drawn, cell):
-    assert drawn[cell]["top_cells"] == [cell]
+    _, facts = drawn
+    assert facts[cell]["top_cells"] == [cell]
 
 
 @pytest.mark.parametrize("cell", CELL_PLANS)
-def test_every_port_has_one_label_on_metal3(drawn, cell):
-    labels = drawn[cell]["labels"]
+def test_every_port_has_one_label_on_the_trunk_metal(drawn, cell):
+    _, facts = drawn
+    labels = facts[cell]["labels"]
     assert sorted(name for name, _ in labels) == sorted(CELL_PLANS[cell].ports)
-    assert all(on_metal3 for _, on_metal3 in labels)
+    assert all(on_metal for _, on_metal in labels)
 
 
 # each group has two rows and each row a dummy finger at both ends
 @pytest.mark.parametrize("cell", CELL_PLANS)
-def test_gate_count_includes_dummies(drawn, sizing, cell):
+def test_gate_count_includes_dummies(drawn, cell):
+    sizing, facts = drawn
     fingers = sum(size.fingers for size in sizing.cells[cell].devices.values())
-    assert drawn[cell]["gates"] == fingers + 4 * len(CELL_PLANS[cell].groups)
+    assert facts[cell]["gates"] == fingers + 4 * len(CELL_PLANS[cell].groups)
 
 
 def test_garbled_sizing_stops_make(root, table, write_table, tmp_path):
     assert not tools_missing()
     del table["cells"]["cmp_latch"]["M10"]["width_um"]
     target = tmp_path / "cmp_latch.gds"
-    result = make_gds(root, write_table(table), [target])
+    result = make_gds(root, "ihp-sg13g2", write_table(table), [target])
     assert result.returncode != 0
     assert "cells.cmp_latch.M10.width_um: missing field" in result.stdout + result.stderr
     assert not target.exists()

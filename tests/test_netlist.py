@@ -1,8 +1,9 @@
 import pytest
 
 from dibso.cells import CELL_PLANS, cell_devices
+from dibso.kits import kit_named
 from dibso.netlist import cell_netlist
-from dibso.units import sizing_from
+from dibso.units import read_sizing, sizing_from
 
 SOURCE = "designs/comparator/sg13g2.json"
 
@@ -58,9 +59,26 @@ def test_models_come_from_kit(sizing, kit, cell):
 
 
 @pytest.mark.parametrize("cell", CELL_PLANS)
-def test_committed_netlist_is_current(sizing, kit, root, cell):
-    committed = root / "designs" / "comparator" / "sg13g2" / f"{cell}.spice"
-    assert cell_netlist(cell, sizing, kit, SOURCE) == committed.read_text()
+def test_committed_netlist_is_current(each_kit, root, cell):
+    kit, short_name, sizing_path = each_kit
+    committed = root / "designs" / "comparator" / short_name / f"{cell}.spice"
+    source = f"designs/comparator/{sizing_path.name}"
+    assert cell_netlist(cell, read_sizing(sizing_path), kit, source) == committed.read_text()
+
+
+# the sky130 model library scales w and l by 1e-6 itself
+@pytest.mark.parametrize("cell", CELL_PLANS)
+def test_sky130_sizes_are_plain_microns(root, cell):
+    kit = kit_named("sky130")
+    sizing = read_sizing(root / "designs" / "comparator" / "sky130.json")
+    text = cell_netlist(cell, sizing, kit, "designs/comparator/sky130.json")
+    for device in cell_devices(cell, sizing, kit):
+        for tokens in instances(text, device.name):
+            values = parameters(tokens)
+            assert set(values) == {"w", "l", "nf"}
+            assert float(values["w"]) == pytest.approx(device.size.width_um)
+            assert float(values["l"]) == pytest.approx(device.size.length_um)
+            assert values["nf"] == "1"
 
 
 # 10.125 um lies on the 5 nm grid and passes the cell check

@@ -42,31 +42,46 @@ def failures(lines):
 
 
 @pytest.fixture(scope="module")
-def built(root, tmp_path_factory):
-    assert not tools_missing(), f"cells cannot be built without {', '.join(tools_missing())}"
-    folder = tmp_path_factory.mktemp("built")
-    result = subprocess.run([sys.executable, "-m", "dibso.cli", "build", "--kit", "ihp-sg13g2", str(folder)],
-                            cwd=root, env=klayout_environment(tmp_path_factory), capture_output=True, text=True,
-                            timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
+def builds(root, tmp_path_factory):
+    folders = {}
+
+    def build(kit_name):
+        assert not tools_missing(), f"cells cannot be built without {', '.join(tools_missing())}"
+        if kit_name not in folders:
+            folder = tmp_path_factory.mktemp(f"built_{kit_name}")
+            result = subprocess.run([sys.executable, "-m", "dibso.cli", "build", "--kit", kit_name, str(folder)],
+                                    cwd=root, env=klayout_environment(tmp_path_factory), capture_output=True,
+                                    text=True, timeout=300)
+            assert result.returncode == 0, result.stdout + result.stderr
+            folders[kit_name] = folder
+        return folders[kit_name]
+    return build
 
 
 @pytest.fixture(scope="module")
-def cases(tmp_path_factory):
+def built(builds):
+    return builds("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def cases(each_kit, tmp_path_factory):
     assert not tools_missing(), f"cases cannot be drawn without {', '.join(tools_missing())}"
-    folder = tmp_path_factory.mktemp("structure_cases")
+    kit, short_name, _ = each_kit
+    folder = tmp_path_factory.mktemp(f"structure_cases_{short_name}")
     environment = dict(klayout_environment(tmp_path_factory), KLAYOUT_PATH=str(KLAYOUT_TECH))
-    result = subprocess.run(["klayout", "-zz", "-rd", f"output={folder}", "-r", str(CASES_SCRIPT)],
+    result = subprocess.run(["klayout", "-zz", "-rd", f"kit={kit.name}", "-rd", f"output={folder}",
+                             "-r", str(CASES_SCRIPT)],
                             env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    return folder
+    return kit, folder
 
 
 # built cells
-def test_built_cells_pass(root, built):
+def test_built_cells_pass(root, builds, each_kit):
+    kit, _, _ = each_kit
+    built = builds(kit.name)
     layouts = [str(built / f"{cell}.gds") for cell in CELL_PLANS]
-    result = subprocess.run([sys.executable, "-m", "dibso.checks.structure", "--kit", "ihp-sg13g2",
+    result = subprocess.run([sys.executable, "-m", "dibso.checks.structure", "--kit", kit.name,
                              "--netlists", str(built), *layouts],
                             cwd=root, capture_output=True, text=True, timeout=120)
     lines = result.stdout.splitlines()
@@ -91,7 +106,8 @@ def test_built_cells_pass(root, built):
     ("unmappable", "cmp_pair_n", ("gate DN1", "cannot be mapped")),
 ])
 def test_drawn_fault_fails(cases, capsys, case, cell, fragments):
-    code, lines = check(capsys, cases / case, cases / case / f"{cell}.gds")
+    kit, folder = cases
+    code, lines = check(capsys, folder / case, folder / case / f"{cell}.gds", kit=kit.name)
     assert code == 1
     assert lines[-1] == "structure FAIL"
     assert any(all(fragment in line for fragment in (cell, *fragments)) for line in failures(lines)), lines

@@ -95,3 +95,13 @@ def test_sizing_round_trips(sizing, sizing_path, tmp_path):
     path = tmp_path / "again.json"
     path.write_text(text)
     assert read_sizing(path) == sizing
+
+
+def test_each_committed_sizing_round_trips(each_kit, tmp_path):
+    kit, _, sizing_path = each_kit
+    sizing = read_sizing(sizing_path)
+    assert sizing.kit == kit.name
+    assert "first cut by hand calculation" in sizing.basis
+    path = tmp_path / "again.json"
+    path.write_text(sizing_to_json(sizing))
+    assert read_sizing(path) == sizing

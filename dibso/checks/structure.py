@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..cells import CELL_PLANS
-from ..kits import KitError, kit_named
+from ..kits import SKY130, KitError, kit_named
 
 
 class StructureError(Exception):
@@ -23,9 +23,12 @@ class StructureLayers:
     p_implant: tuple[int, int]
     n_well: tuple[int, int]
     contact: tuple[int, int]
-    # conductors and vias above the contact, bottom up, starting with the first metal
+    # conductors and vias above the contact, bottom up, starting with the conductor the ring is judged on
     stack: tuple[tuple[int, int], ...]
     labels: tuple[tuple[tuple[int, int], int], ...]
+    # taps on their own layer; None where taps are drawn on the diffusion layer
+    tap: tuple[int, int] | None = None
+    ring_conductor: str = "first metal"
 
 
 LAYERS = {
@@ -37,6 +40,17 @@ LAYERS = {
         contact=(6, 0),
         stack=((8, 0), (19, 0), (10, 0), (29, 0), (30, 0)),
         labels=(((8, 25), 0), ((10, 25), 2), ((30, 25), 4)),
+    ),
+    "sky130": StructureLayers(
+        diffusion=SKY130.layers["diff"],
+        poly=SKY130.layers["poly"],
+        p_implant=SKY130.layers["psdm"],
+        n_well=SKY130.layers["nwell"],
+        contact=SKY130.layers["licon"],
+        stack=tuple(SKY130.layers[name] for name in ("li1", "mcon", "met1", "via", "met2")),
+        labels=((SKY130.layers["li1_label"], 0), (SKY130.layers["met1_label"], 2), (SKY130.layers["met2_label"], 4)),
+        tap=SKY130.layers["tap"],
+        ring_conductor="li1",
     ),
 }
 
@@ -138,6 +152,7 @@ class Extraction:
             return l2n.make_polygon_layer(layout.layer(*spec), name)
 
         diffusion = polygons(layers.diffusion, "diffusion")
+        tap = polygons(layers.tap, "tap") if layers.tap else diffusion
         poly = polygons(layers.poly, "poly")
         implant = polygons(layers.p_implant, "p_implant")
         well = polygons(layers.n_well, "n_well")
@@ -152,8 +167,8 @@ class Extraction:
             "p_gate": gate & well & implant,
             "n_diffusion": open_diffusion - well - implant,
             "p_diffusion": open_diffusion & well & implant,
-            "p_tap": (diffusion & implant) - well - poly,
-            "n_tap": (diffusion & well) - implant - poly,
+            "p_tap": (tap & implant) - well - poly,
+            "n_tap": (tap & well) - implant - poly,
         }
         for name, region in self.regions.items():
             l2n.register(region, name)
@@ -182,13 +197,13 @@ class Extraction:
         def flat(spec):
             return db.Region(top.begin_shapes_rec(layout.layer(*spec)))
 
-        flat_diffusion, flat_implant, flat_well = flat(layers.diffusion), flat(layers.p_implant), flat(layers.n_well)
-        flat_poly = flat(layers.poly)
+        flat_tap = flat(layers.tap or layers.diffusion)
+        flat_implant, flat_well, flat_poly = flat(layers.p_implant), flat(layers.n_well), flat(layers.poly)
         self.flat = {
             "contact": flat(layers.contact),
             "first_metal": flat(layers.stack[0]),
-            "p_tap": (flat_diffusion & flat_implant) - flat_well - flat_poly,
-            "n_tap": (flat_diffusion & flat_well) - flat_implant - flat_poly,
+            "p_tap": (flat_tap & flat_implant) - flat_well - flat_poly,
+            "n_tap": (flat_tap & flat_well) - flat_implant - flat_poly,
         }
         self.first_metal = stack[0]
         self.circuit = l2n.netlist().circuit_by_name(top.name)
@@ -286,7 +301,7 @@ def check_cell(gds: Path, schematic_path: Path, kit_name: str) -> CellReport:
                 report.errors.append(f"{cell}: row {number} (y {finger.y_um:.3f} um) ends {end} in {owner}, "
                                      f"not in a dummy tied to {plan.rail}")
 
-    report.errors.extend(_ring_errors(extraction, fingers, plan))
+    report.errors.extend(_ring_errors(extraction, fingers, plan, layers.ring_conductor))
     return report
 
 
@@ -305,7 +320,7 @@ def _rows(fingers: list[Finger], grid: float) -> list[list[Finger]]:
     return [sorted(row, key=lambda finger: finger.x_um) for row in rows]
 
 
-def _ring_errors(extraction: Extraction, fingers: list[Finger], plan) -> list[str]:
+def _ring_errors(extraction: Extraction, fingers: list[Finger], plan, conductor: str) -> list[str]:
     dbu = extraction.dbu
     ring = extraction.flat["p_tap" if plan.polarity == "n" else "n_tap"] & extraction.flat["first_metal"]
     ring.merge()
@@ -318,7 +333,7 @@ def _ring_errors(extraction: Extraction, fingers: list[Finger], plan) -> list[st
             if all(inside.inside(point) for point in points):
                 enclosing = polygon
     if enclosing is None:
-        return [f"{plan.name}: no closed ring of {kind} with first metal surrounds the devices"]
+        return [f"{plan.name}: no closed ring of {kind} with {conductor} surrounds the devices"]
 
     errors = []
     body = db.Region(enclosing)

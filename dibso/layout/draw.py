@@ -16,6 +16,9 @@ def primitives_for(kit_name: str, layout: db.Layout):
     if kit_name == "ihp-sg13g2":
         from dibso.layout.sg13g2 import Primitives
         return Primitives(layout)
+    if kit_name == "sky130":
+        from dibso.layout.sky130 import Primitives
+        return Primitives(layout)
     raise ValueError(f"no layout primitives for kit {kit_name!r}")
 
 

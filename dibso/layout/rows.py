@@ -41,15 +41,19 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
     index = primitives.index
     pitch = primitives.pitch
     half_track = primitives.track // 2
-    half_via = primitives.via // 2
+    half_via1 = primitives.via1 // 2
+    half_via2 = primitives.via2 // 2
     half_pad = primitives.via_metal // 2
 
     def box(layer, left, bottom, right, top_edge):
         top.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
 
     def via1(x, y):
-        box("via1", x - half_via, y - half_via, x + half_via, y + half_via)
+        box("via1", x - half_via1, y - half_via1, x + half_via1, y + half_via1)
         box("metal1", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+
+    def via2(x, y):
+        box("via2", x - half_via2, y - half_via2, x + half_via2, y + half_via2)
 
     channels: list[Channel] = []
     dummies: list[tuple[str, db.Box]] = []
@@ -63,13 +67,14 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
             activ_width = max(finger.activ.width() for finger in fingers)
             height = max(finger.activ.height() for finger in fingers)
             step = _snap(activ_width + primitives.finger_space + grid_nm / 2, 2 * grid_nm)
-            center = bottom_edge + half_track + pitch * bottom_count + height // 2
+            base = bottom_edge + half_track + pitch * bottom_count
+            center = base + height // 2
             lower = Channel(_nets(row, ("source", "drain")))
             upper = Channel(_nets(row, ("gate",)))
             for number, net in enumerate(lower.nets):
-                lower.y[net] = center - height // 2 - pitch * (number + 1)
+                lower.y[net] = base - pitch * (number + 1)
             for number, net in enumerate(upper.nets):
-                upper.y[net] = center + height // 2 + 900 + pitch * number
+                upper.y[net] = base + height + 900 + pitch * number
 
             # fingers and their stubs to the channels
             for column, (slot, finger) in enumerate(zip(row, fingers)):
@@ -98,7 +103,7 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
                 row_right = max(row_right, x + finger.activ.right)
             row_right = max(row_right, (len(row) - 1) * step + activ_width)
             channels += [lower, upper]
-            bottom_edge = center + height // 2 + 900 + pitch * (top_count - 1) + half_track + pitch // 2
+            bottom_edge = base + height + 900 + pitch * (top_count - 1) + half_track + pitch // 2
 
     # trunks on the third metal, one per net
     nets = list(ports) + sorted({net for channel in channels for net in channel.nets} - set(ports))
@@ -109,7 +114,7 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
         for net, y in channel.y.items():
             xs = channel.x[net]
             box("metal2", min(xs) - half_track, y - half_track, trunk_x[net] + half_track, y + half_track)
-            box("via2", trunk_x[net] - half_via, y - half_via, trunk_x[net] + half_via, y + half_via)
+            via2(trunk_x[net], y)
             spans[net].append(y)
 
     # tap ring around the content
@@ -130,9 +135,10 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
         low = min(spans[net], default=content_top) - half_track
         if net == rail:
             low = rail_y - half_track
-            via1(x, rail_y)
-            box("via2", x - half_via, rail_y - half_via, x + half_via, rail_y + half_via)
-            box("metal2", x - 200, rail_y - 200, x + 200, rail_y + 200)
+            via2(x, rail_y)
+            if not primitives.ring_has_metal2:
+                via1(x, rail_y)
+                box("metal2", x - 200, rail_y - 200, x + 200, rail_y + 200)
         box("metal3", x - half_track, low, x + half_track, content_top)
         if net in ports:
             box("metal3_pin", x - half_track, content_top - pitch, x + half_track, content_top)

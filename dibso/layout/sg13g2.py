@@ -39,13 +39,16 @@ class Primitives:
 
     dbu_um = DBU_UM
     layers = LAYERS
-    # via, track width and track pitch for Via1/Metal2 and Via2/Metal3
-    via = 190
+    # vias, track width and track pitch for Via1/Metal2 and Via2/Metal3
+    via1 = 190
+    via2 = 190
     via_metal = 290
     track = 300
     pitch = 600
     finger_space = FINGER_SPACE
+    tap_width = TAP_WIDTH
     tap_metal = TAP_METAL
+    ring_has_metal2 = False
 
     def __init__(self, layout: db.Layout):
         self.layout = layout

@@ -3,7 +3,7 @@ import json
 import klayout.db as db
 
 
-def gds_facts(path):
+def gds_facts(path, layers):
     layout = db.Layout()
     layout.read(path)
     tops = layout.top_cells()
@@ -18,7 +18,7 @@ def gds_facts(path):
 
     # labels with their positions in the top cell
     labels = []
-    index = layout.find_layer(30, 25)
+    index = layout.find_layer(*layers["label"])
     if index is not None:
         for top in tops:
             shapes = top.begin_shapes_rec(index)
@@ -29,15 +29,15 @@ def gds_facts(path):
                     labels.append((text.string, text.position()))
                 shapes.next()
 
-    metal3 = list(region(30, 0).each())
-    gates = region(5, 0) & region(1, 0)
+    metal = list(region(*layers["metal"]).each())
+    gates = region(*layers["poly"]) & region(*layers["diffusion"])
     return {
         "top_cells": [top.name for top in tops],
-        "labels": [[name, any(polygon.inside(point) for polygon in metal3)] for name, point in labels],
+        "labels": [[name, any(polygon.inside(point) for polygon in metal)] for name, point in labels],
         "gates": gates.merged().count(),
     }
 
 
-# under klayout -zz -rd gds=FILE the facts go to stdout as one JSON line
+# under klayout -zz -rd gds=FILE -rd layers=JSON the facts go to stdout as one JSON line
 if "gds" in globals():
-    print(json.dumps(gds_facts(globals()["gds"])))
+    print(json.dumps(gds_facts(globals()["gds"], json.loads(globals()["layers"]))))

@@ -9,17 +9,22 @@ sys.path.insert(0, str(ROOT))
 import klayout.db as db  # noqa: E402
 
 from dibso.cells import cell_plan  # noqa: E402
+from dibso.cli import DEFAULT_SIZING  # noqa: E402
 from dibso.kits import kit_named  # noqa: E402
+from dibso.layout.draw import primitives_for  # noqa: E402
 from dibso.layout.rows import Slot, draw_rows  # noqa: E402
-from dibso.layout.sg13g2 import TAP_WIDTH, Primitives  # noqa: E402
 from dibso.netlist import finger_lines  # noqa: E402
 from dibso.placement import group_rows  # noqa: E402
 from dibso.units import Device, DeviceSize, read_sizing  # noqa: E402
 
-KIT = kit_named("ihp-sg13g2")
-SIZING = read_sizing(str(ROOT / "designs" / "comparator" / "sg13g2.json"))
+KIT = kit_named(globals().get("kit", "ihp-sg13g2"))
+SIZING = read_sizing(str(ROOT / DEFAULT_SIZING[KIT.name]))
 GRID_NM = round(KIT.grid_um * 1000)
 GAP_NM = 1000
+
+# the ring's tap and contact layers
+RING_LAYERS = {"ihp-sg13g2": ("activ", "cont"), "sky130": ("tap", "licon")}
+TAP, CONTACT = RING_LAYERS[KIT.name]
 
 
 def framed_row(cell, names):
@@ -57,7 +62,7 @@ def schematic(cell, groups):
 def write_case(folder, cell, groups, edit=None):
     plan = cell_plan(cell)
     layout = db.Layout()
-    primitives = Primitives(layout)
+    primitives = primitives_for(KIT.name, layout)
     top = layout.create_cell(cell)
     ring = draw_rows(primitives, top, plan.polarity, plan.rail, plan.ports, groups, GRID_NM)
     top.flatten(True)
@@ -71,13 +76,14 @@ def write_case(folder, cell, groups, edit=None):
 def cut_top_side(primitives, top, ring):
     # whole contacts are removed so that no clipped contact is left at the gap edges
     middle = ring.center().x
-    gap = db.Region(db.Box(middle - GAP_NM // 2, ring.top - 2 * TAP_WIDTH, middle + GAP_NM // 2, ring.top + TAP_WIDTH))
-    for layer in ("activ", "metal1"):
+    reach = primitives.tap_width
+    gap = db.Region(db.Box(middle - GAP_NM // 2, ring.top - 2 * reach, middle + GAP_NM // 2, ring.top + reach))
+    for layer in (TAP, "metal1"):
         shapes = top.shapes(primitives.index[layer])
         kept = db.Region(shapes) - gap
         shapes.clear()
         shapes.insert(kept)
-    contacts = top.shapes(primitives.index["cont"])
+    contacts = top.shapes(primitives.index[CONTACT])
     kept = db.Region(contacts).not_interacting(gap)
     contacts.clear()
     contacts.insert(kept)
@@ -86,8 +92,9 @@ def cut_top_side(primitives, top, ring):
 def strip_top_contacts(primitives, top, ring):
     # diffusion and metal stay closed, only the contacts go over 1.2 um
     middle = ring.center().x
-    gap = db.Region(db.Box(middle - 600, ring.top - 2 * TAP_WIDTH, middle + 600, ring.top + TAP_WIDTH))
-    contacts = top.shapes(primitives.index["cont"])
+    reach = primitives.tap_width
+    gap = db.Region(db.Box(middle - 600, ring.top - 2 * reach, middle + 600, ring.top + reach))
+    contacts = top.shapes(primitives.index[CONTACT])
     kept = db.Region(contacts).not_interacting(gap)
     contacts.clear()
     contacts.insert(kept)

@@ -1,8 +1,8 @@
 # DIBSO
 
-DIBSO sizes, draws and signs off one continuous-time comparator with hysteresis for supply and power-on-reset monitors beside a bandgap. The comparator is drawn on ihp-sg13g2 (1.2 V) and, in later releases, on sky130A (1.8 V). It is a Python 3.11 package with the command `dibso`, layout code in KLayout Python and ngspice benches.
+DIBSO sizes, draws and signs off one continuous-time comparator with hysteresis for supply and power-on-reset monitors beside a bandgap. The comparator is drawn on ihp-sg13g2 (1.2 V) and sky130A (1.8 V). It is a Python 3.11 package with the command `dibso`, layout code in KLayout Python and ngspice benches.
 
-This release holds the central matched cells of the comparator on ihp-sg13g2: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). Their sizes are a first cut by hand calculation in designs/comparator/sg13g2.json.
+This release holds the central matched cells of the comparator on both kits: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). Their sizes are first cuts by hand calculation in designs/comparator/sg13g2.json and designs/comparator/sky130.json.
 
 ## Set-up and use
 
@@ -11,21 +11,21 @@ Two commands do all set-up on a fresh machine, from the repository root:
     make signoff      # install, build the cells from source and sign them off
     make test         # install and run the tests
 
-`make build` alone writes the netlists and layouts to build/sg13g2. `dibso build --kit ihp-sg13g2 DIR` does the same into another folder.
+`make build` alone writes the netlists and layouts to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells.
 
 ## Tools needed
 
 | Tool | Use |
 | --- | --- |
 | Python 3.11 with pip | the package and its tests |
-| KLayout (`klayout`) | the layouts, drawn with the kit's SG13_dev PCells under `klayout -zz` |
-| the ihp-sg13g2 PDK under `PDK_ROOT` | device models, PCells and rule decks |
+| KLayout (`klayout`) | the layouts under `klayout -zz`, with the kit's SG13_dev PCells on ihp-sg13g2 and the project's own primitives on sky130A |
+| the ihp-sg13g2 and sky130A PDKs under `PDK_ROOT` | device models, PCells and rule decks |
 | `signoff` | DRC, LVS, extraction and the specification rows |
 | GNU make | the GDS and the sign-off run |
 
 ## Sign-off
 
-`signoff run signoff/comparator_sg13g2.toml` is the sign-off of this project. A block is signed off only when the last line of that run is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and nothing is released while that list holds a row.
+`signoff run signoff/comparator_sg13g2.toml` and `signoff run signoff/comparator_sky130.toml` are the sign-off of this project. A block is signed off only when the last line of its run is SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and nothing is released while that list holds a row.
 
 ## Repository
 
@@ -33,7 +33,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | --- | --- |
 | dibso/ | the package: units and dataclasses, kits, cell plans, placement, netlist writer, layout code |
 | designs/ | committed sizings and the netlists written from them |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests with their own cases (tests/cases) |
-| doc/ | reference manual, the first-cut sizing and the design review table |
+| doc/ | reference manual, the first-cut sizings and the design review table |
 | runs/ | short reports of recorded runs |

@@ -27,4 +27,24 @@ Sources and drains are wired down, and gates up, on first metal to horizontal se
 
 A closed tap ring with contacts and first metal surrounds each cell: p-tap in pSD around the NMOS cells and n-tap inside the n-well around cmp_pair_p. On ihp-sg13g2 the transistors are the kit's SG13_dev nmos and pmos PCells with one gate each. The gate contacts, taps and wiring are drawn by the project.
 
-The GDS is made by `make` (build/KIT/CELL.gds) and never committed. The netlists in designs/comparator/sg13g2 are written by `dibso build` from the sizing and are held equal to the built ones by the rebuilt check of signoff.
+## sky130A
+
+On sky130A every shape is the project's own, drawn with klayout.db from the kit's rules as listed in the kit description (dibso/kits.py). No PCell or kit layout is used. The generic routing levels map onto the kit as follows.
+
+| Level | ihp-sg13g2 | sky130A |
+| --- | --- | --- |
+| finger strips, gate stubs, dummy ties | Metal1 | li1 |
+| first via | Via1 | mcon |
+| horizontal tracks | Metal2 | met1 |
+| second via | Via2 | via |
+| vertical trunks, pins and labels | Metal3 | met2 (69/20, pin 69/16, label 69/5) |
+
+A finger is one diffusion with its source and drain contact columns under li1, a gate with an endcap below and a poly contact above the diffusion, npc over the poly contact, and nsdm or psdm. A pfet finger also carries its own n-well. Implants and wells are drawn wide enough to merge with the next finger, because the gap between two fingers would break the implant and n-well spacing rules. The poly contact stands far enough above the diffusion that its li1 clears the ends of the source and drain li1.
+
+The tap ring is drawn on the tap layer (65/44) with licon, li1, mcon and met1 along its whole length, in psdm around the NMOS cells and in nsdm inside the n-well around cmp_pair_p. Because the ring already carries met1, the rail trunk drops to it through one via only. Every cell carries its own ring, since Magic's full rules report tap faults on a sky130A cell without ties.
+
+The netlists give w and l in microns without a unit suffix on sky130A, because the kit's model library scales them itself, and nf=1 for every finger.
+
+## Views
+
+The GDS is made by `make` (build/sg13g2/CELL.gds and build/sky130/CELL.gds) and never committed. The netlists in designs/comparator/sg13g2 and designs/comparator/sky130 are written by `dibso build` from the sizing and are held equal to the built ones by the rebuilt check of signoff.
