@@ -18,7 +18,7 @@ LAYOUT_SOURCES := $(wildcard $(ROOT)/dibso/*.py $(ROOT)/dibso/layout/*.py)
 klayout_path_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 klayout_path_sky130 :=
 
-.PHONY: install test build cells check-structure signoff views clean
+.PHONY: install test build cells check-structure check-char signoff views clean
 CELLS := cmp_pair_n cmp_pair_p cmp_latch
 
 install:
@@ -32,6 +32,11 @@ build: install cells
 # no install here, because fault copies rebuild with this target
 cells:
 	$(PYTHON) -m dibso.cli build --kit $(KIT) $(BUILD)
+
+# one length of one device per kit, rerun and held to the committed tables
+check-char:
+	$(PYTHON) -m dibso.cli char --kit ihp-sg13g2 --device sg13_lv_nmos --L 1 --out build/char-check --hold-to data
+	$(PYTHON) -m dibso.cli char --kit sky130 --device nfet_01v8 --L 1 --out build/char-check --hold-to data
 
 check-structure:
 	$(PYTHON) -m dibso.checks.structure --kit $(KIT) --netlists $(BUILD) $(CELLS:%=$(BUILD)/%.gds)

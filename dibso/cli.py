@@ -42,8 +42,20 @@ def main(argv: list[str] | None = None) -> int:
     build_parser.add_argument("--sizing")
     build_parser.add_argument("--cell", action="append", choices=sorted(CELL_PLANS))
     build_parser.add_argument("--no-gds", action="store_true", help="write the netlists only")
+    char_parser = commands.add_parser("char", help="characterise one device: gm/ID, ft and gain tables, Pelgrom fit")
+    char_parser.add_argument("--kit", required=True)
+    char_parser.add_argument("--device", required=True)
+    char_parser.add_argument("--L", dest="lengths", required=True, help="lengths in um, comma separated")
+    char_parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    char_parser.add_argument("--pairs", type=int, default=400, help="device pairs per mismatch size")
+    char_parser.add_argument("--out", type=Path, default=ROOT / "data")
+    char_parser.add_argument("--work", type=Path, default=ROOT / "build" / "char")
+    char_parser.add_argument("--sweeps-only", action="store_true", help="leave out the mismatch runs")
+    char_parser.add_argument("--hold-to", type=Path, help="compare with the committed tables in this folder")
     arguments = parser.parse_args(argv)
 
+    if arguments.command == "char":
+        return _char(arguments, argv)
     try:
         build(arguments.kit, arguments.output, arguments.sizing,
               arguments.cell or list(CELL_PLANS), not arguments.no_gds)
@@ -55,6 +67,42 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     except FileNotFoundError as error:
         print(f"dibso: {error.filename} is not installed", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _char(arguments, argv: list[str] | None) -> int:
+    from .char import SimulationError, characterise, hold_to_committed
+
+    # the job count does not change the tables, so it stays out of the recorded command
+    words, kept = list(argv if argv is not None else sys.argv[1:]), ["dibso"]
+    while words:
+        word = words.pop(0)
+        if word == "--jobs":
+            words = words[1:]
+        elif not word.startswith("--jobs="):
+            kept.append(word)
+    command = " ".join(kept)
+    try:
+        lengths = [float(value) for value in arguments.lengths.split(",")]
+    except ValueError:
+        print(f"dibso: --L takes lengths in um, comma separated, not {arguments.lengths!r}", file=sys.stderr)
+        return 2
+    try:
+        written = characterise(arguments.kit, arguments.device, lengths, arguments.out, arguments.work,
+                               jobs=arguments.jobs, pairs=arguments.pairs, command=command,
+                               mismatch_run=not arguments.sweeps_only)
+        if arguments.hold_to:
+            differences = hold_to_committed(written, arguments.hold_to)
+            for line in differences:
+                print(f"FAIL {line}")
+            if differences:
+                return 1
+    except DataError as error:
+        print(f"dibso: {error}", file=sys.stderr)
+        return 2
+    except SimulationError as error:
+        print(f"dibso: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -51,12 +51,12 @@ The table below holds the findings of the design review of the comparator plan, 
      - sky130A applies its mismatch geometry factors per instance. A 16 um device written with nf draws once with a factor of 1.04, while the extracted layout has 16 fingers at 1.35 each, so the extracted sigma is up to 30% above the schematic one, and one A_VT fitted over all sizes misstates the input and latch devices by 10% to 40%.
      - wrong result
      - Each drawn finger is its own instance at its drawn width on both kits. Mismatch is characterised at the finger sizes the sizer may use, and the sizer takes the fitted value at the size it picks (the comparator plan, sections Netlists and layout, and Characterisation).
-     - Planned: schematic and extracted sigma within 10% at sky130A 0.8 V, and a char fit residual under 5% at the finger sizes of the sizer.
+     - The char fit residual is tabulated at every finger size (0.13 or 0.15 um to 4 um, widths 1 to 4 um). It exceeds 5% at some sizes on both kits (up to 88% on nfet_01v8 at 1 x 0.15 um), which stands on the pending list, and the sizer is to read the value at each size. Planned: schematic and extracted sigma within 10% at sky130A 0.8 V.
    * - R9
      - Taking dbeta/beta from the strong-inversion current ratio reads (gm/ID) dVT as beta mismatch. sky130A, which has no beta term, then got an A_beta of about 1.2 %um, and adding the two sigmas linearly made the latch share 27% to 50% too large.
      - wrong result
      - dVT and dbeta/beta are solved together for each sample from a weak-inversion and a strong-inversion bias point, and the two terms are combined in quadrature (the comparator plan, sections Characterisation and Offset).
-     - Planned: a synthetic sample set with VT mismatch only, which must return A_beta near zero, and a sky130A fit whose A_beta is consistent with zero.
+     - A synthetic sample set with VT mismatch only returns A_beta near zero, and the converse (the characterisation tests). The sky130A A_beta stays below 0.3 % um from L = 0.25 um up, against 0.7 % um and more on ihp-sg13g2. At L = 0.15 um the solve still reads up to 0.62 % um on sky130A, which stands on the pending list.
    * - R10
      - A structure check that groups gates by their poly net compares the OP group (M10, M12) with the ON group (M13, M11). A latch drawn as dummy, M10, M13, M11, M12, dummy then passes as a common centroid, although the two devices of each trip's mirror sit three pitches apart.
      - wrong result
@@ -71,4 +71,4 @@ The table below holds the findings of the design review of the comparator plan, 
 Status
 ------
 
-The repository holds the central cells (cmp_pair_n, cmp_pair_p and cmp_latch) on ihp-sg13g2 and on sky130A, which CI signs off for DRC, LVS and extraction, and the layout-structure check with its two layout faults on both kits. Apart from R6 and R10, the tests and runs in the last column do not exist yet. Later releases add them as the sizer, the benches and the remaining cells are built.
+The repository holds the central cells (cmp_pair_n, cmp_pair_p and cmp_latch) on both kits, which CI signs off for DRC, LVS and extraction, the layout-structure check with its two layout faults, and the device characterisation with its Pelgrom fit. Apart from R6, R8 (in part), R9 and R10, the tests and runs in the last column do not exist yet. Later releases add them as the sizer, the benches and the remaining cells are built.

@@ -1,0 +1,377 @@
+from __future__ import annotations
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+import zlib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .pelgrom import fit_area_law, interpolate, sigma, solve_pair
+from .tables import MismatchRow, PelgromFit, SweepRow, read_table, write_table
+from .units import DataError
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+NGSPICE_MINUTES = 10
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or wrote no usable result."""
+
+
+@dataclass(frozen=True)
+class Simulator:
+    kit: str
+    short: str
+    supply_v: float
+    devices: dict[str, tuple[str, str]]
+    size_suffix: str
+    finger_parameter: str
+    probe: str
+    overlaps: tuple[str, str]
+    spiceinit: tuple[str, ...]
+
+    def library(self, process: str, mismatch: bool = False) -> str:
+        if self.kit == "ihp-sg13g2":
+            return f".lib cornerMOSlv.lib mos_{process}{'_mismatch' if mismatch else ''}"
+        return f'.lib "{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" {process}{"_mm" if mismatch else ""}'
+
+    def instance(self, name: str, drain: str, gate: str, source: str, bulk: str, device: str,
+                 width_um: float, length_um: float) -> str:
+        model = self.devices[device][1]
+        suffix = self.size_suffix
+        return (f"X{name} {drain} {gate} {source} {bulk} {model} w={width_um:g}{suffix} l={length_um:g}{suffix} "
+                f"{self.finger_parameter}=1")
+
+    def variable(self, instance: str, device: str, quantity: str) -> str:
+        return "@" + self.probe.format(instance=instance.lower(), model=self.devices[device][1]) + f"[{quantity}]"
+
+
+SIMULATORS = {
+    "ihp-sg13g2": Simulator(
+        kit="ihp-sg13g2",
+        short="sg13g2",
+        supply_v=1.2,
+        devices={"sg13_lv_nmos": ("n", "sg13_lv_nmos"), "sg13_lv_pmos": ("p", "sg13_lv_pmos")},
+        size_suffix="u",
+        finger_parameter="ng",
+        probe="n.x{instance}.n{model}",
+        overlaps=("cgsol", "cgdol"),
+        spiceinit=(
+            f"setcs sourcepath = ( $sourcepath {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models )",
+            f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
+        ),
+    ),
+    "sky130": Simulator(
+        kit="sky130",
+        short="sky130",
+        supply_v=1.8,
+        devices={"nfet_01v8": ("n", "sky130_fd_pr__nfet_01v8"), "pfet_01v8": ("p", "sky130_fd_pr__pfet_01v8")},
+        size_suffix="",
+        finger_parameter="nf",
+        probe="m.x{instance}.m{model}",
+        overlaps=("cgso", "cgdo"),
+        spiceinit=(),
+    ),
+}
+
+SWEEP_STEP_V = 0.01
+MISMATCH_WIDTHS_UM = (1.0, 2.0, 4.0)
+MISMATCH_PAIRS = 100
+# strong-inversion bias point of the mismatch solve, where gm/ID falls to this value
+STRONG_GM_ID = 5.0
+
+
+def simulator(kit_name: str) -> Simulator:
+    if kit_name not in SIMULATORS:
+        raise DataError(f"unknown kit {kit_name!r}; the kits are {', '.join(sorted(SIMULATORS))}")
+    return SIMULATORS[kit_name]
+
+
+def corners(sim: Simulator) -> list[dict]:
+    path = ROOT / "signoff" / f"comparator_{sim.short}.limits.toml"
+    try:
+        limits = tomllib.loads(path.read_text())
+        return [{"name": corner["name"], "process": corner["process"], "temp": float(corner["temp"])}
+                for corner in limits["corner"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise DataError(f"{path}: cannot read the corners ({error})") from None
+
+
+def run_ngspice(deck: str, folder: Path, sim: Simulator, seed: int = 1) -> Path:
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not installed")
+    folder.mkdir(parents=True, exist_ok=True)
+    init = [*sim.spiceinit, "set num_threads=1", f"set rndseed={seed}"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{folder}: ngspice failed ({errors[0] if errors else f'exit {result.returncode}'})")
+    return folder
+
+
+def read_wrdata(path: Path, columns: int) -> list[list[float]]:
+    """Columns of an ngspice wrdata file, the sweep variable first."""
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise SimulationError(f"{path}: no result ({error.strerror})") from None
+    data: list[list[float]] = [[] for _ in range(columns + 1)]
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * columns:
+            raise SimulationError(f"{path}:{number}: {len(words)} values, expected {2 * columns}")
+        values = [float(word) for word in words]
+        data[0].append(values[0])
+        for column in range(columns):
+            data[column + 1].append(values[2 * column + 1])
+    if not data[0]:
+        raise SimulationError(f"{path}: empty result")
+    return data
+
+
+def _bias(sim: Simulator, device: str) -> tuple[str, float]:
+    """Source node line and sign: PMOS devices hang from the supply and sweep downwards."""
+    polarity = sim.devices[device][0]
+    return ("Vs s 0 0", 1.0) if polarity == "n" else (f"Vs s 0 {sim.supply_v:g}", -1.0)
+
+
+def sweep_deck(sim: Simulator, device: str, process: str, temp: float, width_um: float, length_um: float) -> str:
+    source, sign = _bias(sim, device)
+    vds = sign * sim.supply_v / 2
+    # the models leave the overlap capacitances out of cgg
+    quantities = ["gm", "gds", "cgg", *sim.overlaps, "vth"]
+    variables = [sim.variable("1", device, quantity) for quantity in quantities]
+    return "\n".join([
+        f"* dibso char sweep {device} w={width_um:g} l={length_um:g} {process} {temp:g}",
+        sim.library(process),
+        f".temp {temp:g}",
+        source,
+        "Vg g s 0",
+        f"Vd d s {vds:g}",
+        sim.instance("1", "d", "g", "s", "s", device, width_um, length_um),
+        ".control",
+        "save i(Vd) " + " ".join(variables),
+        f"dc Vg 0 {sign * sim.supply_v:g} {sign * SWEEP_STEP_V:g}",
+        "wrdata sweep.txt i(Vd) " + " ".join(variables),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def sweep(sim: Simulator, device: str, corner: dict, width_um: float, length_um: float, folder: Path) -> list[SweepRow]:
+    deck = sweep_deck(sim, device, corner["process"], corner["temp"], width_um, length_um)
+    run_ngspice(deck, folder, sim)
+    vgs, current, gm, gds, intrinsic, overlap_source, overlap_drain, vth = read_wrdata(folder / "sweep.txt", 7)
+    gm = [abs(value) for value in gm]
+    cgg = [abs(a) + abs(b) + abs(c) for a, b, c in zip(intrinsic, overlap_source, overlap_drain)]
+    rows = []
+    for index in range(1, len(vgs)):
+        drain = abs(current[index])
+        if drain <= 0 or gm[index] <= 0 or gds[index] <= 0 or cgg[index] == 0:
+            continue
+        rows.append(SweepRow(
+            corner=corner["name"], length_um=length_um, width_um=width_um, vds_v=sim.supply_v / 2,
+            vgs_v=round(abs(vgs[index]), 6), current_density_ua_per_um=drain * 1e6 / width_um,
+            gm_over_id_per_v=gm[index] / drain, ft_ghz=gm[index] / (2 * math.pi * cgg[index]) / 1e9,
+            intrinsic_gain=gm[index] / gds[index], vth_v=abs(vth[index])))
+    if len(rows) < len(vgs) // 2:
+        raise SimulationError(f"{folder}: fewer than half of the sweep points are usable")
+    return rows
+
+
+def mismatch_deck(sim: Simulator, device: str, width_um: float, length_um: float, pairs: int, seed: int) -> str:
+    source, sign = _bias(sim, device)
+    vds = sign * sim.supply_v / 2
+    # ngspice draws agauss while it reads the netlist, before the rndseed of .spiceinit takes hold
+    lines = [f"* dibso char mismatch {device} w={width_um:g} l={length_um:g} pairs={pairs}",
+             f".options seed={seed}", sim.library("tt", mismatch=True), ".temp 27", source, "Vg g s 0",
+             f"Vd d s {vds:g}"]
+    ammeters = []
+    for pair in range(pairs):
+        for side in "ab":
+            name = f"{side}{pair}"
+            lines.append(f"V{name} d d{name} 0")
+            lines.append(sim.instance(name, f"d{name}", "g", "s", "s", device, width_um, length_um))
+            ammeters.append(f"i(V{name})")
+    lines += [".control", f"dc Vg 0 {sign * sim.supply_v:g} {sign * SWEEP_STEP_V:g}",
+              "wrdata mismatch.txt " + " ".join(ammeters), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _gm_over_id(vgs: list[float], current: list[float]) -> list[float]:
+    logs = [math.log(max(value, 1e-30)) for value in current]
+    result = []
+    for index in range(len(vgs)):
+        low, high = max(index - 1, 0), min(index + 1, len(vgs) - 1)
+        result.append((logs[high] - logs[low]) / (vgs[high] - vgs[low]))
+    return result
+
+
+def draws(vgs: list[float], currents: list[list[float]]) -> tuple[list, float, float]:
+    """Per-pair dVT and dbeta/beta from the swept currents of the devices a0, b0, a1, b1 ..."""
+    vgs = [abs(value) for value in vgs]
+    currents = [[abs(value) for value in column] for column in currents]
+    mean = [math.exp(sum(math.log(max(column[index], 1e-30)) for column in currents) / len(currents))
+            for index in range(len(vgs))]
+    gm_id = _gm_over_id(vgs, mean)
+
+    # weak point: where gm/ID has fallen to 85% of its peak on the way up
+    peak = max(range(len(vgs)), key=lambda index: gm_id[index])
+    weak = next((index for index in range(peak, len(vgs)) if gm_id[index] < 0.85 * gm_id[peak]), None)
+    strong = next((index for index in range(peak, len(vgs)) if gm_id[index] < STRONG_GM_ID), None)
+    if weak is None or strong is None or strong <= weak:
+        raise SimulationError("the sweep reaches no separate weak- and strong-inversion points")
+    weak_current = math.log(mean[weak])
+
+    result = []
+    for pair in range(len(currents) // 2):
+        first, second = currents[2 * pair], currents[2 * pair + 1]
+        vgs_first = interpolate([math.log(max(value, 1e-30)) for value in first], vgs, weak_current)
+        vgs_second = interpolate([math.log(max(value, 1e-30)) for value in second], vgs, weak_current)
+        ratio = (first[strong] - second[strong]) / ((first[strong] + second[strong]) / 2)
+        result.append(solve_pair(vgs_first - vgs_second, ratio, gm_id[weak], gm_id[strong]))
+    return result, gm_id[weak], gm_id[strong]
+
+
+def mismatch(sim: Simulator, device: str, width_um: float, length_um: float, pairs: int, seed: int,
+             folder: Path) -> MismatchRow:
+    run_ngspice(mismatch_deck(sim, device, width_um, length_um, pairs, seed), folder, sim, seed)
+    data = read_wrdata(folder / "mismatch.txt", 2 * pairs)
+    samples, weak, strong = draws(data[0], data[1:])
+    sigma_dvt = sigma([draw.dvt_v for draw in samples]) * 1e3
+    sigma_dbeta = sigma([draw.dbeta for draw in samples]) * 100
+    area = math.sqrt(width_um * length_um)
+    return MismatchRow(width_um, length_um, pairs, seed, weak, strong, sigma_dvt, sigma_dbeta,
+                       sigma_dvt * area, sigma_dbeta * area, 0.0, 0.0)
+
+
+def mismatch_seed(device: str, width_um: float, length_um: float) -> int:
+    """Seed fixed by device and size alone, so a rerun of one size draws the same samples."""
+    return 1 + zlib.crc32(f"{device} {width_um:g} {length_um:g}".encode()) % 1_000_000
+
+
+def fit(rows: list[MismatchRow]) -> tuple[PelgromFit, list[MismatchRow]]:
+    avt, avt_residuals = fit_area_law([(row.width_um, row.length_um, row.sigma_dvt_mv) for row in rows])
+    abeta, abeta_residuals = fit_area_law([(row.width_um, row.length_um, row.sigma_dbeta_pct) for row in rows])
+    fitted = [MismatchRow(**{**row.__dict__, "avt_residual_pct": avt_residual, "abeta_residual_pct": abeta_residual})
+              for row, avt_residual, abeta_residual in zip(rows, avt_residuals, abeta_residuals)]
+    worst = max(avt_residuals, key=abs)
+    return PelgromFit(avt, abeta, len(rows), worst), fitted
+
+
+def characterise(kit_name: str, device: str, lengths: list[float], output: Path, work: Path,
+                 jobs: int, pairs: int = MISMATCH_PAIRS, widths: tuple[float, ...] = MISMATCH_WIDTHS_UM,
+                 sweep_width_um: float = 1.0, command: str = "", mismatch_run: bool = True) -> dict[str, Path]:
+    sim = simulator(kit_name)
+    if device not in sim.devices:
+        raise DataError(f"unknown device {device!r} on {kit_name}; the devices are {', '.join(sim.devices)}")
+    if not lengths:
+        raise DataError("no length to characterise")
+    corner_list = corners(sim)
+    tasks = [("sweep", corner, length, sweep_width_um) for corner in corner_list for length in lengths]
+    if mismatch_run:
+        tasks += [("mismatch", None, length, width) for length in lengths for width in widths]
+
+    started = time.monotonic()
+    done = 0
+
+    def run(task):
+        kind, corner, length, width = task
+        tag = f"{kind}_{corner['name'] if corner else 'tt'}_w{width:g}_l{length:g}"
+        folder = work / kit_name / device / tag
+        if folder.exists():
+            shutil.rmtree(folder)
+        begin = time.monotonic()
+        if kind == "sweep":
+            result = sweep(sim, device, corner, width, length, folder)
+        else:
+            result = mismatch(sim, device, width, length, pairs, seed=mismatch_seed(device, width, length), folder=folder)
+        return task, tag, result, time.monotonic() - begin
+
+    sweeps, mismatches, spent = [], [], {"sweep": 0.0, "mismatch": 0.0}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for task, tag, result, seconds in pool.map(run, tasks):
+            done += 1
+            spent[task[0]] += seconds
+            print(f"[{done}/{len(tasks)}] {tag} in {seconds:.1f} s", file=sys.stderr)
+            if task[0] == "sweep":
+                sweeps.extend(result)
+            else:
+                mismatches.append(result)
+
+    written = {}
+    folder = output / sim.short
+    written["sweep"] = folder / f"{device}_sweep.tsv"
+    write_table(written["sweep"], command, sweeps)
+    if mismatch_run:
+        pelgrom, fitted = fit(mismatches)
+        written["mismatch"] = folder / f"{device}_mismatch.tsv"
+        written["pelgrom"] = folder / f"{device}_pelgrom.tsv"
+        write_table(written["mismatch"], command, fitted)
+        write_table(written["pelgrom"], command, [pelgrom])
+    for name, path in written.items():
+        print(f"wrote {path}")
+    print(f"sweeps {spent['sweep']:.1f} s, mismatch {spent['mismatch']:.1f} s of ngspice, "
+          f"{time.monotonic() - started:.1f} s in all on {jobs} jobs")
+    return written
+
+
+# the tables print six significant digits
+HOLD_TOLERANCE = 1e-4
+
+
+def compare_rows(committed: list, fresh: list, keys: tuple[str, ...], ignored: tuple[str, ...] = ()) -> list[str]:
+    """Differences of the fresh rows from the committed rows with the same keys."""
+    index = {tuple(getattr(row, key) for key in keys): row for row in committed}
+    differences = []
+    for row in fresh:
+        key = tuple(getattr(row, name) for name in keys)
+        if key not in index:
+            differences.append(f"{dict(zip(keys, key))}: no committed row")
+            continue
+        old = index[key]
+        for name, value in row.__dict__.items():
+            if name in keys or name in ignored:
+                continue
+            before = getattr(old, name)
+            if isinstance(value, float):
+                scale = max(abs(value), abs(before), 1e-30)
+                if abs(value - before) > HOLD_TOLERANCE * scale:
+                    differences.append(f"{dict(zip(keys, key))}: {name} {value:.6g}, committed {before:.6g}")
+            elif value != before:
+                differences.append(f"{dict(zip(keys, key))}: {name} {value}, committed {before}")
+    return differences
+
+
+def hold_to_committed(written: dict[str, Path], committed: Path) -> list[str]:
+    """Compare freshly written tables with the committed ones of the same names."""
+    differences = []
+    for kind, path in written.items():
+        if kind == "pelgrom":
+            continue
+        row_type, keys, ignored = ((SweepRow, ("corner", "length_um", "vgs_v"), ()) if kind == "sweep" else
+                                   (MismatchRow, ("width_um", "length_um"), ("avt_residual_pct", "abeta_residual_pct")))
+        _, old = read_table(committed / path.parent.name / path.name, row_type)
+        _, new = read_table(path, row_type)
+        found = compare_rows(old, new, keys, ignored)
+        print(f"{path.name}: {len(new)} rows held to the committed table, {len(found)} differ")
+        differences += [f"{path.name}: {line}" for line in found]
+    return differences

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
     make signoff      # install, build the cells from source and sign them off
     make test         # install and run the tests
 
-`make build` alone writes the netlists and layouts to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells.
+`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). `make build` alone writes the netlists and layouts to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells.
 
 ## Tools needed
 
@@ -20,6 +20,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | Python 3.11 with pip | the package and its tests |
 | KLayout (`klayout`) | the layouts under `klayout -zz`, with the kit's SG13_dev PCells on ihp-sg13g2 and the project's own primitives on sky130A |
 | the ihp-sg13g2 and sky130A PDKs under `PDK_ROOT` | device models, PCells and rule decks |
+| ngspice | the device characterisation |
 | `signoff` | DRC, LVS, extraction and the specification rows |
 | GNU make | the GDS and the sign-off run |
 
@@ -31,7 +32,8 @@ Two commands do all set-up on a fresh machine, from the repository root:
 
 | Path | Contents |
 | --- | --- |
-| dibso/ | the package: units and dataclasses, kits, cell plans, placement, netlist writer, layout code |
+| dibso/ | the package: units and dataclasses, kits, cell plans, placement, netlist writer, layout code, characterisation, checks |
+| data/ | device tables and Pelgrom fits, each with the command that made it in its first line |
 | designs/ | committed sizings and the netlists written from them |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests with their own cases (tests/cases) |

@@ -1,0 +1,12 @@
+# dibso char run times
+
+Each device was characterised with the command in the first line of its tables, with `--jobs 6` on the 8-core development machine while other work shared it, so the wall times are indicative only.
+
+| Device | Command | ngspice time, sweeps | ngspice time, mismatch | Wall time |
+| --- | --- | --- | --- | --- |
+| sg13_lv_nmos | `dibso char --kit ihp-sg13g2 --device sg13_lv_nmos --L 0.13,0.25,0.5,1,2,4 --jobs 6` | 4.7 s | 84.6 s | 16.36 s |
+| sg13_lv_pmos | `dibso char --kit ihp-sg13g2 --device sg13_lv_pmos --L 0.13,0.25,0.5,1,2,4 --jobs 6` | 4.7 s | 94.8 s | 17.80 s |
+| nfet_01v8 | `dibso char --kit sky130 --device nfet_01v8 --L 0.15,0.25,0.5,1,2,4 --jobs 6` | 195.3 s | 417.5 s | 111.39 s |
+| pfet_01v8 | `dibso char --kit sky130 --device pfet_01v8 --L 0.15,0.25,0.5,1,2,4 --jobs 6` | 182.1 s | 383.7 s | 99.36 s |
+
+A sky130A run spends about 4 s loading the models, an ihp-sg13g2 run about 0.1 s, so the sky130A devices take six to seven times as long.
