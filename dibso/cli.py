@@ -46,7 +46,7 @@ def main(argv: list[str] | None = None) -> int:
     char_parser.add_argument("--kit", required=True)
     char_parser.add_argument("--device", required=True)
     char_parser.add_argument("--L", dest="lengths", required=True, help="lengths in um, comma separated")
-    char_parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    char_parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     char_parser.add_argument("--pairs", type=int, default=400, help="device pairs per mismatch size")
     char_parser.add_argument("--out", type=Path, default=ROOT / "data")
     char_parser.add_argument("--work", type=Path, default=ROOT / "build" / "char")
