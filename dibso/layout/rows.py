@@ -146,6 +146,18 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
     return ring
 
 
+def ring_cuts(shapes: db.Shapes, inner: db.Box, outer: db.Box, size: int, space: int) -> None:
+    """Square cuts centred along a ring between `inner` and `outer`, the corners held by the top and bottom rows."""
+    pitch = size + space
+    offset = (inner.left - outer.left - size) // 2
+    for y in (outer.bottom + offset, inner.top + offset):
+        for x in range(outer.left + offset, outer.right - offset - size + 1, pitch):
+            shapes.insert(db.Box(x, y, x + size, y + size))
+    for x in (outer.left + offset, inner.right + offset):
+        for y in range(outer.bottom + offset + pitch, inner.top + offset - pitch + 1, pitch):
+            shapes.insert(db.Box(x, y, x + size, y + size))
+
+
 def _nets(row: list[Slot], terminals: tuple[str, ...]) -> list[str]:
     nets = []
     for slot in row:

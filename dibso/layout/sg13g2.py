@@ -2,7 +2,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from .rows import Finger
+from .rows import Finger, ring_cuts
 
 DBU_UM = 0.001
 
@@ -108,21 +108,10 @@ class Primitives:
         metal = db.Region(outer.enlarged(-metal_margin, -metal_margin)) - db.Region(
             inner.enlarged(metal_margin, metal_margin))
         cell.shapes(self.index["metal1"]).insert(metal)
-        self._ring_contacts(cell, inner, outer)
+        ring_cuts(cell.shapes(self.index["cont"]), inner, outer, CONTACT, CONTACT_SPACE)
         if polarity == "n":
             psd = db.Region(outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE)) - db.Region(
                 inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE))
             cell.shapes(self.index["psd"]).insert(psd)
         else:
             cell.shapes(self.index["nwell"]).insert(outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
-
-    def _ring_contacts(self, cell: db.Cell, inner: db.Box, outer: db.Box) -> None:
-        pitch = CONTACT + CONTACT_SPACE
-        offset = (TAP_WIDTH - CONTACT) // 2
-        shapes = cell.shapes(self.index["cont"])
-        for y in (outer.bottom + offset, inner.top + offset):
-            for x in range(outer.left + offset, outer.right - offset - CONTACT + 1, pitch):
-                shapes.insert(db.Box(x, y, x + CONTACT, y + CONTACT))
-        for x in (outer.left + offset, inner.right + offset):
-            for y in range(outer.bottom + offset + pitch, inner.top + offset - pitch + 1, pitch):
-                shapes.insert(db.Box(x, y, x + CONTACT, y + CONTACT))

@@ -3,7 +3,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from ..kits import SKY130
-from .rows import Finger
+from .rows import Finger, ring_cuts
 
 DBU_UM = 0.001
 GRID = round(SKY130.grid_um / DBU_UM)
@@ -152,8 +152,8 @@ class Primitives:
         metal = db.Region(outer.enlarged(-margin, -margin)) - db.Region(inner.enlarged(margin, margin))
         self._insert(cell, "li1", metal)
         self._insert(cell, "met1", metal)
-        self._cuts(cell, "licon", inner, outer, LICON, LICON_SPACE)
-        self._cuts(cell, "mcon", inner, outer, MCON, MCON_SPACE)
+        ring_cuts(cell.shapes(self.index["licon"]), inner, outer, LICON, LICON_SPACE)
+        ring_cuts(cell.shapes(self.index["mcon"]), inner, outer, MCON, MCON_SPACE)
         implant = db.Region(outer.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE)) - db.Region(
             inner.enlarged(-IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE))
         if polarity == "n":
@@ -161,14 +161,3 @@ class Primitives:
         else:
             self._insert(cell, "nsdm", implant)
             self._insert(cell, "nwell", outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
-
-    def _cuts(self, cell: db.Cell, layer: str, inner: db.Box, outer: db.Box, size: int, space: int) -> None:
-        pitch = size + space
-        offset = (TAP_WIDTH - size) // 2
-        shapes = cell.shapes(self.index[layer])
-        for y in (outer.bottom + offset, inner.top + offset):
-            for x in range(outer.left + offset, outer.right - offset - size + 1, pitch):
-                shapes.insert(db.Box(x, y, x + size, y + size))
-        for x in (outer.left + offset, inner.right + offset):
-            for y in range(outer.bottom + offset + pitch, inner.top + offset - pitch + 1, pitch):
-                shapes.insert(db.Box(x, y, x + size, y + size))
