@@ -1,6 +1,6 @@
 # First-cut sizing on ihp-sg13g2
 
-The sizes in designs/comparator/sg13g2.json come from the hand equations of the comparator plan (sections Hysteresis and Offset) with assumed operating points, because the characterisation tables and `dibso size` do not exist yet. No simulation has tested these numbers. `dibso size` replaces the file once it exists.
+The sizes in designs/comparator/sg13g2.json come from the hand equations of the comparator plan (sections Hysteresis and Offset) with assumed operating points. They were made before the device tables existed, and `dibso size` does not exist yet. No simulation has tested these numbers. `dibso size` replaces the file once it exists.
 
 ## Assumptions
 
@@ -11,7 +11,7 @@ The sizes in designs/comparator/sg13g2.json come from the hand equations of the 
 | gm/ID of the decision devices | 15 /V | moderate inversion at about 0.5 uA per square |
 | A_VT of a pair | 5.5 mV um (sg13_lv_nmos), 3.1 mV um (sg13_lv_pmos) | sqrt(2) times the kit's per-device values, 3.9 and 2.2 mV um |
 
-Beta mismatch and the kit's absolute width and length deviations are left out until the Pelgrom fit exists.
+Beta mismatch and the kit's absolute width and length deviations are left out of this first cut. The device tables now hold them at each finger size (see Device characterisation).
 
 ## Hysteresis
 

@@ -1,6 +1,6 @@
 # First-cut sizing on sky130A
 
-The sizes in designs/comparator/sky130.json come from the hand equations of the comparator plan (sections Hysteresis and Offset) with assumed operating points, because the characterisation tables and `dibso size` do not exist yet. No simulation has tested these numbers. `dibso size` replaces the file once it exists.
+The sizes in designs/comparator/sky130.json come from the hand equations of the comparator plan (sections Hysteresis and Offset) with assumed operating points. They were made before the device tables existed, and `dibso size` does not exist yet. No simulation has tested these numbers. `dibso size` replaces the file once it exists.
 
 ## Assumptions
 
@@ -12,7 +12,7 @@ The sizes in designs/comparator/sky130.json come from the hand equations of the 
 | gm/ID of the decision devices | 18 /V | moderate inversion at about 0.5 uA per square |
 | A_VT of a pair | 4.75 mV um (nfet_01v8), 8.28 mV um (pfet_01v8) | sqrt(2) times the kit's per-device values, 3.356 and 5.856 mV um |
 
-The kit multiplies the nfet_01v8 mismatch of each instance by geometry factors that grow at narrow width and short length (1.13 at W = 2 um and L = 2 um). They are left out here, so the NMOS figures below are optimistic by about that factor until the Pelgrom fit exists. Neither device has a beta mismatch term in the kit.
+The kit multiplies the nfet_01v8 mismatch of each instance by geometry factors that grow at narrow width and short length (1.13 at W = 2 um and L = 2 um). They are left out here, so the NMOS figures below are optimistic by about that factor. The device tables now hold the measured values at each finger size (see Device characterisation). Neither device has a beta mismatch term in the kit.
 
 ## Headroom
 
