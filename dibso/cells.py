@@ -17,14 +17,52 @@ class Terminals:
 
 
 @dataclass(frozen=True)
+class ResistorTerminals:
+    name: str
+    first: str
+    second: str
+    body: str
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    first: str
+    second: str
+    body: str
+    size: DeviceSize
+
+    def segment_nets(self) -> list[tuple[str, str]]:
+        """End nets of each series segment, first to second."""
+        inner = [f"{self.name}_{segment}" for segment in range(1, self.size.fingers)]
+        nets = [self.first, *inner, self.second]
+        return list(zip(nets, nets[1:]))
+
+
+# rail and polarity describe the drawn rows, so cells without layout leave them empty
+@dataclass(frozen=True)
 class CellPlan:
     name: str
     ports: tuple[str, ...]
-    rail: str
-    polarity: str
-    terminals: tuple[Terminals, ...]
-    groups: tuple[tuple[str, ...], ...]
-    pairs: tuple[tuple[str, str], ...]
+    terminals: tuple[Terminals, ...] = ()
+    rail: str = ""
+    polarity: str = ""
+    groups: tuple[tuple[str, ...], ...] = ()
+    pairs: tuple[tuple[str, str], ...] = ()
+    resistors: tuple[ResistorTerminals, ...] = ()
+    instances: tuple[Instance, ...] = ()
+    drawn: bool = False
+
+    @property
+    def sized(self) -> bool:
+        return bool(self.terminals or self.resistors)
 
 
 def _n(name, drain, gate, source):
@@ -33,6 +71,10 @@ def _n(name, drain, gate, source):
 
 def _p(name, drain, gate, source):
     return Terminals(name, "p", drain, gate, source, "VDD")
+
+
+def _x(name, cell, *nets):
+    return Instance(name, cell, nets)
 
 
 # matched groups are drawn as common-centroid rows, one group above the next;
@@ -50,6 +92,7 @@ CELL_PLANS = {
         ),
         groups=(("MTAIL",), ("M1N", "M2N")),
         pairs=(("M1N", "M2N"),),
+        drawn=True,
     ),
     "cmp_pair_p": CellPlan(
         name="cmp_pair_p",
@@ -63,6 +106,7 @@ CELL_PLANS = {
         ),
         groups=(("MTAIL",), ("M1P", "M2P")),
         pairs=(("M1P", "M2P"),),
+        drawn=True,
     ),
     "cmp_latch": CellPlan(
         name="cmp_latch",
@@ -77,8 +121,68 @@ CELL_PLANS = {
         ),
         groups=(("M10", "M12", "M11", "M13"),),
         pairs=(("M10", "M13"), ("M11", "M12"), ("M10", "M12"), ("M13", "M11")),
+        drawn=True,
+    ),
+    # beta multiplier (MP1, MP2, MN1, MN2, R1), VBN branch (MP3, MN3) and start-up (MS1 to MS4)
+    "cmp_bias": CellPlan(
+        name="cmp_bias",
+        ports=("VBN", "VBP", "VDD", "VSS"),
+        terminals=(
+            _p("MP1", "VBP", "VBP", "VDD"),
+            _p("MP2", "NG", "VBP", "VDD"),
+            _n("MN1", "NG", "NG", "VSS"),
+            _n("MN2", "VBP", "NG", "NR"),
+            _p("MP3", "VBN", "VBP", "VDD"),
+            _n("MN3", "VBN", "VBN", "VSS"),
+            _p("MS1", "SA", "SA", "VDD"),
+            _p("MS2", "SX", "VBN", "SA"),
+            _n("MS3", "SX", "NG", "VSS"),
+            _n("MS4", "VBP", "SX", "NG"),
+        ),
+        resistors=(ResistorTerminals("R1", "NR", "VSS", "VSS"),),
+    ),
+    "cmp_mirror": CellPlan(
+        name="cmp_mirror",
+        ports=("DN1", "DN2", "OP", "ON", "VDD"),
+        terminals=(
+            _p("M3", "DN1", "DN1", "VDD"),
+            _p("M4", "DN2", "DN2", "VDD"),
+            _p("M5", "OP", "DN1", "VDD"),
+            _p("M6", "ON", "DN2", "VDD"),
+        ),
+    ),
+    # self-biased amplifier (MB1 to MB5), gain stage (MB6, MB7) and output inverter (MB8, MB9)
+    "cmp_buffer": CellPlan(
+        name="cmp_buffer",
+        ports=("OP", "ON", "OUT", "VDD", "VSS"),
+        terminals=(
+            _p("MB1", "TB", "VB", "VDD"),
+            _p("MB2", "VB", "OP", "TB"),
+            _p("MB3", "Y", "ON", "TB"),
+            _n("MB4", "VB", "VB", "VSS"),
+            _n("MB5", "Y", "VB", "VSS"),
+            _p("MB6", "Z", "VB", "VDD"),
+            _n("MB7", "Z", "Y", "VSS"),
+            _p("MB8", "OUT", "Z", "VDD"),
+            _n("MB9", "OUT", "Z", "VSS"),
+        ),
+    ),
+    # DP2 joins OP and DP1 joins ON, so a rising INP raises the current into OP from both pairs
+    "comparator": CellPlan(
+        name="comparator",
+        ports=("VDD", "VSS", "INP", "INN", "OUT"),
+        instances=(
+            _x("Xbias", "cmp_bias", "VBN", "VBP", "VDD", "VSS"),
+            _x("Xpair_n", "cmp_pair_n", "INP", "INN", "DN1", "DN2", "VBN", "VSS"),
+            _x("Xpair_p", "cmp_pair_p", "INP", "INN", "ON", "OP", "VBP", "VDD"),
+            _x("Xmirror", "cmp_mirror", "DN1", "DN2", "OP", "ON", "VDD"),
+            _x("Xlatch", "cmp_latch", "OP", "ON", "VSS"),
+            _x("Xbuffer", "cmp_buffer", "OP", "ON", "OUT", "VDD", "VSS"),
+        ),
     ),
 }
+
+DRAWN_CELLS = tuple(name for name, plan in CELL_PLANS.items() if plan.drawn)
 
 ROWS_PER_GROUP = 2
 
@@ -90,24 +194,34 @@ def cell_plan(name: str) -> CellPlan:
         raise DataError(f"unknown cell {name!r}; the cells are {', '.join(CELL_PLANS)}") from None
 
 
-def cell_devices(name: str, sizing: Sizing, kit: Kit) -> list[Device]:
-    """Devices of one cell with their sizes, checked against the kit and the placement."""
+def _cell_sizes(name: str, sizing: Sizing, kit: Kit) -> dict[str, DeviceSize]:
     plan = cell_plan(name)
     if sizing.kit != kit.name:
         raise DataError(f"{sizing.source}: kit is {sizing.kit!r}, not {kit.name!r}")
+    if not plan.sized:
+        if name in sizing.cells and sizing.cells[name].devices:
+            raise DataError(f"{sizing.source}: cells.{name} holds devices, but {name} has none of its own")
+        return {}
     if name not in sizing.cells:
         raise DataError(f"{sizing.source}: cells.{name} is missing")
     sizes = sizing.cells[name].devices
-    expected = {terminals.name for terminals in plan.terminals}
+    expected = {terminals.name for terminals in plan.terminals} | {resistor.name for resistor in plan.resistors}
     for extra in sorted(sizes.keys() - expected):
         raise DataError(f"{sizing.source}: cells.{name}.{extra} is not a device of {name}")
+    for device in [*plan.terminals, *plan.resistors]:
+        if device.name not in sizes:
+            raise DataError(f"{sizing.source}: cells.{name}.{device.name} is missing")
+    return sizes
+
+
+def cell_devices(name: str, sizing: Sizing, kit: Kit) -> list[Device]:
+    """Transistors of one cell with their sizes, checked against the kit and the placement."""
+    plan = cell_plan(name)
+    sizes = _cell_sizes(name, sizing, kit)
     devices = []
     for terminals in plan.terminals:
-        where = f"{sizing.source}: cells.{name}.{terminals.name}"
-        if terminals.name not in sizes:
-            raise DataError(f"{where} is missing")
         size = sizes[terminals.name]
-        _check_size(size, kit, where)
+        _check_size(size, kit, f"{sizing.source}: cells.{name}.{terminals.name}")
         devices.append(Device(terminals.name, terminals.polarity, terminals.drain,
                               terminals.gate, terminals.source, terminals.bulk, size))
     for group in plan.groups:
@@ -123,6 +237,41 @@ def cell_devices(name: str, sizing: Sizing, kit: Kit) -> list[Device]:
             raise DataError(f"{sizing.source}: cells.{name}: devices {', '.join(group)} share rows "
                             f"and must have one length")
     return devices
+
+
+def cell_resistors(name: str, sizing: Sizing, kit: Kit) -> list[Resistor]:
+    """Resistors of one cell, each with its series segments counted as fingers."""
+    plan = cell_plan(name)
+    sizes = _cell_sizes(name, sizing, kit)
+    if plan.resistors and kit.bias_resistor is None:
+        raise DataError(f"kit {kit.name} names no bias resistor")
+    resistors = []
+    for terminals in plan.resistors:
+        size = sizes[terminals.name]
+        where = f"{sizing.source}: cells.{name}.{terminals.name}"
+        model = kit.bias_resistor
+        if model.widths_um and not any(abs(size.width_um - width) < 1e-9 for width in model.widths_um):
+            widths = ", ".join(f"{width:g}" for width in model.widths_um)
+            raise DataError(f"{where}.width_um: {size.width_um} is not a width of {model.model} ({widths})")
+        if model.min_width_um is not None and size.width_um < model.min_width_um:
+            raise DataError(f"{where}.width_um: {size.width_um} is below the {model.model} minimum "
+                            f"{model.min_width_um}")
+        for field, value in (("width_um", size.width_um), ("length_um", size.length_um)):
+            if not on_grid(value, kit):
+                raise DataError(f"{where}.{field}: {value} is off the {kit.grid_um} um grid")
+        resistors.append(Resistor(terminals.name, terminals.first, terminals.second, terminals.body, size))
+    return resistors
+
+
+def cell_instances(name: str) -> list[Instance]:
+    """Cell instances of a top cell, each checked against the ports of the cell it places."""
+    plan = cell_plan(name)
+    for instance in plan.instances:
+        placed = cell_plan(instance.cell)
+        if len(instance.nets) != len(placed.ports):
+            raise DataError(f"{name}.{instance.name}: {len(instance.nets)} nets for the "
+                            f"{len(placed.ports)} ports of {instance.cell}")
+    return list(plan.instances)
 
 
 def _check_size(size: DeviceSize, kit: Kit, where: str) -> None:

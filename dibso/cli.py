@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .cells import CELL_PLANS
+from .cells import CELL_PLANS, DRAWN_CELLS
 from .kits import KitError, kit_named
 from .netlist import cell_netlist
 from .units import DataError, read_sizing
@@ -26,8 +26,10 @@ def build(kit_name: str, output: Path, sizing_path: str | None, cells: list[str]
         path = output / f"{cell}.spice"
         path.write_text(text)
         print(f"wrote {path}")
-    if gds:
-        targets = [str(output / f"{cell}.gds") for cell in cells]
+    # cells without a layout yet get their netlist only
+    drawn = [cell for cell in cells if cell in DRAWN_CELLS]
+    if gds and drawn:
+        targets = [str(output / f"{cell}.gds") for cell in drawn]
         command = ["make", "-f", str(ROOT / "Makefile"), f"KIT={kit.name}",
                    f"SIZING={os.path.abspath(sizing_path)}", *targets]
         subprocess.run(command, check=True)
@@ -36,7 +38,7 @@ def build(kit_name: str, output: Path, sizing_path: str | None, cells: list[str]
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="dibso")
     commands = parser.add_subparsers(dest="command", required=True)
-    build_parser = commands.add_parser("build", help="write the netlists and draw the layouts of the cells")
+    build_parser = commands.add_parser("build", help="write the netlists of the cells and draw the drawn ones")
     build_parser.add_argument("output", type=Path)
     build_parser.add_argument("--kit", required=True)
     build_parser.add_argument("--sizing")

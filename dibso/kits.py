@@ -15,8 +15,27 @@ class PolyResistor:
     sheet_ohm: float
     sheet_low_ohm: float
     sheet_high_ohm: float
+    # body temperature coefficients of the kit's model, about tnom_c
+    tc1_per_k: float = 0.0
+    tc2_per_k2: float = 0.0
+    tnom_c: float = 27.0
     # widths of the kit's fixed-width variants (model_0p35 and so on)
     widths_um: tuple[float, ...] = ()
+    min_width_um: float | None = None
+    # the model's third terminal, tied to the substrate
+    body: bool = True
+
+    def temperature_factor(self, temp_c: float) -> float:
+        step = temp_c - self.tnom_c
+        return 1.0 + self.tc1_per_k * step + self.tc2_per_k2 * step * step
+
+
+def reference_spread(resistor: PolyResistor, cold_c: float = -40.0, hot_c: float = 125.0) -> float:
+    """Ratio of n U_T ln K / R at fast and hot to slow and cold, high resistance cold and low hot."""
+    kelvin = 273.15
+    cold = resistor.sheet_high_ohm * resistor.temperature_factor(cold_c)
+    hot = resistor.sheet_low_ohm * resistor.temperature_factor(hot_c)
+    return (hot_c + kelvin) / (cold_c + kelvin) * cold / hot
 
 
 @dataclass(frozen=True)
@@ -33,8 +52,13 @@ class Kit:
     # unit suffix of w and l in netlists; empty where the kit's models scale by 1e-6 themselves
     size_suffix: str = "u"
     resistors: tuple[PolyResistor, ...] = ()
+    bias_resistor_model: str = ""
     layers: Mapping[str, tuple[int, int]] = field(default_factory=dict)
     rules_um: Mapping[str, float] = field(default_factory=dict)
+
+    @property
+    def bias_resistor(self) -> PolyResistor | None:
+        return next((resistor for resistor in self.resistors if resistor.model == self.bias_resistor_model), None)
 
 
 SG13G2 = Kit(
@@ -47,6 +71,13 @@ SG13G2 = Kit(
     min_width_um=0.15,
     min_length_um=0.13,
     finger_parameter="ng",
+    # sheet resistance at res_typ, res_bcs and res_wcs
+    resistors=(
+        PolyResistor("rsil", 7.0, 6.02, 7.98, tc1_per_k=3100e-6, tc2_per_k2=0.3e-6, min_width_um=0.5),
+        PolyResistor("rppd", 260.0, 234.0, 286.0, tc1_per_k=170e-6, tc2_per_k2=0.4e-6, min_width_um=0.5),
+        PolyResistor("rhigh", 1360.0, 1020.0, 1700.0, tc1_per_k=-2300e-6, tc2_per_k2=2.1e-6, min_width_um=0.5),
+    ),
+    bias_resistor_model="rppd",
 )
 
 FIXED_RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -64,10 +95,15 @@ SKY130 = Kit(
     size_suffix="",
     # sheet resistance at the nominal, low and high resistor corners
     resistors=(
-        PolyResistor("sky130_fd_pr__res_generic_po", 48.2, 42.1, 55.6),
-        PolyResistor("sky130_fd_pr__res_high_po", 325.0, 277.0, 370.0, FIXED_RESISTOR_WIDTHS_UM),
-        PolyResistor("sky130_fd_pr__res_xhigh_po", 2000.0, 1700.0, 2300.0, FIXED_RESISTOR_WIDTHS_UM),
+        PolyResistor("sky130_fd_pr__res_generic_po", 48.2, 42.1, 55.6, tc1_per_k=891.6e-6, tc2_per_k2=0.8443e-6,
+                     body=False),
+        PolyResistor("sky130_fd_pr__res_high_po", 325.0, 277.0, 370.0, tc1_per_k=514e-6, tc2_per_k2=1.22e-6,
+                     tnom_c=30.0, widths_um=FIXED_RESISTOR_WIDTHS_UM),
+        # the body coefficient of res_xhigh_po falls with the sheet resistance, here at 2000 ohm
+        PolyResistor("sky130_fd_pr__res_xhigh_po", 2000.0, 1700.0, 2300.0, tc1_per_k=-2470e-6, tc2_per_k2=2.7e-6,
+                     tnom_c=25.0, widths_um=FIXED_RESISTOR_WIDTHS_UM),
     ),
+    bias_resistor_model="sky130_fd_pr__res_high_po",
     # layers and periphery rules of the project's own primitives
     layers=MappingProxyType({
         "nwell": (64, 20),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from dibso.cells import CELL_PLANS
+from dibso.cells import CELL_PLANS, DRAWN_CELLS
 from dibso.kits import SKY130
 from dibso.units import read_sizing
 
@@ -56,7 +56,7 @@ def drawn(root, each_kit, tmp_path_factory):
     assert not tools_missing(), f"layout cannot be drawn without {', '.join(tools_missing())}"
     kit, short_name, sizing_path = each_kit
     folder = tmp_path_factory.mktemp(f"layout_{short_name}")
-    targets = {cell: folder / f"{cell}.gds" for cell in CELL_PLANS}
+    targets = {cell: folder / f"{cell}.gds" for cell in DRAWN_CELLS}
     result = make_gds(root, kit.name, sizing_path, targets.values())
     assert result.returncode == 0, result.stderr
     return read_sizing(sizing_path), {cell: gds_facts(path, FACT_LAYERS[kit.name]) for cell, path in targets.items()}
@@ -66,13 +66,13 @@ def test_drawing_tools_present():
     assert not tools_missing()
 
 
-@pytest.mark.parametrize("cell", CELL_PLANS)
+@pytest.mark.parametrize("cell", DRAWN_CELLS)
 def test_one_top_cell(drawn, cell):
     _, facts = drawn
     assert facts[cell]["top_cells"] == [cell]
 
 
-@pytest.mark.parametrize("cell", CELL_PLANS)
+@pytest.mark.parametrize("cell", DRAWN_CELLS)
 def test_every_port_has_one_label_on_the_trunk_metal(drawn, cell):
     _, facts = drawn
     labels = facts[cell]["labels"]
@@ -81,7 +81,7 @@ def test_every_port_has_one_label_on_the_trunk_metal(drawn, cell):
 
 
 # each group has two rows and each row a dummy finger at both ends
-@pytest.mark.parametrize("cell", CELL_PLANS)
+@pytest.mark.parametrize("cell", DRAWN_CELLS)
 def test_gate_count_includes_dummies(drawn, cell):
     sizing, facts = drawn
     fingers = sum(size.fingers for size in sizing.cells[cell].devices.values())

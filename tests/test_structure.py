@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dibso.cells import CELL_PLANS
+from dibso.cells import CELL_PLANS, DRAWN_CELLS
 from dibso.checks.structure import (Finger, SchematicDevice, StructureError, _centroid, _rows, _same,
                                     _terminals_match, main, read_schematic)
 from dibso.kits import kit_named
@@ -80,7 +80,7 @@ def cases(each_kit, tmp_path_factory):
 def test_built_cells_pass(root, builds, each_kit):
     kit, _, _ = each_kit
     built = builds(kit.name)
-    layouts = [str(built / f"{cell}.gds") for cell in CELL_PLANS]
+    layouts = [str(built / f"{cell}.gds") for cell in DRAWN_CELLS]
     result = subprocess.run([sys.executable, "-m", "dibso.checks.structure", "--kit", kit.name,
                              "--netlists", str(built), *layouts],
                             cwd=root, capture_output=True, text=True, timeout=120)
@@ -90,7 +90,7 @@ def test_built_cells_pass(root, builds, each_kit):
     assert not [line for line in lines if line.startswith("FAIL")]
 
     centroid_lines = [line for line in lines if "centroid offset" in line]
-    pairs = [f"{cell} {first}/{second}:" for cell, plan in CELL_PLANS.items() for first, second in plan.pairs]
+    pairs = [f"{cell} {first}/{second}:" for cell in DRAWN_CELLS for first, second in CELL_PLANS[cell].pairs]
     assert len(centroid_lines) == len(pairs)
     for pair in pairs:
         assert sum(line.startswith(pair) for line in centroid_lines) == 1, pair

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..cells import CELL_PLANS
+from ..cells import CELL_PLANS, DRAWN_CELLS
 from ..kits import SKY130, KitError, kit_named
 
 
@@ -243,8 +243,8 @@ def check_cell(gds: Path, schematic_path: Path, kit_name: str) -> CellReport:
     layers = LAYERS[kit.name]
     schematic = read_schematic(schematic_path, {kit.nmos_model: "n", kit.pmos_model: "p"})
     cell = schematic.cell
-    if cell not in CELL_PLANS:
-        raise StructureError(f"{schematic_path}: {cell} is not a central cell")
+    if cell not in DRAWN_CELLS:
+        raise StructureError(f"{schematic_path}: {cell} is not a drawn cell")
     plan = CELL_PLANS[cell]
     layout, top = read_layout(gds)
     if top.name != cell:

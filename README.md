@@ -2,7 +2,7 @@
 
 DIBSO sizes, draws and signs off one continuous-time comparator with hysteresis for supply and power-on-reset monitors beside a bandgap. The comparator is drawn on ihp-sg13g2 (1.2 V) and sky130A (1.8 V). It is a Python 3.11 package with the command `dibso`, layout code in KLayout Python and ngspice benches.
 
-This release holds the central matched cells of the comparator on both kits: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). Their sizes are first cuts by hand calculation in designs/comparator/sg13g2.json and designs/comparator/sky130.json.
+This release holds the central matched cells of the comparator on both kits, drawn and signed off: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). The bias (cmp_bias), the mirror (cmp_mirror), the output buffer (cmp_buffer) and the top cell (comparator) exist as netlists and have been brought up in ngspice, without layout. All sizes are first cuts by hand calculation in designs/comparator/sg13g2.json and designs/comparator/sky130.json.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
     make signoff      # install, build the cells from source and sign them off
     make test         # install and run the tests
 
-`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). `make build` alone writes the netlists and layouts to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells.
+`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). `make build` alone writes the netlists of every cell and the layouts of the drawn cells to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells. `python3 tests/cases/bringup.py --kit KIT --corner tt` runs the comparator schematic in ngspice and prints its currents, trips and delays (see the report Schematic bring-up of the comparator).
 
 ## Tools needed
 
@@ -20,7 +20,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | Python 3.11 with pip | the package and its tests |
 | KLayout (`klayout`) | the layouts under `klayout -zz`, with the kit's SG13_dev PCells on ihp-sg13g2 and the project's own primitives on sky130A |
 | the ihp-sg13g2 and sky130A PDKs under `PDK_ROOT` | device models, PCells and rule decks |
-| ngspice | the device characterisation |
+| ngspice | the device characterisation and the schematic bring-up |
 | `signoff` | DRC, LVS, extraction and the specification rows |
 | GNU make | the GDS and the sign-off run |
 
@@ -37,5 +37,5 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | designs/ | committed sizings and the netlists written from them |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests with their own cases (tests/cases) |
-| doc/ | reference manual, the first-cut sizings and the design review table |
+| doc/ | reference manual, the comparator schematic, the first-cut sizings and the design review table |
 | runs/ | short reports of recorded runs |

@@ -1,0 +1,61 @@
+# Comparator schematic
+
+The top cell comparator places the three central cells with the bias, the mirror and the buffer, one instance each. These four cells exist as netlists only. `dibso build` writes a netlist for every cell and draws the GDS of the central cells alone, and the sign-off configurations list only the drawn cells in their library while the rebuilt check holds every committed netlist to the built one.
+
+## Top cell
+
+| Port | Description |
+| --- | --- |
+| VDD | supply |
+| VSS | ground and substrate |
+| INP | non-inverting input |
+| INN | inverting input |
+| OUT | high when INP is above INN |
+
+| Instance | Cell | Nets, in the order of the cell's ports |
+| --- | --- | --- |
+| Xbias | cmp_bias | VBN VBP VDD VSS |
+| Xpair_n | cmp_pair_n | INP INN DN1 DN2 VBN VSS |
+| Xpair_p | cmp_pair_p | INP INN ON OP VBP VDD |
+| Xmirror | cmp_mirror | DN1 DN2 OP ON VDD |
+| Xlatch | cmp_latch | OP ON VSS |
+| Xbuffer | cmp_buffer | OP ON OUT VDD VSS |
+
+DP1 of the PMOS pair joins ON and DP2 joins OP, and the mirror copies DN1 into OP and DN2 into ON, so i_op = I(M1N) + I(M2P) and i_on = I(M2N) + I(M1P).
+
+## Cells
+
+| Cell | Port | Net |
+| --- | --- | --- |
+| cmp_bias | VBN | gate of the NMOS tail, the diode MN3 |
+| | VBP | gate of the PMOS tail, the diode MP1 |
+| | VDD, VSS | supply and ground |
+| cmp_mirror | DN1, DN2 | the diodes M3 and M4 on the NMOS pair's drains |
+| | OP, ON | drains of M5 and M6 |
+| | VDD | supply and n-well |
+| cmp_buffer | OP, ON | gates of the input pair MB2 and MB3 |
+| | OUT | output inverter |
+| | VDD, VSS | supply and ground |
+
+| Cell | Devices |
+| --- | --- |
+| cmp_bias | MP1, MP2, MN1, MN2 and R1 (beta multiplier), MP3 and MN3 (VBN branch), MS1 to MS4 (start-up) |
+| cmp_mirror | M3 and M4 (diodes), M5 and M6 (outputs) |
+| cmp_buffer | MB1 (tail), MB2 and MB3 (input pair), MB4 and MB5 (load mirror), MB6 and MB7 (gain stage), MB8 and MB9 (inverter) |
+
+The internal nets are NG (gate of MN1 and MN2), NR (top of R1), SA and SX (start-up chain and detector) in cmp_bias, and TB (tail), VB (bias), Y (amplifier output) and Z (gain stage output) in cmp_buffer.
+
+## Resistors
+
+The bias resistor is the kit's poly resistor with the flattest reference over temperature and corner among those with at least 200 ohm per square: rppd on ihp-sg13g2 and sky130_fd_pr__res_high_po on sky130A. The sizing gives its segment width and length and, in the field fingers, its number of series segments. Each segment is its own instance, and the segments chain through the nets R1_1, R1_2 and so on.
+
+| Kit | Segment line |
+| --- | --- |
+| ihp-sg13g2 | `XR1_1 NR R1_1 VSS rppd w=0.5u l=24u` |
+| sky130A | `XR1_1 NR R1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=12.5` |
+
+The third terminal is the substrate. The sky130A model scales w and l in microns itself, and its fixed-width variants set the widths that the cell check accepts (0.35, 0.69, 1.41, 2.85 and 5.73 um). The ihp-sg13g2 resistors take at least 0.5 um.
+
+## Simulation
+
+The ihp-sg13g2 resistors are r3_cmc devices, so ngspice must load r3_cmc.osdi beside psp103.osdi. The sky130A decks of the bring-up run without ngbehavior=hsa. With it, every step of the trip sweep falls back to gmin stepping and the sweep jumps to the other branch of the hysteresis, which reads as a negative hysteresis.
