@@ -66,6 +66,7 @@ SIMULATORS = {
         spiceinit=(
             f"setcs sourcepath = ( $sourcepath {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models )",
             f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
+            f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'",
         ),
     ),
     "sky130": Simulator(

@@ -1,0 +1,19 @@
+* supply current of the comparator in both output states
+.param vcm=0.6 vd=-0.05
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vinn inn 0 {vcm}
+Vinp inp inn {vd}
+Cload out 0 50f
+Xdut vdd vss inp inn out comparator
+
+.control
+foreach difference -0.05 0.05
+  alterparam vd=$difference
+  reset
+  op
+  let supply = -i(Vdd) * 1e6
+  echo "idd_ua = $&supply"
+end
+.endc
+.end

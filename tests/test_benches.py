@@ -1,0 +1,45 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from dibso.char import SIMULATORS, run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["cmp_bias", "cmp_pair_n", "cmp_pair_p", "cmp_mirror", "cmp_latch", "cmp_buffer", "comparator"]
+
+
+def run_bench(bench, folder):
+    # the sign-off supplies models, supply and cells in the same way
+    simulator = SIMULATORS["ihp-sg13g2"]
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    lines = [body[0], simulator.library("tt"), ".lib cornerRES.lib res_typ", ".param vdd=1.2", ".temp 27"]
+    lines += [(ROOT / "designs" / "comparator" / "sg13g2" / f"{cell}.spice").read_text() for cell in CELLS]
+    run_ngspice("\n".join(lines + body[1:]) + "\n", folder, simulator)
+    log = (folder / "ngspice.log").read_text()
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE):
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+def test_trip_bench_prints_every_common_mode(tmp_path):
+    figures = run_bench("trip", tmp_path)
+    assert len(figures["offset_mv"]) == len(figures["hyst_mv"]) == 5
+    assert all(len(figures[f"offset_{point}_mv"]) == 1 for point in ("0v4", "0v6", "0v8"))
+    # the bring-up sweeps give 13.4 mV at 0.4 V and 14.2 mV at 0.8 V at tt
+    assert figures["hyst_mv"][0] == pytest.approx(13.4, abs=0.2)
+    assert figures["hyst_mv"][-1] == pytest.approx(14.2, abs=0.2)
+
+
+def test_supply_bench_gives_both_output_states(tmp_path):
+    figures = run_bench("supply", tmp_path)
+    # the bring-up operating points give 11.33 uA and 12.07 uA at tt
+    assert sorted(figures["idd_ua"]) == pytest.approx([11.33, 12.07], abs=0.05)
+
+
+def test_delay_bench_gives_both_edges_at_three_points(tmp_path):
+    figures = run_bench("delay", tmp_path)
+    assert len(figures["delay_ns"]) == 6
+    # the bring-up transient gives at most 61.6 ns at tt
+    assert max(figures["delay_ns"]) == pytest.approx(61.6, rel=0.05)
