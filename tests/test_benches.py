@@ -43,3 +43,13 @@ def test_delay_bench_gives_both_edges_at_three_points(tmp_path):
     assert len(figures["delay_ns"]) == 6
     # the bring-up transient gives at most 61.6 ns at tt
     assert max(figures["delay_ns"]) == pytest.approx(61.6, rel=0.05)
+
+
+def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path):
+    figures = run_bench("trip_ramp", tmp_path)
+    assert len(figures["offset_mv"]) == len(figures["hyst_mv"]) == 5
+    assert all(len(figures[f"offset_{point}_mv"]) == 1 for point in ("0v4", "0v6", "0v8"))
+    # each trip lags by about 60 ns times 1 mV/us beyond the DC trips of 13.4 to 14.2 mV
+    for ramp, dc in zip(figures["hyst_mv"], [13.4, 13.8, 13.8, 14.2, 14.2]):
+        assert dc < ramp < dc + 1.5
+    assert max(abs(value) for value in figures["offset_mv"]) < 0.1

@@ -34,6 +34,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | --- | --- |
 | dibso/ | the package: units and dataclasses, kits, cell plans, placement, netlist writer, layout code, characterisation, checks |
 | data/ | device tables and Pelgrom fits, each with the command that made it in its first line |
+| benches/ | ngspice testbenches of the comparator (trip, ramp trip, delay, supply) |
 | designs/ | committed sizings and the netlists written from them |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests with their own cases (tests/cases) |

@@ -1,0 +1,20 @@
+# Benches
+
+The benches are plain ngspice decks in benches/, each with a title line. They instantiate the top cell comparator by name, feed it from {vdd} and print every figure as `name = number`. The sign-off supplies the models, the temperature, the mismatch seed and the cells, with the extracted netlists of the drawn cells and the schematics of the others. The common mode is changed with alterparam and reset inside one run, which keeps the run's mismatch sample.
+
+| Bench | Method | Prints |
+| --- | --- | --- |
+| trip | INN at 0.4 V to 0.8 V in 0.1 V steps. INP swept by DC from 60 mV below INN to 60 mV above and back in 0.2 mV steps, each sweep starting on the far side so that it follows one branch of the hysteresis. The trips are where OUT crosses VDD/2, interpolated. | offset_mv and hyst_mv at each common mode, offset_0v4_mv, offset_0v6_mv and offset_0v8_mv |
+| trip_ramp | the same common-mode points, with INP ramped at 1 mV/us from 60 mV below INN to 60 mV above and back in one transient | offset_mv and hyst_mv at each common mode, offset_0v4_mv, offset_0v6_mv and offset_0v8_mv |
+| delay | at 0.4, 0.6 and 0.8 V the DC trip sweeps first, then INP steps with a 1 ns edge from 10 mV below the lower trip to 10 mV above the upper trip and back, 50 fF on OUT. The delay runs from the input midpoint to OUT at VDD/2. | delay_ns for each edge and common mode |
+| supply | operating points at 0.6 V with INP 50 mV below and 50 mV above INN | idd_ua for each output state |
+
+The offset is the mean of the two trips less the common mode and the hysteresis their difference, both rounded to 1 uV, because exact symmetry otherwise leaves residues near 1e-16 mV that read as a missing unit prefix.
+
+## Ramp form on sky130A
+
+Under the sign-off's ngspice settings the DC sweep of the sky130A comparator falls back to gmin stepping at every step and jumps to the other branch, so the hysteresis reads negative and a run takes about 9 minutes. The sky130A configuration therefore runs trip_ramp as its trip bench. Each trip lags the ramp by the delay times 1 mV/us, which widens the hysteresis by about twice the delay in mV per us (about 0.8 mV at 400 ns) and leaves the offset alone. The delay bench starts from the DC trip sweep and is not run on sky130A.
+
+## Cross-checks
+
+The DC trip points were compared once with a ramp of 0.1 mV/us on the ihp-sg13g2 schematic at tt (run Trip points from DC and from a slow ramp). The bench outputs at tt on ihp-sg13g2 are held by tests to the figures of the schematic bring-up.
