@@ -2,7 +2,7 @@
 
 DIBSO sizes, draws and signs off one continuous-time comparator with hysteresis for supply and power-on-reset monitors beside a bandgap. The comparator is drawn on ihp-sg13g2 (1.2 V) and sky130A (1.8 V). It is a Python 3.11 package with the command `dibso`, layout code in KLayout Python and ngspice benches.
 
-This release holds the central matched cells of the comparator on both kits, drawn and signed off: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). The bias (cmp_bias), the mirror (cmp_mirror), the output buffer (cmp_buffer) and the top cell (comparator) exist as netlists and have been brought up in ngspice, without layout. All sizes are first cuts by hand calculation in designs/comparator/sg13g2.json and designs/comparator/sky130.json.
+This release holds the central matched cells of the comparator on both kits, drawn and signed off: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). The bias (cmp_bias), the mirror (cmp_mirror), the output buffer (cmp_buffer) and the top cell (comparator) exist as netlists without layout, and the sign-off runs its benches on the schematic of the comparator with the extracted central cells. All sizes are first cuts by hand calculation in designs/comparator/sg13g2.json and designs/comparator/sky130.json.
 
 ## Set-up and use
 
@@ -35,6 +35,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | dibso/ | the package: units and dataclasses, kits, cell plans, placement, netlist writer, layout code, characterisation, checks |
 | data/ | device tables and Pelgrom fits, each with the command that made it in its first line |
 | benches/ | ngspice testbenches of the comparator (trip, ramp trip, delay, supply) |
+| specs/ | the specification in the sizer's form, with the limits of the locked sign-off rows |
 | designs/ | committed sizings and the netlists written from them |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests with their own cases (tests/cases) |
