@@ -26,17 +26,17 @@ The table below holds the findings of the design review of the comparator plan, 
      - Offset and hysteresis over mismatch were judged only at tt. A sizing with 2.83 mV sigma at tt reaches 3.12 mV at 125 C, and at -40 C the hysteresis (about 12.8 mV nominal) has samples below 10 mV, with no pending key for either miss.
      - wrong result
      - Monte Carlo rows at ss_cold and ff_hot are part of the locked limits, with all three common-mode points from one run. The sizer holds V_H plus and minus 2.5 sigma(V_H) inside the hysteresis window at those corners, and ``dibso verify`` exits non-zero on a miss not listed under dibso:verify (the comparator plan, section Rows).
-     - Planned: the ``_extremes`` rows in each ``signoff run``, and a recorded run of ``dibso verify --corners all --mc 40`` before each release.
+     - The ``_extremes`` rows run in each ``signoff run`` on the schematic of the comparator with the extracted central cells, on both kits. On ihp-sg13g2 they catch the latch's loss of hysteresis at ff_hot, which stands on the pending list. Planned: the same after the comparator is drawn, and a recorded run of ``dibso verify --corners all --mc 40`` before each release.
    * - R4
      - The headroom rule held only the tails in saturation. On ihp-sg13g2 at ss_cold and 0.8 V the NMOS pair works alone, and a mirror diode at gm/ID 10 leaves it 0.02 V of drain-source voltage, which an area-minimising search would choose.
      - wrong result
      - Each device in the signal path must stay in saturation at all corners, at both ends of the common-mode range, over the trip sweep and in both latched states. A sizing that breaks this is refused with the device, corner and condition named (the comparator plan, section Headroom).
-     - Planned: a sizer test with VSG(M3) = 0.64 V at ihp-sg13g2 ss_cold, 0.8 V, which must be refused.
+     - A hand-model test with VSG(M3) = 0.64 V at ihp-sg13g2 ss_cold, 0.8 V is refused with M1N named. Planned: the same through the sizer once it exists.
    * - R5
      - The hysteresis equation left out the drain imbalance of the latched state. The decision nodes sit 0.3 V to 0.6 V apart, and through the output conductance of the feeds (gm/gds of 100 to 200, tens at L = 0.15 um) each trip moves inwards by several millivolts, enough to take the -40 C hysteresis below 10 mV and the prediction outside its band.
      - blocks sign-off
      - The model carries the drain terms (gds of the feeds, channel-length modulation of M11 and M12) from the characterisation tables, and the sizer keeps their sum under 10% of V_trip by its choice of lengths or by cascoding the feeds. The hysteresis is centred for equal ratio margins over temperature, about 13.2 mV cold and 22.6 mV hot (the comparator plan, section Hysteresis).
-     - Planned: the hand model held within 20% of the trip bench at tt and ss_cold, at 0.4 V and 0.8 V, before and after extraction, and the hysteresis rows at ss_cold.
+     - The hand model was compared once with the ihp-sg13g2 schematic trip bench: within 14% at tt, but about five times low at ss_cold, which stands on the pending list. The hysteresis rows at ss_cold run in each ``signoff run``. Planned: the comparison on sky130A and after extraction.
    * - R6
      - The CI estimate counted 120 fault runs where signoff makes several hundred, and costed each run as its model load alone. With the three Monte Carlo common-mode points as separate runs, sky130A alone needed about an hour on two cores.
      - blocks sign-off
@@ -46,7 +46,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - A 1 uA reference spreads by 3.4 (xhigh_po) to 4.2 (rhigh) from ss_cold to ff_hot. Tails that meet the delay limit at ss_cold (about 1.6 uA into 40 fF) reach 20 uA at ff_hot with the NMOS branch counted twice, and with the self-biased buffer growing tenfold from ss_cold to tt the supply limit is exceeded.
      - blocks sign-off
      - The reference runs at 0.25 uA to 0.5 uA and is mirrored up, and its resistor is chosen by temperature coefficient. The supply current is budgeted branch by branch at ff_hot, the delay at ss_cold with the buffer included, and the buffer current is solved at each corner (the comparator plan, section Budgets).
-     - Planned: the supply row at ff_hot and the delay row at ss_cold after extraction, and one comparison of the per-branch estimate with the supply bench.
+     - The supply row (worst at ff_hot) runs on the schematic on both kits, and the delay row (worst at ss_cold) on ihp-sg13g2. Planned: both after extraction of the whole comparator, the delay row on sky130A, and one comparison of the per-branch estimate with the supply bench.
    * - R8
      - sky130A applies its mismatch geometry factors per instance. A 16 um device written with nf draws once with a factor of 1.04, while the extracted layout has 16 fingers at 1.35 each, so the extracted sigma is up to 30% above the schematic one, and one A_VT fitted over all sizes misstates the input and latch devices by 10% to 40%.
      - wrong result
@@ -71,4 +71,4 @@ The table below holds the findings of the design review of the comparator plan, 
 Status
 ------
 
-The repository holds the central cells (cmp_pair_n, cmp_pair_p and cmp_latch) on both kits, which CI signs off for DRC, LVS and extraction, the layout-structure check with its two layout faults, and the device characterisation with its Pelgrom fit. Apart from R6, R8 (in part), R9 and R10, the tests and runs in the last column do not exist yet. Later releases add them as the sizer, the benches and the remaining cells are built.
+The repository holds the central cells (cmp_pair_n, cmp_pair_p and cmp_latch) on both kits, which CI signs off for DRC, LVS and extraction, the layout-structure check with its two layout faults, the device characterisation with its Pelgrom fit, the hand model of the signal path, and the schematic of the whole comparator, on which the sign-off runs its benches. The rows that still say Planned do not exist yet.
