@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -120,7 +121,7 @@ def run_ngspice(deck: str, folder: Path, sim: Simulator, seed: int = 1) -> Path:
         raise SimulationError(f"{folder}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error") or "fatal" in line.lower()]
+              if re.match(r"\s*(error|fatal)", line, re.I) or "fatal" in line.lower() or "aborted" in line]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{folder}: ngspice failed ({errors[0] if errors else f'exit {result.returncode}'})")
     return folder

@@ -1,8 +1,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from dibso.cells import CELL_PLANS  # noqa: E402
+from dibso.char import SIMULATORS, SimulationError  # noqa: E402
+from dibso.char import run_ngspice as run_deck  # noqa: E402
 from dibso.cli import DEFAULT_SIZING  # noqa: E402
 from dibso.kits import kit_named  # noqa: E402
 from dibso.units import read_sizing  # noqa: E402
@@ -22,7 +22,6 @@ COMMON_MODES_V = (0.4, 0.6, 0.8)
 SWEEP_SPAN_V = 0.06
 SWEEP_STEP_V = 0.0002
 OVERDRIVE_V = 0.01
-NGSPICE_MINUTES = 10
 
 # devices whose drain current is reported, summed over their fingers
 PROBES = {
@@ -72,36 +71,13 @@ def model_lines(kit_name, corner):
     return lines.split("\n")
 
 
-def spiceinit(kit_name):
-    lines = ["set num_threads=1", "set rndseed=1"]
-    if kit_name == "ihp-sg13g2":
-        osdi = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        models = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-        lines = [f"setcs sourcepath = ( $sourcepath {models} )",
-                 *(f"osdi '{path}'" for path in sorted(osdi.glob("*.osdi"))), *lines]
-    return lines
-
-
 def run_ngspice(deck, folder, kit_name):
-    if shutil.which("ngspice") is None:
-        raise BringupError("ngspice is not installed")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(spiceinit(kit_name)) + "\n")
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=NGSPICE_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BringupError(f"{folder}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line]
-    if result.returncode != 0 or errors:
-        raise BringupError(f"{folder}: ngspice failed ({errors[0] if errors else f'exit {result.returncode}'})")
+        run_deck(deck, folder, SIMULATORS[kit_name])
+    except SimulationError as error:
+        raise BringupError(str(error)) from None
     figures = {}
-    for line in log.splitlines():
+    for line in (folder / "ngspice.log").read_text().splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             figures[match[1]] = float(match[2])
