@@ -13,7 +13,7 @@ The offset is the mean of the two trips less the common mode and the hysteresis 
 
 ## Ramp form on sky130A
 
-Under the sign-off's ngspice settings the DC sweep of the sky130A comparator falls back to gmin stepping at every step and jumps to the other branch, so the hysteresis reads negative and a run takes about 9 minutes. The sky130A configuration therefore runs trip_ramp as its trip bench. Each trip lags the ramp by the delay times 1 mV/us, which widens the hysteresis by about twice the delay in mV per us (about 0.8 mV at 400 ns) and leaves the offset alone. The delay bench starts from the DC trip sweep and is not run on sky130A.
+Under the sign-off's ngspice settings the DC sweep of the sky130A comparator falls back to gmin stepping at every step and jumps to the other branch, so the hysteresis reads negative and a run takes about 9 minutes (run DC trip bench on the sky130A schematic). The sky130A configuration therefore runs trip_ramp as its trip bench. Each trip lags the ramp by the delay times 1 mV/us, which widens the hysteresis by about twice the delay in mV per us (about 0.8 mV at 400 ns) and leaves the offset alone. The delay bench starts from the DC trip sweep and is not run on sky130A.
 
 ## Cross-checks
 
