@@ -146,6 +146,13 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
     return ring
 
 
+def ring_band(inner: db.Box, width: int, metal: int) -> tuple[db.Box, db.Region]:
+    """Outer edge and shape of the metal centred on a tap ring of this width outside `inner`."""
+    margin = (width - metal) // 2
+    outline = inner.enlarged(width - margin, width - margin)
+    return outline, db.Region(outline) - db.Region(inner.enlarged(margin, margin))
+
+
 def ring_cuts(shapes: db.Shapes, inner: db.Box, outer: db.Box, size: int, space: int) -> None:
     """Square cuts centred along a ring between `inner` and `outer`, the corners held by the top and bottom rows."""
     pitch = size + space

@@ -2,7 +2,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from .rows import Finger, ring_cuts
+from .rows import Finger, ring_band, ring_cuts
 
 DBU_UM = 0.001
 
@@ -96,17 +96,14 @@ class Primitives:
 
     def ring_outline(self, inner: db.Box) -> db.Box:
         """Outer edge of the first metal of the tap ring drawn outside `inner`."""
-        margin = (TAP_WIDTH - TAP_METAL) // 2
-        return inner.enlarged(TAP_WIDTH - margin, TAP_WIDTH - margin)
+        return ring_band(inner, TAP_WIDTH, TAP_METAL)[0]
 
     def ring(self, cell: db.Cell, inner: db.Box, polarity: str) -> None:
         """Closed tap ring with contacts and first metal outside `inner`."""
         outer = inner.enlarged(TAP_WIDTH, TAP_WIDTH)
         activ = db.Region(outer) - db.Region(inner)
         cell.shapes(self.index["activ"]).insert(activ)
-        metal_margin = (TAP_WIDTH - TAP_METAL) // 2
-        metal = db.Region(outer.enlarged(-metal_margin, -metal_margin)) - db.Region(
-            inner.enlarged(metal_margin, metal_margin))
+        _, metal = ring_band(inner, TAP_WIDTH, TAP_METAL)
         cell.shapes(self.index["metal1"]).insert(metal)
         ring_cuts(cell.shapes(self.index["cont"]), inner, outer, CONTACT, CONTACT_SPACE)
         if polarity == "n":

@@ -3,7 +3,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from ..kits import SKY130
-from .rows import Finger, ring_cuts
+from .rows import Finger, ring_band, ring_cuts
 
 DBU_UM = 0.001
 GRID = round(SKY130.grid_um / DBU_UM)
@@ -141,15 +141,13 @@ class Primitives:
 
     def ring_outline(self, inner: db.Box) -> db.Box:
         """Outer edge of the li1 of the tap ring drawn outside `inner`."""
-        margin = (TAP_WIDTH - TAP_METAL) // 2
-        return inner.enlarged(TAP_WIDTH - margin, TAP_WIDTH - margin)
+        return ring_band(inner, TAP_WIDTH, TAP_METAL)[0]
 
     def ring(self, cell: db.Cell, inner: db.Box, polarity: str) -> None:
         """Closed tap ring with licon, li1, mcon and met1 outside `inner`."""
         outer = inner.enlarged(TAP_WIDTH, TAP_WIDTH)
         self._insert(cell, "tap", db.Region(outer) - db.Region(inner))
-        margin = (TAP_WIDTH - TAP_METAL) // 2
-        metal = db.Region(outer.enlarged(-margin, -margin)) - db.Region(inner.enlarged(margin, margin))
+        _, metal = ring_band(inner, TAP_WIDTH, TAP_METAL)
         self._insert(cell, "li1", metal)
         self._insert(cell, "met1", metal)
         ring_cuts(cell.shapes(self.index["licon"]), inner, outer, LICON, LICON_SPACE)
