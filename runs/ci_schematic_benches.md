@@ -15,3 +15,5 @@ Command: `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, in a fresh
 The spec check runs the benches on the schematic of the comparator with the extracted central cells, 40 mismatch samples at tt, ss_cold and ff_hot and the nominal runs at all five corners. It takes most of the time.
 
 The same command on commit 7dfbf05, the last change to code and benches of this release, gave the same results (369 passed, 0 table values differ, structure PASS on both kits, SIGNOFF OPEN on both with spec in 379 s and 593 s) and exit code 0 in 1189 s (19 min 49 s).
+
+After the tap-ring metal band was shared between the kits' primitives (commit b10cea3, identical layouts by XOR), the same command exited 0 in 1110 s with the same results on both kits.
