@@ -227,11 +227,9 @@ def cell_devices(name: str, sizing: Sizing, kit: Kit) -> list[Device]:
     for group in plan.groups:
         for device in group:
             fingers = sizes[device].fingers
-            per_row, left = divmod(fingers, ROWS_PER_GROUP)
-            if left or (len(group) > 1 and per_row % 2):
-                need = ROWS_PER_GROUP * (2 if len(group) > 1 else 1)
-                raise DataError(f"{sizing.source}: cells.{name}.{device}.fingers must be a multiple of {need} "
-                                f"for common-centroid rows, found {fingers}")
+            if fingers % ROWS_PER_GROUP:
+                raise DataError(f"{sizing.source}: cells.{name}.{device}.fingers must be a multiple of "
+                                f"{ROWS_PER_GROUP} for common-centroid rows, found {fingers}")
         lengths = {sizes[device].length_um for device in group}
         if len(lengths) > 1:
             raise DataError(f"{sizing.source}: cells.{name}: devices {', '.join(group)} share rows "

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from dibso.cells import CELL_PLANS, cell_devices
@@ -11,7 +13,7 @@ LIMITS = [
     pytest.param(("MTAIL",), "width_um", 0.15, 0.145, "below the kit minimum", id="width"),
     pytest.param(("MTAIL",), "length_um", 0.13, 0.125, "below the kit minimum", id="length"),
     pytest.param(("MTAIL",), "width_um", 0.155, 0.1525, "off the 0.005 um grid", id="grid"),
-    pytest.param(("M1N", "M2N"), "fingers", 8, 6, "multiple of 4", id="fingers"),
+    pytest.param(("M1N", "M2N"), "fingers", 6, 5, "multiple of 2", id="fingers"),
 ]
 
 
@@ -101,3 +103,18 @@ def test_odd_fingers_alone_fails(table, kit):
     table["cells"][PAIR]["MTAIL"]["fingers"] = 3
     with pytest.raises(DataError, match="multiple of 2"):
         check(table, kit)
+
+
+# a latch ratio at an even count that is no multiple of 4, and at the odd count above it
+@pytest.mark.parametrize("fingers, accepted", [(6, True), (7, False)])
+def test_latch_finger_count(each_kit, fingers, accepted):
+    kit, _, sizing_path = each_kit
+    table = json.loads(sizing_path.read_text())
+    for device in ("M11", "M12"):
+        table["cells"]["cmp_latch"][device]["fingers"] = fingers
+    if accepted:
+        checked = {device.name: device.size.fingers for device in check(table, kit, "cmp_latch")}
+        assert checked["M11"] == checked["M12"] == fingers
+    else:
+        with pytest.raises(DataError, match=f"cells.cmp_latch.M12.fingers must be a multiple of 2 .*found {fingers}"):
+            check(table, kit, "cmp_latch")
