@@ -88,7 +88,7 @@ def test_other_kit_fails(table, kit):
 
 
 def test_lengths_differ_in_pair_fails(table, kit):
-    table["cells"][PAIR]["M1N"]["length_um"] = 1.0
+    table["cells"][PAIR]["M1N"]["length_um"] = table["cells"][PAIR]["M2N"]["length_um"] + 1.0
     with pytest.raises(DataError, match="M1N, M2N share rows"):
         check(table, kit)
 

@@ -10,8 +10,8 @@ DEVICE = "cells.cmp_latch.M10"
 def test_committed_sizing_reads(sizing):
     assert sizing.kit == "ihp-sg13g2"
     assert set(sizing.cells) == {"cmp_pair_n", "cmp_pair_p", "cmp_latch", "cmp_bias", "cmp_mirror", "cmp_buffer"}
-    assert sizing.cells["cmp_latch"].devices["M11"].width_um == 2.5
-    assert sizing.cells["cmp_latch"].devices["M11"].fingers == 4
+    assert sizing.cells["cmp_latch"].devices["M11"].width_um == 0.5
+    assert sizing.cells["cmp_latch"].devices["M11"].fingers == 6
 
 
 def test_missing_field_is_named(table, write_table):

@@ -13,7 +13,8 @@ XMN2_6 VBP NG NR VSS sg13_lv_nmos w=4u l=1u ng=1
 XMN2_7 VBP NG NR VSS sg13_lv_nmos w=4u l=1u ng=1
 XMN2_8 VBP NG NR VSS sg13_lv_nmos w=4u l=1u ng=1
 XMP3_1 VBN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMN3_1 VBN VBN VSS VSS sg13_lv_nmos w=1.15u l=2u ng=1
+XMP3_2 VBN VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XMN3_1 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMS1_1 SA SA VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
 XMS2_1 SX VBN SA VDD sg13_lv_pmos w=0.15u l=20u ng=1
 XMS3_1 SX NG VSS VSS sg13_lv_nmos w=4u l=1u ng=1

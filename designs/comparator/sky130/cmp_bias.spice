@@ -13,7 +13,8 @@ XMN2_6 VBP NG NR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 XMN2_7 VBP NG NR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 XMN2_8 VBP NG NR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 XMP3_1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
-XMN3_1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=2 nf=1
+XMP3_2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMN3_1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 XMS1_1 SA SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 XMS2_1 SX VBN SA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 XMS3_1 SX NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1

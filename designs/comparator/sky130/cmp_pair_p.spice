@@ -16,8 +16,16 @@ XM2P_5 DP2 INN TP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1
 XM2P_6 DP2 INN TP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1
 XM2P_7 DP2 INN TP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1
 XM2P_8 DP2 INN TP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 nf=1
-XMTAIL_1 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
-XMTAIL_2 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
-XMTAIL_3 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
-XMTAIL_4 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1
+XMTAIL_1 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_2 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_3 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_4 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_5 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_6 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_7 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_8 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_9 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_10 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_11 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_12 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
 .ends
