@@ -21,7 +21,7 @@ In cmp_latch, M10 (drain and gate at OP) and M13 (drain and gate at ON) are the 
 
 ## Layout
 
-Each matched group is drawn as two rows of fingers. Every row is a palindrome that holds half of each device's fingers, and the second row starts one device later than the first (A B B A over B A A B). Every device of a group therefore has its centroid at the group centre, which puts M10 with M12 and M13 with M11 on common centroids as well as the diode pair and the cross pair. Fingers of different widths are centred on the row axis, so the centroids agree in both axes. Each row ends in a dummy at each side whose gate, source and drain are tied to the tap ring by first metal.
+Each matched group is drawn as two rows of fingers, and each row holds half of each device's fingers. Where at most one device has an odd count in a row, every row is a palindrome and the second row starts one device later than the first (A B B A over B A A B). A palindrome places the fingers of each device in pairs mirrored about the row centre, with an odd count's middle finger on the centre itself. Where more devices have odd counts in a row, as in cmp_latch, no palindrome exists. The first row then spreads each device's fingers evenly along its length, and the second row is the first reversed (A B A B A B over B A B A B A). The reversal moves each finger of the first row to its mirror position in the second, so the two rows together hold each device symmetric about the group centre. Both forms therefore give every device of a group its centroid at the group centre, which puts M10 with M12 and M13 with M11 on common centroids as well as the diode pair and the cross pair. Each device has the same count in both rows, and fingers of different widths are centred on the row axis, so the centroids agree in both axes. Each row ends in a dummy at each side whose gate, source and drain are tied to the tap ring by first metal.
 
 Sources and drains are wired down, and gates up, on first metal to horizontal second-metal tracks, one per net beside each row. Each net has one vertical third-metal trunk to the right of the rows, which joins its tracks. The ports are labelled on the third-metal trunks at the top of the cell. The rail trunk also drops to the tap ring through both vias.
 
