@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .pelgrom import fit_area_law, interpolate, sigma, solve_pair
-from .tables import MismatchRow, PelgromFit, SweepRow, read_table, write_table
+from .tables import MismatchRow, OutputRow, PelgromFit, SweepRow, read_table, write_table
 from .units import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,6 +88,13 @@ MISMATCH_WIDTHS_UM = (1.0, 2.0, 4.0)
 MISMATCH_PAIRS = 100
 # strong-inversion bias point of the mismatch solve, where gm/ID falls to this value
 STRONG_GM_ID = 5.0
+# output curves reach 0.65 VDD in VGS and have a fine VDS step below 0.3 V
+OUTPUT_VGS_STEP_V = 0.025
+OUTPUT_VGS_SPAN = 0.65
+OUTPUT_FINE_VDS_V = (0.02, 0.3, 0.02)
+OUTPUT_COARSE_VDS_V = (0.35, 0.05)
+OUTPUT_GMIN_S = 1e-15
+OUTPUT_ABSTOL_A = 1e-15
 
 
 def simulator(kit_name: str) -> Simulator:
@@ -199,6 +206,60 @@ def sweep(sim: Simulator, device: str, corner: dict, width_um: float, length_um:
     return rows
 
 
+def output_grid(supply_v: float) -> tuple[list[float], list[float], list[float]]:
+    """VGS points and the fine and coarse VDS points of the output curves, in volts."""
+    vgs_steps = math.floor(OUTPUT_VGS_SPAN * supply_v / OUTPUT_VGS_STEP_V + 1e-9)
+    vgs = [round(index * OUTPUT_VGS_STEP_V, 6) for index in range(vgs_steps + 1)]
+    start, stop, step = OUTPUT_FINE_VDS_V
+    fine = [round(start + index * step, 6) for index in range(round((stop - start) / step) + 1)]
+    start, step = OUTPUT_COARSE_VDS_V
+    coarse = [round(start + index * step, 6) for index in range(math.floor((supply_v - start) / step + 1e-9) + 1)]
+    return vgs, fine, coarse
+
+
+def output_deck(sim: Simulator, device: str, process: str, temp: float, width_um: float, length_um: float) -> str:
+    source, sign = _bias(sim, device)
+    vgs, fine, coarse = output_grid(sim.supply_v)
+    lines = [
+        f"* dibso char output {device} w={width_um:g} l={length_um:g} {process} {temp:g}",
+        sim.library(process),
+        f".temp {temp:g}",
+        # ngspice's default gmin of 1 pS and abstol of 1 pA leave currents of a few pA up to a quarter off
+        f".options gmin={OUTPUT_GMIN_S:g} abstol={OUTPUT_ABSTOL_A:g}",
+        source,
+        "Vg g s 0",
+        "Vd d s 0",
+        sim.instance("1", "d", "g", "s", "s", device, width_um, length_um),
+        ".control",
+    ]
+    # VDS is the inner sweep, VGS the outer one
+    for name, points, vds_step in (("fine", fine, OUTPUT_FINE_VDS_V[2]), ("coarse", coarse, OUTPUT_COARSE_VDS_V[1])):
+        lines += [
+            f"dc Vd {sign * points[0]:g} {sign * points[-1]:g} {sign * vds_step:g} "
+            f"Vg 0 {sign * vgs[-1]:g} {sign * OUTPUT_VGS_STEP_V:g}",
+            "let vgs = v(g) - v(s)",
+            "let vds = v(d) - v(s)",
+            f"wrdata {name}.txt vgs vds i(Vd)",
+        ]
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
+def output_curves(sim: Simulator, device: str, corner: dict, width_um: float, length_um: float,
+                  folder: Path) -> list[OutputRow]:
+    run_ngspice(output_deck(sim, device, corner["process"], corner["temp"], width_um, length_um), folder, sim)
+    vgs_grid, fine, coarse = output_grid(sim.supply_v)
+    rows = []
+    for name, vds_grid in (("fine", fine), ("coarse", coarse)):
+        _, vgs, vds, current = read_wrdata(folder / f"{name}.txt", 3)
+        points = [(round(abs(gate), 6), round(abs(drain), 6)) for gate, drain in zip(vgs, vds)]
+        if points != [(gate, drain) for gate in vgs_grid for drain in vds_grid]:
+            raise SimulationError(f"{folder}: {name}.txt does not hold the grid of {len(vgs_grid)} VGS "
+                                  f"by {len(vds_grid)} VDS points")
+        rows += [OutputRow(corner["name"], width_um, length_um, gate, drain, abs(value) * 1e6)
+                 for (gate, drain), value in zip(points, current)]
+    return sorted(rows, key=lambda row: (row.vgs_v, row.vds_v))
+
+
 def mismatch_deck(sim: Simulator, device: str, width_um: float, length_um: float, pairs: int, seed: int) -> str:
     source, sign = _bias(sim, device)
     vds = sign * sim.supply_v / 2
@@ -281,16 +342,22 @@ def fit(rows: list[MismatchRow]) -> tuple[PelgromFit, list[MismatchRow]]:
 
 def characterise(kit_name: str, device: str, lengths: list[float], output: Path, work: Path,
                  jobs: int, pairs: int = MISMATCH_PAIRS, widths: tuple[float, ...] = MISMATCH_WIDTHS_UM,
-                 sweep_width_um: float = 1.0, command: str = "", mismatch_run: bool = True) -> dict[str, Path]:
+                 sweep_width_um: float = 1.0, command: str = "", mismatch_run: bool = True,
+                 curve_widths: tuple[float, ...] = ()) -> dict[str, Path]:
+    """Write the sweep, mismatch and Pelgrom tables, or with curve_widths the output curves alone."""
     sim = simulator(kit_name)
     if device not in sim.devices:
         raise DataError(f"unknown device {device!r} on {kit_name}; the devices are {', '.join(sim.devices)}")
     if not lengths:
         raise DataError("no length to characterise")
     corner_list = corners(sim)
-    tasks = [("sweep", corner, length, sweep_width_um) for corner in corner_list for length in lengths]
-    if mismatch_run:
-        tasks += [("mismatch", None, length, width) for length in lengths for width in widths]
+    if curve_widths:
+        tasks = [("output", corner, length, width)
+                 for corner in corner_list for width in curve_widths for length in lengths]
+    else:
+        tasks = [("sweep", corner, length, sweep_width_um) for corner in corner_list for length in lengths]
+        if mismatch_run:
+            tasks += [("mismatch", None, length, width) for length in lengths for width in widths]
 
     started = time.monotonic()
     done = 0
@@ -304,11 +371,14 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
         begin = time.monotonic()
         if kind == "sweep":
             result = sweep(sim, device, corner, width, length, folder)
+        elif kind == "output":
+            result = output_curves(sim, device, corner, width, length, folder)
         else:
             result = mismatch(sim, device, width, length, pairs, seed=mismatch_seed(device, width, length), folder=folder)
         return task, tag, result, time.monotonic() - begin
 
-    sweeps, mismatches, spent = [], [], {"sweep": 0.0, "mismatch": 0.0}
+    sweeps, mismatches, curves = [], [], []
+    spent = {"sweep": 0.0, "mismatch": 0.0, "output": 0.0}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for task, tag, result, seconds in pool.map(run, tasks):
             done += 1
@@ -316,14 +386,20 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
             print(f"[{done}/{len(tasks)}] {tag} in {seconds:.1f} s", file=sys.stderr)
             if task[0] == "sweep":
                 sweeps.extend(result)
+            elif task[0] == "output":
+                curves.extend(result)
             else:
                 mismatches.append(result)
 
     written = {}
     folder = output / sim.short
-    written["sweep"] = folder / f"{device}_sweep.tsv"
-    write_table(written["sweep"], command, sweeps)
-    if mismatch_run:
+    if curve_widths:
+        written["output"] = folder / f"{device}_output.tsv"
+        write_table(written["output"], command, curves)
+    else:
+        written["sweep"] = folder / f"{device}_sweep.tsv"
+        write_table(written["sweep"], command, sweeps)
+    if mismatch_run and not curve_widths:
         pelgrom, fitted = fit(mismatches)
         written["mismatch"] = folder / f"{device}_mismatch.tsv"
         written["pelgrom"] = folder / f"{device}_pelgrom.tsv"
@@ -331,13 +407,22 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
         write_table(written["pelgrom"], command, [pelgrom])
     for name, path in written.items():
         print(f"wrote {path}")
-    print(f"sweeps {spent['sweep']:.1f} s, mismatch {spent['mismatch']:.1f} s of ngspice, "
-          f"{time.monotonic() - started:.1f} s in all on {jobs} jobs")
+    if curve_widths:
+        print(f"output curves {spent['output']:.1f} s of ngspice, {time.monotonic() - started:.1f} s in all on {jobs} jobs")
+    else:
+        print(f"sweeps {spent['sweep']:.1f} s, mismatch {spent['mismatch']:.1f} s of ngspice, "
+              f"{time.monotonic() - started:.1f} s in all on {jobs} jobs")
     return written
 
 
 # the tables print six significant digits
 HOLD_TOLERANCE = 1e-4
+# row type, key columns and columns left out of the comparison, by table
+HELD_TABLES = {
+    "sweep": (SweepRow, ("corner", "length_um", "vgs_v"), ()),
+    "mismatch": (MismatchRow, ("width_um", "length_um"), ("avt_residual_pct", "abeta_residual_pct")),
+    "output": (OutputRow, ("corner", "width_um", "length_um", "vgs_v", "vds_v"), ()),
+}
 
 
 def compare_rows(committed: list, fresh: list, keys: tuple[str, ...], ignored: tuple[str, ...] = ()) -> list[str]:
@@ -369,8 +454,7 @@ def hold_to_committed(written: dict[str, Path], committed: Path) -> list[str]:
     for kind, path in written.items():
         if kind == "pelgrom":
             continue
-        row_type, keys, ignored = ((SweepRow, ("corner", "length_um", "vgs_v"), ()) if kind == "sweep" else
-                                   (MismatchRow, ("width_um", "length_um"), ("avt_residual_pct", "abeta_residual_pct")))
+        row_type, keys, ignored = HELD_TABLES[kind]
         _, old = read_table(committed / path.parent.name / path.name, row_type)
         _, new = read_table(path, row_type)
         found = compare_rows(old, new, keys, ignored)

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -52,7 +53,11 @@ def main(argv: list[str] | None = None) -> int:
     char_parser.add_argument("--pairs", type=int, default=400, help="device pairs per mismatch size")
     char_parser.add_argument("--out", type=Path, default=ROOT / "data")
     char_parser.add_argument("--work", type=Path, default=ROOT / "build" / "char")
-    char_parser.add_argument("--sweeps-only", action="store_true", help="leave out the mismatch runs")
+    # each of these changes which runs are made, so they exclude one another
+    modes = char_parser.add_mutually_exclusive_group()
+    modes.add_argument("--sweeps-only", action="store_true", help="leave out the mismatch runs")
+    modes.add_argument("--widths", help="finger widths of the mismatch runs in um, comma separated (default 1,2,4)")
+    modes.add_argument("--curves", help="output curves only, at these finger widths in um, comma separated")
     char_parser.add_argument("--hold-to", type=Path, help="compare with the committed tables in this folder")
     arguments = parser.parse_args(argv)
 
@@ -74,7 +79,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def _char(arguments, argv: list[str] | None) -> int:
-    from .char import SimulationError, characterise, hold_to_committed
+    from .char import MISMATCH_WIDTHS_UM, SimulationError, characterise, hold_to_committed
 
     # the job count does not change the tables, so it stays out of the recorded command
     words, kept = list(argv if argv is not None else sys.argv[1:]), ["dibso"]
@@ -86,14 +91,12 @@ def _char(arguments, argv: list[str] | None) -> int:
             kept.append(word)
     command = " ".join(kept)
     try:
-        lengths = [float(value) for value in arguments.lengths.split(",")]
-    except ValueError:
-        print(f"dibso: --L takes lengths in um, comma separated, not {arguments.lengths!r}", file=sys.stderr)
-        return 2
-    try:
-        written = characterise(arguments.kit, arguments.device, lengths, arguments.out, arguments.work,
-                               jobs=arguments.jobs, pairs=arguments.pairs, command=command,
-                               mismatch_run=not arguments.sweeps_only)
+        lengths = _sizes("--L", arguments.lengths)
+        widths = _sizes("--widths", arguments.widths) if arguments.widths else MISMATCH_WIDTHS_UM
+        curve_widths = _sizes("--curves", arguments.curves) if arguments.curves else ()
+        written = characterise(arguments.kit, arguments.device, list(lengths), arguments.out, arguments.work,
+                               jobs=arguments.jobs, pairs=arguments.pairs, widths=widths, command=command,
+                               mismatch_run=not arguments.sweeps_only, curve_widths=curve_widths)
         if arguments.hold_to:
             differences = hold_to_committed(written, arguments.hold_to)
             for line in differences:
@@ -107,6 +110,16 @@ def _char(arguments, argv: list[str] | None) -> int:
         print(f"dibso: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def _sizes(option: str, text: str) -> tuple[float, ...]:
+    try:
+        values = tuple(float(value) for value in text.split(","))
+    except ValueError:
+        values = ()
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise DataError(f"{option} takes sizes in um above zero, comma separated, not {text!r}")
+    return values
 
 
 if __name__ == "__main__":

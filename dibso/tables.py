@@ -39,6 +39,16 @@ class MismatchRow:
 
 
 @dataclass(frozen=True)
+class OutputRow:
+    corner: str
+    width_um: float
+    length_um: float
+    vgs_v: float
+    vds_v: float
+    current_ua: float
+
+
+@dataclass(frozen=True)
 class PelgromFit:
     avt_mv_um: float
     abeta_pct_um: float
