@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
     make signoff      # install, build the cells from source and sign them off
     make test         # install and run the tests
 
-`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). `make build` alone writes the netlists of every cell and the layouts of the drawn cells to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells. `python3 tests/cases/bringup.py --kit KIT --corner tt` runs the comparator schematic in ngspice and prints its currents, trips and delays (see the report Schematic bring-up of the comparator).
+`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). With `--curves 2,2.5` it writes the output curves of single fingers of those widths instead, and `--widths` sets the finger widths of its mismatch runs. `make build` alone writes the netlists of every cell and the layouts of the drawn cells to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells. `python3 tests/cases/bringup.py --kit KIT --corner tt` runs the comparator schematic in ngspice and prints its currents, trips and delays (see the report Schematic bring-up of the comparator).
 
 ## Tools needed
 
@@ -33,7 +33,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | Path | Contents |
 | --- | --- |
 | dibso/ | the package: units and dataclasses, kits, cell plans, placement, netlist writer, layout code, characterisation, checks |
-| data/ | device tables and Pelgrom fits, each with the command that made it in its first line |
+| data/ | device tables, output curves and Pelgrom fits, each with the command that made it in its first line |
 | benches/ | ngspice testbenches of the comparator (trip, ramp trip, delay, supply) |
 | specs/ | the specification in the sizer's form, with the limits of the locked sign-off rows |
 | designs/ | committed sizings and the netlists written from them |

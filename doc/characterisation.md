@@ -25,7 +25,11 @@ Both models leave the overlap capacitances out of their cgg, which alone would o
 
 ## Mismatch
 
-Pairs of single fingers of 1, 2 and 4 um width at each length are drawn with the kit's mismatch section (mos_tt_mismatch on ihp-sg13g2, tt_mm on sky130A) at 27 C, 400 pairs in one netlist, each device its own instance. One DC sweep of the common gate voltage gives the current of every device. The seed depends only on the device and the finger size, so a rerun of one size draws the same samples.
+Pairs of single fingers of 1, 2 and 4 um width at each length, or of the widths given with `--widths`, are drawn with the kit's mismatch section (mos_tt_mismatch on ihp-sg13g2, tt_mm on sky130A) at 27 C, 400 pairs in one netlist, each device its own instance. One DC sweep of the common gate voltage gives the current of every device. The seed depends only on the device and the finger size, so a rerun of one size draws the same samples, and added widths or lengths only add rows to the table.
+
+    dibso char --kit sky130 --device pfet_01v8 --L 0.15,0.25,0.35,0.5,1,2,4 --widths 1,2,4,6
+
+The committed sg13_lv_nmos tables hold the widths 0.5, 1, 2 and 4 um, and the pfet_01v8 tables hold the widths 1, 2, 4 and 6 um with the length 0.35 um of the PMOS input pair on sky130A. The other devices hold 1, 2 and 4 um.
 
 For each pair, the threshold and current-factor differences are solved together from two bias points of the same sweep:
 
@@ -34,16 +38,36 @@ For each pair, the threshold and current-factor differences are solved together 
 
 The weak point lies where the mean gm/ID has fallen to 85% of its peak, and the strong point where it has fallen to 5 /V. DEVICE_mismatch.tsv holds the standard deviations of the pair differences at each size, A_VT and A_beta at that size (sigma times sqrt(W L), defined for the difference of a pair), and the residual of each against the area law fitted over all sizes. DEVICE_pelgrom.tsv holds the area-law fit, which minimises the relative residuals. The sizer reads the value at the finger size it picks, because the area law does not hold over the whole range.
 
+## Output curves
+
+The hand model of the decision stage needs the drain current of M10 to M13 against VGS and VDS, down to a VDS of 2 U_T. `--curves` makes these output curves in place of the other tables, for every finger width it lists and every length of `--L`:
+
+    dibso char --kit ihp-sg13g2 --device sg13_lv_nmos --L 2 --curves 2,2.5
+
+One finger is swept at each of the five corners, in one ngspice run per corner, width and length. VGS runs in 25 mV steps from 0 V to the last step at or below 0.65 VDD, which is 0.775 V on ihp-sg13g2 and 1.15 V on sky130A. VDS runs in 20 mV steps from 20 mV to 300 mV and in 50 mV steps from 350 mV to VDD, as two nested DC sweeps. PMOS devices are swept from the supply and tabulated by magnitudes, as in the sweeps. The runs set gmin to 1e-15 S and abstol to 1e-15 A, because the defaults of 1 pS and 1 pA put about a picoampere on every current. With these settings the currents above 0.1 pA lie within 1.5% of a run at abstol = 1e-18 A. A run at that abstol with gmin = 1e-15 S went past the 10-minute limit of one ngspice run on ihp-sg13g2.
+
+DEVICE_output.tsv holds the corner, the finger width and length, VGS, VDS and current_ua, the magnitude of the drain current of the finger in uA.
+
+| Table | Device | Finger sizes (W x L in um) |
+| --- | --- | --- |
+| data/sg13g2/sg13_lv_nmos_output.tsv | sg13_lv_nmos | 0.5 x 4 |
+| data/sg13g2/sg13_lv_pmos_output.tsv | sg13_lv_pmos | 2 x 1 |
+| data/sky130/nfet_01v8_output.tsv | nfet_01v8 | 1 x 2 |
+| data/sky130/pfet_01v8_output.tsv | pfet_01v8 | 2 x 2 |
+| tests/cases/first_cut/sg13g2/sg13_lv_nmos_output.tsv | sg13_lv_nmos | 2 x 2 and 2.5 x 2, the first-cut decision stage |
+
+`OutputCurves(kit, device)` in dibso.curves reads a table and returns the current of one finger at any VGS and VDS inside it. It interpolates the logarithm of the current bilinearly on the grid and refuses a bias outside the grid, an untabulated corner or size and an unknown kit. Currents below 1e-12 uA, which occur at VGS = 0, are raised to that floor before the logarithm is taken.
+
 ## Results
 
 The figures below come from the committed tables, made by the commands in their first lines (lengths 0.13 or 0.15 um to 4 um, 400 pairs per size).
 
 | Device | A_VT of the fit (mV um) | sqrt(2) times the kit value (mV um) | A_beta of the fit (% um) | Worst area-law residual of A_VT |
 | --- | --- | --- | --- | --- |
-| sg13_lv_nmos | 5.54 | 5.52 | 0.90 | 15.4% (4 x 0.13 um) |
+| sg13_lv_nmos | 5.57 | 5.52 | 0.91 | 14.8% (4 x 0.13 um) |
 | sg13_lv_pmos | 3.14 | 3.11 | 0.82 | 5.9% (1 x 0.13 um) |
 | nfet_01v8 | 5.97 | 4.75 before geometry factors | 0.09 | 88.0% (1 x 0.15 um) |
-| pfet_01v8 | 8.28 | 8.28 | 0.13 | 9.1% (4 x 4 um) |
+| pfet_01v8 | 8.21 | 8.28 | 0.11 | 8.3% (4 x 4 um) |
 
 The sky130A nfet_01v8 multiplies its mismatch per instance by geometry factors that reach 2.36 at 1 x 0.15 um, so no single A_VT describes it. Every measured sigma(dVT) lies within 20% of sqrt(2) times the kit's per-device value with those factors applied. The sky130A devices have no beta term, and their A_beta stays below 0.3 % um from L = 0.25 um up, against 0.7 to 2.7 % um on ihp-sg13g2. At L = 0.15 um the solve reads 0.12 to 0.62 % um of beta mismatch on sky130A, which is a miss of the method at the shortest length.
 
@@ -59,6 +83,11 @@ The residual of one size against the area law carries the sampling error of its 
 | gm/ID in deep weak inversion | 1/(n U_T) with n from the subthreshold slope of the same sweep (within 3%) |
 | gm/ID in strong inversion | 2/(VGS - VT) at VGS - VT = 0.3 V and L = 4 um (within 20%) |
 | ft at one point per kit | gm / (2 pi Cgg) with Cgg from the gate current of a separate AC run (within 5%) |
-| a rerun of one length | the committed table, value by value within 1e-4 |
+| a rerun of one length, and of one set of output curves | the committed table, value by value within 1e-4 |
+| output curves at VDS = VDD/2 | a sweep of a finger of the same size (within 1%) |
+| output curves at VDS = VDD/2, per um of width | the 1 um sweep at the same corner, length and VGS, where the finger is 1 um wide or the sweep is in weak inversion (within 3%) |
+| I(2 U_T) / I(6 U_T) in weak inversion at tt | (1 - exp(-2)) / (1 - exp(-6)) (within 10%) |
+
+Both comparisons with the sweeps take sweep currents of 100 pA and more, because the sweeps ran at the default gmin and abstol. Four of the five output tables miss the 3% comparison with the 1 um sweep, because the models' weak-inversion current per um depends on the finger width. The 0.5 um sg13_lv_nmos finger reads -24% to +33% per um, the 2 um sg13_lv_pmos finger -17% to -3%, the 2 um pfet_01v8 finger -63% to -54% and the first-cut fingers up to +59%. The first-cut curves also miss the drain-voltage law by 10.9%, from the drain conductance of the sg13_lv_nmos model in weak inversion and 1.5% of interpolation error on the 20 mV grid. Below 100 pA the sweeps carry the leakage of gmin, so the 1 um nfet_01v8 sweep reads 6.5 times the curve current at tt and VGS = 0.05 V.
 
 A missing table, a garbled row, an unknown device and the kit name nokit each fail with the file and field named.
