@@ -6,8 +6,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .model import ROOT, SHORT_NAMES
-from .tables import OutputRow, read_table
+from .tables import ROOT, SHORT_NAMES, OutputRow, read_table
 from .units import DataError
 
 # The drain current at VGS = 0 can be tabulated as zero, so the logarithm takes at least this

@@ -4,14 +4,14 @@ import math
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+from types import MappingProxyType
+from typing import Mapping
 
+from .curves import OutputCurves
 from .pelgrom import interpolate
-from .tables import MismatchRow, SweepRow, read_table
-from .units import DataError
-
-ROOT = Path(__file__).resolve().parents[1]
-SHORT_NAMES = {"ihp-sg13g2": "sg13g2", "sky130": "sky130"}
-
+from .spec import Bound
+from .tables import ROOT, SHORT_NAMES, MismatchRow, SweepRow, read_table
+from .units import DataError, DeviceSize
 
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
@@ -111,36 +111,192 @@ class Feed:
 
 
 @dataclass(frozen=True)
+class Fold:
+    """The decision stage where its latched state ends, with OP high and ON low."""
+    effective_ratio: float
+    high_v: float
+    low_v: float
+    currents_ua: Mapping[str, float]
+    # gm/ID of each device at its own bias at the fold
+    gm_over_id_per_v: Mapping[str, float]
+    # change of the effective ratio per relative change of each device's current
+    ratio_gains: Mapping[str, float]
+
+    @property
+    def node_difference_v(self) -> float:
+        return self.high_v - self.low_v
+
+
+class DecisionStage:
+    """Two-node equations of M10 to M13 from the output curves of their finger size.
+
+    With OP at a and ON at b, M10 carries f(a, a), M11 f(b, a), M12 f(a, b) and M13 f(b, b), each
+    times its finger count. The latched state with OP high ends where the current ratio
+    i_on / i_op = (I12 + I13) / (I10 + I11) reaches its largest value at a fixed total current.
+    """
+
+    SCAN_POINTS = 120
+
+    def __init__(self, curves: OutputCurves, corner: str, sizes: Mapping[str, DeviceSize],
+                 scales: Mapping[str, float] | None = None):
+        self.curves = curves
+        self.corner = corner
+        self.sizes = sizes
+        self.scales = scales or {}
+        lows, highs = [], []
+        for size in sizes.values():
+            for span in (curves.vgs_range(corner, size.width_um, size.length_um),
+                         curves.vds_range(corner, size.width_um, size.length_um)):
+                lows.append(span[0])
+                highs.append(span[1])
+        self.lowest_v, self.highest_v = max(lows), min(highs)
+
+    def current(self, device: str, gate_v: float, drain_v: float) -> float:
+        size = self.sizes[device]
+        return (self.scales.get(device, 1.0) * size.fingers
+                * self.curves.current_ua(self.corner, size.width_um, size.length_um, gate_v, drain_v))
+
+    @staticmethod
+    def biases(high_v: float, low_v: float) -> dict[str, tuple[float, float]]:
+        """Gate and drain voltage of each device with OP high and ON low."""
+        return {"M10": (high_v, high_v), "M11": (low_v, high_v), "M12": (high_v, low_v), "M13": (low_v, low_v)}
+
+    def branch_currents(self, high_v: float, low_v: float) -> dict[str, float]:
+        return {device: self.current(device, gate_v, drain_v)
+                for device, (gate_v, drain_v) in self.biases(high_v, low_v).items()}
+
+    def high_node(self, low_v: float, total_current_ua: float) -> float | None:
+        """OP at which the four devices carry the total current, or None where the low node is too high."""
+        def total(high_v):
+            return sum(self.branch_currents(high_v, low_v).values())
+
+        if total(low_v) >= total_current_ua:
+            return None
+        if total(self.highest_v) < total_current_ua:
+            raise DataError(f"{self.curves.device}: {total_current_ua:.3g} uA needs a node above the "
+                            f"{self.highest_v:g} V of the output curves at {self.corner}")
+        below, above = low_v, self.highest_v
+        for _ in range(48):
+            middle = (below + above) / 2
+            if total(middle) < total_current_ua:
+                below = middle
+            else:
+                above = middle
+        return (below + above) / 2
+
+    def ratio(self, low_v: float, total_current_ua: float) -> tuple[float, float] | None:
+        high_v = self.high_node(low_v, total_current_ua)
+        if high_v is None:
+            return None
+        currents = self.branch_currents(high_v, low_v)
+        return (currents["M12"] + currents["M13"]) / (currents["M10"] + currents["M11"]), high_v
+
+    def fold(self, total_current_ua: float, sensitivity: bool = True) -> Fold:
+        if total_current_ua <= 0:
+            raise DataError("the decision stage carries no current")
+
+        # scan the low node up to the balanced point
+        step = (self.highest_v - self.lowest_v) / self.SCAN_POINTS
+        scan = []
+        for index in range(self.SCAN_POINTS + 1):
+            low_v = self.lowest_v + index * step
+            result = self.ratio(low_v, total_current_ua)
+            if result is None:
+                break
+            scan.append((result[0], low_v))
+        if len(scan) < 3:
+            raise DataError(f"{self.curves.device}: the decision nodes balance below the output curves at {self.corner}")
+        best = max(range(len(scan)), key=lambda index: scan[index][0])
+        if best == 0:
+            raise DataError(f"{self.curves.device}: the fold lies below the lowest tabulated VDS "
+                            f"({self.lowest_v:g} V) at {self.corner}")
+
+        # golden-section refinement between the neighbours of the best scan point
+        below = scan[best - 1][1]
+        above = scan[min(best + 1, len(scan) - 1)][1]
+        golden = (math.sqrt(5) - 1) / 2
+
+        def value(low_v):
+            result = self.ratio(low_v, total_current_ua)
+            return -math.inf if result is None else result[0]
+
+        for _ in range(40):
+            first = above - golden * (above - below)
+            second = below + golden * (above - below)
+            if value(first) < value(second):
+                below = first
+            else:
+                above = second
+        low_v = (below + above) / 2
+        ratio, high_v = self.ratio(low_v, total_current_ua)
+        currents = self.branch_currents(high_v, low_v)
+
+        # gm/ID of each device at its gate and drain voltages of the fold
+        delta = 0.005
+        gm_id = {}
+        for device, (gate_v, drain_v) in self.biases(high_v, low_v).items():
+            upper = self.current(device, gate_v + delta, drain_v)
+            lower = self.current(device, gate_v - delta, drain_v)
+            gm_id[device] = math.log(upper / lower) / (2 * delta)
+
+        # the same fold with one device stronger by a small current step
+        gains = {}
+        if sensitivity:
+            step = 0.01
+            for device in self.sizes:
+                skewed = DecisionStage(self.curves, self.corner, self.sizes,
+                                       {**self.scales, device: self.scales.get(device, 1.0) * (1 + step)})
+                gains[device] = (skewed.fold(total_current_ua, sensitivity=False).effective_ratio - ratio) / step
+        return Fold(ratio, high_v, low_v, MappingProxyType(currents), MappingProxyType(gm_id), MappingProxyType(gains))
+
+
+@dataclass(frozen=True)
 class Hysteresis:
     first_order_mv: float
     feed_shift_mv: float
     effective_ratio: float
     hysteresis_mv: float
 
-    @property
-    def drain_fraction(self) -> float:
-        """The drain terms as a share of the first-order trip."""
-        return 1 - self.hysteresis_mv / self.first_order_mv if self.first_order_mv else math.inf
 
+def hysteresis(effective_ratio: float, total_current_ua: float, total_gm_us: float, node_difference_v: float,
+               feeds: list[Feed]) -> Hysteresis:
+    """Hysteresis from the effective ratio of the decision stage and the feeds' output conductance.
 
-def hysteresis(ratio: float, total_current_ua: float, total_gm_us: float, node_swing_v: float,
-               feeds: list[Feed], decision: Bias) -> Hysteresis:
-    """Hysteresis from the decision-stage ratio with the latched state's drain terms.
-
-    The cross devices sit at the low node and the diodes at one VGS, so channel-length modulation
-    lowers the ratio by (gm/ID) dV / (gm/gds). Each feed delivers less into the high node through
-    its output conductance, which moves the trip inwards by its gm share times dV / (gm/gds).
+    The effective ratio already holds the drain dependence of M10 to M13. Each feed delivers less
+    into the high node through its output conductance, which moves the trip inwards by its gm share
+    times the node difference at the fold over its gm/gds.
     """
-    if ratio <= 1:
-        raise DataError(f"decision-stage ratio {ratio} must exceed 1 for hysteresis")
     if total_gm_us <= 0:
         raise DataError("no input pair conducts")
+    if effective_ratio <= 0:
+        raise DataError(f"effective ratio {effective_ratio} is not a current ratio")
     scale = total_current_ua / total_gm_us
-    first = 2 * scale * (ratio - 1) / (ratio + 1) * 1e3
-    effective = ratio * (1 - decision.gm_over_id_per_v * node_swing_v / decision.intrinsic_gain)
-    shift = sum(feed.gm_share * node_swing_v / feed.intrinsic_gain for feed in feeds) * 1e3
-    trip = scale * (effective - 1) / (effective + 1) * 1e3 - shift
-    return Hysteresis(first, shift, effective, 2 * trip)
+    first = 2 * scale * (effective_ratio - 1) / (effective_ratio + 1) * 1e3
+    shift = sum(feed.gm_share * node_difference_v / feed.intrinsic_gain for feed in feeds) * 1e3
+    # a decision stage without feedback has no hysteresis, however the feeds shift its trips
+    trip = max(first / 2 - shift, 0.0)
+    return Hysteresis(first, shift, effective_ratio, 2 * trip)
+
+
+def window_margin_mv(hysteresis_mv: float, sigma_mv: float, window: Bound, sigma_count: float) -> float:
+    """Distance of V_H plus and minus sigma_count sigma(V_H) to the nearer edge of the window, negative outside."""
+    low, high = hysteresis_mv - sigma_count * sigma_mv, hysteresis_mv + sigma_count * sigma_mv
+    distances = []
+    if window.minimum is not None:
+        distances.append(low - window.minimum)
+    if window.maximum is not None:
+        distances.append(window.maximum - high)
+    if not distances:
+        raise DataError("the hysteresis window has no bound")
+    return min(distances)
+
+
+def worst_in_window(points: list[PointPrediction], window: Bound, sigma_count: float) -> PointPrediction:
+    """The point whose hysteresis band lies nearest to, or furthest outside, the window."""
+    if not points:
+        raise DataError("no point to judge")
+    return min(points, key=lambda point: window_margin_mv(point.hysteresis.hysteresis_mv,
+                                                          point.hysteresis_sigma_mv, window, sigma_count))
 
 
 @dataclass(frozen=True)
@@ -149,11 +305,30 @@ class OffsetShare:
     sigma_mv: float
 
 
-def decision_sigma_mv(ratio: float, total_current_ua: float, total_gm_us: float, decision_gm_id: float,
-                      sigma_dvt_mv: float, sigma_dbeta_pct: float) -> float:
-    """s_dec, the spread of one trip from its decision pair (M10 with M12, or M13 with M11)."""
-    eps = math.hypot(decision_gm_id * sigma_dvt_mv * 1e-3, sigma_dbeta_pct * 1e-2)
-    return 2 * ratio / (ratio + 1) ** 2 * (total_current_ua / total_gm_us) * eps * 1e3
+# the device that plays each part in the other trip, by the symmetry of the stage
+OTHER_TRIP = {"M10": "M13", "M13": "M10", "M11": "M12", "M12": "M11"}
+
+
+def decision_spreads_mv(fold: Fold, total_current_ua: float, total_gm_us: float,
+                        device_mismatch: Mapping[str, tuple[float, float]]) -> tuple[float, float]:
+    """Offset sigma and sigma(V_H) from the threshold and current-factor mismatch of each decision device.
+
+    device_mismatch holds sigma(dVT) in mV and sigma(dbeta/beta) in % of each device alone. A device
+    moves the trip of this fold through its own ratio gain and gm/ID, and the other trip through those
+    of the device whose part it takes there, so the two trips move together where the off side
+    still conducts.
+    """
+    slope = 2 / (fold.effective_ratio + 1) ** 2 * (total_current_ua / total_gm_us) * 1e3
+    offset = hysteresis = 0.0
+    for device, (sigma_dvt_mv, sigma_dbeta_pct) in device_mismatch.items():
+        other = OTHER_TRIP[device]
+        gains = fold.ratio_gains[device], fold.ratio_gains[other]
+        threshold = (gains[0] * fold.gm_over_id_per_v[device] * sigma_dvt_mv * 1e-3,
+                     gains[1] * fold.gm_over_id_per_v[other] * sigma_dvt_mv * 1e-3)
+        factor = gains[0] * sigma_dbeta_pct * 1e-2, gains[1] * sigma_dbeta_pct * 1e-2
+        hysteresis += (threshold[0] + threshold[1]) ** 2 + (factor[0] + factor[1]) ** 2
+        offset += ((threshold[0] - threshold[1]) ** 2 + (factor[0] - factor[1]) ** 2) / 4
+    return slope * math.sqrt(offset), slope * math.sqrt(hysteresis)
 
 
 def offset_sigma(shares: list[OffsetShare]) -> float:
@@ -214,6 +389,7 @@ class PointPrediction:
     common_mode_v: float
     working_pairs: tuple[str, ...]
     hysteresis: Hysteresis
+    fold: Fold
     offset_shares: tuple[OffsetShare, ...]
     offset_sigma_mv: float
     hysteresis_sigma_mv: float
@@ -221,7 +397,7 @@ class PointPrediction:
 
 
 def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: float, pmos_tail_ua: float,
-                  margin_v: float = 0.0, data: Path = ROOT / "data") -> PointPrediction:
+                  margin_v: float = 0.0, data: Path = ROOT / "data", curves: Path | None = None) -> PointPrediction:
     """Hysteresis, offset spread and headroom of the signal path at one corner and common mode."""
     nmos = DeviceData(kit.name, table_device(kit.nmos_model), data)
     pmos = DeviceData(kit.name, table_device(kit.pmos_model), data)
@@ -237,7 +413,8 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
 
     n_in, p_in = size("cmp_pair_n", "M1N"), size("cmp_pair_p", "M1P")
     n_tail, p_tail = size("cmp_pair_n", "MTAIL"), size("cmp_pair_p", "MTAIL")
-    diode, cross, mirror = size("cmp_latch", "M10"), size("cmp_latch", "M12"), size("cmp_mirror", "M3")
+    mirror = size("cmp_mirror", "M3")
+    curves = curves or data
     n_bias, p_bias = at(nmos, n_in, nmos_tail_ua / 2), at(pmos, p_in, pmos_tail_ua / 2)
     n_tail_bias, p_tail_bias = at(nmos, n_tail, nmos_tail_ua), at(pmos, p_tail, pmos_tail_ua)
     mirror_bias = at(pmos, mirror, nmos_tail_ua / 2)
@@ -259,25 +436,20 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
         checks.append(input_drain_headroom("cmp_pair_n.M1N", corner, common_mode_v, supply, n_bias,
                                            mirror_bias.vgs_v, margin_v))
 
-    # decision stage just before a trip: the diode carries I_tot / (1 + r)
-    ratio = cross.total_width_um / diode.total_width_um
-    if abs(cross.length_um - diode.length_um) > 1e-9:
-        raise DataError(f"{sizing.source}: cells.cmp_latch: M10 and M12 must share one length")
-    diode_bias = at(nmos, diode, current_total / (1 + ratio))
-    cross_bias = at(nmos, cross, current_total * ratio / (1 + ratio))
-    # the low node cannot fall below ground, so the swing is at most one diode VGS
-    swing = max(diode_bias.vgs_v - cross_bias.saturation_v, 0.0)
+    # decision stage at its fold
+    latch = {name: size("cmp_latch", name) for name in ("M10", "M11", "M12", "M13")}
+    fold = DecisionStage(OutputCurves(kit.name, table_device(kit.nmos_model), curves), corner, latch).fold(current_total)
     feeds = []
     if gm_p:
         feeds.append(Feed("cmp_pair_p.M1P", gm_p / gm_total, p_bias.intrinsic_gain))
         checks.append(Headroom("cmp_pair_p.M1P", corner, f"{where}, decision node high",
-                               common_mode_v + p_bias.vgs_v - diode_bias.vgs_v, p_bias.saturation_v + margin_v))
+                               common_mode_v + p_bias.vgs_v - fold.high_v, p_bias.saturation_v + margin_v))
     if gm_n:
         output = at(pmos, size("cmp_mirror", "M5"), nmos_tail_ua / 2)
         feeds.append(Feed("cmp_mirror.M5", gm_n / gm_total, output.intrinsic_gain))
-        checks.append(Headroom("cmp_mirror.M5", corner, f"{where}, decision node high", supply - diode_bias.vgs_v,
+        checks.append(Headroom("cmp_mirror.M5", corner, f"{where}, decision node high", supply - fold.high_v,
                                mirror_bias.saturation_v + margin_v))
-    result = hysteresis(ratio, current_total, gm_total, swing, feeds, diode_bias)
+    result = hysteresis(fold.effective_ratio, current_total, gm_total, fold.node_difference_v, feeds)
 
     # offset shares at this point
     shares = []
@@ -290,8 +462,12 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
     if gm_p:
         sigma_p, _ = pmos.pair_sigma(p_in.width_um, p_in.length_um, p_in.fingers)
         shares.append(OffsetShare("cmp_pair_p M1P/M2P", gm_p / gm_total * sigma_p))
-    sigma_dvt, sigma_dbeta = nmos.pair_sigma(diode.width_um, diode.length_um, diode.fingers)
-    trip_spread = decision_sigma_mv(ratio, current_total, gm_total, diode_bias.gm_over_id_per_v, sigma_dvt, sigma_dbeta)
-    shares.append(OffsetShare("cmp_latch M10/M12, M13/M11", trip_spread / math.sqrt(2)))
-    return PointPrediction(corner, common_mode_v, working, result, tuple(shares), offset_sigma(shares),
-                           2 * trip_spread, tuple(checks))
+    # a pair's sigma over sqrt(2) is that of each of its devices
+    mismatch = {}
+    for name, device in latch.items():
+        sigma_dvt, sigma_dbeta = nmos.pair_sigma(device.width_um, device.length_um, device.fingers)
+        mismatch[name] = (sigma_dvt / math.sqrt(2), sigma_dbeta / math.sqrt(2))
+    decision_offset, hysteresis_spread = decision_spreads_mv(fold, current_total, gm_total, mismatch)
+    shares.append(OffsetShare("cmp_latch M10 to M13", decision_offset))
+    return PointPrediction(corner, common_mode_v, working, result, fold, tuple(shares), offset_sigma(shares),
+                           hysteresis_spread, tuple(checks))

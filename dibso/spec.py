@@ -42,7 +42,6 @@ class Targets:
     margin: float
     hysteresis_sigma_count: float
     hysteresis_extreme_corners: tuple[str, ...]
-    drain_term_fraction_max: float
     reference_current_ua: Bound
     saturation_margin_v: float
     evaluations: int
@@ -105,8 +104,8 @@ def read_specification(path: str | Path) -> Specification:
     conditions = _table(document["conditions"], f"{where}: conditions",
                         {"common_mode_v", "monte_carlo_common_mode_v", "load_ff", "overdrive_mv", "samples"})
     targets = _table(document["targets"], f"{where}: targets",
-                     {"margin", "hysteresis_sigma_count", "hysteresis_extreme_corners", "drain_term_fraction_max",
-                      "reference_current_ua", "saturation_margin_v", "evaluations"})
+                     {"margin", "hysteresis_sigma_count", "hysteresis_extreme_corners", "reference_current_ua",
+                      "saturation_margin_v", "evaluations"})
     samples, evaluations = conditions["samples"], targets["evaluations"]
     for name, value in (("conditions.samples", samples), ("targets.evaluations", evaluations)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
@@ -128,7 +127,6 @@ def read_specification(path: str | Path) -> Specification:
             margin=_number(targets["margin"], f"{where}: targets.margin"),
             hysteresis_sigma_count=_number(targets["hysteresis_sigma_count"], f"{where}: targets.hysteresis_sigma_count"),
             hysteresis_extreme_corners=tuple(corners),
-            drain_term_fraction_max=_number(targets["drain_term_fraction_max"], f"{where}: targets.drain_term_fraction_max"),
             reference_current_ua=_bound(targets["reference_current_ua"], f"{where}: targets.reference_current_ua"),
             saturation_margin_v=_number(targets["saturation_margin_v"], f"{where}: targets.saturation_margin_v"),
             evaluations=evaluations,

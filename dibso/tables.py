@@ -7,6 +7,10 @@ from pathlib import Path
 
 from .units import DataError
 
+ROOT = Path(__file__).resolve().parents[1]
+# folders of the tables under data/, by kit
+SHORT_NAMES = {"ihp-sg13g2": "sg13g2", "sky130": "sky130"}
+
 
 @dataclass(frozen=True)
 class SweepRow:

@@ -2,49 +2,14 @@ import math
 
 import pytest
 
-from dibso.model import (Bias, DeviceData, Feed, HeadroomError, OffsetShare, decision_sigma_mv, hysteresis,
-                         input_drain_headroom, offset_sigma, refuse_without_headroom, tail_headroom)
+from dibso.model import (Bias, DeviceData, HeadroomError, OffsetShare, input_drain_headroom, offset_sigma,
+                         refuse_without_headroom, tail_headroom)
 from dibso.units import DataError
 
 STIFF = Bias(vgs_v=0.4, gm_over_id_per_v=15.0, intrinsic_gain=1e12, vth_v=0.3)
 
 
-# hysteresis against the hand equation
-
-def test_first_order_hysteresis_matches_the_plan_equation():
-    # both pairs at gm/ID 25 /V, so I_tot / gm_tot = 2 / (gm/ID)
-    result = hysteresis(1.25, total_current_ua=4.0, total_gm_us=50.0, node_swing_v=0.4, feeds=[], decision=STIFF)
-    assert result.first_order_mv == pytest.approx(4 * 0.25 / (2.25 * 25) * 1e3)
-    assert result.hysteresis_mv == pytest.approx(result.first_order_mv)
-
-
-def test_drain_terms_pull_the_trips_inwards_in_either_order():
-    decision = Bias(vgs_v=0.4, gm_over_id_per_v=15.0, intrinsic_gain=100.0, vth_v=0.3)
-    feeds = [Feed("M1P", 0.5, 50.0), Feed("M5", 0.5, 150.0)]
-    forward = hysteresis(1.25, 4.0, 50.0, 0.4, feeds, decision)
-    backward = hysteresis(1.25, 4.0, 50.0, 0.4, feeds[::-1], decision)
-    assert forward.hysteresis_mv == pytest.approx(backward.hysteresis_mv)
-    assert forward.hysteresis_mv < forward.first_order_mv
-    # feed shift by hand: (0.5 * 0.4 / 50 + 0.5 * 0.4 / 150) V
-    assert forward.feed_shift_mv == pytest.approx((0.5 * 0.4 / 50 + 0.5 * 0.4 / 150) * 1e3)
-    assert forward.effective_ratio == pytest.approx(1.25 * (1 - 15 * 0.4 / 100))
-    wider = hysteresis(1.25, 4.0, 50.0, 0.6, feeds, decision)
-    assert wider.hysteresis_mv < forward.hysteresis_mv
-
-
-@pytest.mark.parametrize("ratio, gm", [(1.0, 50.0), (0.9, 50.0), (1.25, 0.0)])
-def test_hysteresis_refuses_a_ratio_without_feedback_or_a_dead_input(ratio, gm):
-    with pytest.raises(DataError):
-        hysteresis(ratio, 4.0, gm, 0.4, [], STIFF)
-
-
 # offset shares
-
-def test_decision_share_matches_the_plan_equation():
-    value = decision_sigma_mv(1.25, 4.0, 50.0, 15.0, sigma_dvt_mv=1.4, sigma_dbeta_pct=0.5)
-    eps = math.sqrt((15 * 1.4e-3) ** 2 + 0.005 ** 2)
-    assert value == pytest.approx(2 * 1.25 / 2.25 ** 2 * 0.08 * eps * 1e3)
-
 
 def test_offset_shares_add_in_quadrature():
     assert offset_sigma([OffsetShare("a", 3.0), OffsetShare("b", 4.0)]) == pytest.approx(5.0)
@@ -134,23 +99,17 @@ def test_unknown_kit_and_missing_table_fail():
 
 # one point of the signal path
 
-def sizing_with_mirror(short):
-    from dibso.units import CellSizing, DeviceSize, Sizing, read_sizing
+def committed(short):
+    from dibso.units import read_sizing
 
-    sizing = read_sizing(f"designs/comparator/{short}.json")
-    cells = dict(sizing.cells)
-    cells["cmp_mirror"] = CellSizing("cmp_mirror", {name: DeviceSize(2.0, 2.0, 2) for name in ("M3", "M4", "M5", "M6")})
-    return Sizing(sizing.kit, sizing.basis, cells, sizing.source)
+    return read_sizing(f"designs/comparator/{short}.json")
 
 
-@pytest.mark.xfail(strict=True, raises=DataError,
-                   reason="the committed latch fingers of 0.5 um lie outside the sg13_lv_nmos mismatch table "
-                          "(1 to 4 um), which the hand model never extrapolates")
 def test_ihp_nmos_pair_works_alone_at_0v8_and_both_at_0v6():
     from dibso.kits import kit_named
     from dibso.model import predict_point
 
-    kit, sizing = kit_named("ihp-sg13g2"), sizing_with_mirror("sg13g2")
+    kit, sizing = kit_named("ihp-sg13g2"), committed("sg13g2")
     assert predict_point(kit, sizing, "ss_cold", 0.8, 2.0, 2.0).working_pairs == ("nmos",)
     both = predict_point(kit, sizing, "tt", 0.6, 2.0, 2.0)
     assert both.working_pairs == ("nmos", "pmos")
@@ -158,16 +117,15 @@ def test_ihp_nmos_pair_works_alone_at_0v8_and_both_at_0v6():
     assert both.offset_sigma_mv == pytest.approx(math.sqrt(sum(share.sigma_mv ** 2 for share in both.offset_shares)))
 
 
-@pytest.mark.xfail(strict=True, raises=DataError,
-                   reason="the committed latch fingers of 0.5 um lie outside the sg13_lv_nmos mismatch table "
-                          "(1 to 4 um), which the hand model never extrapolates")
 def test_first_order_hysteresis_of_a_point_by_hand():
     from dibso.kits import kit_named
     from dibso.model import DeviceData, predict_point
 
-    kit, sizing = kit_named("ihp-sg13g2"), sizing_with_mirror("sg13g2")
+    kit, sizing = kit_named("ihp-sg13g2"), committed("sg13g2")
     point = predict_point(kit, sizing, "tt", 0.6, 2.0, 2.0)
     nmos, pmos = DeviceData(kit.name, "sg13_lv_nmos"), DeviceData(kit.name, "sg13_lv_pmos")
-    gm = (nmos.bias("tt", 2.0, 8.0, 1.0).gm_over_id_per_v + pmos.bias("tt", 1.0, 8.0, 1.0).gm_over_id_per_v) * 1.0
-    ratio = 2.5 / 2.0
+    # one device of each pair carries 1 uA in four fingers of 4 um
+    gm = nmos.bias("tt", 1.0, 16.0, 1.0).gm_over_id_per_v + pmos.bias("tt", 0.5, 16.0, 1.0).gm_over_id_per_v
+    ratio = point.fold.effective_ratio
     assert point.hysteresis.first_order_mv == pytest.approx(2 * 4.0 / gm * (ratio - 1) / (ratio + 1) * 1e3)
+    assert point.hysteresis.hysteresis_mv < point.hysteresis.first_order_mv
