@@ -18,7 +18,7 @@ LAYOUT_SOURCES := $(wildcard $(ROOT)/dibso/*.py $(ROOT)/dibso/layout/*.py)
 klayout_path_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 klayout_path_sky130 :=
 
-.PHONY: install test build cells check-structure check-char signoff views clean
+.PHONY: install test build cells check-structure check-char check-latch signoff views clean
 CELLS := cmp_pair_n cmp_pair_p cmp_latch
 
 install:
@@ -41,6 +41,10 @@ check-char:
 
 check-structure:
 	$(PYTHON) -m dibso.checks.structure --kit $(KIT) --netlists $(BUILD) $(CELLS:%=$(BUILD)/%.gds)
+
+# the model's effective ratio against the latch-alone bench on the extracted decision stage
+check-latch:
+	$(PYTHON) -m dibso.checks.latch --kit $(KIT)
 
 signoff: build
 	signoff run signoff/comparator_$(SHORT).toml
