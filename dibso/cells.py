@@ -234,6 +234,11 @@ def cell_devices(name: str, sizing: Sizing, kit: Kit) -> list[Device]:
         if len(lengths) > 1:
             raise DataError(f"{sizing.source}: cells.{name}: devices {', '.join(group)} share rows "
                             f"and must have one length")
+        # a finger of another width carries another current per micron, so ratios go by finger count
+        widths = {sizes[device].width_um for device in group}
+        if len(widths) > 1:
+            raise DataError(f"{sizing.source}: cells.{name}: devices {', '.join(group)} set their ratio "
+                            f"by finger count and must have one finger width")
     return devices
 
 

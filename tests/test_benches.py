@@ -23,42 +23,33 @@ def run_bench(bench, folder):
     return figures
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the trips are those of the sizing before the latch ratio by finger count; the committed "
-                          "sizing gives 22.2 mV at 0.4 V and 24.0 mV at 0.8 V at tt")
 def test_trip_bench_prints_every_common_mode(tmp_path):
     figures = run_bench("trip", tmp_path)
     assert len(figures["offset_mv"]) == len(figures["hyst_mv"]) == 5
     assert all(len(figures[f"offset_{point}_mv"]) == 1 for point in ("0v4", "0v6", "0v8"))
-    # the bring-up sweeps give 13.4 mV at 0.4 V and 14.2 mV at 0.8 V at tt
-    assert figures["hyst_mv"][0] == pytest.approx(13.4, abs=0.2)
-    assert figures["hyst_mv"][-1] == pytest.approx(14.2, abs=0.2)
+    # the bring-up sweeps give 21.8 mV at 0.4 V and 23.0 mV at 0.8 V at tt
+    assert figures["hyst_mv"][0] == pytest.approx(21.8, abs=0.2)
+    assert figures["hyst_mv"][-1] == pytest.approx(23.0, abs=0.2)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the currents are those of the sizing before the latch ratio by finger count; the "
-                          "committed sizing gives 12.43 uA and 13.05 uA at tt")
 def test_supply_bench_gives_both_output_states(tmp_path):
     figures = run_bench("supply", tmp_path)
-    # the bring-up operating points give 11.33 uA and 12.07 uA at tt
-    assert sorted(figures["idd_ua"]) == pytest.approx([11.33, 12.07], abs=0.05)
+    # the bring-up operating points give 12.47 uA and 13.09 uA at tt
+    assert sorted(figures["idd_ua"]) == pytest.approx([12.47, 13.09], abs=0.05)
 
 
 def test_delay_bench_gives_both_edges_at_three_points(tmp_path):
     figures = run_bench("delay", tmp_path)
     assert len(figures["delay_ns"]) == 6
-    # the bring-up transient gives at most 61.6 ns at tt
-    assert max(figures["delay_ns"]) == pytest.approx(61.6, rel=0.05)
+    # the bring-up transient gives at most 66.8 ns at tt
+    assert max(figures["delay_ns"]) == pytest.approx(66.8, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the DC trips are those of the sizing before the latch ratio by finger count; the "
-                          "committed sizing gives 23.0 to 24.6 mV on the ramp against 22.2 to 24.0 mV in DC at tt")
 def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path):
     figures = run_bench("trip_ramp", tmp_path)
     assert len(figures["offset_mv"]) == len(figures["hyst_mv"]) == 5
     assert all(len(figures[f"offset_{point}_mv"]) == 1 for point in ("0v4", "0v6", "0v8"))
-    # each trip lags by about 60 ns times 1 mV/us beyond the DC trips of 13.4 to 14.2 mV
-    for ramp, dc in zip(figures["hyst_mv"], [13.4, 13.8, 13.8, 14.2, 14.2]):
+    # each trip lags by about 60 ns times 1 mV/us beyond the DC trips of 21.8 to 23.0 mV
+    for ramp, dc in zip(figures["hyst_mv"], [21.8, 21.8, 22.2, 22.6, 23.0]):
         assert dc < ramp < dc + 1.5
     assert max(abs(value) for value in figures["offset_mv"]) < 0.1

@@ -99,6 +99,22 @@ def test_lengths_differ_in_latch_fails(table, kit):
         check(table, kit, "cmp_latch")
 
 
+@pytest.mark.parametrize("step_um", [0.005, -0.005])
+def test_a_finger_width_apart_in_the_latch_fails(table, kit, step_um):
+    latch = table["cells"]["cmp_latch"]
+    latch["M12"]["width_um"] = latch["M10"]["width_um"] + step_um
+    with pytest.raises(DataError, match="M10, M12, M11, M13 set their ratio by finger count"):
+        check(table, kit, "cmp_latch")
+
+
+def test_the_first_cut_latch_ratio_by_width_is_refused(root, kit):
+    import json
+
+    first_cut = json.loads((root / "tests" / "cases" / "first_cut" / "sg13g2.json").read_text())
+    with pytest.raises(DataError, match="one finger width"):
+        check(first_cut, kit, "cmp_latch")
+
+
 def test_odd_fingers_alone_fails(table, kit):
     table["cells"][PAIR]["MTAIL"]["fingers"] = 3
     with pytest.raises(DataError, match="multiple of 2"):

@@ -252,7 +252,7 @@ def test_an_added_width_only_adds_rows(tmp_path):
 
 COMMITTED = [("ihp-sg13g2", "sg13g2", "sg13_lv_nmos", DATA, [(0.5, 4.0)]),
              ("ihp-sg13g2", "sg13g2", "sg13_lv_pmos", DATA, [(2.0, 1.0)]),
-             ("sky130", "sky130", "nfet_01v8", DATA, [(1.0, 2.0)]),
+             ("sky130", "sky130", "nfet_01v8", DATA, [(1.0, 4.0)]),
              ("sky130", "sky130", "pfet_01v8", DATA, [(2.0, 2.0)]),
              ("ihp-sg13g2", "sg13g2", "sg13_lv_nmos", FIRST_CUT, [(2.0, 2.0), (2.5, 2.0)])]
 TABLE_NAMES = ["sg13_lv_nmos", "sg13_lv_pmos", "nfet_01v8", "pfet_01v8", "first_cut"]
@@ -342,16 +342,16 @@ def test_curves_at_half_supply_match_the_sweeps(kit, short, device, data, sizes)
     assert abs(worst[0]) <= 0.03, worst
 
 
-@pytest.mark.xfail(strict=True, reason="the sweeps ran at ngspice's default gmin of 1 pS, which adds about 0.9 pA "
-                                       "at VDS = 0.9 V: the 1 um nfet_01v8 sweep reads 6.5 times the curve current "
-                                       "at tt, VGS = 0.05 V")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the sweeps ran at ngspice's default gmin of 1 pS, which adds about 0.9 pA at VDS = 0.9 V: "
+                          "the 1 um nfet_01v8 sweep at L = 4 um reads 6.3 times the curve current at tt, VGS = 0.05 V")
 def test_sweeps_between_1_and_100_pa_match_the_curves():
     curves = OutputCurves("sky130", "nfet_01v8")
     compared = []
     for corner in CORNERS:
-        for row in sweep_curve("sky130", "nfet_01v8", corner, 2.0):
+        for row in sweep_curve("sky130", "nfet_01v8", corner, 4.0):
             if on_curve_grid(row.vgs_v) and 1e-6 <= row.current_density_ua_per_um < SWEEP_CURRENT_FLOOR_UA:
-                current = curves.current_ua(corner, 1.0, 2.0, row.vgs_v, row.vds_v)
+                current = curves.current_ua(corner, 1.0, 4.0, row.vgs_v, row.vds_v)
                 compared.append((row.current_density_ua_per_um / current - 1, corner, row.vgs_v))
     assert len(compared) >= 5
     worst = max(compared, key=lambda point: abs(point[0]))

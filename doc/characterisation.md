@@ -52,7 +52,7 @@ DEVICE_output.tsv holds the corner, the finger width and length, VGS, VDS and cu
 | --- | --- | --- |
 | data/sg13g2/sg13_lv_nmos_output.tsv | sg13_lv_nmos | 0.5 x 4 |
 | data/sg13g2/sg13_lv_pmos_output.tsv | sg13_lv_pmos | 2 x 1 |
-| data/sky130/nfet_01v8_output.tsv | nfet_01v8 | 1 x 2 |
+| data/sky130/nfet_01v8_output.tsv | nfet_01v8 | 1 x 4 |
 | data/sky130/pfet_01v8_output.tsv | pfet_01v8 | 2 x 2 |
 | tests/cases/first_cut/sg13g2/sg13_lv_nmos_output.tsv | sg13_lv_nmos | 2 x 2 and 2.5 x 2, the first-cut decision stage |
 
@@ -88,6 +88,6 @@ The residual of one size against the area law carries the sampling error of its 
 | output curves at VDS = VDD/2, per um of width | the 1 um sweep at the same corner, length and VGS, where the finger is 1 um wide or the sweep is in weak inversion (within 3%) |
 | I(2 U_T) / I(6 U_T) in weak inversion at tt | (1 - exp(-2)) / (1 - exp(-6)) (within 10%) |
 
-Both comparisons with the sweeps take sweep currents of 100 pA and more, because the sweeps ran at the default gmin and abstol. Four of the five output tables miss the 3% comparison with the 1 um sweep, because the models' weak-inversion current per um depends on the finger width. The 0.5 um sg13_lv_nmos finger reads -24% to +33% per um, the 2 um sg13_lv_pmos finger -17% to -3%, the 2 um pfet_01v8 finger -63% to -54% and the first-cut fingers up to +59%. The first-cut curves also miss the drain-voltage law by 10.9%, from the drain conductance of the sg13_lv_nmos model in weak inversion and 1.5% of interpolation error on the 20 mV grid. Below 100 pA the sweeps carry the leakage of gmin, so the 1 um nfet_01v8 sweep reads 6.5 times the curve current at tt and VGS = 0.05 V.
+Both comparisons with the sweeps take sweep currents of 100 pA and more, because the sweeps ran at the default gmin and abstol. Four of the five output tables miss the 3% comparison with the 1 um sweep, because the models' weak-inversion current per um depends on the finger width. The 0.5 um sg13_lv_nmos finger reads -24% to +33% per um, the 2 um sg13_lv_pmos finger -17% to -3%, the 2 um pfet_01v8 finger -63% to -54% and the first-cut fingers up to +59%. The first-cut curves also miss the drain-voltage law by 10.9%, from the drain conductance of the sg13_lv_nmos model in weak inversion and 1.5% of interpolation error on the 20 mV grid. Below 100 pA the sweeps carry the leakage of gmin, so the 1 um nfet_01v8 sweep at L = 4 um reads 6.3 times the curve current at tt and VGS = 0.05 V.
 
 A missing table, a garbled row, an unknown device and the kit name nokit each fail with the file and field named.

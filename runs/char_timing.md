@@ -19,6 +19,6 @@ The mismatch runs at the added widths and the output curves were run with `--job
 | pfet_01v8 | `dibso char --kit sky130 --device pfet_01v8 --L 0.15,0.25,0.35,0.5,1,2,4 --widths 1,2,4,6 --jobs 3` | 123.7 s | 343.8 s | 161.2 s |
 | sg13_lv_nmos | `dibso char --kit ihp-sg13g2 --device sg13_lv_nmos --L 4 --curves 0.5 --jobs 3` | | 0.7 s | 0.5 s |
 | sg13_lv_pmos | `dibso char --kit ihp-sg13g2 --device sg13_lv_pmos --L 1 --curves 2 --jobs 3` | | 0.7 s | 0.5 s |
-| nfet_01v8 | `dibso char --kit sky130 --device nfet_01v8 --L 2 --curves 1 --jobs 3` | | 18.3 s | 7.4 s |
+| nfet_01v8 | `dibso char --kit sky130 --device nfet_01v8 --L 4 --curves 1 --jobs 3` | | 18.3 s | 7.4 s |
 | pfet_01v8 | `dibso char --kit sky130 --device pfet_01v8 --L 2 --curves 2 --jobs 3` | | 17.2 s | 7.0 s |
 | sg13_lv_nmos | `dibso char --kit ihp-sg13g2 --device sg13_lv_nmos --L 2 --curves 2,2.5 --out tests/cases/first_cut --jobs 3` | | 1.3 s | 0.7 s |
