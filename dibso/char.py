@@ -88,7 +88,7 @@ MISMATCH_WIDTHS_UM = (1.0, 2.0, 4.0)
 MISMATCH_PAIRS = 100
 # strong-inversion bias point of the mismatch solve, where gm/ID falls to this value
 STRONG_GM_ID = 5.0
-# output curves reach 0.65 VDD in VGS and have a fine VDS step below 0.3 V
+# grid of the output curves
 OUTPUT_VGS_STEP_V = 0.025
 OUTPUT_VGS_SPAN = 0.65
 OUTPUT_FINE_VDS_V = (0.02, 0.3, 0.02)
@@ -232,7 +232,7 @@ def output_deck(sim: Simulator, device: str, process: str, temp: float, width_um
         sim.instance("1", "d", "g", "s", "s", device, width_um, length_um),
         ".control",
     ]
-    # VDS is the inner sweep, VGS the outer one
+    # VDS inner, VGS outer
     for name, points, vds_step in (("fine", fine, OUTPUT_FINE_VDS_V[2]), ("coarse", coarse, OUTPUT_COARSE_VDS_V[1])):
         lines += [
             f"dc Vd {sign * points[0]:g} {sign * points[-1]:g} {sign * vds_step:g} "
@@ -417,7 +417,7 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
 
 # the tables print six significant digits
 HOLD_TOLERANCE = 1e-4
-# row type, key columns and columns left out of the comparison, by table
+# row type, keys and ignored columns
 HELD_TABLES = {
     "sweep": (SweepRow, ("corner", "length_um", "vgs_v"), ()),
     "mismatch": (MismatchRow, ("width_um", "length_um"), ("avt_residual_pct", "abeta_residual_pct")),

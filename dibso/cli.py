@@ -53,7 +53,7 @@ def main(argv: list[str] | None = None) -> int:
     char_parser.add_argument("--pairs", type=int, default=400, help="device pairs per mismatch size")
     char_parser.add_argument("--out", type=Path, default=ROOT / "data")
     char_parser.add_argument("--work", type=Path, default=ROOT / "build" / "char")
-    # each of these changes which runs are made, so they exclude one another
+    # modes that exclude one another
     modes = char_parser.add_mutually_exclusive_group()
     modes.add_argument("--sweeps-only", action="store_true", help="leave out the mismatch runs")
     modes.add_argument("--widths", help="finger widths of the mismatch runs in um, comma separated (default 1,2,4)")

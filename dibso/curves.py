@@ -12,7 +12,7 @@ from .units import DataError
 # The drain current at VGS = 0 can be tabulated as zero, so the logarithm takes at least this
 # current, and the interpolation returns it where the table holds less.
 CURRENT_FLOOR_UA = 1e-12
-# how far a size or bias may stand from a tabulated value and still count as on it
+# tolerance on a tabulated value
 SNAP = 1e-9
 
 

@@ -117,9 +117,9 @@ class Fold:
     high_v: float
     low_v: float
     currents_ua: Mapping[str, float]
-    # gm/ID of each device at its own bias at the fold
+    # gm/ID at the fold
     gm_over_id_per_v: Mapping[str, float]
-    # change of the effective ratio per relative change of each device's current
+    # d(r_eff) / d(ln I) per device
     ratio_gains: Mapping[str, float]
 
     @property
@@ -195,7 +195,7 @@ class DecisionStage:
         if total_current_ua <= 0:
             raise DataError("the decision stage carries no current")
 
-        # scan the low node up to the balanced point
+        # scan to the balanced point
         step = (self.highest_v - self.lowest_v) / self.SCAN_POINTS
         scan = []
         for index in range(self.SCAN_POINTS + 1):
@@ -211,7 +211,7 @@ class DecisionStage:
             raise DataError(f"{self.curves.device}: the fold lies below the lowest tabulated VDS "
                             f"({self.lowest_v:g} V) at {self.corner}")
 
-        # golden-section refinement between the neighbours of the best scan point
+        # golden-section refinement
         below = scan[best - 1][1]
         above = scan[min(best + 1, len(scan) - 1)][1]
         golden = (math.sqrt(5) - 1) / 2
@@ -231,7 +231,7 @@ class DecisionStage:
         ratio, high_v = self.ratio(low_v, total_current_ua)
         currents = self.branch_currents(high_v, low_v)
 
-        # gm/ID of each device at its gate and drain voltages of the fold
+        # gm/ID at the fold
         delta = 0.005
         gm_id = {}
         for device, (gate_v, drain_v) in self.biases(high_v, low_v).items():
@@ -239,7 +239,7 @@ class DecisionStage:
             lower = self.current(device, gate_v - delta, drain_v)
             gm_id[device] = math.log(upper / lower) / (2 * delta)
 
-        # the same fold with one device stronger by a small current step
+        # ratio gain of each device
         gains = {}
         if sensitivity:
             step = 0.01
@@ -305,7 +305,7 @@ class OffsetShare:
     sigma_mv: float
 
 
-# the device that plays each part in the other trip, by the symmetry of the stage
+# roles in the other trip
 OTHER_TRIP = {"M10": "M13", "M13": "M10", "M11": "M12", "M12": "M11"}
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from .units import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
-# folders of the tables under data/, by kit
+# data folder of each kit
 SHORT_NAMES = {"ihp-sg13g2": "sg13g2", "sky130": "sky130"}
 
 

@@ -26,7 +26,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - Offset and hysteresis over mismatch were judged only at tt. A sizing with 2.83 mV sigma at tt reaches 3.12 mV at 125 C, and at -40 C the hysteresis (about 12.8 mV nominal) has samples below 10 mV, with no pending key for either miss.
      - wrong result
      - Monte Carlo rows at ss_cold and ff_hot are part of the locked limits, with all three common-mode points from one run. The sizer holds V_H plus and minus 2.5 sigma(V_H) inside the hysteresis window at those corners, and ``dibso verify`` exits non-zero on a miss not listed under dibso:verify (the comparator plan, section Rows).
-     - The ``_extremes`` rows run in each ``signoff run`` on the schematic of the comparator with the extracted central cells, on both kits. On ihp-sg13g2 they catch the latch's loss of hysteresis at ff_hot, which stands on the pending list. Planned: the same after the comparator is drawn, and a recorded run of ``dibso verify --corners all --mc 40`` before each release.
+     - The ``_extremes`` rows run in each ``signoff run`` on the schematic of the comparator with the extracted central cells, on both kits. They caught the first-cut ihp-sg13g2 latch's loss of hysteresis at ff_hot, which R12 to R14 mend, and both kits now meet them on the schematic. Planned: the same after the comparator is drawn, and a recorded run of ``dibso verify --corners all --mc 40`` before each release.
    * - R4
      - The headroom rule held only the tails in saturation. On ihp-sg13g2 at ss_cold and 0.8 V the NMOS pair works alone, and a mirror diode at gm/ID 10 leaves it 0.02 V of drain-source voltage, which an area-minimising search would choose.
      - wrong result
@@ -36,7 +36,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - The hysteresis equation left out the drain imbalance of the latched state. The decision nodes sit 0.3 V to 0.6 V apart, and through the output conductance of the feeds (gm/gds of 100 to 200, tens at L = 0.15 um) each trip moves inwards by several millivolts, enough to take the -40 C hysteresis below 10 mV and the prediction outside its band.
      - blocks sign-off
      - The model carries the drain terms (gds of the feeds, channel-length modulation of M11 and M12) from the characterisation tables, and the sizer keeps their sum under 10% of V_trip by its choice of lengths or by cascoding the feeds. The hysteresis is centred for equal ratio margins over temperature, about 13.2 mV cold and 22.6 mV hot (the comparator plan, section Hysteresis).
-     - The hand model was compared once with the ihp-sg13g2 schematic trip bench: within 14% at tt, but about five times low at ss_cold, which stands on the pending list. The hysteresis rows at ss_cold run in each ``signoff run``. Planned: the comparison on sky130A and after extraction.
+     - The feed term stays, and R14 replaces the bound of 10% on the channel-length modulation of M11 and M12, which the effective ratio now carries. The hand hysteresis lies within 10% of the schematic trip bench on ihp-sg13g2 and within 19% of its ramp form on sky130A (run Hand model against the schematic trip bench). The hysteresis rows at ss_cold run in each ``signoff run``. Planned: the comparison after extraction of the whole comparator.
    * - R6
      - The CI estimate counted 120 fault runs where signoff makes several hundred, and costed each run as its model load alone. With the three Monte Carlo common-mode points as separate runs, sky130A alone needed about an hour on two cores.
      - blocks sign-off
@@ -67,8 +67,23 @@ The table below holds the findings of the design review of the comparator plan, 
      - wrong result
      - The half-area sizing keeps each instance in the same order and scales W and L of matched devices by 1/sqrt(2). The same seeds then give paired draws, and the ratio is held within 10% (the comparator plan, section Sizing).
      - Planned: the study repeated with seeds 0 and 1, whose Monte Carlo ratios must agree within 5%.
+   * - R12
+     - The revision's effective ratio took the diode of the high node against the cross device of the low node, with a rule of 2 U_T above the cross device's saturation voltage. At ff_hot with 8.7 uA the nodes are 41 mV apart at the fold and the off-side devices carry 0.48 and 0.65 of I10, so that recipe gives 1.20 where the first-cut ihp-sg13g2 stage flips at 1.016, and the density it offered as a cure gives only 1.06 to 1.07.
+     - wrong result
+     - The hand model solves r_eff as (I12 + I13) / (I10 + I11) at the fold of the two-node equations with all four devices, from output curves of the finger size in VGS and VDS down to 2 U_T (Decision stage, section Effective ratio). The first-cut stage is predicted at r_eff 1.02 and 1.8 mV of hysteresis at ff_hot, where it simulated 1.8 mV.
+     - The latch-alone bench on the extracted cmp_latch at five corners and 2, 4 and 8 uA on both kits, held by ``make check-latch`` in CI within 10% of r_eff - 1 (largest difference 6.5% on ihp-sg13g2 and 5.7% on sky130A). The model's r_eff against a DC sweep of four stages on ihp-sg13g2 within 0.006 at every corner, and a test that holds the first-cut stage below 10 mV at ff_hot (run Latch-alone bench against the model).
+   * - R13
+     - A level shift on the cross drains was shown only as an ideal source. A series resistor carries only the low side's diode current at the fold, about 0.5% of I10, so 46 kohm and 100 kohm give 1.046 and 1.055 at ff_hot against 1.237 for an ideal 0.2 V, and a shift also raises the ss_cold ratio from 1.24 to 1.45.
+     - blocks sign-off
+     - No shift was drawn. Three responses were compared by the model and the latch-alone bench on ihp-sg13g2: a larger ratio (4 against 6 fingers of 1 x 2 um, r_eff - 1 from 0.07 at ff_hot to 0.36 at ss_cold), the same ratio at four times the density (4 against 6 fingers of 0.5 x 4 um, 0.13 to 0.40) and a PMOS stage (0.38 to 0.47). The denser NMOS stage was drawn with input devices of the same area at four times W/L, which keeps the existing topology, and the PMOS stage was left because it would flip the mirror and the buffer (Decision stage, section Responses compared).
+     - The hysteresis rows in ``signoff run`` on the schematic with the extracted central cells: 14.6 to 25.0 mV nominal and 13.8 to 24.4 mV over every sample on ihp-sg13g2, 17.0 to 23.5 mV and 15.6 to 25.5 mV on sky130A. The hand V_H plus and minus 2.5 sigma(V_H) inside the window at every corner and common mode on both kits (run Hand model against the schematic trip bench).
+   * - R14
+     - r was taken as the width ratio. At L = 2 um in weak inversion a 2.5 um finger carries 1.10 times the current per micron of a 2.0 um finger at ss_cold, so 4 x 2.5 against 4 x 2.0 um flips at 1.24 and 5 x 2.0 against 4 x 2.0 um at 1.14, and the drain terms alone move V_trip by about 40% at L = 2 um, so R5's bound of 10% cannot be met.
+     - wrong result
+     - The decision devices and the mirrors set their ratios by finger count at one finger width, which cell_devices enforces for every matched group of the drawn cells, and the output curves are taken at that finger size. r_eff carries the drain terms, and the bound of 10% and its target in the specification are gone. The latch is drawn as a spread row over its reverse, since both kits' counts put odd finger numbers of two devices in each row.
+     - The hand hysteresis within 10% of the schematic trip bench on ihp-sg13g2 and within 19% of its ramp form on sky130A at tt, ss_cold and ff_hot, 0.4 V and 0.8 V (run Hand model against the schematic trip bench). The cell tests refuse a latch group with two finger widths, the first-cut latch among them.
 
 Status
 ------
 
-The repository holds the central cells (cmp_pair_n, cmp_pair_p and cmp_latch) on both kits, which CI signs off for DRC, LVS and extraction, the layout-structure check with its two layout faults, the device characterisation with its Pelgrom fit, the hand model of the signal path, and the schematic of the whole comparator, on which the sign-off runs its benches. The rows that still say Planned do not exist yet.
+The repository holds the central cells (cmp_pair_n, cmp_pair_p and cmp_latch) on both kits, which CI signs off for DRC, LVS and extraction, the layout-structure check with its two layout faults, the device characterisation with its Pelgrom fit and output curves, the hand model of the signal path with the decision stage solved at its fold, the latch-alone bench with its check, and the schematic of the whole comparator, on which the sign-off runs its benches. The rows that still say Planned do not exist yet.

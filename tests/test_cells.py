@@ -121,7 +121,7 @@ def test_odd_fingers_alone_fails(table, kit):
         check(table, kit)
 
 
-# a latch ratio at an even count that is no multiple of 4, and at the odd count above it
+# latch finger counts
 @pytest.mark.parametrize("fingers, accepted", [(6, True), (7, False)])
 def test_latch_finger_count(each_kit, fingers, accepted):
     kit, _, sizing_path = each_kit

@@ -72,7 +72,7 @@ def test_a_hole_or_a_second_row_in_the_grid_fails(tmp_path):
         OutputCurves("ihp-sg13g2", "sg13_lv_nmos", tmp_path / "twice")
 
 
-# interpolation
+# bilinear interpolation in log current
 
 def test_grid_points_return_the_table_values(tmp_path):
     rows = synthetic_rows(lambda vgs, vds: (1 + vgs) ** 3 * (1 + 10 * vds))
@@ -97,7 +97,7 @@ def test_off_grid_value_on_a_committed_table():
     curves = OutputCurves("ihp-sg13g2", "sg13_lv_pmos")
     neighbours = {(vgs, vds): math.log(curves.current_ua("tt", 2.0, 1.0, vgs, vds))
                   for vgs in (0.5, 0.525) for vds in (0.1, 0.12)}
-    # 40% of the way in VGS and halfway in VDS, by hand
+    # one point by hand
     low = 0.5 * neighbours[(0.5, 0.1)] + 0.5 * neighbours[(0.5, 0.12)]
     high = 0.5 * neighbours[(0.525, 0.1)] + 0.5 * neighbours[(0.525, 0.12)]
     value = curves.current_ua("tt", 2.0, 1.0, 0.51, 0.11)
@@ -121,7 +121,7 @@ def test_sizes_and_ranges(tmp_path):
     assert curves.vds_range("tt", 0.5, 1.0) == (0.02, 0.6)
 
 
-# refusals
+# refused sizes and biases
 
 @pytest.mark.parametrize("vgs, vds, what", [(-1e-6, 0.04, "VGS = -1e-06 V"), (0.300001, 0.04, "VGS = 0.300001 V"),
                                             (0.1, 0.019999, "VDS = 0.019999 V"), (0.1, 0.600001, "VDS = 0.600001 V")])
@@ -130,7 +130,7 @@ def test_bias_just_past_the_table_is_refused(tmp_path, vgs, vds, what):
     curves = OutputCurves("ihp-sg13g2", "sg13_lv_nmos", tmp_path)
     with pytest.raises(DataError, match=f"sg13_lv_nmos: {what} lies outside the output curves at tt"):
         curves.current_ua("tt", 2.0, 1.0, vgs, vds)
-    # the edges themselves are on the table
+    # edges on the table
     assert curves.current_ua("tt", 2.0, 1.0, min(max(vgs, 0.0), 0.3), min(max(vds, 0.02), 0.6)) > 0
 
 
@@ -201,7 +201,7 @@ def test_curves_run_writes_the_output_table_alone_and_holds(tmp_path, capsys):
     command, _ = read_table(tmp_path / "data" / "sg13g2" / "sg13_lv_nmos_output.tsv", OutputRow)
     assert command.startswith("dibso char --kit ihp-sg13g2 --device sg13_lv_nmos --L 4 --curves 0.5 --out")
 
-    # a committed table one step past the tolerance fails the hold
+    # one step past tolerance
     path = tmp_path / "committed" / "sg13g2" / "sg13_lv_nmos_output.tsv"
     command, rows = read_table(DATA / "sg13g2" / "sg13_lv_nmos_output.tsv", OutputRow)
     rows[100] = replace(rows[100], current_ua=rows[100].current_ua * (1 + 2e-4))

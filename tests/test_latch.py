@@ -51,7 +51,7 @@ def stage(law, diode=4, cross=6, **options):
 def test_square_law_stage_flips_at_its_drawn_ratio():
     fold = stage(square).fold(2.0)
     assert fold.effective_ratio == pytest.approx(1.5, rel=2e-3)
-    # the ratio holds from the cross device's saturation edge until the low node reaches threshold
+    # plateau of the drawn ratio
     assert fold.high_v - 0.3 - 2e-3 <= fold.low_v <= 0.3 + 2e-3
 
 
@@ -66,7 +66,7 @@ def test_weak_inversion_fold_matches_a_brute_force_search():
     drawn = stage(weak)
     fold = drawn.fold(5.0)
 
-    # the ratio on a fine grid of the low node, each high node found by the same current
+    # brute-force grid of the low node
     best = 0.0
     for step in range(1, 600):
         result = drawn.ratio(0.02 + step * 0.0005, 5.0)
@@ -88,7 +88,7 @@ def test_weak_inversion_gm_over_id_is_one_over_n_ut_for_every_device():
 
 
 def test_fold_below_the_curves_is_refused():
-    # a node difference this small puts the fold under the lowest tabulated VDS
+    # curves starting above the fold
     with pytest.raises(DataError, match="fold lies below"):
         stage(weak, vds_low=0.3).fold(5.0)
 
@@ -100,14 +100,14 @@ def test_current_beyond_the_curves_is_refused():
         stage(weak).fold(0.0)
 
 
-# spread of the trips from the decision devices
+# spread of both trips
 
 def switched_fold(ratio=1.25, gm_id=15.0):
     from types import MappingProxyType
 
     from dibso.model import Fold
 
-    # the off side carries nothing, so only the diode and cross device of the high node count
+    # off side without current
     gains = {"M10": -ratio, "M12": ratio, "M11": 0.0, "M13": 0.0}
     return Fold(ratio, 0.4, 0.1, MappingProxyType({}), MappingProxyType(dict.fromkeys(gains, gm_id)),
                 MappingProxyType(gains))
@@ -116,7 +116,7 @@ def switched_fold(ratio=1.25, gm_id=15.0):
 def test_switched_stage_gives_the_plan_equation_for_each_trip():
     from dibso.model import decision_spreads_mv
 
-    # a pair of 1.4 mV and 0.5 % is sqrt(2) times each device
+    # pair values over sqrt(2)
     device = (1.4 / math.sqrt(2), 0.5 / math.sqrt(2))
     offset, spread = decision_spreads_mv(switched_fold(), 4.0, 50.0, dict.fromkeys(("M10", "M11", "M12", "M13"), device))
     eps = math.hypot(15 * 1.4e-3, 0.005)
@@ -132,14 +132,14 @@ def test_trips_that_move_together_spread_the_hysteresis_less():
 
     device = dict.fromkeys(("M10", "M11", "M12", "M13"), (1.0, 0.0))
     apart = switched_fold()
-    # the off-side devices conduct and take a share of the gain of their part in the other trip
+    # off side conducting
     together = Fold(1.25, 0.4, 0.1, MappingProxyType({}), apart.gm_over_id_per_v,
                     MappingProxyType({"M10": -1.0, "M12": 1.0, "M11": -0.3, "M13": 0.3}))
     offset_apart, spread_apart = decision_spreads_mv(apart, 4.0, 50.0, device)
     offset_together, spread_together = decision_spreads_mv(together, 4.0, 50.0, device)
     assert spread_together < spread_apart
     assert offset_together / spread_together > offset_apart / spread_apart
-    # each device by hand, in the order of the other trip's parts
+    # each device by hand
     slope = 2 / 2.25 ** 2 * 80 * 15e-3
     assert spread_together == pytest.approx(slope * math.sqrt(2 * 0.7 ** 2 + 2 * 0.7 ** 2))
     assert offset_together == pytest.approx(slope * math.sqrt(4 * (1.3 / 2) ** 2))
@@ -202,7 +202,7 @@ def test_worst_point_in_either_order():
         worst_in_window([], WINDOW, 2.5)
 
 
-# the first-cut ihp-sg13g2 decision stage of four 2.0 um against four 2.5 um fingers
+# first-cut ihp-sg13g2 decision stage
 
 def test_first_cut_stage_loses_its_hysteresis_at_ff_hot(root):
     from dibso.kits import kit_named
@@ -214,7 +214,7 @@ def test_first_cut_stage_loses_its_hysteresis_at_ff_hot(root):
     sizing = read_sizing(first_cut / "sg13g2.json")
     window = Bound(10.0, 30.0)
 
-    # tail currents of the first-cut bring-up at tt and ff_hot
+    # first-cut bring-up tails
     typical = predict_point(kit, sizing, "tt", 0.4, 3.58, 1.75, curves=first_cut)
     hot = predict_point(kit, sizing, "ff_hot", 0.4, 5.81, 2.91, curves=first_cut)
     assert hot.fold.effective_ratio == pytest.approx(1.0, abs=0.03)
@@ -224,7 +224,7 @@ def test_first_cut_stage_loses_its_hysteresis_at_ff_hot(root):
     assert worst_in_window([hot, typical], window, 2.5) is hot
 
 
-# the latch-alone bench at ihp-sg13g2 tt against the model and a hand calculation
+# latch-alone bench against hand figures
 
 def run_latch_bench(root, folder):
     from dibso.char import SIMULATORS, run_ngspice
@@ -283,7 +283,7 @@ def test_latch_bench_against_the_model_and_a_hand_calculation(root, tmp_path):
     assert (hand - 1) == pytest.approx(bench - 1, rel=0.2)
 
 
-# the check that holds the model to the bench
+# the latch check
 
 def test_comparison_just_inside_and_just_outside_a_tenth():
     from dibso.checks.latch import Comparison
@@ -292,7 +292,7 @@ def test_comparison_just_inside_and_just_outside_a_tenth():
     assert not Comparison("tt", "up", 4.0, 1.30, 1.331).met
     assert Comparison("tt", "up", 4.0, 1.30, 1.271).met
     assert not Comparison("tt", "up", 4.0, 1.30, 1.269).met
-    # a bench without feedback meets only a model without it
+    # no feedback on either side
     assert Comparison("ff_hot", "up", 2.0, 0.999, 0.998).met
     assert not Comparison("ff_hot", "up", 2.0, 0.999, 1.02).met
 

@@ -124,7 +124,7 @@ def test_first_order_hysteresis_of_a_point_by_hand():
     kit, sizing = kit_named("ihp-sg13g2"), committed("sg13g2")
     point = predict_point(kit, sizing, "tt", 0.6, 2.0, 2.0)
     nmos, pmos = DeviceData(kit.name, "sg13_lv_nmos"), DeviceData(kit.name, "sg13_lv_pmos")
-    # one device of each pair carries 1 uA in four fingers of 4 um
+    # 1 uA per input device
     gm = nmos.bias("tt", 1.0, 16.0, 1.0).gm_over_id_per_v + pmos.bias("tt", 0.5, 16.0, 1.0).gm_over_id_per_v
     ratio = point.fold.effective_ratio
     assert point.hysteresis.first_order_mv == pytest.approx(2 * 4.0 / gm * (ratio - 1) / (ratio + 1) * 1e3)

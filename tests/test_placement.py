@@ -6,7 +6,7 @@ from dibso.placement import centroid, group_rows
 
 LATCH = ("M10", "M12", "M11", "M13")
 
-# groups with more than one device of odd count in a row
+# groups drawn as mirrored rows
 MIRRORED = [
     pytest.param(dict(zip(LATCH, (4, 6, 6, 4))), id="latch_4_6"),
     pytest.param(dict(zip(LATCH, (8, 10, 10, 8))), id="latch_8_10"),
@@ -31,7 +31,7 @@ def test_rows_are_palindromes(fingers):
         assert sum(row.count(name) for row in rows) == count
 
 
-# the orders drawn before mirrored rows existed
+# palindromic orders kept
 @pytest.mark.parametrize("fingers, expected", [
     ({"MTAIL": 6}, [["MTAIL"] * 3, ["MTAIL"] * 3]),
     ({"M1N": 4, "M2N": 4}, [["M1N", "M2N", "M2N", "M1N"], ["M2N", "M1N", "M1N", "M2N"]]),

@@ -17,7 +17,7 @@ from ..units import DataError, read_sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-# the model's r_eff - 1 must lie within this fraction of the bench's
+# tolerance on r_eff - 1
 TOLERANCE = 0.10
 FIGURE = re.compile(r"^r_eff_(up|down)_(\d+(?:\.\d+)?)ua = (\S+)$")
 

@@ -45,7 +45,7 @@ def main(argv=None):
           f"Monte Carlo sigma(V_H) | Hand offset sigma | Monte Carlo offset sigma | Hand V_H -+ {count:g} sigma |")
     print("| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
     for corner in arguments.corner or ["tt", "ss_cold", "ff_hot"]:
-        # tails at the operating point with OUT high at 0.6 V, as the bring-up reads them
+        # tails with OUT high
         tails = dc_figures(kit.name, corner, arguments.work / SHORT[kit.name] / corner, sweeps=False)
         nmos_ua, pmos_ua = tails["tail_n_high_a"] * 1e6, tails["tail_p_high_a"] * 1e6
         nominal, _ = trip_figures(arguments.run / "spec" / "trip" / corner / "run.log")

@@ -2,7 +2,7 @@
 
 DIBSO sizes, draws and signs off one continuous-time comparator with hysteresis for supply and power-on-reset monitors beside a bandgap. The comparator is drawn on ihp-sg13g2 (1.2 V) and sky130A (1.8 V). It is a Python 3.11 package with the command `dibso`, layout code in KLayout Python and ngspice benches.
 
-This release holds the central matched cells of the comparator on both kits, drawn and signed off: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). The bias (cmp_bias), the mirror (cmp_mirror), the output buffer (cmp_buffer) and the top cell (comparator) exist as netlists without layout, and the sign-off runs its benches on the schematic of the comparator with the extracted central cells. All sizes are first cuts by hand calculation in designs/comparator/sg13g2.json and designs/comparator/sky130.json.
+This release holds the central matched cells of the comparator on both kits, drawn and signed off: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). The bias (cmp_bias), the mirror (cmp_mirror), the output buffer (cmp_buffer) and the top cell (comparator) exist as netlists without layout, and the sign-off runs its benches on the schematic of the comparator with the extracted central cells. The sizes in designs/comparator/sg13g2.json and designs/comparator/sky130.json are first cuts by hand calculation, with the decision stage and the mirrors revised in simulation so that the hysteresis holds at every corner (see the manual page Decision stage).
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
     make signoff      # install, build the cells from source and sign them off
     make test         # install and run the tests
 
-`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). With `--curves 2,2.5` it writes the output curves of single fingers of those widths instead, and `--widths` sets the finger widths of its mismatch runs. `make build` alone writes the netlists of every cell and the layouts of the drawn cells to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells. `python3 tests/cases/bringup.py --kit KIT --corner tt` runs the comparator schematic in ngspice and prints its currents, trips and delays (see the report Schematic bring-up of the comparator).
+`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). With `--curves 2,2.5` it writes the output curves of single fingers of those widths instead, and `--widths` sets the finger widths of its mismatch runs. `make build` alone writes the netlists of every cell and the layouts of the drawn cells to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells. `python3 tests/cases/bringup.py --kit KIT --corner tt` runs the comparator schematic in ngspice and prints its currents, trips and delays (see the report Schematic bring-up of the comparator). `make check-latch KIT=sky130` runs the latch-alone bench on the extracted decision stage at every corner and holds the hand model's effective ratio to it (see the manual page Decision stage).
 
 ## Tools needed
 
@@ -39,5 +39,5 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | designs/ | committed sizings and the netlists written from them |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests with their own cases (tests/cases) |
-| doc/ | reference manual, the comparator schematic, the first-cut sizings and the design review table |
+| doc/ | reference manual, the comparator schematic, the decision stage, the first-cut sizings and the design review table |
 | runs/ | short reports of recorded runs |

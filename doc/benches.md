@@ -1,6 +1,6 @@
 # Benches
 
-The benches are plain ngspice decks in benches/, each with a title line. They instantiate the top cell comparator by name, feed it from {vdd} and print every figure as `name = number`. The sign-off supplies the models, the temperature, the mismatch seed and the cells, with the extracted netlists of the drawn cells and the schematics of the others. The common mode is changed with alterparam and reset inside one run, which keeps the run's mismatch sample.
+The benches are plain ngspice decks in benches/, each with a title line. They instantiate the top cell comparator by name (the latch bench cmp_latch alone), feed it from {vdd} and print every figure as `name = number`. The sign-off supplies the models, the temperature, the mismatch seed and the cells, with the extracted netlists of the drawn cells and the schematics of the others. The common mode is changed with alterparam and reset inside one run, which keeps the run's mismatch sample.
 
 | Bench | Method | Prints |
 | --- | --- | --- |
@@ -8,6 +8,7 @@ The benches are plain ngspice decks in benches/, each with a title line. They in
 | trip_ramp | the same common-mode points, with INP ramped at 1 mV/us from 60 mV below INN to 60 mV above and back in one transient | offset_mv and hyst_mv at each common mode, offset_0v4_mv, offset_0v6_mv and offset_0v8_mv |
 | delay | at 0.4, 0.6 and 0.8 V the DC trip sweeps first, then INP steps with a 1 ns edge from 10 mV below the lower trip to 10 mV above the upper trip and back, 50 fF on OUT. The delay runs from the input midpoint to OUT at VDD/2. | delay_ns for each edge and common mode |
 | supply | operating points at 0.6 V with INP 50 mV below and 50 mV above INN | idd_ua for each output state |
+| latch | cmp_latch alone, fed by two currents into OP and ON at totals of 2, 4 and 8 uA, whose share ramps from -0.5 to 0.5 and back over 2 ms each way (see Decision stage, section Latch-alone bench) | r_eff_up_NUA and r_eff_down_NUA, the current ratio at which OP and ON cross in each direction |
 
 The offset is the mean of the two trips less the common mode and the hysteresis their difference, both rounded to 1 uV, because exact symmetry otherwise leaves residues near 1e-16 mV that read as a missing unit prefix.
 
