@@ -1,0 +1,15 @@
+# CI run, decision stage at every corner
+
+Command: `env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk taskset -c 0,1 bash .ci/run`, in a fresh clone of commit a128293 with the shared lock beside it.
+
+| Step | Result |
+| --- | --- |
+| `make test` | 472 passed, 9 expected failures (each a listed miss with its reason) |
+| `make check-char` | sg13_lv_nmos and nfet_01v8 at L = 1 um and the sg13_lv_nmos output curves at 0.5 x 4 um, 0 values differ from the committed tables |
+| `make build`, `make check-structure` and `make check-latch`, both kits | structure PASS on both, latch PASS on both (largest difference 6.5% of r_eff - 1 on ihp-sg13g2 and 5.7% on sky130A) |
+| `signoff run signoff/comparator_sg13g2.toml` | SIGNOFF OPEN: lock, drc, lvs, pex, rebuilt and faults pass, spec 19 of 38 items pass in 544 s, every failing item on the pending list |
+| `signoff run signoff/comparator_sky130.toml` | SIGNOFF OPEN: lock, drc, lvs, pex, rebuilt and faults pass, spec 18 of 37 items pass in 880 s, every failing item on the pending list |
+| exit code | 0 |
+| wall time | 1787 s (29 min 47 s) |
+
+The spec items that fail are those of the comparator, which has no layout yet, and the sky130A delay row, whose bench does not run there. Every hysteresis, offset and supply row is met on the schematic with the extracted central cells on both kits.
