@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .tables import ROOT, SHORT_NAMES, OutputRow, read_table
+from .tables import ROOT, OutputRow, kit_folder, read_table
 from .units import DataError
 
 # The drain current at VGS = 0 can be tabulated as zero, so the logarithm takes at least this
@@ -64,10 +64,8 @@ class OutputCurves:
     """Drain current of one finger against VGS and VDS, from the output curves of dibso char."""
 
     def __init__(self, kit: str, device: str, data: Path = ROOT / "data"):
-        if kit not in SHORT_NAMES:
-            raise DataError(f"unknown kit {kit!r}; the kits are {', '.join(sorted(SHORT_NAMES))}")
         self.device = device
-        self.path = Path(data) / SHORT_NAMES[kit] / f"{device}_output.tsv"
+        self.path = kit_folder(data, kit) / f"{device}_output.tsv"
         self.grids = _grids(self.path)
 
     def sizes(self) -> list[tuple[float, float]]:

@@ -10,7 +10,7 @@ from typing import Mapping
 from .curves import OutputCurves
 from .pelgrom import interpolate
 from .spec import Bound
-from .tables import ROOT, SHORT_NAMES, MismatchRow, SweepRow, read_table
+from .tables import ROOT, MismatchRow, SweepRow, kit_folder, read_table
 from .units import DataError, DeviceSize
 
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
@@ -49,11 +49,9 @@ def _mismatch(path: Path) -> tuple[MismatchRow, ...]:
 
 class DeviceData:
     def __init__(self, kit: str, device: str, data: Path = ROOT / "data"):
-        if kit not in SHORT_NAMES:
-            raise DataError(f"unknown kit {kit!r}; the kits are {', '.join(sorted(SHORT_NAMES))}")
+        folder = kit_folder(data, kit)
         from .char import corners, simulator
 
-        folder = data / SHORT_NAMES[kit]
         self.temperatures = {corner["name"]: corner["temp"] for corner in corners(simulator(kit))}
         self.device = device
         self.curves = _sweeps(folder / f"{device}_sweep.tsv")

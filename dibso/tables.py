@@ -12,6 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 SHORT_NAMES = {"ihp-sg13g2": "sg13g2", "sky130": "sky130"}
 
 
+def kit_folder(data: Path, kit: str) -> Path:
+    """Folder of one kit's tables under a data folder."""
+    if kit not in SHORT_NAMES:
+        raise DataError(f"unknown kit {kit!r}; the kits are {', '.join(sorted(SHORT_NAMES))}")
+    return Path(data) / SHORT_NAMES[kit]
+
+
 @dataclass(frozen=True)
 class SweepRow:
     corner: str

@@ -336,3 +336,16 @@ def test_pending_rows_match_by_pattern(tmp_path):
     assert pending_reason("dibso:latch:sg13g2", pending) is None
     with pytest.raises(LatchError):
         pending_reason("dibso:latch:sg13g2", tmp_path / "none")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--kit", "nokit"], "unknown kit 'nokit'"),
+    (["--kit", "ihp-sg13g2", "--corner", "nocorner"], "unknown corner 'nocorner'"),
+])
+def test_latch_check_refuses_an_unknown_kit_or_corner(arguments, message, capsys):
+    from dibso.checks.latch import main
+
+    assert main(arguments) == 1
+    output = capsys.readouterr().out
+    assert message in output
+    assert output.rstrip().endswith("latch FAIL")

@@ -10,13 +10,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..char import corners, simulator
 from ..curves import OutputCurves
 from ..kits import KitError, kit_named
-from ..model import SHORT_NAMES, DecisionStage, table_device
+from ..model import DecisionStage, table_device
+from ..tables import SHORT_NAMES
 from ..units import DataError, read_sizing
 
 ROOT = Path(__file__).resolve().parents[2]
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 # tolerance on r_eff - 1
 TOLERANCE = 0.10
 FIGURE = re.compile(r"^r_eff_(up|down)_(\d+(?:\.\d+)?)ua = (\S+)$")
@@ -105,7 +106,7 @@ def compare(kit_name: str, sizing_path: Path, figures: dict[str, dict[tuple[str,
         stage = DecisionStage(curves, corner, latch)
         for current in sorted({current for _, current in points}):
             # the drawn stage is symmetric, so one fold serves both directions
-            model = stage.fold(current).effective_ratio
+            model = stage.fold(current, sensitivity=False).effective_ratio
             for direction in ("up", "down"):
                 comparisons.append(Comparison(corner, direction, current, points[(direction, current)], model))
     return comparisons
@@ -135,7 +136,7 @@ def main(argv: list[str] | None = None) -> int:
                                      description="hold the model's effective ratio to the latch-alone bench")
     parser.add_argument("--kit", required=True, help="ihp-sg13g2 or sky130")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematic, not the extracted cell")
-    parser.add_argument("--corner", action="append", choices=CORNERS, help="corners to run, all five by default")
+    parser.add_argument("--corner", action="append", help="corners to run, those of the locked limits by default")
     parser.add_argument("--out", type=Path, help="run folder, build/latch/KIT by default")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once (default 2)")
     arguments = parser.parse_args(argv)
@@ -145,12 +146,16 @@ def main(argv: list[str] | None = None) -> int:
         short = SHORT_NAMES[kit.name]
         out = arguments.out or ROOT / "build" / "latch" / short
         config = ROOT / "signoff" / f"comparator_{short}.toml"
+        names = [corner["name"] for corner in corners(simulator(kit.name))]
+        for corner in arguments.corner or ():
+            if corner not in names:
+                raise LatchError(f"unknown corner {corner!r}; the corners are {', '.join(names)}")
 
         def bench(corner):
             return corner, read_figures(run_bench(config, corner, out / corner, arguments.schematic))
 
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-            figures = dict(pool.map(bench, arguments.corner or CORNERS))
+            figures = dict(pool.map(bench, arguments.corner or names))
         comparisons = compare(kit.name, ROOT / "designs" / "comparator" / f"{short}.json", figures)
         reason = pending_reason(f"dibso:latch:{short}", ROOT / "signoff" / "pending")
     except (KitError, DataError, LatchError) as error:
