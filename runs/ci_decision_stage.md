@@ -15,3 +15,5 @@ Command: `env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk taskset 
 The spec items that fail are those of the comparator, which has no layout yet, and the sky130A delay row, whose bench does not run there. Every hysteresis, offset and supply row is met on the schematic with the extracted central cells on both kits.
 
 The same command on commit d91f688, which adds to a128293 the documents, run records and shorter code comments of commit 1d10efe and the first part of this record, gave the same results (472 passed, 0 table values differ, structure and latch PASS on both kits, SIGNOFF OPEN on both with spec in 472 s and 735 s) and exit code 0 in 1553 s (25 min 53 s).
+
+The same command on commit b0f32f2, which reads the kit folder in one place and takes the latch check's corners from the locked limits, exited 0 in 1480 s (24 min 40 s) with 474 tests passed (two more cases of the latch check) and otherwise the same results.
