@@ -47,12 +47,17 @@ def _mismatch(path: Path) -> tuple[MismatchRow, ...]:
     return tuple(read_table(path, MismatchRow)[1])
 
 
+@lru_cache(maxsize=None)
+def corner_temperatures(kit: str) -> Mapping[str, float]:
+    from .char import corners, simulator
+
+    return MappingProxyType({corner["name"]: corner["temp"] for corner in corners(simulator(kit))})
+
+
 class DeviceData:
     def __init__(self, kit: str, device: str, data: Path = ROOT / "data"):
         folder = kit_folder(data, kit)
-        from .char import corners, simulator
-
-        self.temperatures = {corner["name"]: corner["temp"] for corner in corners(simulator(kit))}
+        self.temperatures = corner_temperatures(kit)
         self.device = device
         self.curves = _sweeps(folder / f"{device}_sweep.tsv")
         self.mismatch_rows = _mismatch(folder / f"{device}_mismatch.tsv")
@@ -165,21 +170,35 @@ class DecisionStage:
 
     def high_node(self, low_v: float, total_current_ua: float) -> float | None:
         """OP at which the four devices carry the total current, or None where the low node is too high."""
-        def total(high_v):
-            return sum(self.branch_currents(high_v, low_v).values())
+        def error(high_v):
+            return math.log(sum(self.branch_currents(high_v, low_v).values()) / total_current_ua)
 
-        if total(low_v) >= total_current_ua:
+        below, above = low_v, self.highest_v
+        low_error, high_error = error(below), error(above)
+        if low_error >= 0:
             return None
-        if total(self.highest_v) < total_current_ua:
+        if high_error < 0:
             raise DataError(f"{self.curves.device}: {total_current_ua:.3g} uA needs a node above the "
                             f"{self.highest_v:g} V of the output curves at {self.corner}")
-        below, above = low_v, self.highest_v
-        for _ in range(48):
-            middle = (below + above) / 2
-            if total(middle) < total_current_ua:
-                below = middle
+
+        # the log current is nearly linear in the node voltage, so a bracketed secant (Illinois
+        # rule) converges in a few passes where bisection needed fifty
+        side = 0
+        for _ in range(80):
+            middle = above - high_error * (above - below) / (high_error - low_error)
+            value = error(middle)
+            if value < 0:
+                below, low_error = middle, value
+                if side == -1:
+                    high_error /= 2
+                side = -1
             else:
-                above = middle
+                above, high_error = middle, value
+                if side == 1:
+                    low_error /= 2
+                side = 1
+            if above - below < 1e-9 or abs(value) < 1e-10:
+                return middle
         return (below + above) / 2
 
     def ratio(self, low_v: float, total_current_ua: float) -> tuple[float, float] | None:
@@ -218,13 +237,17 @@ class DecisionStage:
             result = self.ratio(low_v, total_current_ua)
             return -math.inf if result is None else result[0]
 
+        first, second = above - golden * (above - below), below + golden * (above - below)
+        first_value, second_value = value(first), value(second)
         for _ in range(40):
-            first = above - golden * (above - below)
-            second = below + golden * (above - below)
-            if value(first) < value(second):
-                below = first
+            if first_value < second_value:
+                below, first, first_value = first, second, second_value
+                second = below + golden * (above - below)
+                second_value = value(second)
             else:
-                above = second
+                above, second, second_value = second, first, first_value
+                first = above - golden * (above - below)
+                first_value = value(first)
         low_v = (below + above) / 2
         ratio, high_v = self.ratio(low_v, total_current_ua)
         currents = self.branch_currents(high_v, low_v)
@@ -246,6 +269,30 @@ class DecisionStage:
                                        {**self.scales, device: self.scales.get(device, 1.0) * (1 + step)})
                 gains[device] = (skewed.fold(total_current_ua, sensitivity=False).effective_ratio - ratio) / step
         return Fold(ratio, high_v, low_v, MappingProxyType(currents), MappingProxyType(gm_id), MappingProxyType(gains))
+
+
+@lru_cache(maxsize=8192)
+def _reduced_fold(kit: str, device: str, curves: Path, corner: str, sizes: tuple[tuple[str, DeviceSize], ...],
+                  total_current_ua: float) -> Fold:
+    return DecisionStage(OutputCurves(kit, device, curves), corner, dict(sizes)).fold(total_current_ua)
+
+
+def solve_fold(kit: str, device: str, curves: Path, corner: str, sizes: Mapping[str, DeviceSize],
+               total_current_ua: float) -> Fold:
+    """Fold of the decision stage, shared by every stage of the same finger proportions.
+
+    Dividing every finger count and the current by their common factor leaves the node voltages,
+    the ratio, gm/ID and the ratio gains as they are, so the search solves each shape once.
+    """
+    common = math.gcd(*(size.fingers for size in sizes.values()))
+    reduced = tuple(sorted((name, DeviceSize(size.width_um, size.length_um, size.fingers // common))
+                           for name, size in sizes.items()))
+    fold = _reduced_fold(kit, device, Path(curves), corner, reduced, round(total_current_ua / common, 9))
+    if common == 1:
+        return fold
+    currents = {name: current * common for name, current in fold.currents_ua.items()}
+    return Fold(fold.effective_ratio, fold.high_v, fold.low_v, MappingProxyType(currents), fold.gm_over_id_per_v,
+                fold.ratio_gains)
 
 
 @dataclass(frozen=True)
@@ -359,12 +406,18 @@ def refuse_without_headroom(checks: list[Headroom]) -> None:
 
 
 def input_drain_headroom(device: str, corner: str, common_mode_v: float, supply_v: float,
-                         input_bias: Bias, mirror_vsg_v: float, margin_v: float) -> Headroom:
-    """VDS of an NMOS input device whose drain sits one mirror-diode VSG below the supply."""
-    source = common_mode_v - input_bias.vgs_v
+                         input_bias: Bias, mirror_vsg_v: float, margin_v: float, sweep_v: float = 0.0) -> Headroom:
+    """VDS of an NMOS input device whose drain sits one mirror-diode VSG below the supply.
+
+    With sweep_v the input stands that far above the common mode, where the device takes the
+    whole tail, so input_bias and mirror_vsg_v are then taken at the full tail current.
+    """
+    source = common_mode_v + sweep_v - input_bias.vgs_v
     drain = supply_v - mirror_vsg_v
-    return Headroom(device, corner, f"{common_mode_v:.1f} V common mode", drain - source,
-                    input_bias.saturation_v + margin_v)
+    condition = f"{common_mode_v:.1f} V common mode"
+    if sweep_v:
+        condition += f", input {sweep_v * 1e3:.0f} mV above it"
+    return Headroom(device, corner, condition, drain - source, input_bias.saturation_v + margin_v)
 
 
 def tail_headroom(device: str, corner: str, common_mode_v: float, supply_v: float, polarity: str,
@@ -375,6 +428,11 @@ def tail_headroom(device: str, corner: str, common_mode_v: float, supply_v: floa
     else:
         available = supply_v - common_mode_v - input_bias.vgs_v
     return Headroom(device, corner, f"{common_mode_v:.1f} V common mode", available, tail_bias.saturation_v + margin_v)
+
+
+@lru_cache(maxsize=None)
+def device_data(kit: str, device: str, data: Path = ROOT / "data") -> DeviceData:
+    return DeviceData(kit, device, Path(data))
 
 
 def table_device(model: str) -> str:
@@ -395,10 +453,15 @@ class PointPrediction:
 
 
 def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: float, pmos_tail_ua: float,
-                  margin_v: float = 0.0, data: Path = ROOT / "data", curves: Path | None = None) -> PointPrediction:
-    """Hysteresis, offset spread and headroom of the signal path at one corner and common mode."""
-    nmos = DeviceData(kit.name, table_device(kit.nmos_model), data)
-    pmos = DeviceData(kit.name, table_device(kit.pmos_model), data)
+                  margin_v: float = 0.0, data: Path = ROOT / "data", curves: Path | None = None,
+                  sweep_mv: float = 0.0) -> PointPrediction:
+    """Hysteresis, offset spread and headroom of the signal path at one corner and common mode.
+
+    sweep_mv adds the headroom at the ends of the trip sweep, where one device of each pair carries
+    its whole tail.
+    """
+    nmos = device_data(kit.name, table_device(kit.nmos_model), data)
+    pmos = device_data(kit.name, table_device(kit.pmos_model), data)
 
     def size(cell, device):
         try:
@@ -433,20 +496,33 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
     if "nmos" in working:
         checks.append(input_drain_headroom("cmp_pair_n.M1N", corner, common_mode_v, supply, n_bias,
                                            mirror_bias.vgs_v, margin_v))
+        if sweep_mv:
+            checks.append(input_drain_headroom("cmp_pair_n.M1N", corner, common_mode_v, supply,
+                                               at(nmos, n_in, nmos_tail_ua), at(pmos, mirror, nmos_tail_ua).vgs_v,
+                                               margin_v, sweep_mv * 1e-3))
 
     # decision stage at its fold
     latch = {name: size("cmp_latch", name) for name in ("M10", "M11", "M12", "M13")}
-    fold = DecisionStage(OutputCurves(kit.name, table_device(kit.nmos_model), curves), corner, latch).fold(current_total)
+    fold = solve_fold(kit.name, table_device(kit.nmos_model), curves, corner, latch, current_total)
     feeds = []
     if gm_p:
         feeds.append(Feed("cmp_pair_p.M1P", gm_p / gm_total, p_bias.intrinsic_gain))
         checks.append(Headroom("cmp_pair_p.M1P", corner, f"{where}, decision node high",
                                common_mode_v + p_bias.vgs_v - fold.high_v, p_bias.saturation_v + margin_v))
+        if sweep_mv:
+            full = at(pmos, p_in, pmos_tail_ua)
+            checks.append(Headroom("cmp_pair_p.M1P", corner,
+                                   f"{where}, decision node high, input {sweep_mv:.0f} mV below it",
+                                   common_mode_v - sweep_mv * 1e-3 + full.vgs_v - fold.high_v,
+                                   full.saturation_v + margin_v))
     if gm_n:
         output = at(pmos, size("cmp_mirror", "M5"), nmos_tail_ua / 2)
         feeds.append(Feed("cmp_mirror.M5", gm_n / gm_total, output.intrinsic_gain))
         checks.append(Headroom("cmp_mirror.M5", corner, f"{where}, decision node high", supply - fold.high_v,
                                mirror_bias.saturation_v + margin_v))
+        if sweep_mv:
+            checks.append(Headroom("cmp_mirror.M5", corner, f"{where}, decision node high, whole tail",
+                                   supply - fold.high_v, at(pmos, mirror, nmos_tail_ua).saturation_v + margin_v))
     result = hysteresis(fold.effective_ratio, current_total, gm_total, fold.node_difference_v, feeds)
 
     # offset shares at this point
