@@ -1,0 +1,69 @@
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import klayout.db as db  # noqa: E402
+
+from dibso.area import comparator_area_um2  # noqa: E402
+from dibso.cells import DRAWN_CELLS  # noqa: E402
+from dibso.cli import DEFAULT_SIZING  # noqa: E402
+from dibso.units import read_sizing  # noqa: E402
+
+
+class MeasureError(RuntimeError):
+    """A drawn cell has no layout, or its layout has no single top cell with shapes."""
+
+
+def drawn_box_um(path: Path) -> tuple[float, float]:
+    if not path.is_file():
+        raise MeasureError(f"{path}: no layout; build the kit first")
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise MeasureError(f"{path}: {len(tops)} top cells, expected one")
+    box = tops[0].bbox()
+    if box.empty():
+        raise MeasureError(f"{path}: the top cell {tops[0].name} is empty")
+    return box.width() * layout.dbu, box.height() * layout.dbu
+
+
+def rows(kit: str, build: Path) -> list[str]:
+    sizing = read_sizing(ROOT / DEFAULT_SIZING[kit])
+    lines = []
+    for cell, estimate in comparator_area_um2(kit, sizing).items():
+        if cell not in DRAWN_CELLS:
+            lines.append(f"| {cell} | {kit} | {estimate:.2f} | not drawn | | |")
+            continue
+        width, height = drawn_box_um(build / f"{cell}.gds")
+        drawn = width * height
+        lines.append(f"| {cell} | {kit} | {estimate:.2f} | {drawn:.2f} | {width:.3f} x {height:.3f} "
+                     f"| {estimate / drawn - 1:+.2%} |")
+    return lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="estimated against drawn bounding box area per cell")
+    parser.add_argument("builds", nargs="+", metavar="KIT=DIR", help="a kit and the folder its build wrote")
+    arguments = parser.parse_args(argv)
+
+    lines = ["| Cell | Kit | Estimate (um2) | Drawn (um2) | Drawn box (um) | Estimate against drawn |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    try:
+        for word in arguments.builds:
+            kit, separator, folder = word.partition("=")
+            if not separator or kit not in DEFAULT_SIZING:
+                raise MeasureError(f"{word!r} is not KIT=DIR with a kit of {', '.join(sorted(DEFAULT_SIZING))}")
+            lines += rows(kit, Path(folder))
+    except MeasureError as error:
+        print(f"cell_areas: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
