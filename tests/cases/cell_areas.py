@@ -31,8 +31,8 @@ def drawn_box_um(path: Path) -> tuple[float, float]:
     return box.width() * layout.dbu, box.height() * layout.dbu
 
 
-def rows(kit: str, build: Path) -> list[str]:
-    sizing = read_sizing(ROOT / DEFAULT_SIZING[kit])
+def rows(kit: str, build: Path, sizing_path: Path) -> list[str]:
+    sizing = read_sizing(sizing_path)
     lines = []
     for cell, estimate in comparator_area_um2(kit, sizing).items():
         if cell not in DRAWN_CELLS:
@@ -41,28 +41,37 @@ def rows(kit: str, build: Path) -> list[str]:
         width, height = drawn_box_um(build / f"{cell}.gds")
         drawn = width * height
         lines.append(f"| {cell} | {kit} | {estimate:.2f} | {drawn:.2f} | {width:.3f} x {height:.3f} "
-                     f"| {estimate / drawn - 1:+.2%} |")
+                     f"| {round(estimate / drawn - 1, 6) + 0.0:+.2%} |")
     return lines
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="estimated against drawn bounding box area per cell")
     parser.add_argument("builds", nargs="+", metavar="KIT=DIR", help="a kit and the folder its build wrote")
+    parser.add_argument("--sizing", action="append", default=[], metavar="KIT=PATH",
+                        help="the sizing that build used, if not the committed one")
     arguments = parser.parse_args(argv)
 
     lines = ["| Cell | Kit | Estimate (um2) | Drawn (um2) | Drawn box (um) | Estimate against drawn |",
              "| --- | --- | --- | --- | --- | --- |"]
     try:
+        sizings = {kit: ROOT / path for kit, path in DEFAULT_SIZING.items()}
+        sizings.update(_pair(word) for word in arguments.sizing)
         for word in arguments.builds:
-            kit, separator, folder = word.partition("=")
-            if not separator or kit not in DEFAULT_SIZING:
-                raise MeasureError(f"{word!r} is not KIT=DIR with a kit of {', '.join(sorted(DEFAULT_SIZING))}")
-            lines += rows(kit, Path(folder))
+            kit, folder = _pair(word)
+            lines += rows(kit, folder, sizings[kit])
     except MeasureError as error:
         print(f"cell_areas: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def _pair(word: str) -> tuple[str, Path]:
+    kit, separator, path = word.partition("=")
+    if not separator or not path or kit not in DEFAULT_SIZING:
+        raise MeasureError(f"{word!r} is not KIT=PATH with a kit of {', '.join(sorted(DEFAULT_SIZING))}")
+    return kit, Path(path)
 
 
 if __name__ == "__main__":
