@@ -1,11 +1,11 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from typing import Mapping
 
-from .cells import ROWS_PER_GROUP, CellPlan, cell_plan
+from .cells import ROWS_PER_GROUP, CellPlan, cell_devices, cell_plan, cell_resistors
 from .kits import SKY130, Kit, KitError, kit_named
-from .units import DataError, DeviceSize, Sizing
+from .units import CellSizing, DataError, DeviceSize, Sizing, device_size_from
 
 
 @dataclass(frozen=True)
@@ -22,7 +22,8 @@ class LayoutRules:
     # p implant beyond a p-tap ring, n-well beyond an n-tap ring
     p_tap_margin: int
     n_well_margin: int
-    # poly resistor segments, their spacing and the contact head at each end
+    # poly resistors are not drawn yet, so the space between their segments and the
+    # contact head at each end are assumed figures
     resistor_space: int
     resistor_head: int
 
@@ -31,7 +32,8 @@ class LayoutRules:
 GATE_RISE = 900
 RING_CLEARANCE = 600
 
-# placement and routing of the cells in the top cell, which is not drawn yet
+# The top cell is not drawn yet, so an assumed quarter of the cell areas is added for
+# placing and routing them.
 TOP_ROUTING_OVERHEAD = 0.25
 
 
@@ -87,15 +89,17 @@ class _Row:
     gate_nets: int
 
 
-def _rules(kit: Kit | str) -> tuple[str, LayoutRules]:
+def _rules(kit: Kit | str) -> tuple[Kit, LayoutRules]:
     if isinstance(kit, str):
         try:
             kit = kit_named(kit)
         except KitError as error:
             raise DataError(str(error)) from None
+    if not isinstance(kit, Kit):
+        raise DataError(f"expected a kit or its name, found {type(kit).__name__}")
     if kit.name not in RULES:
         raise DataError(f"no layout rules for kit {kit.name!r}; the kits are {', '.join(sorted(RULES))}")
-    return kit.name, RULES[kit.name]
+    return kit, RULES[kit.name]
 
 
 def _nm(value_um: float) -> int:
@@ -141,15 +145,20 @@ def _resistor_area(size: DeviceSize, rules: LayoutRules) -> int:
     return (width + 2 * margin) * (height + 2 * margin)
 
 
-def _checked_sizes(plan: CellPlan, sizes: Mapping[str, DeviceSize]) -> None:
-    names = [terminals.name for terminals in plan.terminals] + [resistor.name for resistor in plan.resistors]
-    for name in names:
-        if name not in sizes:
-            raise DataError(f"{plan.name}.{name} is missing")
-        if not isinstance(sizes[name], DeviceSize):
-            raise DataError(f"{plan.name}.{name}: expected a DeviceSize, found {type(sizes[name]).__name__}")
-    for extra in sorted(sizes.keys() - set(names)):
-        raise DataError(f"{plan.name}.{extra} is not a device of {plan.name}")
+def _checked_sizes(kit: Kit, plan: CellPlan, sizes: Mapping[str, DeviceSize]) -> None:
+    """Hold the sizes to the rules of the sizing reader, the netlist and the layout."""
+    if not isinstance(sizes, Mapping):
+        raise DataError(f"{plan.name}: expected device sizes by name, found {type(sizes).__name__}")
+    for name, size in sizes.items():
+        if not isinstance(size, DeviceSize):
+            raise DataError(f"{plan.name}.{name}: expected a DeviceSize, found {type(size).__name__}")
+        device_size_from(asdict(size), f"{plan.name}.{name}")
+
+    # the cell's own checks, so that no estimate is given for a cell that could not be drawn
+    sizing = Sizing(kit.name, "area estimate", {plan.name: CellSizing(plan.name, dict(sizes))},
+                    source=f"sizes on {kit.name}")
+    cell_devices(plan.name, sizing, kit)
+    cell_resistors(plan.name, sizing, kit)
 
 
 def _drawn_area(plan: CellPlan, sizes: Mapping[str, DeviceSize], rules: LayoutRules) -> int:
@@ -157,10 +166,6 @@ def _drawn_area(plan: CellPlan, sizes: Mapping[str, DeviceSize], rules: LayoutRu
     nets = set(plan.ports)
     groups = []
     for group in plan.groups:
-        for name in group:
-            if sizes[name].fingers % ROWS_PER_GROUP:
-                raise DataError(f"{plan.name}.{name}.fingers must be a multiple of {ROWS_PER_GROUP} "
-                                f"for common-centroid rows, found {sizes[name].fingers}")
         channel = {net for name in group for net in (terminals[name].source, terminals[name].drain)}
         gates = {terminals[name].gate for name in group}
         nets |= channel | gates
@@ -198,20 +203,22 @@ def _undrawn_area(plan: CellPlan, sizes: Mapping[str, DeviceSize], rules: Layout
 
 def cell_area_um2(kit: Kit | str, cell: str, sizes: Mapping[str, DeviceSize]) -> float:
     """Estimated bounding box area of one cell, drawn or not, from its device sizes."""
-    _, rules = _rules(kit)
+    kit, rules = _rules(kit)
     plan = cell_plan(cell)
     if plan.instances:
         raise DataError(f"{cell} places cells and has no devices of its own; use comparator_area_um2")
-    _checked_sizes(plan, sizes)
+    _checked_sizes(kit, plan, sizes)
     area = _drawn_area(plan, sizes, rules) if plan.drawn else _undrawn_area(plan, sizes, rules)
     return area * 1e-6
 
 
 def comparator_area_um2(kit: Kit | str, sizing: Sizing) -> dict[str, float]:
     """Area of every cell of the comparator and of the comparator with its top-level routing."""
-    name, _ = _rules(kit)
-    if sizing.kit != name:
-        raise DataError(f"{sizing.source}: kit is {sizing.kit!r}, not {name!r}")
+    kit, _ = _rules(kit)
+    if not isinstance(sizing, Sizing):
+        raise DataError(f"expected a Sizing, found {type(sizing).__name__}")
+    if sizing.kit != kit.name:
+        raise DataError(f"{sizing.source}: kit is {sizing.kit!r}, not {kit.name!r}")
     areas = {}
     for instance in cell_plan("comparator").instances:
         if instance.cell not in sizing.cells:
