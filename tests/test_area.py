@@ -1,0 +1,133 @@
+import dataclasses
+import subprocess
+import sys
+
+import pytest
+
+from dibso.area import cell_area_um2, comparator_area_um2
+from dibso.cells import CELL_PLANS
+from dibso.units import DataError, DeviceSize, read_sizing
+
+SIZINGS = {
+    ("ihp-sg13g2", "committed"): "designs/comparator/sg13g2.json",
+    ("sky130", "committed"): "designs/comparator/sky130.json",
+    ("ihp-sg13g2", "other"): "tests/cases/area/sg13g2_other.json",
+    ("sky130", "other"): "tests/cases/area/sky130_other.json",
+}
+
+# bounding boxes of the drawn cells in um2, from the builds and the measuring script in the
+# record Area estimate against the drawn cells:
+# $PYTHON_EXE tests/cases/cell_areas.py ihp-sg13g2=/tmp/area_sg13g2 sky130=/tmp/area_sky130, and the same
+# with the other sizings through --sizing
+DRAWN_UM2 = {
+    ("ihp-sg13g2", "committed"): {"cmp_pair_n": 541.08, "cmp_pair_p": 561.08, "cmp_latch": 725.15},
+    ("sky130", "committed"): {"cmp_pair_n": 515.82, "cmp_pair_p": 845.52, "cmp_latch": 1125.28},
+    ("ihp-sg13g2", "other"): {"cmp_pair_n": 535.23, "cmp_pair_p": 676.37, "cmp_latch": 353.28},
+    ("sky130", "other"): {"cmp_pair_n": 595.50, "cmp_pair_p": 642.00, "cmp_latch": 254.80},
+}
+TOLERANCE = 0.01
+
+DRAWN_CASES = [pytest.param(kit, sizing, cell, area, id=f"{kit}-{sizing}-{cell}")
+               for (kit, sizing), areas in DRAWN_UM2.items() for cell, area in areas.items()]
+
+
+def sizes_of(root, kit, cell, sizing="committed"):
+    return dict(read_sizing(root / SIZINGS[(kit, sizing)]).cells[cell].devices)
+
+
+def resized(sizes, devices, **fields):
+    return {**sizes, **{name: dataclasses.replace(sizes[name], **fields) for name in devices}}
+
+
+@pytest.mark.parametrize("kit, sizing, cell, drawn", DRAWN_CASES)
+def test_estimate_against_drawn_cell(root, kit, sizing, cell, drawn):
+    estimate = cell_area_um2(kit, cell, sizes_of(root, kit, cell, sizing))
+    assert estimate == pytest.approx(drawn, rel=TOLERANCE)
+
+
+def test_comparator_holds_every_cell(root, each_kit):
+    kit, _, sizing_path = each_kit
+    areas = comparator_area_um2(kit.name, read_sizing(sizing_path))
+    cells = [instance.cell for instance in CELL_PLANS["comparator"].instances]
+    assert list(areas) == cells + ["comparator"]
+    assert areas["comparator"] > sum(areas[cell] for cell in cells)
+
+
+# (cell, devices changed together, field, smaller, larger); a matched group shares one size
+GROWTH = [
+    pytest.param("cmp_pair_n", ("M1N", "M2N"), "fingers", 4, 6, id="pair-fingers"),
+    pytest.param("cmp_pair_n", ("MTAIL",), "width_um", 2.0, 3.0, id="pair-width"),
+    pytest.param("cmp_latch", ("M10", "M11", "M12", "M13"), "length_um", 4.0, 5.0, id="latch-length"),
+    pytest.param("cmp_bias", ("MS3",), "fingers", 1, 2, id="bias-fingers"),
+    pytest.param("cmp_bias", ("MN2",), "width_um", 4.0, 5.0, id="bias-width"),
+    pytest.param("cmp_buffer", ("MB1",), "length_um", 6.0, 8.0, id="buffer-length"),
+]
+
+
+@pytest.mark.parametrize("cell, devices, field, smaller, larger", GROWTH)
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_area_grows_with_size(root, cell, devices, field, smaller, larger, order):
+    sizes = sizes_of(root, "ihp-sg13g2", cell)
+    first, second = (smaller, larger) if order == "rising" else (larger, smaller)
+    before = cell_area_um2("ihp-sg13g2", cell, resized(sizes, devices, **{field: first}))
+    after = cell_area_um2("ihp-sg13g2", cell, resized(sizes, devices, **{field: second}))
+    assert (after - before) * (second - first) > 0
+
+
+def test_odd_fingers_of_matched_device_fail(root):
+    sizes = resized(sizes_of(root, "ihp-sg13g2", "cmp_pair_n"), ("M1N", "M2N"), fingers=5)
+    with pytest.raises(DataError, match="multiple of 2"):
+        cell_area_um2("ihp-sg13g2", "cmp_pair_n", sizes)
+
+
+def test_width_at_kit_minimum_passes_and_just_below_fails(root):
+    sizes = sizes_of(root, "ihp-sg13g2", "cmp_bias")
+    assert cell_area_um2("ihp-sg13g2", "cmp_bias", resized(sizes, ("MS4",), width_um=0.15)) > 0
+    with pytest.raises(DataError, match="below the kit minimum"):
+        cell_area_um2("ihp-sg13g2", "cmp_bias", resized(sizes, ("MS4",), width_um=0.145))
+
+
+def test_unequal_widths_in_a_group_fail_in_both_orders(root):
+    sizes = sizes_of(root, "ihp-sg13g2", "cmp_pair_n")
+    for devices in (("M1N",), ("M2N",)):
+        with pytest.raises(DataError, match="one finger width"):
+            cell_area_um2("ihp-sg13g2", "cmp_pair_n", resized(sizes, devices, width_um=8.0))
+
+
+def test_missing_device_fails(root):
+    sizes = sizes_of(root, "ihp-sg13g2", "cmp_pair_n")
+    del sizes["M2N"]
+    with pytest.raises(DataError, match="M2N is missing"):
+        cell_area_um2("ihp-sg13g2", "cmp_pair_n", sizes)
+
+
+def test_extra_device_fails(root):
+    sizes = sizes_of(root, "ihp-sg13g2", "cmp_pair_n")
+    sizes["M3N"] = sizes["M1N"]
+    with pytest.raises(DataError, match="M3N is not a device of cmp_pair_n"):
+        cell_area_um2("ihp-sg13g2", "cmp_pair_n", sizes)
+
+
+def test_unknown_kit_fails(root):
+    with pytest.raises(DataError, match="unknown kit 'nokit'"):
+        cell_area_um2("nokit", "cmp_pair_n", sizes_of(root, "ihp-sg13g2", "cmp_pair_n"))
+
+
+@pytest.mark.parametrize("value", [{"width_um": 2.0, "length_um": 2.0, "fingers": 4},
+                                   DeviceSize("2", 2.0, 4), DeviceSize(2.0, 2.0, 0)],
+                         ids=["table", "text-width", "no-fingers"])
+def test_wrong_type_fails(root, value):
+    sizes = {**sizes_of(root, "ihp-sg13g2", "cmp_pair_n"), "MTAIL": value}
+    with pytest.raises(DataError, match="MTAIL"):
+        cell_area_um2("ihp-sg13g2", "cmp_pair_n", sizes)
+
+
+def test_comparator_refuses_sizing_of_other_kit(root):
+    sizing = read_sizing(root / SIZINGS[("sky130", "committed")])
+    with pytest.raises(DataError, match="kit is 'sky130', not 'ihp-sg13g2'"):
+        comparator_area_um2("ihp-sg13g2", sizing)
+
+
+def test_estimate_runs_without_klayout(root):
+    code = "import sys, dibso.area; sys.exit('klayout' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", code], cwd=root).returncode == 0
