@@ -1,6 +1,8 @@
 import dataclasses
+import importlib.util
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -26,6 +28,7 @@ DRAWN_UM2 = {
     ("sky130", "other"): {"cmp_pair_n": 595.50, "cmp_pair_p": 642.00, "cmp_latch": 254.80},
 }
 TOLERANCE = 0.01
+MEASURE_SCRIPT = Path(__file__).parent / "cases" / "cell_areas.py"
 
 DRAWN_CASES = [pytest.param(kit, sizing, cell, area, id=f"{kit}-{sizing}-{cell}")
                for (kit, sizing), areas in DRAWN_UM2.items() for cell, area in areas.items()]
@@ -131,3 +134,54 @@ def test_comparator_refuses_sizing_of_other_kit(root):
 def test_estimate_runs_without_klayout(root):
     code = "import sys, dibso.area; sys.exit('klayout' in sys.modules)"
     assert subprocess.run([sys.executable, "-c", code], cwd=root).returncode == 0
+
+
+@pytest.fixture(scope="module")
+def measure():
+    spec = importlib.util.spec_from_file_location("cell_areas", MEASURE_SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_gds(path, boxes_by_cell):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layer = layout.layer(1, 0)
+    for name, boxes in boxes_by_cell.items():
+        cell = layout.create_cell(name)
+        for box in boxes:
+            cell.shapes(layer).insert(db.Box(*box))
+    layout.write(str(path))
+    return path
+
+
+def test_measure_reads_bounding_box(measure, tmp_path):
+    path = write_gds(tmp_path / "cell.gds", {"cell": [(0, 0, 2000, 1000), (500, 500, 1500, 3000)]})
+    assert measure.drawn_box_um(path) == pytest.approx((2.0, 3.0))
+
+
+@pytest.mark.parametrize("boxes_by_cell, message", [
+    (None, "no layout"),
+    ({"first": [(0, 0, 10, 10)], "second": [(0, 0, 10, 10)]}, "2 top cells"),
+    ({"cell": []}, "is empty"),
+], ids=["missing", "two-tops", "empty"])
+def test_measure_refuses_bad_layout(measure, tmp_path, boxes_by_cell, message):
+    path = tmp_path / "cell.gds"
+    if boxes_by_cell is not None:
+        write_gds(path, boxes_by_cell)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.drawn_box_um(path)
+
+
+@pytest.mark.parametrize("word", ["nokit=/tmp", "sky130", "sky130=", "NOFOLDER"])
+def test_measure_refuses_garbled_build(measure, word, capsys):
+    assert measure.main([word]) == 1
+    assert "is not KIT=PATH" in capsys.readouterr().err
+
+
+def test_measure_fails_without_layouts(measure, tmp_path, capsys):
+    assert measure.main([f"sky130={tmp_path}"]) == 1
+    assert "cmp_pair_n.gds: no layout" in capsys.readouterr().err
