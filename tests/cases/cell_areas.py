@@ -10,7 +10,7 @@ import klayout.db as db  # noqa: E402
 from dibso.area import comparator_area_um2  # noqa: E402
 from dibso.cells import DRAWN_CELLS  # noqa: E402
 from dibso.cli import DEFAULT_SIZING  # noqa: E402
-from dibso.units import read_sizing  # noqa: E402
+from dibso.units import DataError, read_sizing  # noqa: E402
 
 
 class MeasureError(RuntimeError):
@@ -40,6 +40,7 @@ def rows(kit: str, build: Path, sizing_path: Path) -> list[str]:
             continue
         width, height = drawn_box_um(build / f"{cell}.gds")
         drawn = width * height
+        # rounding drops the float noise of an exact match, which would print as -0.00%
         lines.append(f"| {cell} | {kit} | {estimate:.2f} | {drawn:.2f} | {width:.3f} x {height:.3f} "
                      f"| {round(estimate / drawn - 1, 6) + 0.0:+.2%} |")
     return lines
@@ -60,7 +61,7 @@ def main(argv: list[str] | None = None) -> int:
         for word in arguments.builds:
             kit, folder = _pair(word)
             lines += rows(kit, folder, sizings[kit])
-    except MeasureError as error:
+    except (MeasureError, DataError) as error:
         print(f"cell_areas: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
