@@ -24,6 +24,19 @@ class PolyResistor:
     min_width_um: float | None = None
     # the model's third terminal, tied to the substrate
     body: bool = True
+    # drawn to electrical size of the body, below narrow_width_um the width shrinks by narrow_slope per um
+    length_offset_um: float = 0.0
+    width_offset_um: float = 0.0
+    narrow_width_um: float = 0.0
+    narrow_slope: float = 0.0
+    # contact heads of one segment, in ohm um over the width plus head_width_offset_um
+    head_ohm_um: float = 0.0
+    head_width_offset_um: float = 0.0
+
+    def segment_ohm(self, width_um: float, length_um: float, sheet_ohm: float) -> float:
+        width = width_um + self.width_offset_um - self.narrow_slope * max(self.narrow_width_um - width_um, 0.0)
+        head = self.head_ohm_um / (width + self.head_width_offset_um) if self.head_ohm_um else 0.0
+        return sheet_ohm * (length_um + self.length_offset_um) / width + head
 
     def temperature_factor(self, temp_c: float) -> float:
         step = temp_c - self.tnom_c
@@ -74,7 +87,8 @@ SG13G2 = Kit(
     # sheet resistance at res_typ, res_bcs and res_wcs
     resistors=(
         PolyResistor("rsil", 7.0, 6.02, 7.98, tc1_per_k=3100e-6, tc2_per_k2=0.3e-6, min_width_um=0.5),
-        PolyResistor("rppd", 260.0, 234.0, 286.0, tc1_per_k=170e-6, tc2_per_k2=0.4e-6, min_width_um=0.5),
+        PolyResistor("rppd", 260.0, 234.0, 286.0, tc1_per_k=170e-6, tc2_per_k2=0.4e-6, min_width_um=0.5,
+                     width_offset_um=0.006, head_ohm_um=70.0),
         PolyResistor("rhigh", 1360.0, 1020.0, 1700.0, tc1_per_k=-2300e-6, tc2_per_k2=2.1e-6, min_width_um=0.5),
     ),
     bias_resistor_model="rppd",
@@ -98,7 +112,9 @@ SKY130 = Kit(
         PolyResistor("sky130_fd_pr__res_generic_po", 48.2, 42.1, 55.6, tc1_per_k=891.6e-6, tc2_per_k2=0.8443e-6,
                      body=False),
         PolyResistor("sky130_fd_pr__res_high_po", 325.0, 277.0, 370.0, tc1_per_k=514e-6, tc2_per_k2=1.22e-6,
-                     tnom_c=30.0, widths_um=FIXED_RESISTOR_WIDTHS_UM),
+                     tnom_c=30.0, widths_um=FIXED_RESISTOR_WIDTHS_UM, length_offset_um=0.247,
+                     width_offset_um=-0.001, narrow_width_um=0.69, narrow_slope=0.0672, head_ohm_um=345.8,
+                     head_width_offset_um=0.1558),
         # the body coefficient of res_xhigh_po falls with the sheet resistance, here at 2000 ohm
         PolyResistor("sky130_fd_pr__res_xhigh_po", 2000.0, 1700.0, 2300.0, tc1_per_k=-2470e-6, tc2_per_k2=2.7e-6,
                      tnom_c=25.0, widths_um=FIXED_RESISTOR_WIDTHS_UM),

@@ -450,15 +450,17 @@ class PointPrediction:
     offset_sigma_mv: float
     hysteresis_sigma_mv: float
     headroom: tuple[Headroom, ...]
+    total_gm_us: float = 0.0
 
 
 def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: float, pmos_tail_ua: float,
                   margin_v: float = 0.0, data: Path = ROOT / "data", curves: Path | None = None,
-                  sweep_mv: float = 0.0) -> PointPrediction:
+                  sweep_mv: float = 0.0, fold_solver=None) -> PointPrediction:
     """Hysteresis, offset spread and headroom of the signal path at one corner and common mode.
 
     sweep_mv adds the headroom at the ends of the trip sweep, where one device of each pair carries
-    its whole tail.
+    its whole tail. Those ends are held to saturation without margin_v, because the trips lie
+    within a few millivolts of the balanced point. fold_solver(corner, latch sizes, total current) stands in for the exact fold.
     """
     nmos = device_data(kit.name, table_device(kit.nmos_model), data)
     pmos = device_data(kit.name, table_device(kit.pmos_model), data)
@@ -499,11 +501,14 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
         if sweep_mv:
             checks.append(input_drain_headroom("cmp_pair_n.M1N", corner, common_mode_v, supply,
                                                at(nmos, n_in, nmos_tail_ua), at(pmos, mirror, nmos_tail_ua).vgs_v,
-                                               margin_v, sweep_mv * 1e-3))
+                                               0.0, sweep_mv * 1e-3))
 
     # decision stage at its fold
     latch = {name: size("cmp_latch", name) for name in ("M10", "M11", "M12", "M13")}
-    fold = solve_fold(kit.name, table_device(kit.nmos_model), curves, corner, latch, current_total)
+    if fold_solver is None:
+        fold = solve_fold(kit.name, table_device(kit.nmos_model), curves, corner, latch, current_total)
+    else:
+        fold = fold_solver(corner, latch, current_total)
     feeds = []
     if gm_p:
         feeds.append(Feed("cmp_pair_p.M1P", gm_p / gm_total, p_bias.intrinsic_gain))
@@ -514,7 +519,7 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
             checks.append(Headroom("cmp_pair_p.M1P", corner,
                                    f"{where}, decision node high, input {sweep_mv:.0f} mV below it",
                                    common_mode_v - sweep_mv * 1e-3 + full.vgs_v - fold.high_v,
-                                   full.saturation_v + margin_v))
+                                   full.saturation_v))
     if gm_n:
         output = at(pmos, size("cmp_mirror", "M5"), nmos_tail_ua / 2)
         feeds.append(Feed("cmp_mirror.M5", gm_n / gm_total, output.intrinsic_gain))
@@ -522,7 +527,7 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
                                mirror_bias.saturation_v + margin_v))
         if sweep_mv:
             checks.append(Headroom("cmp_mirror.M5", corner, f"{where}, decision node high, whole tail",
-                                   supply - fold.high_v, at(pmos, mirror, nmos_tail_ua).saturation_v + margin_v))
+                                   supply - fold.high_v, at(pmos, mirror, nmos_tail_ua).saturation_v))
     result = hysteresis(fold.effective_ratio, current_total, gm_total, fold.node_difference_v, feeds)
 
     # offset shares at this point
@@ -544,4 +549,4 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
     decision_offset, hysteresis_spread = decision_spreads_mv(fold, current_total, gm_total, mismatch)
     shares.append(OffsetShare("cmp_latch M10 to M13", decision_offset))
     return PointPrediction(corner, common_mode_v, working, result, fold, tuple(shares), offset_sigma(shares),
-                           hysteresis_spread, tuple(checks))
+                           hysteresis_spread, tuple(checks), gm_total)

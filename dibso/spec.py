@@ -35,6 +35,8 @@ class Conditions:
     load_ff: float
     overdrive_mv: float
     samples: int
+    # trip sweep each side of the common mode
+    sweep_mv: float
 
 
 @dataclass(frozen=True)
@@ -102,7 +104,7 @@ def read_specification(path: str | Path) -> Specification:
     document = _table(document, where, {"limits", "conditions", "targets"})
     limits = {name: _bound(value, f"{where}: limits.{name}") for name, value in _table(document["limits"], f"{where}: limits").items()}
     conditions = _table(document["conditions"], f"{where}: conditions",
-                        {"common_mode_v", "monte_carlo_common_mode_v", "load_ff", "overdrive_mv", "samples"})
+                        {"common_mode_v", "monte_carlo_common_mode_v", "load_ff", "overdrive_mv", "samples", "sweep_mv"})
     targets = _table(document["targets"], f"{where}: targets",
                      {"margin", "hysteresis_sigma_count", "hysteresis_extreme_corners", "reference_current_ua",
                       "saturation_margin_v", "evaluations"})
@@ -122,6 +124,7 @@ def read_specification(path: str | Path) -> Specification:
             load_ff=_number(conditions["load_ff"], f"{where}: conditions.load_ff"),
             overdrive_mv=_number(conditions["overdrive_mv"], f"{where}: conditions.overdrive_mv"),
             samples=samples,
+            sweep_mv=_number(conditions["sweep_mv"], f"{where}: conditions.sweep_mv"),
         ),
         targets=Targets(
             margin=_number(targets["margin"], f"{where}: targets.margin"),

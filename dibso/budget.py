@@ -1,0 +1,304 @@
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+from types import MappingProxyType
+from typing import Mapping
+
+from .kits import Kit
+from .model import BOLTZMANN_OVER_CHARGE, corner_temperatures, device_data, predict_point, table_device
+from .pelgrom import interpolate
+from .tables import ROOT, SweepRow
+from .units import DataError, DeviceSize, Sizing
+
+
+@dataclass(frozen=True)
+class TailCurrents:
+    nmos_ua: float
+    pmos_ua: float
+
+
+@dataclass(frozen=True)
+class BufferCurrents:
+    # MB1 with the buffer's inputs balanced, and MB6 with its gate on the same node
+    amplifier_ua: float
+    gain_stage_ua: float
+    bias_v: float
+
+
+@dataclass(frozen=True)
+class DelayBudget:
+    slew_ns: float
+    regeneration_ns: float
+    buffer_ns: float
+    node_capacitance_ff: float
+
+    @property
+    def total_ns(self) -> float:
+        return self.slew_ns + self.regeneration_ns + self.buffer_ns
+
+
+@lru_cache(maxsize=None)
+def _corner_processes(kit: str) -> Mapping[str, str]:
+    from .char import corners, simulator
+
+    return MappingProxyType({corner["name"]: corner["process"] for corner in corners(simulator(kit))})
+
+
+def _size(sizing: Sizing, cell: str, device: str) -> DeviceSize:
+    try:
+        return sizing.cells[cell].devices[device]
+    except KeyError:
+        raise DataError(f"{sizing.source}: cells.{cell}.{device} is missing") from None
+
+
+def _curve(table, corner: str, length_um: float) -> list[SweepRow]:
+    key = (corner, length_um)
+    if key not in table.curves:
+        raise DataError(f"{table.device}: no table at {corner}, L = {length_um} um "
+                        f"(tabulated lengths {', '.join(f'{value:g}' for value in table.lengths())})")
+    return table.curves[key]
+
+
+def current_at_ua(table, corner: str, size: DeviceSize, vgs_v: float) -> float:
+    """Drain current of a device at a gate-source voltage (magnitude), from the sweep table."""
+    curve = _curve(table, corner, size.length_um)
+    voltages = [row.vgs_v for row in curve]
+    if not voltages[0] <= vgs_v <= voltages[-1]:
+        raise DataError(f"{table.device}: VGS {vgs_v:.3f} V lies outside the table at {corner}, "
+                        f"L = {size.length_um} um ({voltages[0]:g} to {voltages[-1]:g} V)")
+    density = math.exp(interpolate(voltages, [math.log(row.current_density_ua_per_um) for row in curve], vgs_v))
+    return density * size.total_width_um
+
+
+def gate_capacitance_ff(table, corner: str, size: DeviceSize, current_ua: float) -> float:
+    """Gate capacitance at a drain current, as gm / (2 pi ft) of the sweep table."""
+    curve = _curve(table, corner, size.length_um)
+    logs = [math.log(row.current_density_ua_per_um) for row in curve]
+    target = min(max(math.log(current_ua / size.total_width_um), logs[0]), logs[-1])
+    gm_per_um = math.exp(target) * interpolate(logs, [row.gm_over_id_per_v for row in curve], target)
+    ft_ghz = interpolate(logs, [row.ft_ghz for row in curve], target)
+    return gm_per_um / (2 * math.pi * ft_ghz) * size.total_width_um
+
+
+def resistor_ohm(kit: Kit, size: DeviceSize, corner: str) -> float:
+    """Series segments of the bias resistor at the corner's sheet resistance and temperature."""
+    resistor = kit.bias_resistor
+    if resistor is None:
+        raise DataError(f"{kit.name}: no bias resistor")
+    process = _corner_processes(kit.name).get(corner)
+    sheets = {"tt": resistor.sheet_ohm, "ss": resistor.sheet_high_ohm, "ff": resistor.sheet_low_ohm}
+    if process not in sheets:
+        raise DataError(f"{kit.name}: no resistor corner for {corner!r}")
+    segment = resistor.segment_ohm(size.width_um, size.length_um, sheets[process])
+    return size.fingers * segment * resistor.temperature_factor(corner_temperatures(kit.name)[corner])
+
+
+def gate_voltage_v(table, corner: str, size: DeviceSize, current_ua: float, drain_v: float | None = None) -> float:
+    """VGS at a drain current, extended below the table along its weak-inversion slope.
+
+    With drain_v the VGS moves by the drain's distance from the table's VDS over the intrinsic
+    gain, which is the drain-induced shift of a device in saturation.
+    """
+    curve = _curve(table, corner, size.length_um)
+    logs = [math.log(row.current_density_ua_per_um) for row in curve]
+    target = math.log(current_ua / size.total_width_um)
+    if target > logs[-1]:
+        raise DataError(f"{table.device}: {current_ua / size.total_width_um:.3g} uA/um lies above the table "
+                        f"at {corner}, L = {size.length_um} um")
+    if target < logs[0]:
+        lowest = curve[0]
+        slope = max(row.gm_over_id_per_v for row in curve)
+        vgs, gain = lowest.vgs_v + (target - logs[0]) / slope, lowest.intrinsic_gain
+    else:
+        vgs = interpolate(logs, [row.vgs_v for row in curve], target)
+        gain = interpolate(logs, [row.intrinsic_gain for row in curve], target)
+    if drain_v is not None:
+        vgs += (curve[0].vds_v - drain_v) / gain
+    return vgs
+
+
+def _output_conductance_per_v(table, corner: str, size: DeviceSize, current_ua: float) -> float:
+    """gds / ID of a device in saturation, as (gm / ID) over the intrinsic gain."""
+    bias = table.bias(corner, size.length_um, size.total_width_um, current_ua)
+    return bias.gm_over_id_per_v / bias.intrinsic_gain
+
+
+def reference_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> float:
+    """Current of MP1 where VGS(MN1) - VGS(MN2) equals the drop across R1.
+
+    MN1 and MN2 stand at VDS of VGS and of VDD - VSG(MP1), which the drain-induced shift of each
+    takes from the table's VDS. MP2 stands at a larger VDS than the diode MP1 and delivers more
+    than the reference into MN1. MN2's source sits on R1 with its body on VSS, so its threshold rises by (n - 1) times the
+    drop, with the slope factor n read from the weak-inversion plateau of its table. That term
+    alone moves the current by 10 % to 20 %.
+    """
+    nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
+    pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
+    diode, degenerated = _size(sizing, "cmp_bias", "MN1"), _size(sizing, "cmp_bias", "MN2")
+    load, mirror = _size(sizing, "cmp_bias", "MP1"), _size(sizing, "cmp_bias", "MP2")
+    resistance = resistor_ohm(kit, _size(sizing, "cmp_bias", "R1"), corner)
+
+    # the lowest rows of a table can sit on the leakage floor, so n comes from the greatest gm/ID
+    thermal = BOLTZMANN_OVER_CHARGE * (corner_temperatures(kit.name)[corner] + 273.15)
+    body = 1 / (thermal * max(row.gm_over_id_per_v for row in _curve(nmos, corner, degenerated.length_um))) - 1
+
+    def excess(log_current):
+        current = math.exp(log_current)
+        source_v = current * 1e-6 * resistance
+        diode_v = pmos.bias(corner, load.length_um, load.total_width_um, current).vgs_v
+        first = current * _ratio(mirror, load)
+        for _ in range(3):
+            gate_v = gate_voltage_v(nmos, corner, diode, first)
+            step_v = kit.supply_v - gate_v - diode_v
+            first = current * _ratio(mirror, load) * (1 + step_v * _output_conductance_per_v(pmos, corner, mirror, first))
+        gate_v = gate_voltage_v(nmos, corner, diode, first, drain_v=gate_v)
+        drain_v = kit.supply_v - diode_v - source_v
+        drop = gate_v - gate_voltage_v(nmos, corner, degenerated, current, drain_v=drain_v) - body * source_v
+        return drop - source_v
+
+    # from 10 nA up to the top of the tables
+    ceiling = min(row.current_density_ua_per_um for curve in (_curve(nmos, corner, diode.length_um),
+                                                             _curve(pmos, corner, load.length_um))
+                  for row in curve[-1:])
+    widths = (diode.total_width_um, degenerated.total_width_um, load.total_width_um, mirror.total_width_um)
+    below = math.log(1e-2)
+    above = math.log(ceiling * min(widths) / 2)
+    if below >= above or excess(below) <= 0:
+        raise DataError(f"{kit.name} {corner}: the reference has no operating point above 10 nA")
+    if excess(above) > 0:
+        raise DataError(f"{kit.name} {corner}: the reference current lies above the tables")
+    for _ in range(60):
+        middle = (below + above) / 2
+        if excess(middle) > 0:
+            below = middle
+        else:
+            above = middle
+    return math.exp((below + above) / 2)
+
+
+def _ratio(numerator: DeviceSize, denominator: DeviceSize) -> float:
+    return (numerator.total_width_um / numerator.length_um) / (denominator.total_width_um / denominator.length_um)
+
+
+def tail_currents_ua(sizing: Sizing, reference_ua: float) -> TailCurrents:
+    """Tails mirrored from the reference by W/L, the NMOS tail through MP3 and MN3."""
+    reference = _size(sizing, "cmp_bias", "MP1")
+    pmos = reference_ua * _ratio(_size(sizing, "cmp_pair_p", "MTAIL"), reference)
+    second = reference_ua * _ratio(_size(sizing, "cmp_bias", "MP3"), reference)
+    nmos = second * _ratio(_size(sizing, "cmp_pair_n", "MTAIL"), _size(sizing, "cmp_bias", "MN3"))
+    return TailCurrents(nmos, pmos)
+
+
+def buffer_currents_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> BufferCurrents:
+    """Self-biased amplifier with its inputs balanced: MB1 at VDD - VB carries twice the current of MB4 at VB."""
+    nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
+    pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
+    tail, diode, gain = (_size(sizing, "cmp_buffer", name) for name in ("MB1", "MB4", "MB6"))
+    supply = kit.supply_v
+
+    def excess(bias_v):
+        return current_at_ua(pmos, corner, tail, supply - bias_v) - 2 * current_at_ua(nmos, corner, diode, bias_v)
+
+    low_limit = max(_curve(nmos, corner, diode.length_um)[0].vgs_v, supply - _curve(pmos, corner, tail.length_um)[-1].vgs_v)
+    high_limit = min(_curve(nmos, corner, diode.length_um)[-1].vgs_v, supply - _curve(pmos, corner, tail.length_um)[0].vgs_v)
+    below, above = low_limit, high_limit
+    if not (excess(below) > 0 > excess(above)):
+        raise DataError(f"{kit.name} {corner}: the buffer bias has no solution inside the tables")
+    for _ in range(60):
+        middle = (below + above) / 2
+        if excess(middle) > 0:
+            below = middle
+        else:
+            above = middle
+    bias = (below + above) / 2
+    return BufferCurrents(current_at_ua(pmos, corner, tail, supply - bias),
+                          current_at_ua(pmos, corner, gain, supply - bias), bias)
+
+
+def supply_branches_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> dict[str, float]:
+    """Static current of every branch from VDD; the start-up branch carries none once the reference runs."""
+    reference = reference_current_ua(kit, sizing, corner, data)
+    tails = tail_currents_ua(sizing, reference)
+    buffer = buffer_currents_ua(kit, sizing, corner, data)
+    mirrored = reference * _ratio(_size(sizing, "cmp_bias", "MP3"), _size(sizing, "cmp_bias", "MP1"))
+    return {
+        "reference (MP1, MP2)": 2 * reference,
+        "NMOS tail mirror (MP3)": mirrored,
+        "PMOS pair": tails.pmos_ua,
+        # the NMOS pair's current flows again in M5 and M6
+        "NMOS pair through M3, M4": tails.nmos_ua,
+        "M5, M6": tails.nmos_ua,
+        "buffer amplifier (MB1)": buffer.amplifier_ua,
+        "buffer gain stage (MB6)": buffer.gain_stage_ua,
+    }
+
+
+def supply_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> float:
+    return sum(supply_branches_ua(kit, sizing, corner, data).values())
+
+
+def decision_node_capacitance_ff(kit: Kit, sizing: Sizing, corner: str, node_current_ua: float,
+                                 data: Path = ROOT / "data") -> float:
+    """Gates on one decision node (M10 and M12 on OP) and the buffer input on it, at half the node current.
+
+    Drain junctions are not tabulated and are left out.
+    """
+    nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
+    pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
+    diode, cross = _size(sizing, "cmp_latch", "M10"), _size(sizing, "cmp_latch", "M12")
+    share = node_current_ua / (diode.total_width_um / diode.length_um + cross.total_width_um / cross.length_um)
+    latch = (gate_capacitance_ff(nmos, corner, diode, share * diode.total_width_um / diode.length_um)
+             + gate_capacitance_ff(nmos, corner, cross, share * cross.total_width_um / cross.length_um))
+    buffer = buffer_currents_ua(kit, sizing, corner, data)
+    return latch + gate_capacitance_ff(pmos, corner, _size(sizing, "cmp_buffer", "MB2"), buffer.amplifier_ua / 2)
+
+
+def comparator_delay_ns(kit: Kit, sizing: Sizing, corner: str, common_mode_v: float, overdrive_mv: float,
+                        load_ff: float, data: Path = ROOT / "data", fold_solver=None) -> DelayBudget:
+    """Delay from an input step overdrive_mv past the trip to OUT at half the supply.
+
+    The decision nodes leave the fold at the imbalance gm_tot times the overdrive until they meet,
+    then regenerate at the net transconductance of the balanced latch up to half the fold
+    difference. The buffer is counted as three slews at its own currents.
+    """
+    nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
+    pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
+    tails = tail_currents_ua(sizing, reference_current_ua(kit, sizing, corner, data))
+    point = predict_point(kit, sizing, corner, common_mode_v, tails.nmos_ua, tails.pmos_ua, data=data,
+                          fold_solver=fold_solver)
+    total_ua = sum(point.fold.currents_ua.values())
+    node = decision_node_capacitance_ff(kit, sizing, corner, total_ua / 2, data)
+    gm_total_us = point.total_gm_us
+    imbalance_ua = gm_total_us * overdrive_mv * 1e-3
+    swing_v = point.fold.node_difference_v / 2
+
+    # slew to the balanced point
+    slew_ns = node * swing_v / imbalance_ua
+
+    # regeneration from the balanced point
+    diode, cross = _size(sizing, "cmp_latch", "M10"), _size(sizing, "cmp_latch", "M12")
+    diode_weight, cross_weight = (size.total_width_um / size.length_um for size in (diode, cross))
+    half = total_ua / 2
+    net_us = 0.0
+    for size, weight, sign in ((cross, cross_weight, 1.0), (diode, diode_weight, -1.0)):
+        current = half * weight / (diode_weight + cross_weight)
+        net_us += sign * current * nmos.bias(corner, size.length_um, size.total_width_um, current).gm_over_id_per_v
+    if net_us <= 0:
+        raise DataError(f"{kit.name} {corner}: the cross-coupled pair does not outweigh the diodes")
+    regeneration_ns = node / net_us * math.log(1 + net_us * swing_v / imbalance_ua)
+
+    # buffer nodes Y, Z and OUT
+    buffer = buffer_currents_ua(kit, sizing, corner, data)
+    stage = {name: _size(sizing, "cmp_buffer", name) for name in ("MB7", "MB8", "MB9")}
+    half_supply = kit.supply_v / 2
+    y_ff = gate_capacitance_ff(nmos, corner, stage["MB7"], buffer.gain_stage_ua)
+    z_ff = (gate_capacitance_ff(pmos, corner, stage["MB8"], buffer.gain_stage_ua)
+            + gate_capacitance_ff(nmos, corner, stage["MB9"], buffer.gain_stage_ua))
+    output_ua = min(current_at_ua(pmos, corner, stage["MB8"], half_supply * 2),
+                    current_at_ua(nmos, corner, stage["MB9"], half_supply * 2))
+    buffer_ns = (y_ff * half_supply / buffer.amplifier_ua + z_ff * half_supply / buffer.gain_stage_ua
+                 + load_ff * half_supply / output_ua)
+    return DelayBudget(slew_ns, regeneration_ns, buffer_ns, node)
