@@ -59,10 +59,22 @@ def main(argv: list[str] | None = None) -> int:
     modes.add_argument("--widths", help="finger widths of the mismatch runs in um, comma separated (default 1,2,4)")
     modes.add_argument("--curves", help="output curves only, at these finger widths in um, comma separated")
     char_parser.add_argument("--hold-to", type=Path, help="compare with the committed tables in this folder")
+    size_parser = commands.add_parser("size", help="size a block from the tables and the hand model")
+    size_parser.add_argument("block", choices=["comparator"])
+    size_parser.add_argument("--kit", required=True)
+    size_parser.add_argument("--spec", required=True, type=Path)
+    size_parser.add_argument("--sizing", type=Path, help="finger sizes and starting counts (the committed design by default)")
+    size_parser.add_argument("--evaluations", type=int, help="search budget (the specification's by default)")
+    size_parser.add_argument("--no-search", action="store_true", help="predict the given sizing as it is")
+    size_parser.add_argument("--area-scale", type=float, help="write the sizing with matched devices at this area")
+    size_parser.add_argument("--out", type=Path, help="sizing JSON (build/size/KIT.json by default)")
+    size_parser.add_argument("--report", type=Path, help="also write the printed tables here")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "char":
         return _char(arguments, argv)
+    if arguments.command == "size":
+        return _size(arguments, argv)
     try:
         build(arguments.kit, arguments.output, arguments.sizing,
               arguments.cell or list(CELL_PLANS), not arguments.no_gds)
@@ -109,6 +121,48 @@ def _char(arguments, argv: list[str] | None) -> int:
     except SimulationError as error:
         print(f"dibso: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def _size(arguments, argv: list[str] | None) -> int:
+    from .model import HeadroomError
+    from .size import apply_choice, choice_of, evaluate, refuse_chosen, report, scale_area, size_comparator, SizingResult
+    from .spec import read_specification
+    from .tables import SHORT_NAMES
+    from .units import sizing_to_json
+
+    command = " ".join(["dibso", *(argv if argv is not None else sys.argv[1:])])
+    try:
+        kit = kit_named(arguments.kit)
+        specification = read_specification(arguments.spec)
+        base = read_sizing(arguments.sizing or ROOT / DEFAULT_SIZING[kit.name])
+        if base.kit != kit.name:
+            raise DataError(f"{base.source}: kit is {base.kit!r}, not {kit.name!r}")
+        if arguments.no_search:
+            chosen = apply_choice(base, choice_of(base), command)
+            result = SizingResult(evaluate(kit, chosen, specification, refuse=False), 1, 0, "")
+        else:
+            result = size_comparator(kit, base, specification, evaluations=arguments.evaluations, basis=command)
+        text = report(kit, result, specification)
+        sizing = result.best.sizing
+        if arguments.area_scale is not None:
+            sizing = scale_area(sizing, kit, arguments.area_scale, command)
+        output = arguments.out or ROOT / "build" / "size" / f"{SHORT_NAMES[kit.name]}.json"
+    except (KitError, DataError) as error:
+        print(f"dibso: {error}", file=sys.stderr)
+        return 2
+    print(text, end="")
+    if arguments.report:
+        arguments.report.parent.mkdir(parents=True, exist_ok=True)
+        arguments.report.write_text(text)
+    try:
+        refuse_chosen(kit, result)
+    except HeadroomError as error:
+        print(f"dibso: refused, {error}", file=sys.stderr)
+        return 1
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(sizing_to_json(sizing))
+    print(f"wrote {output}")
     return 0
 
 

@@ -486,11 +486,12 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
     # which pairs conduct, from their tails
     where = f"{common_mode_v:.1f} V common mode"
     checks = []
-    n_tail_check = tail_headroom("cmp_pair_n.MTAIL", corner, common_mode_v, supply, "n", n_bias, n_tail_bias, margin_v)
-    p_tail_check = tail_headroom("cmp_pair_p.MTAIL", corner, common_mode_v, supply, "p", p_bias, p_tail_bias, margin_v)
+    # a pair works where its tail is in saturation; the margin applies to the devices above it
+    n_tail_check = tail_headroom("cmp_pair_n.MTAIL", corner, common_mode_v, supply, "n", n_bias, n_tail_bias, 0.0)
+    p_tail_check = tail_headroom("cmp_pair_p.MTAIL", corner, common_mode_v, supply, "p", p_bias, p_tail_bias, 0.0)
     working = tuple(name for name, check in (("nmos", n_tail_check), ("pmos", p_tail_check)) if check.met)
     if not working:
-        checks += [n_tail_check, p_tail_check]
+        refuse_without_headroom([n_tail_check, p_tail_check])
     gm_n = n_bias.gm_over_id_per_v * nmos_tail_ua / 2 if "nmos" in working else 0.0
     gm_p = p_bias.gm_over_id_per_v * pmos_tail_ua / 2 if "pmos" in working else 0.0
     gm_total = gm_n + gm_p

@@ -74,13 +74,24 @@ class Evaluation:
     areas_um2: Mapping[str, float]
     gate_area_um2: float
 
-    @property
-    def shortfall(self) -> float:
-        return max((check.shortfall for check in self.checks if check.row not in UNSEARCHED), default=0.0)
+    def row_shortfalls(self) -> dict[str, float]:
+        """Worst shortfall of every searched row over its corners and common-mode points."""
+        worst: dict[str, float] = {}
+        for check in self.checks:
+            if check.row not in UNSEARCHED:
+                worst[check.row] = max(worst.get(check.row, 0.0), check.shortfall)
+        return worst
 
     @property
-    def key(self) -> tuple[float, float]:
-        return round(self.shortfall, 6), round(self.gate_area_um2, 6)
+    def shortfall(self) -> float:
+        return max(self.row_shortfalls().values(), default=0.0)
+
+    @property
+    def key(self) -> tuple[int, float, float]:
+        # rows missed first, so that a row out of reach does not pull the others out with it
+        shortfalls = self.row_shortfalls().values()
+        return (sum(1 for value in shortfalls if value > 0), round(sum(shortfalls), 6),
+                round(self.gate_area_um2, 6))
 
 
 @dataclass(frozen=True)
@@ -273,6 +284,16 @@ def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path 
                       MappingProxyType(areas), gate_area_um2(sizing))
 
 
+def worst_checks(checks) -> dict[str, RowCheck]:
+    """The check of every row nearest to, or furthest past, its limit; the first of equals."""
+    worst: dict[str, RowCheck] = {}
+    for check in checks:
+        held = worst.get(check.row)
+        if held is None or check.margin - check.required < held.margin - held.required:
+            worst[check.row] = check
+    return worst
+
+
 def reference_centring(kit: Kit, sizing: Sizing, specification: Specification, data: Path) -> float:
     """Log distance of the geometric mean of the extreme references from that of the target window."""
     target = specification.targets.reference_current_ua
@@ -312,8 +333,8 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
 
     The bias resistor is set first to centre the extreme references on the target window. Then
     each group of knobs (tails, decision stage, inputs and mirror) moves one knob at a time,
-    for at most ROUNDS passes and the given count of evaluations. A candidate is better when its
-    worst shortfall is smaller, then when its gate area is smaller. A candidate that breaks
+    for at most ROUNDS passes and the given count of evaluations. A candidate is better when it
+    misses fewer rows, then when its shortfalls sum to less, then when its gate area is smaller. A candidate that breaks
     headroom counts as refused but stays in the search with its shortfall, so the search can
     leave it; refuse_chosen refuses the result if it still breaks headroom.
     """
@@ -346,6 +367,10 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
         count += 1
         try:
             result = evaluate(kit, apply_choice(base, candidate, basis), specification, data, folds, refuse=False)
+        except HeadroomError as error:
+            refused += 1
+            first_refusal = first_refusal or str(error)
+            return False
         except DataError as error:
             # a candidate whose currents leave the tables has no prediction
             outside.append(str(error))
@@ -357,7 +382,7 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
         if best is None or result.key < best.key:
             best = result
             if progress:
-                progress(f"{count:5d}  shortfall {result.shortfall:.3f}  gate area {result.gate_area_um2:.1f} um2  "
+                progress(f"{count:5d}  rows missed {result.key[0]}  shortfall {result.key[1]:.3f}  gate area {result.gate_area_um2:.1f} um2  "
                          + " ".join(f"{knob}={value}" for knob, value in sorted(candidate.items())))
             return True
         return False
@@ -371,6 +396,8 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
                 improved |= attempt(candidate)
         if not improved or count >= limit:
             break
+    if best is None and first_refusal:
+        raise HeadroomError(f"every candidate was refused; the first: {first_refusal}")
     if best is None:
         raise DataError(f"no candidate has a prediction inside the tables; the first: {outside[0]}")
 
@@ -478,11 +505,7 @@ def report(kit: Kit, result: SizingResult, specification: Specification, data: P
 
     # rows
     lines += ["", "## Rows", "", "| Row | Worst at | Value | Margin | Asked | Met |", "| --- | --- | --- | --- | --- | --- |"]
-    worst = {}
-    for check in best.checks:
-        if check.row not in worst or check.margin - check.required < worst[check.row].margin - worst[check.row].required:
-            worst[check.row] = check
-    for check in worst.values():
+    for check in worst_checks(best.checks).values():
         lines.append(f"| {check.row} | {check.where} | {check.value:.3g} | {check.margin:.3f} | {check.required:.3f} | "
                      f"{'yes' if check.met else 'NO'} |")
     return "\n".join(lines) + "\n"
