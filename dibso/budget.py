@@ -131,9 +131,10 @@ def reference_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROO
 
     MN1 and MN2 stand at VDS of VGS and of VDD - VSG(MP1), which the drain-induced shift of each
     takes from the table's VDS. MP2 stands at a larger VDS than the diode MP1 and delivers more
-    than the reference into MN1. MN2's source sits on R1 with its body on VSS, so its threshold rises by (n - 1) times the
-    drop, with the slope factor n read from the weak-inversion plateau of its table. That term
-    alone moves the current by 10 % to 20 %.
+    than the reference into MN1. MN2's source sits on R1 with its body on VSS, so its threshold
+    rises by (n - 1) times the drop, with the slope factor n read from the weak-inversion plateau
+    of its table. The body and drain terms move the current by 10 % to 25 % each, in opposite
+    senses.
     """
     nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))

@@ -312,18 +312,23 @@ def hysteresis_centring(evaluation: Evaluation, window: Bound) -> float:
 
 
 def _neighbours(choice: Mapping[str, int], group: tuple[str, ...]) -> list[dict[str, int]]:
-    candidates = []
-    for knob in group:
-        for step in (-2 * FINGER_STEP, -FINGER_STEP, FINGER_STEP, 2 * FINGER_STEP):
-            value = choice[knob] + step
-            smallest = FINGER_STEP if knob in ("input_n", "input_p", "mirror", "diode", "cross") else 1
-            if smallest <= value <= MOST_FINGERS:
-                candidates.append({**choice, knob: value})
+    steps = (-2 * FINGER_STEP, -FINGER_STEP, FINGER_STEP, 2 * FINGER_STEP)
+
+    def allowed(knob, value):
+        smallest = FINGER_STEP if knob in ("input_n", "input_p", "mirror", "diode", "cross") else 1
+        return smallest <= value <= MOST_FINGERS
+
     if group == ("diode", "cross"):
-        # the cross-coupled pair must outweigh the diodes, by at most a factor of two
-        candidates = [candidate for candidate in candidates
-                      if candidate["diode"] < candidate["cross"] <= 2 * candidate["diode"]]
-    return candidates
+        # both counts move together, and the cross-coupled pair must outweigh the diodes by at most two
+        candidates = []
+        for diode_step in (0, *steps):
+            for cross_step in (0, *steps):
+                diode, cross = choice["diode"] + diode_step, choice["cross"] + cross_step
+                if (diode_step or cross_step) and allowed("diode", diode) and diode < cross <= 2 * diode:
+                    candidates.append({**choice, "diode": diode, "cross": cross})
+        return candidates
+    return [{**choice, knob: choice[knob] + step} for knob in group for step in steps
+            if allowed(knob, choice[knob] + step)]
 
 
 def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: Path = ROOT / "data",
@@ -334,7 +339,8 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
     The bias resistor is set first to centre the extreme references on the target window. Then
     each group of knobs (tails, decision stage, inputs and mirror) moves one knob at a time,
     for at most ROUNDS passes and the given count of evaluations. A candidate is better when it
-    misses fewer rows, then when its shortfalls sum to less, then when its gate area is smaller. A candidate that breaks
+    misses fewer rows, then when its shortfalls sum to less, then (for the decision stage only)
+    when its hysteresis is better centred, then when its gate area is smaller. A candidate that breaks
     headroom counts as refused but stays in the search with its shortfall, so the search can
     leave it; refuse_chosen refuses the result if it still breaks headroom.
     """
@@ -358,7 +364,16 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
     outside: list[str] = []
     seen = set()
 
-    def attempt(candidate):
+    window = _limit(specification, "hysteresis")
+
+    def key(result, group):
+        # the decision stage is chosen for a centred hysteresis before its gate area
+        missed, shortfall, area = result.key
+        if group == ("diode", "cross"):
+            return missed, shortfall, round(hysteresis_centring(result, window), 2), area
+        return missed, shortfall, area
+
+    def attempt(candidate, group=()):
         nonlocal count, refused, first_refusal, best
         frozen = tuple(sorted(candidate.items()))
         if frozen in seen or count >= limit:
@@ -379,7 +394,7 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
         if broken:
             refused += 1
             first_refusal = first_refusal or broken[0].where
-        if best is None or result.key < best.key:
+        if best is None or key(result, group) < key(best, group):
             best = result
             if progress:
                 progress(f"{count:5d}  rows missed {result.key[0]}  shortfall {result.key[1]:.3f}  gate area {result.gate_area_um2:.1f} um2  "
@@ -393,7 +408,7 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
         for group in GROUPS:
             centre = dict(best.choice) if best is not None else dict(choice)
             for candidate in _neighbours(centre, group):
-                improved |= attempt(candidate)
+                improved |= attempt(candidate, group)
         if not improved or count >= limit:
             break
     if best is None and first_refusal:

@@ -1,12 +1,12 @@
 # Hand model
 
-The hand model predicts the hysteresis, the offset spread and the headroom of the comparator's signal path from the device tables in data/KIT, at any corner of the specification and any common-mode point. It is the model that `dibso size` is to search with. The specification in the sizer's form is specs/supply_monitor.toml, whose limits equal the locked sign-off rows.
+The hand model predicts the hysteresis, the offset spread and the headroom of the comparator's signal path from the device tables in data/KIT, at any corner of the specification and any common-mode point. It is the model that `dibso size` searches with. The specification in the sizer's form is specs/supply_monitor.toml, whose limits equal the locked sign-off rows.
 
 ## Operating points
 
 Every device is biased at its drain current by interpolating the sweep table of its length in the logarithm of the current density, so the model reads VGS, gm/ID, gm/gds and VT at the corner without extrapolation. A length that is not tabulated, or a current density outside the sweep, is refused. A device is taken as saturated when its VDS exceeds the larger of 2/(gm/ID) and four thermal voltages, because in weak inversion the drain current settles only about four thermal voltages above the source.
 
-An input pair conducts at a common-mode point when its tail keeps that saturation voltage. Where a tail falls out of saturation the pair is taken as off, and its current and gm leave I_tot and gm_tot.
+An input pair conducts at a common-mode point when its tail keeps that saturation voltage, without the saturation margin of the specification. Where a tail falls out of saturation the pair is taken as off, and its current and gm leave I_tot and gm_tot. A point where neither tail is saturated is refused.
 
 ## Hysteresis
 
@@ -22,12 +22,36 @@ The offset sigma is the root sum of squares of the shares of DIBSO architecture 
 
 ## Headroom
 
-The model lists every headroom condition it evaluates with the device, corner and condition: the tails at the common-mode point, the NMOS input devices under the mirror diodes, the PMOS input devices and the mirror outputs against the high decision node. A sizing with any condition unmet is refused at its first failure, naming the device, corner and condition (for example M1N at ihp-sg13g2 ss_cold and 0.8 V with the mirror diode at VSG = 0.64 V).
+The model lists every headroom condition it evaluates with the device, corner and condition: the NMOS input devices under the mirror diodes, the PMOS input devices and the mirror outputs against the high decision node, each with the saturation margin of the specification (0.1 V). At the ends of the trip sweep (60 mV each side of the common mode), where one device of each pair carries its whole tail, the same devices must stay saturated without the margin, because the trips themselves lie within a few millivolts of the balanced point. A sizing with any condition unmet is refused, naming the device, corner and condition (for example M1N at ihp-sg13g2 ss_cold and 0.8 V with the mirror diode at VSG = 0.64 V).
 
 ## Compared with simulation
 
 The hand hysteresis lies within 10% of the schematic trip bench on ihp-sg13g2 and within 19% of its ramp form on sky130A at every corner, and the hand sigma(V_H) and offset sigma lie within 26% of the 40-sample Monte Carlo at each common mode at tt, ss_cold and ff_hot (run Hand model against the schematic trip bench). The first-cut ihp-sg13g2 stage, whose hysteresis collapsed to 1.8 mV to 2.2 mV at ff_hot in simulation, is predicted at 1.8 mV at 0.4 V and without hysteresis at 0.8 V there, with the tails of its bring-up.
 
+## Bias
+
+The reference current is the current of MP1 at which VGS(MN1) minus VGS(MN2) equals the drop across R1. The resistor is the kit's bias resistor at the corner's sheet resistance (high at ss, low at ff), with its body and contact-head corrections and its temperature coefficients. Three second-order terms are kept: MN2's body effect, (n - 1) times the drop with n from the weak-inversion plateau of its table, the drain-induced shift of MN1 and MN2 at their own VDS over the intrinsic gain, and MP2's larger VDS against the diode MP1. The first two move the current by 10% to 25% each, in opposite senses. Below the sweep table a VGS is extended along the weak-inversion slope. The tails follow from the reference by the W/L ratios of the mirrors, the NMOS tail through MP3 and MN3.
+
+The self-biased buffer is solved with its inputs balanced: MB1 at VDD - VB carries twice the current of the diode MB4 at VB, and MB6 shares the gate voltage VB.
+
+## Supply and delay
+
+The supply current is the sum of the static branches: MP1 and MP2 of the reference, MP3, the PMOS tail, the NMOS tail twice (once in M3 and M4, again in M5 and M6), MB1 and MB6. The start-up branch is taken to carry no current once the reference runs.
+
+The delay is budgeted at ss_cold at each Monte Carlo common-mode point in three parts. The decision nodes first slew from the fold to the balanced point, half the fold difference, at the imbalance gm_tot times the 10 mV overdrive. They then regenerate from the balanced point with the time constant of the node capacitance over the net transconductance of the cross-coupled pair less the diodes, up to half the fold difference. The buffer adds the slews of its nodes Y, Z and OUT (50 fF) to half the supply at its own currents. The node capacitance is the gate capacitance gm/(2 pi ft) of M10, M12 and MB2 at their bias, and drain junctions are left out.
+
+## Sizing
+
+`dibso size comparator --kit KIT --spec specs/supply_monitor.toml` starts from a sizing (the committed design unless `--sizing` names another), keeps its finger sizes and searches the finger counts. It first sets the number of R1 segments so that the references at ss_cold and ff_hot are centred geometrically on the target window of 0.25 uA to 0.5 uA. It then moves one knob at a time in groups (the tails and MP3, the decision stage, the inputs and mirror) by two and four fingers, for at most three passes and the count of evaluations in the specification. Matched groups keep even finger counts, and M11 and M12 keep more fingers than M10 and M13 but at most twice as many. Folds during the search are interpolated from a grid of total currents in steps of 2^(1/4), and the chosen sizing is evaluated again with the exact fold.
+
+A candidate is judged on every row of the specification it predicts, each with the margin of the specification (15% of the window or bound) at every corner and common-mode point: the offset sigma and spread at tt and at the extreme corners, the nominal hysteresis at every corner and common mode, the hysteresis band V_H plus and minus 2.5 sigma(V_H) at the Monte Carlo points, the supply current at every corner, the delay at ss_cold and the headroom. The nominal offset (zero in the model), the stretch rows and the area are reported but do not steer the search. A candidate is better when it misses fewer rows, then when its shortfalls sum to less, then when its gate area is smaller, so a row out of reach does not pull the others out with it. Within the decision stage the hysteresis centring comes before the gate area: the least and greatest V_H over every corner and common mode are centred geometrically on the window (10 mV to 30 mV), which gives equal ratio margins to both edges. A candidate out of saturation stays in the search with its shortfall. If the chosen sizing still breaks headroom it is refused, with exit code 1 and no sizing written, and a garbled input gives exit code 2.
+
+The command prints the chosen finger counts, the offset sigma with each pair's share at 0.4 V, 0.6 V and 0.8 V, the hysteresis at each corner, the reference, tails and supply at each corner, the delay budget, the area per cell, the offset that the wide_input fault would plant (one input device 30% wider where its pair works alone) against the spread bound, and the worst check of every row. It writes the sizing JSON to build/size/KIT.json or `--out`, with the command as its basis. `--area-scale 0.5` writes the same sizing with W and L of every device of a matched pair scaled by 1/sqrt(2) on the kit grid, every instance kept in the same order. `--no-search` predicts the given sizing as it is.
+
+## Area
+
+The area of each cell is estimated from its device sizes by `cell_area_um2` in dibso/area.py, and `comparator_area_um2` gives every cell of the comparator together with the top cell. For the drawn cells the estimate lays out the same common-centroid rows, channels, trunks and tap ring as the layout code, and it equals the bounding box of the drawn cell on both kits at the committed sizings and at other sizes (report Area estimate against the drawn cells). The bias, the mirror and the buffer are estimated as one block of two rows per polarity in the same style, and the bias resistor as its segments side by side in a tap ring. The comparator is the sum of its cells plus an assumed quarter for placement and routing. These figures remain estimates until the cells are drawn.
+
 ## Not yet in the model
 
-The bias reference and its spread over the corners, the self-biased buffer, the supply current, the delay and the area are not modelled yet, and the search of `dibso size` does not exist. The tail currents are inputs, taken from the schematic operating point.
+The bias and delay budgets rest on gate capacitances and saturation currents of the tables only; drain junctions, the Miller capacitance of the feeds and the start-up branch are left out. The comparison of the budgets with the benches is in the report Budgets against the schematic benches.
