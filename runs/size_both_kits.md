@@ -1,6 +1,6 @@
 # dibso size on both kits
 
-The sizer was run from the committed designs as starting points, on the working tree of commit b8c7028 with the search, budgets and model of that tree (uncommitted changes to dibso/size.py, dibso/model.py and dibso/cli.py that became the next commit). Commands, one per kit:
+The sizer was run from the committed designs as starting points, on commit 1c60297. Commands, one per kit:
 
 ```
 dibso size comparator --kit ihp-sg13g2 --spec specs/supply_monitor.toml --out tests/cases/size/sg13g2.json
@@ -20,7 +20,7 @@ The area row is missed on both kits (about 6900 um2 and 6400 um2 against 3000 um
 
 ## ihp-sg13g2
 
-54 evaluations, 39 of them out of saturation somewhere and 0 outside the tables.
+66 evaluations, 48 of them out of saturation somewhere and 0 outside the tables.
 
 | Knob | Fingers |
 | --- | --- |
@@ -113,11 +113,10 @@ Hysteresis centring (log distance from the window's geometric centre): 0.044.
 | offset_spread_extremes_0v8 | ss_cold, 0.8 V | 4.79 | 0.234 | 0.150 | yes |
 | delay | ss_cold, 0.8 V | 38.9 | 0.611 | 0.150 | yes |
 | area | comparator | 6.93e+03 | -1.311 | 0.150 | NO |
-wrote tests/cases/size/sg13g2.json
 
 ## sky130
 
-65 evaluations, 2 of them out of saturation somewhere and 0 outside the tables.
+86 evaluations, 2 of them out of saturation somewhere and 0 outside the tables.
 
 | Knob | Fingers |
 | --- | --- |
@@ -211,4 +210,3 @@ Hysteresis centring (log distance from the window's geometric centre): 0.004.
 | offset_spread_extremes_0v8 | ss_cold, 0.8 V | 5.32 | 0.204 | 0.150 | yes |
 | delay | ss_cold, 0.8 V | 233 | -1.334 | 0.150 | NO |
 | area | comparator | 6.39e+03 | -1.131 | 0.150 | NO |
-wrote tests/cases/size/sky130.json
