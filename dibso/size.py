@@ -41,7 +41,8 @@ GROUPS = (("tail_n", "tail_p", "second"), ("diode", "cross"), ("input_n", "input
 MATCHED_CELLS = ("cmp_pair_n", "cmp_pair_p", "cmp_latch", "cmp_mirror")
 # rows judged elsewhere: the nominal offset is zero in the hand model, the stretch rows are a
 # goal only and the area follows from the other rows
-UNSEARCHED = ("area", "offset_nominal")
+UNSEARCHED = ("area", "offset_nominal", "offset_sigma_stretch_0v4", "offset_sigma_stretch_0v6",
+              "offset_sigma_stretch_0v8")
 
 
 @dataclass(frozen=True)
@@ -260,6 +261,10 @@ def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path 
             sigma_row, spread_row = f"offset_sigma{suffix}_{label}", f"offset_spread{suffix}_{label}"
             checks.append(RowCheck(sigma_row, where, point.offset_sigma_mv,
                                    _limit(specification, sigma_row).margin(point.offset_sigma_mv), margin))
+            if corner == TYPICAL_CORNER:
+                stretch_row = f"offset_sigma_stretch_{label}"
+                checks.append(RowCheck(stretch_row, where, point.offset_sigma_mv,
+                                       _limit(specification, stretch_row).margin(point.offset_sigma_mv), 0.0))
             spread = 3 * point.offset_sigma_mv
             checks.append(RowCheck(spread_row, where, spread, _limit(specification, spread_row).margin(spread), margin))
             band_row = f"hysteresis_samples{suffix}"

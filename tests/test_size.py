@@ -36,47 +36,40 @@ def with_limit(specification, row, bound):
 
 # a limit just past the predicted worst value of each row
 
-def upper_limits(value, required):
-    # margin (limit - value) / limit equal to required, then one per cent either side
-    exact = value / (1 - required)
-    return exact * 1.01, exact * 0.99
+def bounds_either_side(bound, check):
+    """The limit moved so that the worst check lands just inside and just outside its asked margin."""
+    required = check.required
+    if bound.minimum is None:
+        exact = check.value / (1 - required)
+        return Bound(None, exact * 1.01), Bound(None, exact * 0.99)
+    # narrow a window equally from both ends; the worst check stays the worst
+    width = bound.maximum - bound.minimum
+    exact = (check.margin - required) * width / (1 - 2 * required)
+    step = 0.005 * width
+    return (Bound(bound.minimum + exact - step, bound.maximum - exact + step),
+            Bound(bound.minimum + exact + step, bound.maximum - exact - step))
 
 
-@pytest.mark.parametrize("row", ["supply_current", "delay", "offset_sigma_0v4", "offset_sigma_extremes_0v8"])
-def test_an_upper_limit_just_past_the_worst_value_is_missed(ihp, typical, row):
+JUDGED_ROWS = ["supply_current", "delay", "area", "hysteresis", "offset_sigma_stretch_0v8", "hysteresis_samples", "hysteresis_samples_extremes",
+               *(f"offset_{kind}{where}_0v{tenths}" for kind in ("sigma", "spread") for where in ("", "_extremes")
+                 for tenths in (4, 6, 8))]
+
+
+@pytest.mark.parametrize("row", JUDGED_ROWS)
+def test_a_limit_just_past_the_worst_value_is_missed(ihp, typical, row):
     kit, sizing, folds = ihp
     specification = read_specification(SPEC)
     worst = worst_checks(typical.checks)[row]
-    above, below = upper_limits(worst.value, specification.targets.margin)
-    met = evaluate(kit, sizing, with_limit(specification, row, Bound(None, above)), DATA, folds, refuse=False)
-    missed = evaluate(kit, sizing, with_limit(specification, row, Bound(None, below)), DATA, folds, refuse=False)
+    inside, outside = bounds_either_side(specification.limits[row], worst)
+    met = evaluate(kit, sizing, with_limit(specification, row, inside), DATA, folds, refuse=False)
+    missed = evaluate(kit, sizing, with_limit(specification, row, outside), DATA, folds, refuse=False)
     assert worst_checks(met.checks)[row].met
     assert not worst_checks(missed.checks)[row].met
 
 
-def test_a_hysteresis_window_just_past_the_least_value_is_missed(ihp, typical):
-    kit, sizing, folds = ihp
-    specification = read_specification(SPEC)
-    least = min(check.value for check in typical.checks if check.row == "hysteresis")
-    # window of width 20 mV whose lower edge plus the margin sits just below or above the least V_H
-    margin = specification.targets.margin * 20.0
-    for shift, expected in ((-0.05, True), (0.05, False)):
-        bound = Bound(least - margin + shift, least - margin + shift + 20.0)
-        result = evaluate(kit, sizing, with_limit(specification, "hysteresis", bound), DATA, folds, refuse=False)
-        assert worst_checks(result.checks)["hysteresis"].met is expected
-
-
-def test_a_spread_window_just_past_three_sigma_is_missed(ihp, typical):
-    kit, sizing, folds = ihp
-    specification = read_specification(SPEC)
-    spread = worst_checks(typical.checks)["offset_spread_0v8"].value
-    # a symmetric window +-edge has margin (edge - spread) / (2 edge)
-    exact = spread / (1 - 2 * specification.targets.margin)
-    for edge, expected in ((exact * 1.01, True), (exact * 0.99, False)):
-        bound = Bound(-edge, edge)
-        result = evaluate(kit, sizing, with_limit(specification, "offset_spread_0v8", bound), DATA, folds,
-                          refuse=False)
-        assert worst_checks(result.checks)["offset_spread_0v8"].met is expected
+def test_every_row_of_the_specification_but_the_nominal_offset_is_judged(typical):
+    judged = {check.row for check in typical.checks}
+    assert set(read_specification(SPEC).limits) - judged == {"offset_nominal"}
 
 
 # worst of unequal values in both orders
