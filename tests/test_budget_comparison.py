@@ -1,0 +1,118 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parent / "cases" / "budget_comparison.py"
+SPEC = importlib.util.spec_from_file_location("budget_comparison", SCRIPT)
+comparison = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(comparison)
+
+CURRENTS = {"reference_high_ua": 0.7575, "tail_n_high_ua": 6.734, "tail_p_high_ua": 2.925,
+            "supply_high_ua": 21.6, "supply_low_ua": 20.92}
+DELAYS = {"delay_rise_0v4_ns": 66.6, "delay_fall_0v4_ns": 76.82, "delay_rise_0v6_ns": 63.79,
+          "delay_fall_0v6_ns": 73.75, "delay_rise_0v8_ns": 71.62, "delay_fall_0v8_ns": 77.28}
+
+
+def printout(folder, kit_name, corner, figures, extra=""):
+    path = folder / f"{kit_name}_{corner}.txt"
+    lines = [f"# {kit_name} {corner}", *(f"{name} = {value:g}" for name, value in figures.items())]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def bench_pair(folder, kit_name="ihp-sg13g2", currents=None, delays=None):
+    return [printout(folder, kit_name, "ff_hot", CURRENTS if currents is None else currents),
+            printout(folder, kit_name, "ss_cold", {"reference_high_ua": 0.3096, **(DELAYS if delays is None else delays)})]
+
+
+def test_whole_table_from_two_printouts(tmp_path, capsys):
+    assert comparison.main([str(path) for path in bench_pair(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("## ihp-sg13g2")
+    assert "| supply, OUT high | ff_hot | " in output and "| delay at 0.8 V, slowest edge | ss_cold | " in output
+
+
+# garbled and missing input
+
+@pytest.mark.parametrize("extra, message", [
+    ("supply_high_ua 21.6\n", "not a bring-up figure"),
+    ("Error: ngspice stopped\n", "not a bring-up figure"),
+    ("# ihp-sg13g2 ff_hot\n", "not a bring-up figure"),
+    ("tail_n_high_ua = nan\n", "no finite value"),
+    ("tail_n_high_ua = 1.2.3\n", "no finite value"),
+    ("reference_high_ua = 0.76\n", "given twice"),
+])
+def test_garbled_line_fails(tmp_path, extra, message):
+    path = printout(tmp_path, "ihp-sg13g2", "ff_hot", CURRENTS, extra)
+    with pytest.raises(comparison.ComparisonError, match=message):
+        comparison.read_printout(path)
+
+
+@pytest.mark.parametrize("kit_name, corner, message", [("nokit", "ff_hot", "unknown kit"),
+                                                       ("sky130", "nokit_corner", "no corner")])
+def test_unknown_kit_or_corner_fails(tmp_path, kit_name, corner, message):
+    with pytest.raises(comparison.ComparisonError, match=message):
+        comparison.read_printout(printout(tmp_path, kit_name, corner, CURRENTS))
+
+
+def test_printout_without_header_or_file_fails(tmp_path):
+    path = tmp_path / "bare.txt"
+    path.write_text("reference_high_ua = 0.75\n")
+    with pytest.raises(comparison.ComparisonError, match="not a bring-up figure"):
+        comparison.read_printout(path)
+    path.write_text("")
+    with pytest.raises(comparison.ComparisonError, match="no '# kit corner' line"):
+        comparison.read_printout(path)
+    with pytest.raises(comparison.ComparisonError, match="cannot read"):
+        comparison.read_printout(tmp_path / "absent.txt")
+
+
+def test_second_printout_of_a_corner_fails(tmp_path):
+    first = printout(tmp_path, "ihp-sg13g2", "ff_hot", CURRENTS)
+    second = tmp_path / "again.txt"
+    second.write_text(first.read_text())
+    with pytest.raises(comparison.ComparisonError, match="second printout"):
+        comparison.read_printouts([first, second])
+
+
+@pytest.mark.parametrize("name", [*CURRENTS, "delay_fall_0v6_ns"])
+def test_missing_figure_is_named(tmp_path, capsys, name):
+    currents = {key: value for key, value in CURRENTS.items() if key != name}
+    delays = {key: value for key, value in DELAYS.items() if key != name}
+    assert comparison.main([str(path) for path in bench_pair(tmp_path, currents=currents, delays=delays)]) == 1
+    assert f"lacks {name}" in capsys.readouterr().err
+
+
+def test_missing_delay_corner_fails(tmp_path, capsys):
+    path = printout(tmp_path, "ihp-sg13g2", "ff_hot", CURRENTS)
+    assert comparison.main([str(path)]) == 1
+    assert "no bring-up printout for ihp-sg13g2 ss_cold" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0])
+def test_bench_figure_not_above_zero_fails(tmp_path, value):
+    bench = comparison.read_printouts(bench_pair(tmp_path, currents={**CURRENTS, "supply_low_ua": value}))
+    with pytest.raises(comparison.ComparisonError, match="supply_low_ua"):
+        comparison.comparison_rows("ihp-sg13g2", comparison.hand_figures("ihp-sg13g2"), bench)
+
+
+# slowest edge and difference
+
+@pytest.mark.parametrize("rise, fall", [(70.0, 80.0), (80.0, 70.0)])
+def test_slowest_edge_is_the_greater_either_way(rise, fall):
+    bench = {("sky130", "ss_cold"): {"delay_rise_0v6_ns": rise, "delay_fall_0v6_ns": fall}}
+    assert comparison.slowest_ns(bench, "sky130", 0.6) == 80.0
+
+
+@pytest.mark.parametrize("hand, bench, sign", [(12.0, 10.0, 1), (10.0, 12.0, -1)])
+def test_difference_is_hand_less_bench_over_bench(hand, bench, sign):
+    row = comparison.Row("supply", "ff_hot", "uA", hand, bench)
+    assert row.difference_percent == pytest.approx(100 * (hand - bench) / bench)
+    assert math.copysign(1, row.difference_percent) == sign
+
+
+@pytest.mark.parametrize("hand, flagged", [(12.001, True), (11.999, False), (7.999, True), (8.001, False)])
+def test_flag_just_either_side_of_20_percent(hand, flagged):
+    assert comparison.Row("supply", "ff_hot", "uA", hand, 10.0).flagged == flagged
