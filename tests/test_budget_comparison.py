@@ -23,8 +23,9 @@ def printout(folder, kit_name, corner, figures, extra=""):
 
 
 def bench_pair(folder, kit_name="ihp-sg13g2", currents=None, delays=None):
+    slow = {"reference_high_ua": 0.3096, **(DELAYS if delays is None else delays)}
     return [printout(folder, kit_name, "ff_hot", CURRENTS if currents is None else currents),
-            printout(folder, kit_name, "ss_cold", {"reference_high_ua": 0.3096, **(DELAYS if delays is None else delays)})]
+            printout(folder, kit_name, "ss_cold", slow)]
 
 
 def test_whole_table_from_two_printouts(tmp_path, capsys):
