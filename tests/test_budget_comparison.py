@@ -117,3 +117,23 @@ def test_difference_is_hand_less_bench_over_bench(hand, bench, sign):
 @pytest.mark.parametrize("hand, flagged", [(12.001, True), (11.999, False), (7.999, True), (8.001, False)])
 def test_flag_just_either_side_of_20_percent(hand, flagged):
     assert comparison.Row("supply", "ff_hot", "uA", hand, 10.0).flagged == flagged
+
+
+# bias points
+
+BIAS_SCRIPT = Path(__file__).parent / "cases" / "bias_points.py"
+BIAS_SPEC = importlib.util.spec_from_file_location("bias_points", BIAS_SCRIPT)
+bias_points = importlib.util.module_from_spec(BIAS_SPEC)
+BIAS_SPEC.loader.exec_module(bias_points)
+SWEEP = [(0.0, 1e-9), (0.1, 1e-8), (0.2, 1e-7), (0.3, 1e-6)]
+
+
+def test_gate_interpolates_in_log_current():
+    assert bias_points.gate_at(SWEEP, math.sqrt(1e-8 * 1e-7)) == pytest.approx(0.15)
+    assert bias_points.gate_at(SWEEP, 1e-6) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("current", [5e-10, 2e-6])
+def test_gate_outside_the_sweep_fails(current):
+    with pytest.raises(bias_points.BringupError, match="does not reach"):
+        bias_points.gate_at(SWEEP, current)
