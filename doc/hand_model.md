@@ -52,6 +52,17 @@ The command prints the chosen finger counts, the offset sigma with each pair's s
 
 The area of each cell is estimated from its device sizes by `cell_area_um2` in dibso/area.py, and `comparator_area_um2` gives every cell of the comparator together with the top cell. For the drawn cells the estimate lays out the same common-centroid rows, channels, trunks and tap ring as the layout code, and it equals the bounding box of the drawn cell on both kits at the committed sizings and at other sizes (report Area estimate against the drawn cells). The bias, the mirror and the buffer are estimated as one block of two rows per polarity in the same style, and the bias resistor as its segments side by side in a tap ring. The comparator is the sum of its cells plus an assumed quarter for placement and routing. These figures remain estimates until the cells are drawn.
 
+## Budgets compared with simulation
+
+The budgets were compared with the schematic bring-up of the committed sizings at tt, ff_hot and ss_cold (run Budgets against the schematic bring-up). On sky130A every current lies within 15% of the bench. On ihp-sg13g2 the reference lies 10% to 24% low and the tails and supply follow it, because the body term of MN2 taken from the subthreshold slope is about twice the shift of the kit model, and MN2 runs below the lowest VGS of its table at ff_hot. Every delay is 33% to 58% short, because the drain junctions and gate-drain overlaps on the decision nodes are left out.
+
+| Figure | Corner | ihp-sg13g2 hand | ihp-sg13g2 bench | sky130A hand | sky130A bench |
+| --- | --- | --- | --- | --- | --- |
+| reference current | tt | 0.389 uA | 0.460 uA | 0.330 uA | 0.349 uA |
+| reference current | ff_hot | 0.574 uA | 0.758 uA | 0.468 uA | 0.496 uA |
+| supply, OUT high | ff_hot | 15.8 uA | 21.6 uA | 17.6 uA | 17.1 uA |
+| delay at 0.8 V, slower edge | ss_cold | 37.7 ns | 77.3 ns | 254 ns | 382 ns |
+
 ## Not yet in the model
 
-The bias and delay budgets rest on gate capacitances and saturation currents of the tables only; drain junctions, the Miller capacitance of the feeds and the start-up branch are left out. The comparison of the budgets with the benches is in the report Budgets against the schematic benches.
+The node capacitance of the delay budget holds the gates of M10, M12 and MB2 only. The body term of MN2 rests on the subthreshold slope, which also holds the interface charge, so it reads too large. The tail mirrors are taken at equal drain voltages, and the supply budget holds one figure for both output states, although MB6 carries nearly no current with OUT low.

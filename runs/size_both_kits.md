@@ -1,6 +1,6 @@
 # dibso size on both kits
 
-The sizer was run from the committed designs as starting points, on commit 1c60297. Commands, one per kit:
+The sizer was run from the committed designs as starting points, on commit 33859ae. Commands, one per kit:
 
 ```
 dibso size comparator --kit ihp-sg13g2 --spec specs/supply_monitor.toml --out tests/cases/size/sg13g2.json
@@ -13,7 +13,7 @@ The sizings they wrote are kept in tests/cases/size as generated files, and the 
 
 On ihp-sg13g2 the search meets every searched row with the margin of the specification. The committed design itself is refused by the model, because M1N is predicted at 0.190 V across it at ss_hot and 0.8 V, 47 mV short of saturation plus the 0.1 V margin, where the schematic bring-up measured 0.25 V. The search widens the mirror (ten fingers) to lower its VSG, which is the refusal's remedy.
 
-On sky130A the search meets every searched row but delay. The predicted delay at ss_cold is about 230 ns against the 100 ns row. The search grows the input pairs because each step shortens the predicted slew, so the result has more gate area than the committed design. The delay model itself reads 2.3 to 3 times below the bench (Budgets, in the hand model manual), so the true figure is worse still.
+On sky130A the search meets every searched row but delay. The predicted delay at ss_cold is about 230 ns against the 100 ns row. The search grows the input pairs because each step shortens the predicted slew, so the result has more gate area than the committed design. The delay budget reads 1.5 to 2.4 times below the schematic bench (record Budgets against the schematic bring-up), so the true figure is worse still.
 
 The area row is missed on both kits (about 6900 um2 and 6400 um2 against 3000 um2). The estimate is dominated by the bias resistor and the undrawn cells, whose figures are estimates only.
 
@@ -98,11 +98,14 @@ Hysteresis centring (log distance from the window's geometric centre): 0.044.
 | headroom | cmp_pair_n.M1N at ss_hot, 0.8 V common mode | 0.244 | 0.005 | 0.000 | yes |
 | hysteresis | ff_hot, 0.4 V | 13.9 | 0.194 | 0.150 | yes |
 | offset_sigma_0v4 | tt, 0.4 V | 1.21 | 0.596 | 0.150 | yes |
+| offset_sigma_stretch_0v4 | tt, 0.4 V | 1.21 | 0.191 | 0.000 | yes |
 | offset_spread_0v4 | tt, 0.4 V | 3.64 | 0.298 | 0.150 | yes |
 | hysteresis_samples | tt, 0.4 V | 0.975 | 0.282 | 0.000 | yes |
 | offset_sigma_0v6 | tt, 0.6 V | 1.21 | 0.596 | 0.150 | yes |
+| offset_sigma_stretch_0v6 | tt, 0.6 V | 1.21 | 0.191 | 0.000 | yes |
 | offset_spread_0v6 | tt, 0.6 V | 3.64 | 0.298 | 0.150 | yes |
 | offset_sigma_0v8 | tt, 0.8 V | 1.61 | 0.463 | 0.150 | yes |
+| offset_sigma_stretch_0v8 | tt, 0.8 V | 1.61 | -0.073 | 0.000 | NO |
 | offset_spread_0v8 | tt, 0.8 V | 4.83 | 0.232 | 0.150 | yes |
 | offset_sigma_extremes_0v4 | ff_hot, 0.4 V | 1.23 | 0.591 | 0.150 | yes |
 | offset_spread_extremes_0v4 | ff_hot, 0.4 V | 3.69 | 0.295 | 0.150 | yes |
@@ -195,11 +198,14 @@ Hysteresis centring (log distance from the window's geometric centre): 0.004.
 | headroom | cmp_pair_p.M1P at ff_hot, 0.4 V common mode, decision node high | 0.342 | 0.058 | 0.000 | yes |
 | hysteresis | ff_cold, 0.4 V | 14.5 | 0.224 | 0.150 | yes |
 | offset_sigma_0v4 | tt, 0.4 V | 1.93 | 0.356 | 0.150 | yes |
+| offset_sigma_stretch_0v4 | tt, 0.4 V | 1.93 | -0.288 | 0.000 | NO |
 | offset_spread_0v4 | tt, 0.4 V | 5.8 | 0.178 | 0.150 | yes |
 | hysteresis_samples | tt, 0.4 V | 1.36 | 0.224 | 0.000 | yes |
 | offset_sigma_0v6 | tt, 0.6 V | 1.93 | 0.356 | 0.150 | yes |
+| offset_sigma_stretch_0v6 | tt, 0.6 V | 1.93 | -0.288 | 0.000 | NO |
 | offset_spread_0v6 | tt, 0.6 V | 5.8 | 0.178 | 0.150 | yes |
 | offset_sigma_0v8 | tt, 0.8 V | 1.32 | 0.559 | 0.150 | yes |
+| offset_sigma_stretch_0v8 | tt, 0.8 V | 1.32 | 0.117 | 0.000 | yes |
 | offset_spread_0v8 | tt, 0.8 V | 3.97 | 0.279 | 0.150 | yes |
 | offset_sigma_extremes_0v4 | ss_cold, 0.4 V | 1.94 | 0.354 | 0.150 | yes |
 | offset_spread_extremes_0v4 | ss_cold, 0.4 V | 5.81 | 0.177 | 0.150 | yes |
