@@ -54,6 +54,17 @@ def _size(sizing: Sizing, cell: str, device: str) -> DeviceSize:
         raise DataError(f"{sizing.source}: cells.{cell}.{device} is missing") from None
 
 
+def _falling_root(function, below: float, above: float) -> float:
+    """Root of a function that is positive at below and not at above, by bisection."""
+    for _ in range(60):
+        middle = (below + above) / 2
+        if function(middle) > 0:
+            below = middle
+        else:
+            above = middle
+    return (below + above) / 2
+
+
 def _curve(table, corner: str, length_um: float) -> list[SweepRow]:
     key = (corner, length_um)
     if key not in table.curves:
@@ -160,7 +171,7 @@ def reference_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROO
         drop = gate_v - gate_voltage_v(nmos, corner, degenerated, current, drain_v=drain_v) - body * source_v
         return drop - source_v
 
-    # from 10 nA up to the top of the tables
+    # bracket from 10 nA
     ceiling = min(row.current_density_ua_per_um for curve in (_curve(nmos, corner, diode.length_um),
                                                              _curve(pmos, corner, load.length_um))
                   for row in curve[-1:])
@@ -171,13 +182,7 @@ def reference_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROO
         raise DataError(f"{kit.name} {corner}: the reference has no operating point above 10 nA")
     if excess(above) > 0:
         raise DataError(f"{kit.name} {corner}: the reference current lies above the tables")
-    for _ in range(60):
-        middle = (below + above) / 2
-        if excess(middle) > 0:
-            below = middle
-        else:
-            above = middle
-    return math.exp((below + above) / 2)
+    return math.exp(_falling_root(excess, below, above))
 
 
 def _ratio(numerator: DeviceSize, denominator: DeviceSize) -> float:
@@ -208,13 +213,7 @@ def buffer_currents_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT 
     below, above = low_limit, high_limit
     if not (excess(below) > 0 > excess(above)):
         raise DataError(f"{kit.name} {corner}: the buffer bias has no solution inside the tables")
-    for _ in range(60):
-        middle = (below + above) / 2
-        if excess(middle) > 0:
-            below = middle
-        else:
-            above = middle
-    bias = (below + above) / 2
+    bias = _falling_root(excess, below, above)
     return BufferCurrents(current_at_ua(pmos, corner, tail, supply - bias),
                           current_at_ua(pmos, corner, gain, supply - bias), bias)
 

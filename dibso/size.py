@@ -17,7 +17,7 @@ from .units import CellSizing, DataError, DeviceSize, Sizing
 
 DELAY_CORNER = "ss_cold"
 TYPICAL_CORNER = "tt"
-# fold table step in total current
+# fold grid step
 FOLD_STEP = 2 ** 0.25
 # finger counts of matched devices are even, for the two rows of each common-centroid group
 FINGER_STEP = 2
@@ -178,7 +178,7 @@ class FoldTable:
         def mix(low, high):
             return low + fraction * (high - low)
 
-        # each device's share of the total
+        # device shares of the total
         low_total, high_total = FOLD_STEP ** lower, FOLD_STEP ** (lower + 1)
         currents = {name: current_ua * math.exp(mix(math.log(first.currents_ua[name] / low_total),
                                                     math.log(second.currents_ua[name] / high_total)))
@@ -221,6 +221,7 @@ def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path 
     """
     conditions, targets = specification.conditions, specification.targets
     corners = list(corner_temperatures(kit.name))
+    # named corners present
     for corner in (TYPICAL_CORNER, DELAY_CORNER, *targets.hysteresis_extreme_corners):
         if corner not in corners:
             raise DataError(f"{kit.name}: no corner {corner!r}; the corners are {', '.join(corners)}")
@@ -228,6 +229,7 @@ def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path 
     window = _limit(specification, "hysteresis")
     checks, points, references, supplies = [], {}, {}, {}
 
+    # bias, supply and every common mode
     for corner in corners:
         reference = reference_current_ua(kit, sizing, corner, data)
         tails = tail_currents_ua(sizing, reference)
@@ -250,7 +252,7 @@ def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path 
             hysteresis = point.hysteresis.hysteresis_mv
             checks.append(RowCheck("hysteresis", where, hysteresis, window.margin(hysteresis), margin))
 
-        # rows of the Monte Carlo points
+        # Monte Carlo point rows
         suffix = "" if corner == TYPICAL_CORNER else "_extremes"
         if corner != TYPICAL_CORNER and corner not in targets.hysteresis_extreme_corners:
             continue
@@ -281,6 +283,7 @@ def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path 
         checks.append(RowCheck("delay", f"{DELAY_CORNER}, {common_mode:.1f} V", delay.total_ns,
                                _limit(specification, "delay").margin(delay.total_ns), margin))
 
+    # area
     areas = comparator_area_um2(kit, sizing)
     checks.append(RowCheck("area", "comparator", areas["comparator"],
                            _limit(specification, "area").margin(areas["comparator"]), margin))
@@ -392,7 +395,7 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
             first_refusal = first_refusal or str(error)
             return False
         except DataError as error:
-            # a candidate whose currents leave the tables has no prediction
+            # currents outside the tables
             outside.append(str(error))
             return False
         broken = [check for check in result.checks if check.row == "headroom" and not check.met]
@@ -407,6 +410,7 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
             return True
         return False
 
+    # coordinate passes
     attempt(dict(choice))
     for _ in range(ROUNDS):
         improved = False
@@ -421,7 +425,7 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
     if best is None:
         raise DataError(f"no candidate has a prediction inside the tables; the first: {outside[0]}")
 
-    # the chosen sizing again with the exact fold
+    # exact fold for the result
     exact = evaluate(kit, best.sizing, specification, data, refuse=False)
     return SizingResult(exact, count, refused, first_refusal, len(outside))
 
@@ -517,7 +521,7 @@ def report(kit: Kit, result: SizingResult, specification: Specification, data: P
     lines += ["", "## Area", "", "| Cell | Area |", "| --- | --- |"]
     lines += [f"| {cell} | {area:.0f} um2 |" for cell, area in best.areas_um2.items()]
 
-    # planted offset of the wide_input fault
+    # wide_input planted offset
     lines += ["", "## wide_input", "", "| Device | Common mode | Planted offset | Beyond the spread bound |",
               "| --- | --- | --- | --- |"]
     for device, common_mode, offset, beyond in planted_offsets_mv(kit, best, specification, data=data):

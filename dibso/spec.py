@@ -35,7 +35,7 @@ class Conditions:
     load_ff: float
     overdrive_mv: float
     samples: int
-    # trip sweep each side of the common mode
+    # trip sweep half width
     sweep_mv: float
 
 
