@@ -19,7 +19,7 @@ klayout_path_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 klayout_path_sky130 :=
 
 .PHONY: install test build cells check-structure check-char check-latch signoff views clean
-CELLS := cmp_pair_n cmp_pair_p cmp_latch
+CELLS := cmp_pair_n cmp_pair_p cmp_latch cmp_mirror
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'

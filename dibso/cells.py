@@ -144,12 +144,17 @@ CELL_PLANS = {
     "cmp_mirror": CellPlan(
         name="cmp_mirror",
         ports=("DN1", "DN2", "OP", "ON", "VDD"),
+        rail="VDD",
+        polarity="p",
         terminals=(
             _p("M3", "DN1", "DN1", "VDD"),
             _p("M4", "DN2", "DN2", "VDD"),
             _p("M5", "OP", "DN1", "VDD"),
             _p("M6", "ON", "DN2", "VDD"),
         ),
+        groups=(("M3", "M5", "M4", "M6"),),
+        pairs=(("M3", "M4"), ("M5", "M6"), ("M3", "M5"), ("M4", "M6")),
+        drawn=True,
     ),
     # self-biased amplifier (MB1 to MB5), gain stage (MB6, MB7) and output inverter (MB8, MB9)
     "cmp_buffer": CellPlan(

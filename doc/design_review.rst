@@ -86,4 +86,4 @@ The table below holds the findings of the design review of the comparator plan, 
 Status
 ------
 
-The repository holds the central cells (cmp_pair_n, cmp_pair_p and cmp_latch) on both kits, which CI signs off for DRC, LVS and extraction, the layout-structure check with its two layout faults, the device characterisation with its Pelgrom fit and output curves, the hand model of the signal path with the decision stage solved at its fold, the latch-alone bench with its check, and the schematic of the whole comparator, on which the sign-off runs its benches. The rows that still say Planned do not exist yet.
+The repository holds the matched cells (cmp_pair_n, cmp_pair_p, cmp_latch and cmp_mirror) on both kits, which CI signs off for DRC, LVS and extraction, the layout-structure check with its two layout faults, the device characterisation with its Pelgrom fit and output curves, the hand model of the signal path with the decision stage solved at its fold, the bias, supply, delay and area budgets, the sizer `dibso size`, the latch-alone bench with its check, and the schematic of the whole comparator, on which the sign-off runs its benches. The rows that still say Planned do not exist yet.

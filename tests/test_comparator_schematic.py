@@ -42,8 +42,8 @@ def netlist(each_kit, cell):
 
 # netlists of the new cells
 def test_new_cells_are_the_undrawn_ones():
-    assert NEW_CELLS == ["cmp_bias", "cmp_mirror", "cmp_buffer", "comparator"]
-    assert DRAWN_CELLS == ("cmp_pair_n", "cmp_pair_p", "cmp_latch")
+    assert NEW_CELLS == ["cmp_bias", "cmp_buffer", "comparator"]
+    assert DRAWN_CELLS == ("cmp_pair_n", "cmp_pair_p", "cmp_latch", "cmp_mirror")
 
 
 @pytest.mark.parametrize("cell", NEW_CELLS)

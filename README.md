@@ -2,7 +2,7 @@
 
 DIBSO sizes, draws and signs off one continuous-time comparator with hysteresis for supply and power-on-reset monitors beside a bandgap. The comparator is drawn on ihp-sg13g2 (1.2 V) and sky130A (1.8 V). It is a Python 3.11 package with the command `dibso`, layout code in KLayout Python and ngspice benches.
 
-This release holds the central matched cells of the comparator on both kits, drawn and signed off: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p) and the decision stage (cmp_latch). The bias (cmp_bias), the mirror (cmp_mirror), the output buffer (cmp_buffer) and the top cell (comparator) exist as netlists without layout, and the sign-off runs its benches on the schematic of the comparator with the extracted central cells. The sizes in designs/comparator/sg13g2.json and designs/comparator/sky130.json are first cuts by hand calculation, with the decision stage and the mirrors revised in simulation so that the hysteresis holds at every corner (see the manual page Decision stage).
+This release holds the matched cells of the comparator on both kits, drawn and signed off: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p), the decision stage (cmp_latch) and the current mirror (cmp_mirror). The bias (cmp_bias), the output buffer (cmp_buffer) and the top cell (comparator) exist as netlists without layout, and the sign-off runs its benches on the schematic of the comparator with the extracted matched cells. The sizes in designs/comparator/sg13g2.json and designs/comparator/sky130.json are first cuts by hand calculation, with the decision stage and the mirrors revised in simulation so that the hysteresis holds at every corner (see the manual page Decision stage).
 
 ## Set-up and use
 

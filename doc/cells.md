@@ -1,6 +1,6 @@
-# Central cells
+# Matched cells
 
-The central cells hold the matched devices of the comparator. Every gate finger is its own device in the netlist, at its drawn width, so the schematic and the extracted netlist carry the same mismatch draws. Dummies are drawn in the layout only. LVS drops them because all their terminals sit on the rail.
+The matched cells hold the matched devices of the comparator: the two input pairs, the decision stage and the current mirror. Every gate finger is its own device in the netlist, at its drawn width, so the schematic and the extracted netlist carry the same mismatch draws. Dummies are drawn in the layout only. LVS drops them because all their terminals sit on the rail.
 
 ## Ports
 
@@ -16,8 +16,11 @@ The central cells hold the matched devices of the comparator. Every gate finger 
 | | VDD | supply, tail source, n-well and n-tap ring |
 | cmp_latch | OP, ON | decision nodes |
 | | VSS | ground, sources, substrate and p-tap ring |
+| cmp_mirror | DN1, DN2 | diodes M3 and M4, drains of the NMOS input pair |
+| | OP, ON | drains of M5 and M6 into the decision nodes |
+| | VDD | supply, sources, n-well and n-tap ring |
 
-In cmp_latch, M10 (drain and gate at OP) and M13 (drain and gate at ON) are the diodes, and M11 (gate ON, drain OP) and M12 (gate OP, drain ON) are the cross pair.
+In cmp_latch, M10 (drain and gate at OP) and M13 (drain and gate at ON) are the diodes, and M11 (gate ON, drain OP) and M12 (gate OP, drain ON) are the cross pair. In cmp_mirror, M3 and M4 are the diodes and M5 and M6 their outputs, all four in one group (M3 M5 M4 M6).
 
 ## Layout
 
@@ -25,7 +28,7 @@ Each matched group is drawn as two rows of fingers, and each row holds half of e
 
 Sources and drains are wired down, and gates up, on first metal to horizontal second-metal tracks, one per net beside each row. Each net has one vertical third-metal trunk to the right of the rows, which joins its tracks. The ports are labelled on the third-metal trunks at the top of the cell. The rail trunk also drops to the tap ring through both vias.
 
-A closed tap ring with contacts and first metal surrounds each cell: p-tap in pSD around the NMOS cells and n-tap inside the n-well around cmp_pair_p. On ihp-sg13g2 the transistors are the kit's SG13_dev nmos and pmos PCells with one gate each. The gate contacts, taps and wiring are drawn by the project.
+A closed tap ring with contacts and first metal surrounds each cell: p-tap in pSD around the NMOS cells and n-tap inside the n-well around cmp_pair_p and cmp_mirror. On ihp-sg13g2 the transistors are the kit's SG13_dev nmos and pmos PCells with one gate each. The gate contacts, taps and wiring are drawn by the project.
 
 ## sky130A
 
@@ -41,7 +44,7 @@ On sky130A every shape is the project's own, drawn with klayout.db from the kit'
 
 A finger is one diffusion with its source and drain contact columns under li1, a gate with an endcap below and a poly contact above the diffusion, npc over the poly contact, and nsdm or psdm. A pfet finger also carries its own n-well. Implants and wells are drawn wide enough to merge with the next finger, because the gap between two fingers would break the implant and n-well spacing rules. The poly contact stands far enough above the diffusion that its li1 clears the ends of the source and drain li1.
 
-The tap ring is drawn on the tap layer (65/44) with licon, li1, mcon and met1 along its whole length, in psdm around the NMOS cells and in nsdm inside the n-well around cmp_pair_p. Because the ring already carries met1, the rail trunk drops to it through one via only. Every cell carries its own ring, since Magic's full rules report tap faults on a sky130A cell without ties.
+The tap ring is drawn on the tap layer (65/44) with licon, li1, mcon and met1 along its whole length, in psdm around the NMOS cells and in nsdm inside the n-well around cmp_pair_p and cmp_mirror. Because the ring already carries met1, the rail trunk drops to it through one via only. Every cell carries its own ring, since Magic's full rules report tap faults on a sky130A cell without ties.
 
 The netlists give w and l in microns without a unit suffix on sky130A, because the kit's model library scales them itself, and nf=1 for every finger.
 

@@ -1,6 +1,6 @@
 # Layout-structure check
 
-The structure check reads the GDS of each central cell and holds its matched structure, which DRC and LVS do not judge. It is run by `make check-structure KIT=ihp-sg13g2` on the cells in build/sg13g2 and by `make check-structure KIT=sky130` on those in build/sky130, after `make build` for the same kit, and exits non-zero on any failure.
+The structure check reads the GDS of each matched cell and holds its matched structure, which DRC and LVS do not judge. It is run by `make check-structure KIT=ihp-sg13g2` on the cells in build/sg13g2 and by `make check-structure KIT=sky130` on those in build/sky130, after `make build` for the same kit, and exits non-zero on any failure.
 
 ## Method
 
@@ -27,7 +27,7 @@ Each finger is mapped to a device of the cell's schematic (the netlist written b
 | ring | a closed ring of tap (p-tap outside the n-well, n-tap inside it) under the ring conductor encloses every finger, lies on the rail, and has a contact within 0.5 um of every point |
 | fingers | every schematic device has as many fingers in the layout as in the schematic |
 
-The matched pairs are M1N with M2N, M1P with M2P, and in cmp_latch the diode pair (M10 with M13), the cross pair (M11 with M12) and each trip's mirror (M10 with M12, M13 with M11). The check prints one line per pair with the centroid offset it found, a FAIL line per failure, and a closing line `structure PASS` or `structure FAIL`.
+The matched pairs are M1N with M2N, M1P with M2P, and in cmp_latch the diode pair (M10 with M13), the cross pair (M11 with M12) and each trip's mirror (M10 with M12, M13 with M11), and in cmp_mirror the diode pair (M3 with M4), the output pair (M5 with M6) and each side's mirror (M3 with M5, M4 with M6). The check prints one line per pair with the centroid offset it found, a FAIL line per failure, and a closing line `structure PASS` or `structure FAIL`.
 
 A missing or unreadable GDS or schematic, a schematic line that is not understood, and a top cell that differs from the schematic's subcircuit each fail.
 
