@@ -1,6 +1,6 @@
 # First-cut sizing on sky130A
 
-The sizes in designs/comparator/sky130.json come from the hand equations of the comparator plan (sections Hysteresis, Offset and Budgets) with assumed operating points. They were made before the device tables existed and before `dibso size`. The central cells were sized without simulation. The bias, mirror and buffer were sized by hand and then brought up in ngspice with the central cells (see the report Schematic bring-up of the comparator), and the ngspice figures stand beside the hand figures in their sections. The sizer's own result from these sizes is recorded in the run dibso size on both kits, and the file keeps the hand sizes until the cells are rebuilt from it.
+The sizes in designs/comparator/sky130.json come from the hand equations of DIBSO architecture (sections Hysteresis, Offset and Budgets) with assumed operating points. They were made before the device tables existed and before `dibso size`. The central cells were sized without simulation. The bias, mirror and buffer were sized by hand and then brought up in ngspice with the central cells (see the report Schematic bring-up of the comparator), and the ngspice figures stand beside the hand figures in their sections. The sizer's own result from these sizes is recorded in the run dibso size on both kits, and the file keeps the hand sizes until the cells are rebuilt from it.
 
 The decision stage, the mirror ratios and the PMOS tail have since been resized so that the hysteresis holds at every corner, and designs/comparator/sky130.json holds those sizes (see Decision stage). The sections below keep the first cut and its figures.
 
