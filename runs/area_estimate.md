@@ -55,6 +55,10 @@ The rows of the undrawn cells are left out here, because those cells keep their 
 
 Every drawn cell agrees with its estimate to the printed digits on both kits and at both sizings. No constant of the estimate was changed to reach this. The agreement holds the estimate to the layout code as it stands, so a change of the row rules in the layout must be repeated in the estimate. The test test_estimate_against_drawn_cell holds each estimate within 1% of the drawn figures above.
 
+## cmp_mirror drawn afterwards
+
+cmp_mirror was drawn later as one common-centroid group of M3, M5, M4 and M6, with the sizes of the committed sizings. Its area figure in `signoff run signoff/comparator_sg13g2.toml --only drc,lvs` and in the same run on sky130A, on the tree that became commit 768308d, is 449.69 um2 on ihp-sg13g2 and 513.88 um2 on sky130A. That equals the estimate the cell had while it was undrawn (the table above), because for four devices of one finger size the two rows of the undrawn estimate are the rows that the drawing makes for one group.
+
 ## Estimated only
 
-The bias, the mirror, the output buffer and the comparator are not drawn, and nothing here checks their figures. The estimate places the transistors of each polarity of such a cell in one block of two rows in the style of the drawn cells, with the fingers shared between the rows to even their lengths, and every net of the block on its own track. The bias resistor is estimated as its series segments side by side inside a p-tap ring, with an assumed 0.5 um between segments and 1 um of contact head at each end. The comparator is the sum of its cells plus an assumed quarter of that sum for placing and routing them. These figures are a first guide to the floor plan and will change when the cells are drawn.
+The bias, the output buffer and the comparator are not drawn, and nothing here checks their figures. The estimate places the transistors of each polarity of such a cell in one block of two rows in the style of the drawn cells, with the fingers shared between the rows to even their lengths, and every net of the block on its own track. The bias resistor is estimated as its series segments side by side inside a p-tap ring, with an assumed 0.5 um between segments and 1 um of contact head at each end. The comparator is the sum of its cells plus an assumed quarter of that sum for placing and routing them. These figures are a first guide to the floor plan and will change when the cells are drawn.
