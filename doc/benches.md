@@ -19,3 +19,14 @@ Under the sign-off's ngspice settings the DC sweep of the sky130A comparator fal
 ## Cross-checks
 
 The DC trip points were compared once with a ramp of 0.1 mV/us on the ihp-sg13g2 schematic at tt (run Trip points from DC and from a slow ramp). The bench outputs at tt on ihp-sg13g2 are held by tests to the figures of the schematic bring-up.
+
+## Faults of the specification rows
+
+Two faults of the ihp-sg13g2 sign-off plant a design error in the committed netlists and must fail a row of the trip bench on the schematic. They are patches in tests/faults, and the sign-off runs only the row that each must fail.
+
+| Fault | Patch | Must fail |
+| --- | --- | --- |
+| wide_input | the four fingers of M1N 30% wider than those of M2N | offset_spread_0v8 on the schematic, where the NMOS pair works alone |
+| doubled_latch | the fingers of M11 and M12 twice as wide as those of M10 and M13 | hysteresis on the schematic |
+
+The layouts are not patched, because a sizing with unequal finger widths in a matched group is refused. Both faults add about 18 minutes to the sign-off of ihp-sg13g2, most of it in the clean run of the trip bench that the faults are judged against.
