@@ -21,7 +21,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - On sky130A the NMOS pair never works alone at a Monte Carlo point once the PMOS pair is shortened for headroom. A 30% wider NMOS device then plants about 4.4 mV, which offset_spread catches only while sigma is above 1.53 mV, and a design that meets the stretch sigma hides the fault.
      - blocks sign-off
      - wide_input widens a device of the pair that works alone at a Monte Carlo point (the PMOS pair at 0.4 V on sky130A, the NMOS pair at 0.8 V on ihp-sg13g2). ``dibso size`` prints the planted offset and its margin against the spread row (the comparator plan, section Faults).
-     - wide_input is a fault of the ihp-sg13g2 sign-off, planted in the netlist of cmp_pair_n, and every ``signoff run`` reports it caught on the schematic at 0.8 V (run record CI run with the sign-off faults). Planned: the same in the layout and on sky130A at the final sizing of each kit.
+     - wide_input is a fault of the ihp-sg13g2 sign-off, planted in the netlist of cmp_pair_n, and every ``signoff run`` reports it caught on the schematic at 0.8 V (run record CI run, sizer, budgets and cmp_mirror). Planned: the same in the layout and on sky130A at the final sizing of each kit.
    * - R3
      - Offset and hysteresis over mismatch were judged only at tt. A sizing with 2.83 mV sigma at tt reaches 3.12 mV at 125 C, and at -40 C the hysteresis (about 12.8 mV nominal) has samples below 10 mV, with no pending key for either miss.
      - wrong result

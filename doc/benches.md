@@ -29,4 +29,4 @@ Two faults of the ihp-sg13g2 sign-off plant a design error in the committed netl
 | wide_input | the four fingers of M1N 30% wider than those of M2N | offset_spread_0v8 on the schematic, where the NMOS pair works alone |
 | doubled_latch | the fingers of M11 and M12 twice as wide as those of M10 and M13 | hysteresis on the schematic |
 
-The layouts are not patched, because a sizing with unequal finger widths in a matched group is refused. Both faults add about 18 minutes to the sign-off of ihp-sg13g2, most of it in the clean run of the trip bench that the faults are judged against.
+The layouts are not patched, because a sizing with unequal finger widths in a matched group is refused. With both faults the faults step of a whole `signoff run` of ihp-sg13g2 takes about 6 minutes (run record CI run, sizer, budgets and cmp_mirror), and about 18 minutes with `--only faults`, which first runs the trip bench on the clean copy.

@@ -1,6 +1,22 @@
 # CI run, sizer, budgets and cmp_mirror
 
-Command: `env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk taskset -c 0,1 bash .ci/run`, in a fresh clone of commit 768308d with the shared lock beside it.
+Command: `env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk taskset -c 0,1 bash .ci/run`, in a fresh clone with the shared lock beside it.
+
+## Commit 7be7a92, with the spec faults
+
+| Step | Result |
+| --- | --- |
+| `make test` | 623 passed, 10 expected failures (each a listed miss with its reason) |
+| `make check-char` | 0 values differ from the committed tables |
+| `make build`, `make check-structure` and `make check-latch`, both kits | structure PASS on both with cmp_mirror, latch PASS on both (largest difference 6.5% and 5.7% of r_eff - 1) |
+| `signoff run signoff/comparator_sg13g2.toml` | SIGNOFF OPEN: lock, drc, lvs and pex (4 cells each) and rebuilt pass, faults 4 of 4 caught in 349 s (wide_input and doubled_latch on the schematic rows), spec 19 of 38 items pass in 528 s, every failing item on the pending list |
+| `signoff run signoff/comparator_sky130.toml` | SIGNOFF OPEN: lock, drc, lvs, pex, rebuilt and faults pass, spec 18 of 37 items pass in 756 s, every failing item on the pending list |
+| exit code | 0 |
+| wall time | 1970 s (32 min 50 s) |
+
+The later commits up to this record change documents and run records only.
+
+## Commit 768308d, with cmp_mirror
 
 | Step | Result |
 | --- | --- |
@@ -14,4 +30,4 @@ Command: `env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk taskset 
 
 The spec figures on the schematic equal those of the run on 52de429 below to the printed digits on both kits (for example the slowest ihp-sg13g2 delay of 89.78 ns at ss_hot and the greatest supply of 21.60 uA at ff_hot).
 
-The same command on commit 52de429, which holds the sizer and the budgets without cmp_mirror, exited 0 in 1751 s (29 min 11 s) with 629 tests passed and 10 expected failures, and SIGNOFF OPEN on both kits with spec 19 of 38 and 18 of 37 items passing. The later commits up to this record change documents and run records only.
+The same command on commit 52de429, which holds the sizer and the budgets without cmp_mirror, exited 0 in 1751 s (29 min 11 s) with 629 tests passed and 10 expected failures, and SIGNOFF OPEN on both kits with spec 19 of 38 and 18 of 37 items passing.

@@ -15,6 +15,8 @@ On ihp-sg13g2 the search meets every searched row with the margin of the specifi
 
 On sky130A the search meets every searched row but delay. The predicted delay at ss_cold is about 230 ns against the 100 ns row. The search grows the input pairs because each step shortens the predicted slew, so the result has more gate area than the committed design. The delay budget reads 1.5 to 2.4 times below the schematic bench (record Budgets against the schematic bring-up), so the true figure is worse still.
 
+The planted offset of wide_input on ihp-sg13g2 (table wide_input below, 9.0 mV at 0.8 V with the sizer's sizing) was compared once with the sign-off's fault run on the committed sizing, whose schematic Monte Carlo at tt with the patch gave a mean offset of -11.0 mV and 3 sigma of 4.0 mV (mean plus and minus 3 sigma -15.04 mV and -6.99 mV, `signoff run signoff/comparator_sg13g2.toml --only faults` on the tree of commit 7be7a92). The hand figure for the committed sizing, `dibso size comparator --kit ihp-sg13g2 --spec specs/supply_monitor.toml --no-search`, is 9.08 mV, 18% under the bench (the committed sizing is refused for headroom at ss_hot, so that command exits 1 after printing its tables).
+
 The area row is missed on both kits (about 6900 um2 and 6400 um2 against 3000 um2). The estimate is dominated by the bias resistor and the undrawn cells, whose figures are estimates only.
 
 
