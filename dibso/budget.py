@@ -8,9 +8,10 @@ from types import MappingProxyType
 from typing import Mapping
 
 from .kits import Kit
-from .model import BOLTZMANN_OVER_CHARGE, corner_temperatures, device_data, predict_point, table_device
+from .model import (BOLTZMANN_OVER_CHARGE, PointPrediction, corner_temperatures, device_data, device_size,
+                    predict_point, table_device)
 from .pelgrom import interpolate
-from .tables import ROOT, SweepRow
+from .tables import ROOT
 from .units import DataError, DeviceSize, Sizing
 
 
@@ -47,13 +48,6 @@ def _corner_processes(kit: str) -> Mapping[str, str]:
     return MappingProxyType({corner["name"]: corner["process"] for corner in corners(simulator(kit))})
 
 
-def _size(sizing: Sizing, cell: str, device: str) -> DeviceSize:
-    try:
-        return sizing.cells[cell].devices[device]
-    except KeyError:
-        raise DataError(f"{sizing.source}: cells.{cell}.{device} is missing") from None
-
-
 def _falling_root(function, below: float, above: float) -> float:
     """Root of a function that is positive at below and not at above, by bisection."""
     for _ in range(60):
@@ -65,17 +59,9 @@ def _falling_root(function, below: float, above: float) -> float:
     return (below + above) / 2
 
 
-def _curve(table, corner: str, length_um: float) -> list[SweepRow]:
-    key = (corner, length_um)
-    if key not in table.curves:
-        raise DataError(f"{table.device}: no table at {corner}, L = {length_um} um "
-                        f"(tabulated lengths {', '.join(f'{value:g}' for value in table.lengths())})")
-    return table.curves[key]
-
-
 def current_at_ua(table, corner: str, size: DeviceSize, vgs_v: float) -> float:
     """Drain current of a device at a gate-source voltage (magnitude), from the sweep table."""
-    curve = _curve(table, corner, size.length_um)
+    curve = table.curve(corner, size.length_um)
     voltages = [row.vgs_v for row in curve]
     if not voltages[0] <= vgs_v <= voltages[-1]:
         raise DataError(f"{table.device}: VGS {vgs_v:.3f} V lies outside the table at {corner}, "
@@ -86,7 +72,7 @@ def current_at_ua(table, corner: str, size: DeviceSize, vgs_v: float) -> float:
 
 def gate_capacitance_ff(table, corner: str, size: DeviceSize, current_ua: float) -> float:
     """Gate capacitance at a drain current, as gm / (2 pi ft) of the sweep table."""
-    curve = _curve(table, corner, size.length_um)
+    curve = table.curve(corner, size.length_um)
     logs = [math.log(row.current_density_ua_per_um) for row in curve]
     target = min(max(math.log(current_ua / size.total_width_um), logs[0]), logs[-1])
     gm_per_um = math.exp(target) * interpolate(logs, [row.gm_over_id_per_v for row in curve], target)
@@ -113,7 +99,7 @@ def gate_voltage_v(table, corner: str, size: DeviceSize, current_ua: float, drai
     With drain_v the VGS moves by the drain's distance from the table's VDS over the intrinsic
     gain, which is the drain-induced shift of a device in saturation.
     """
-    curve = _curve(table, corner, size.length_um)
+    curve = table.curve(corner, size.length_um)
     logs = [math.log(row.current_density_ua_per_um) for row in curve]
     target = math.log(current_ua / size.total_width_um)
     if target > logs[-1]:
@@ -149,13 +135,13 @@ def reference_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROO
     """
     nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
-    diode, degenerated = _size(sizing, "cmp_bias", "MN1"), _size(sizing, "cmp_bias", "MN2")
-    load, mirror = _size(sizing, "cmp_bias", "MP1"), _size(sizing, "cmp_bias", "MP2")
-    resistance = resistor_ohm(kit, _size(sizing, "cmp_bias", "R1"), corner)
+    diode, degenerated = device_size(sizing, "cmp_bias", "MN1"), device_size(sizing, "cmp_bias", "MN2")
+    load, mirror = device_size(sizing, "cmp_bias", "MP1"), device_size(sizing, "cmp_bias", "MP2")
+    resistance = resistor_ohm(kit, device_size(sizing, "cmp_bias", "R1"), corner)
 
     # the lowest rows of a table can sit on the leakage floor, so n comes from the greatest gm/ID
     thermal = BOLTZMANN_OVER_CHARGE * (corner_temperatures(kit.name)[corner] + 273.15)
-    body = 1 / (thermal * max(row.gm_over_id_per_v for row in _curve(nmos, corner, degenerated.length_um))) - 1
+    body = 1 / (thermal * max(row.gm_over_id_per_v for row in nmos.curve(corner, degenerated.length_um))) - 1
 
     def excess(log_current):
         current = math.exp(log_current)
@@ -172,8 +158,8 @@ def reference_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROO
         return drop - source_v
 
     # bracket from 10 nA
-    ceiling = min(row.current_density_ua_per_um for curve in (_curve(nmos, corner, diode.length_um),
-                                                             _curve(pmos, corner, load.length_um))
+    ceiling = min(row.current_density_ua_per_um for curve in (nmos.curve(corner, diode.length_um),
+                                                             pmos.curve(corner, load.length_um))
                   for row in curve[-1:])
     widths = (diode.total_width_um, degenerated.total_width_um, load.total_width_um, mirror.total_width_um)
     below = math.log(1e-2)
@@ -191,10 +177,10 @@ def _ratio(numerator: DeviceSize, denominator: DeviceSize) -> float:
 
 def tail_currents_ua(sizing: Sizing, reference_ua: float) -> TailCurrents:
     """Tails mirrored from the reference by W/L, the NMOS tail through MP3 and MN3."""
-    reference = _size(sizing, "cmp_bias", "MP1")
-    pmos = reference_ua * _ratio(_size(sizing, "cmp_pair_p", "MTAIL"), reference)
-    second = reference_ua * _ratio(_size(sizing, "cmp_bias", "MP3"), reference)
-    nmos = second * _ratio(_size(sizing, "cmp_pair_n", "MTAIL"), _size(sizing, "cmp_bias", "MN3"))
+    reference = device_size(sizing, "cmp_bias", "MP1")
+    pmos = reference_ua * _ratio(device_size(sizing, "cmp_pair_p", "MTAIL"), reference)
+    second = reference_ua * _ratio(device_size(sizing, "cmp_bias", "MP3"), reference)
+    nmos = second * _ratio(device_size(sizing, "cmp_pair_n", "MTAIL"), device_size(sizing, "cmp_bias", "MN3"))
     return TailCurrents(nmos, pmos)
 
 
@@ -202,14 +188,14 @@ def buffer_currents_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT 
     """Self-biased amplifier with its inputs balanced: MB1 at VDD - VB carries twice the current of MB4 at VB."""
     nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
-    tail, diode, gain = (_size(sizing, "cmp_buffer", name) for name in ("MB1", "MB4", "MB6"))
+    tail, diode, gain = (device_size(sizing, "cmp_buffer", name) for name in ("MB1", "MB4", "MB6"))
     supply = kit.supply_v
 
     def excess(bias_v):
         return current_at_ua(pmos, corner, tail, supply - bias_v) - 2 * current_at_ua(nmos, corner, diode, bias_v)
 
-    low_limit = max(_curve(nmos, corner, diode.length_um)[0].vgs_v, supply - _curve(pmos, corner, tail.length_um)[-1].vgs_v)
-    high_limit = min(_curve(nmos, corner, diode.length_um)[-1].vgs_v, supply - _curve(pmos, corner, tail.length_um)[0].vgs_v)
+    low_limit = max(nmos.curve(corner, diode.length_um)[0].vgs_v, supply - pmos.curve(corner, tail.length_um)[-1].vgs_v)
+    high_limit = min(nmos.curve(corner, diode.length_um)[-1].vgs_v, supply - pmos.curve(corner, tail.length_um)[0].vgs_v)
     below, above = low_limit, high_limit
     if not (excess(below) > 0 > excess(above)):
         raise DataError(f"{kit.name} {corner}: the buffer bias has no solution inside the tables")
@@ -218,12 +204,13 @@ def buffer_currents_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT 
                           current_at_ua(pmos, corner, gain, supply - bias), bias)
 
 
-def supply_branches_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> dict[str, float]:
+def supply_branches_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data",
+                       reference_ua: float | None = None) -> dict[str, float]:
     """Static current of every branch from VDD; the start-up branch carries none once the reference runs."""
-    reference = reference_current_ua(kit, sizing, corner, data)
+    reference = reference_current_ua(kit, sizing, corner, data) if reference_ua is None else reference_ua
     tails = tail_currents_ua(sizing, reference)
     buffer = buffer_currents_ua(kit, sizing, corner, data)
-    mirrored = reference * _ratio(_size(sizing, "cmp_bias", "MP3"), _size(sizing, "cmp_bias", "MP1"))
+    mirrored = reference * _ratio(device_size(sizing, "cmp_bias", "MP3"), device_size(sizing, "cmp_bias", "MP1"))
     return {
         "reference (MP1, MP2)": 2 * reference,
         "NMOS tail mirror (MP3)": mirrored,
@@ -236,41 +223,46 @@ def supply_branches_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT 
     }
 
 
-def supply_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> float:
-    return sum(supply_branches_ua(kit, sizing, corner, data).values())
+def supply_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data",
+                      reference_ua: float | None = None) -> float:
+    return sum(supply_branches_ua(kit, sizing, corner, data, reference_ua).values())
 
 
 def decision_node_capacitance_ff(kit: Kit, sizing: Sizing, corner: str, node_current_ua: float,
-                                 data: Path = ROOT / "data") -> float:
+                                 data: Path = ROOT / "data", buffer: BufferCurrents | None = None) -> float:
     """Gates on one decision node (M10 and M12 on OP) and the buffer input on it, at half the node current.
 
     Drain junctions are not tabulated and are left out.
     """
     nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
-    diode, cross = _size(sizing, "cmp_latch", "M10"), _size(sizing, "cmp_latch", "M12")
+    diode, cross = device_size(sizing, "cmp_latch", "M10"), device_size(sizing, "cmp_latch", "M12")
     share = node_current_ua / (diode.total_width_um / diode.length_um + cross.total_width_um / cross.length_um)
     latch = (gate_capacitance_ff(nmos, corner, diode, share * diode.total_width_um / diode.length_um)
              + gate_capacitance_ff(nmos, corner, cross, share * cross.total_width_um / cross.length_um))
-    buffer = buffer_currents_ua(kit, sizing, corner, data)
-    return latch + gate_capacitance_ff(pmos, corner, _size(sizing, "cmp_buffer", "MB2"), buffer.amplifier_ua / 2)
+    buffer = buffer or buffer_currents_ua(kit, sizing, corner, data)
+    return latch + gate_capacitance_ff(pmos, corner, device_size(sizing, "cmp_buffer", "MB2"), buffer.amplifier_ua / 2)
 
 
 def comparator_delay_ns(kit: Kit, sizing: Sizing, corner: str, common_mode_v: float, overdrive_mv: float,
-                        load_ff: float, data: Path = ROOT / "data", fold_solver=None) -> DelayBudget:
+                        load_ff: float, data: Path = ROOT / "data", fold_solver=None,
+                        point: PointPrediction | None = None) -> DelayBudget:
     """Delay from an input step overdrive_mv past the trip to OUT at half the supply.
 
     The decision nodes leave the fold at the imbalance gm_tot times the overdrive until they meet,
     then regenerate at the net transconductance of the balanced latch up to half the fold
-    difference. The buffer is counted as three slews at its own currents.
+    difference. The buffer is counted as three slews at its own currents. A point already
+    predicted at this corner and common mode may be passed in.
     """
     nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
-    tails = tail_currents_ua(sizing, reference_current_ua(kit, sizing, corner, data))
-    point = predict_point(kit, sizing, corner, common_mode_v, tails.nmos_ua, tails.pmos_ua, data=data,
-                          fold_solver=fold_solver)
+    if point is None:
+        tails = tail_currents_ua(sizing, reference_current_ua(kit, sizing, corner, data))
+        point = predict_point(kit, sizing, corner, common_mode_v, tails.nmos_ua, tails.pmos_ua, data=data,
+                              fold_solver=fold_solver)
     total_ua = sum(point.fold.currents_ua.values())
-    node = decision_node_capacitance_ff(kit, sizing, corner, total_ua / 2, data)
+    buffer = buffer_currents_ua(kit, sizing, corner, data)
+    node = decision_node_capacitance_ff(kit, sizing, corner, total_ua / 2, data, buffer)
     gm_total_us = point.total_gm_us
     imbalance_ua = gm_total_us * overdrive_mv * 1e-3
     swing_v = point.fold.node_difference_v / 2
@@ -279,7 +271,7 @@ def comparator_delay_ns(kit: Kit, sizing: Sizing, corner: str, common_mode_v: fl
     slew_ns = node * swing_v / imbalance_ua
 
     # regeneration from the balanced point
-    diode, cross = _size(sizing, "cmp_latch", "M10"), _size(sizing, "cmp_latch", "M12")
+    diode, cross = device_size(sizing, "cmp_latch", "M10"), device_size(sizing, "cmp_latch", "M12")
     diode_weight, cross_weight = (size.total_width_um / size.length_um for size in (diode, cross))
     half = total_ua / 2
     net_us = 0.0
@@ -291,8 +283,7 @@ def comparator_delay_ns(kit: Kit, sizing: Sizing, corner: str, common_mode_v: fl
     regeneration_ns = node / net_us * math.log(1 + net_us * swing_v / imbalance_ua)
 
     # buffer nodes Y, Z and OUT
-    buffer = buffer_currents_ua(kit, sizing, corner, data)
-    stage = {name: _size(sizing, "cmp_buffer", name) for name in ("MB7", "MB8", "MB9")}
+    stage = {name: device_size(sizing, "cmp_buffer", name) for name in ("MB7", "MB8", "MB9")}
     half_supply = kit.supply_v / 2
     y_ff = gate_capacitance_ff(nmos, corner, stage["MB7"], buffer.gain_stage_ua)
     z_ff = (gate_capacitance_ff(pmos, corner, stage["MB8"], buffer.gain_stage_ua)

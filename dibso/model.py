@@ -65,13 +65,16 @@ class DeviceData:
     def lengths(self) -> list[float]:
         return sorted({length for _, length in self.curves})
 
-    def bias(self, corner: str, length_um: float, width_um: float, current_ua: float) -> Bias:
-        """Operating point at a drain current, for a device of total width width_um."""
+    def curve(self, corner: str, length_um: float) -> list[SweepRow]:
         key = (corner, length_um)
         if key not in self.curves:
             raise DataError(f"{self.device}: no table at {corner}, L = {length_um} um "
                             f"(tabulated lengths {', '.join(f'{value:g}' for value in self.lengths())})")
-        curve = self.curves[key]
+        return self.curves[key]
+
+    def bias(self, corner: str, length_um: float, width_um: float, current_ua: float) -> Bias:
+        """Operating point at a drain current, for a device of total width width_um."""
+        curve = self.curve(corner, length_um)
         density = current_ua / width_um
         logs = [math.log(row.current_density_ua_per_um) for row in curve]
         if not logs[0] <= math.log(density) <= logs[-1]:
@@ -435,6 +438,13 @@ def device_data(kit: str, device: str, data: Path = ROOT / "data") -> DeviceData
     return DeviceData(kit, device, Path(data))
 
 
+def device_size(sizing, cell: str, device: str) -> DeviceSize:
+    try:
+        return sizing.cells[cell].devices[device]
+    except KeyError:
+        raise DataError(f"{sizing.source}: cells.{cell}.{device} is missing") from None
+
+
 def table_device(model: str) -> str:
     return model.removeprefix("sky130_fd_pr__")
 
@@ -460,16 +470,14 @@ def predict_point(kit, sizing, corner: str, common_mode_v: float, nmos_tail_ua: 
 
     sweep_mv adds the headroom at the ends of the trip sweep, where one device of each pair carries
     its whole tail. Those ends are held to saturation without margin_v, because the trips lie
-    within a few millivolts of the balanced point. fold_solver(corner, latch sizes, total current) stands in for the exact fold.
+    within a few millivolts of the balanced point. fold_solver(corner, latch sizes, total
+    current) stands in for the exact fold.
     """
     nmos = device_data(kit.name, table_device(kit.nmos_model), data)
     pmos = device_data(kit.name, table_device(kit.pmos_model), data)
 
     def size(cell, device):
-        try:
-            return sizing.cells[cell].devices[device]
-        except KeyError:
-            raise DataError(f"{sizing.source}: cells.{cell}.{device} is missing") from None
+        return device_size(sizing, cell, device)
 
     def at(table, device_size, current_ua):
         return table.bias(corner, device_size.length_um, device_size.total_width_um, current_ua)

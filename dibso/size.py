@@ -234,7 +234,7 @@ def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path 
         reference = reference_current_ua(kit, sizing, corner, data)
         tails = tail_currents_ua(sizing, reference)
         references[corner] = reference
-        supplies[corner] = supply_current_ua(kit, sizing, corner, data)
+        supplies[corner] = supply_current_ua(kit, sizing, corner, data, reference)
         checks.append(RowCheck("supply_current", corner, supplies[corner],
                                _limit(specification, "supply_current").margin(supplies[corner]), margin))
         for common_mode in conditions.common_mode_v:
@@ -278,7 +278,7 @@ def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path 
     delays = {}
     for common_mode in conditions.monte_carlo_common_mode_v:
         delay = comparator_delay_ns(kit, sizing, DELAY_CORNER, common_mode, conditions.overdrive_mv,
-                                    conditions.load_ff, data, fold_solver=fold_solver)
+                                    conditions.load_ff, data, point=points[(DELAY_CORNER, common_mode)])
         delays[common_mode] = delay
         checks.append(RowCheck("delay", f"{DELAY_CORNER}, {common_mode:.1f} V", delay.total_ns,
                                _limit(specification, "delay").margin(delay.total_ns), margin))

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bringup import SHORT, BringupError, _cells, _probe, corners, model_lines, run_ngspice  # noqa: E402
-from dibso.budget import BOLTZMANN_OVER_CHARGE, _curve, gate_voltage_v, resistor_ohm  # noqa: E402
+from dibso.budget import BOLTZMANN_OVER_CHARGE, gate_voltage_v, resistor_ohm  # noqa: E402
 from dibso.cli import DEFAULT_SIZING  # noqa: E402
 from dibso.kits import kit_named  # noqa: E402
 from dibso.model import corner_temperatures, device_data, table_device  # noqa: E402
@@ -111,7 +111,7 @@ def main(argv=None):
                                                          drain_v=drain_v) * 1e3
     figures["mn2_vgs_bench_grounded_mv"] = alone["source_grounded"] * 1e3
     thermal = BOLTZMANN_OVER_CHARGE * (corner_temperatures(kit.name)[arguments.corner] + 273.15)
-    curve = _curve(nmos, arguments.corner, bias["MN2"].length_um)
+    curve = nmos.curve(arguments.corner, bias["MN2"].length_um)
     body = 1 / (thermal * max(row.gm_over_id_per_v for row in curve)) - 1
     figures["mn2_body_shift_hand_mv"] = body * source_v * 1e3
     figures["table_lowest_vgs_mv"] = curve[0].vgs_v * 1e3
