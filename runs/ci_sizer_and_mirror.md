@@ -2,6 +2,10 @@
 
 Command: `env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk taskset -c 0,1 bash .ci/run`, in a fresh clone with the shared lock beside it.
 
+## Commit 8d9fa76, budgets reusing the evaluation's own figures
+
+The same command on commit 8d9fa76, which passes the reference, point and buffer currents an evaluation already holds into the supply and delay budgets (the sizer prints the same tables and writes the same sizings on both kits), exited 0 in 1897 s (31 min 37 s). It gave 623 tests passed and 10 expected failures, 0 table values differing, structure and latch PASS on both kits, faults 4 of 4 caught on ihp-sg13g2 in 292 s, and SIGNOFF OPEN on both kits with spec 19 of 38 items passing in 514 s and 18 of 37 in 787 s, every failing item on the pending list.
+
 ## Commit 7be7a92, with the spec faults
 
 | Step | Result |
@@ -13,8 +17,6 @@ Command: `env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk taskset 
 | `signoff run signoff/comparator_sky130.toml` | SIGNOFF OPEN: lock, drc, lvs, pex, rebuilt and faults pass, spec 18 of 37 items pass in 756 s, every failing item on the pending list |
 | exit code | 0 |
 | wall time | 1970 s (32 min 50 s) |
-
-The later commits up to this record change documents and run records only.
 
 ## Commit 768308d, with cmp_mirror
 
