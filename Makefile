@@ -54,11 +54,20 @@ views:
 	cp $(BUILD)/*.spice designs/comparator/$(SHORT)/
 
 # the kit's PCell library writes a fixed file name in TMPDIR, so every drawing gets its own
-%.gds: $(SIZING) $(LAYOUT_SOURCES)
+define draw
 	rm -rf $@.tmp && mkdir -p $@.tmp
 	TMPDIR=$(abspath $@.tmp) KLAYOUT_PATH=$(klayout_path_$(KIT)) $(KLAYOUT) -zz -rd kit=$(KIT) -rd sizing=$(SIZING) \
-	    -rd cell=$(notdir $*) -rd output=$@ -r $(ROOT)/dibso/layout/draw.py
+	    -rd cell=$(basename $(notdir $@)) -rd output=$@ -r $(ROOT)/dibso/layout/draw.py
 	rm -rf $@.tmp
+endef
+
+%.gds: $(SIZING) $(LAYOUT_SOURCES)
+	$(draw)
+
+# the top cell places the drawn cells beside it, which must be named as targets too
+TOP_PARTS := cmp_bias cmp_pair_n cmp_pair_p cmp_mirror cmp_latch cmp_buffer
+%/comparator.gds: $(SIZING) $(LAYOUT_SOURCES) $(TOP_PARTS:%=\%/%.gds)
+	$(draw)
 
 clean:
 	rm -rf build

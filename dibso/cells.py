@@ -59,6 +59,7 @@ class CellPlan:
     resistors: tuple[ResistorTerminals, ...] = ()
     instances: tuple[Instance, ...] = ()
     drawn: bool = False
+    drawn_on: tuple[str, ...] = ()
 
     @property
     def sized(self) -> bool:
@@ -140,6 +141,7 @@ CELL_PLANS = {
             _n("MS4", "VBP", "SX", "NG"),
         ),
         resistors=(ResistorTerminals("R1", "NR", "VSS", "VSS"),),
+        drawn_on=("ihp-sg13g2",),
     ),
     "cmp_mirror": CellPlan(
         name="cmp_mirror",
@@ -171,6 +173,7 @@ CELL_PLANS = {
             _p("MB8", "OUT", "Z", "VDD"),
             _n("MB9", "OUT", "Z", "VSS"),
         ),
+        drawn_on=("ihp-sg13g2",),
     ),
     # DP2 joins OP and DP1 joins ON, so a rising INP raises the current into OP from both pairs
     "comparator": CellPlan(
@@ -184,10 +187,17 @@ CELL_PLANS = {
             _x("Xlatch", "cmp_latch", "OP", "ON", "VSS"),
             _x("Xbuffer", "cmp_buffer", "OP", "ON", "OUT", "VDD", "VSS"),
         ),
+        drawn_on=("ihp-sg13g2",),
     ),
 }
 
+# row cells are drawn on every kit, the others where their primitives exist
 DRAWN_CELLS = tuple(name for name, plan in CELL_PLANS.items() if plan.drawn)
+
+
+def cells_drawn(kit_name: str) -> tuple[str, ...]:
+    """Cells with a layout on this kit, the top cell last."""
+    return tuple(name for name, plan in CELL_PLANS.items() if plan.drawn or kit_name in plan.drawn_on)
 
 ROWS_PER_GROUP = 2
 

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .cells import CELL_PLANS, DRAWN_CELLS
+from .cells import CELL_PLANS, cells_drawn
 from .kits import KitError, kit_named
 from .netlist import cell_netlist
 from .units import DataError, read_sizing
@@ -28,7 +28,7 @@ def build(kit_name: str, output: Path, sizing_path: str | None, cells: list[str]
         path.write_text(text)
         print(f"wrote {path}")
     # cells without a layout yet get their netlist only
-    drawn = [cell for cell in cells if cell in DRAWN_CELLS]
+    drawn = [cell for cell in cells if cell in cells_drawn(kit.name)]
     if gds and drawn:
         targets = [str(output / f"{cell}.gds") for cell in drawn]
         command = ["make", "-f", str(ROOT / "Makefile"), f"KIT={kit.name}",

@@ -5,8 +5,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import klayout.db as db  # noqa: E402
 
-from dibso.cells import cell_devices, cell_plan  # noqa: E402
+from dibso.cells import cell_devices, cell_instances, cell_plan, cell_resistors  # noqa: E402
 from dibso.kits import kit_named  # noqa: E402
+from dibso.layout.blocks import (Block, balanced_rows, clear_pins, draw_resistor, draw_section,  # noqa: E402
+                                 place_and_route, read_pins)
 from dibso.layout.rows import Slot, draw_rows  # noqa: E402
 from dibso.placement import group_rows  # noqa: E402
 from dibso.units import read_sizing  # noqa: E402
@@ -31,7 +33,18 @@ def draw(kit_name: str, sizing_path: str, cell_name: str, output: str) -> None:
 
     layout = db.Layout()
     primitives = primitives_for(kit_name, layout)
-    top = layout.create_cell(cell_name)
+    if plan.instances:
+        draw_top(primitives, layout, plan, Path(output).parent)
+    elif plan.groups:
+        draw_matched(primitives, layout, plan, devices, grid_nm)
+    else:
+        draw_blocks(primitives, layout, plan, devices, cell_resistors(cell_name, sizing, kit), grid_nm)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(output)
+
+
+def draw_matched(primitives, layout, plan, devices, grid_nm):
+    top = layout.create_cell(plan.name)
     groups = []
     for names in plan.groups:
         rows = group_rows({name: devices[name].size.fingers for name in names})
@@ -43,9 +56,66 @@ def draw(kit_name: str, sizing_path: str, cell_name: str, output: str) -> None:
             group.append([dummy_left] + slots + [dummy_right])
         groups.append(group)
     draw_rows(primitives, top, plan.polarity, plan.rail, plan.ports, groups, grid_nm)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
     top.flatten(True)
-    layout.write(output)
+    return top
+
+
+def draw_blocks(primitives, layout, plan, devices, resistors, grid_nm):
+    """A cell of mixed devices as one block per polarity and per resistor, routed in one row."""
+    sections = []
+    for polarity, rail in (("p", "VDD"), ("n", "VSS")):
+        members = [device for device in devices.values() if device.polarity == polarity]
+        if members:
+            nets = {net for device in members for net in (device.drain, device.gate, device.source)} | {rail}
+            sections.append((f"{plan.name}_{polarity}", polarity, rail, members, nets))
+    for resistor in resistors:
+        nets = {net for pair in resistor.segment_nets() for net in pair} | {resistor.body}
+        sections.append((f"{plan.name}_{resistor.name}", None, resistor.body, resistor, nets))
+
+    # nets that leave a block get a pin on it
+    blocks = []
+    for name, polarity, rail, members, nets in sections:
+        others = set(plan.ports).union(*(other[4] for other in sections if other[0] != name))
+        shared = tuple(sorted(nets & others))
+        if polarity is None:
+            cell = draw_resistor(primitives, layout, name, members, shared, grid_nm)
+        else:
+            cell = draw_section(primitives, layout, name, polarity, rail, members, shared, grid_nm)
+        blocks.append(Block(cell, read_pins(cell, primitives.index)))
+
+    top = layout.create_cell(plan.name)
+    place_and_route(primitives, top, blocks, [], plan.ports, "edge")
+    return _with_own_pins(top, primitives.index)
+
+
+def draw_top(primitives, layout, plan, folder: Path):
+    """The top cell from the drawn cells beside it, in two rows facing a routing channel."""
+    blocks = []
+    for instance in cell_instances(plan.name):
+        path = folder / f"{instance.cell}.gds"
+        if not path.is_file():
+            raise RuntimeError(f"{path}: the layout of {instance.cell} is missing")
+        layout.read(str(path))
+        cell = layout.cell(instance.cell)
+        nets = dict(zip(cell_plan(instance.cell).ports, instance.nets))
+        blocks.append(Block(cell, read_pins(cell, primitives.index, nets)))
+    top = layout.create_cell(plan.name)
+    lower, upper = balanced_rows(blocks)
+    place_and_route(primitives, top, lower, upper, plan.ports, "track")
+    return _with_own_pins(top, primitives.index)
+
+
+def _with_own_pins(top, index):
+    # the blocks' own pins and labels would name their nets again in the extraction
+    own = {layer: list(top.shapes(index[layer]).each())
+           for layer in ("metal3_pin", "metal3_label", "metal4_pin", "metal4_label") if layer in index}
+    saved = {layer: [shape.box if shape.is_box() else shape.text for shape in shapes] for layer, shapes in own.items()}
+    top.flatten(True)
+    clear_pins(top, index)
+    for layer, shapes in saved.items():
+        for shape in shapes:
+            top.shapes(index[layer]).insert(shape)
+    return top
 
 
 def _slot(device) -> Slot:

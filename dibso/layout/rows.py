@@ -15,6 +15,14 @@ class Finger:
 
 
 @dataclass(frozen=True)
+class Segment:
+    cell: db.Cell
+    body: db.Box
+    bottom: db.Box
+    top: db.Box
+
+
+@dataclass(frozen=True)
 class Slot:
     device: str | None
     drain: str
@@ -42,7 +50,6 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
     pitch = primitives.pitch
     half_track = primitives.track // 2
     half_via1 = primitives.via1 // 2
-    half_via2 = primitives.via2 // 2
     half_pad = primitives.via_metal // 2
 
     def box(layer, left, bottom, right, top_edge):
@@ -51,9 +58,6 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
     def via1(x, y):
         box("via1", x - half_via1, y - half_via1, x + half_via1, y + half_via1)
         box("metal1", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
-
-    def via2(x, y):
-        box("via2", x - half_via2, y - half_via2, x + half_via2, y + half_via2)
 
     channels: list[Channel] = []
     dummies: list[tuple[str, db.Box]] = []
@@ -104,11 +108,36 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
             row_right = max(row_right, (len(row) - 1) * step + activ_width)
             channels += [lower, upper]
             bottom_edge = base + height + 900 + pitch * (top_count - 1) + half_track + pitch // 2
+    return finish_block(primitives, top, polarity, rail, ports, channels, dummies, row_right, bottom_edge)
+
+
+def finish_block(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[str, ...],
+                 channels: list[Channel], dummies: list[tuple[str, db.Box]], row_right: int,
+                 content_top: int) -> db.Box:
+    """Trunks from the channels, the tap ring and the port pins of one block; return the ring's outer box.
+
+    The content starts at x = 0 with its lowest channel track half a track above y = 0.
+    """
+    index = primitives.index
+    pitch = primitives.pitch
+    half_track = primitives.track // 2
+    half_via1 = primitives.via1 // 2
+    half_via2 = primitives.via2 // 2
+    half_pad = primitives.via_metal // 2
+
+    def box(layer, left, bottom, right, top_edge):
+        top.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
+
+    def via1(x, y):
+        box("via1", x - half_via1, y - half_via1, x + half_via1, y + half_via1)
+        box("metal1", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+
+    def via2(x, y):
+        box("via2", x - half_via2, y - half_via2, x + half_via2, y + half_via2)
 
     # trunks on the third metal, one per net
     nets = list(ports) + sorted({net for channel in channels for net in channel.nets} - set(ports))
     trunk_x = {net: row_right + 2 * pitch + pitch * number for number, net in enumerate(nets)}
-    content_top = bottom_edge
     spans = {net: [] for net in nets}
     for channel in channels:
         for net, y in channel.y.items():

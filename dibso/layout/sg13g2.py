@@ -2,7 +2,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from .rows import Finger, ring_band, ring_cuts
+from .rows import Finger, Segment, ring_band, ring_cuts
 
 DBU_UM = 0.001
 
@@ -17,8 +17,15 @@ LAYERS = {
     "metal3": (30, 0),
     "metal3_pin": (30, 2),
     "metal3_label": (30, 25),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "metal4_pin": (50, 2),
+    "metal4_label": (50, 25),
+    "polyres": (128, 0),
     "psd": (14, 0),
     "nwell": (31, 0),
+    "metal1_pin": (8, 2),
+    "text": (63, 0),
 }
 
 # rules in nm
@@ -42,6 +49,7 @@ class Primitives:
     # vias, track width and track pitch for Via1/Metal2 and Via2/Metal3
     via1 = 190
     via2 = 190
+    via3 = 190
     via_metal = 290
     track = 300
     pitch = 600
@@ -56,6 +64,7 @@ class Primitives:
         self.layout.technology_name = "sg13g2"
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.fingers: dict[tuple, Finger] = {}
+        self.segments: dict[tuple, Segment] = {}
 
     def finger(self, polarity: str, width_nm: int, length_nm: int) -> Finger:
         key = (polarity, width_nm, length_nm)
@@ -76,7 +85,10 @@ class Primitives:
         poly = db.Region(cell.begin_shapes_rec(self.index["gatpoly"])).bbox()
         strips = sorted((box for box in db.Region(cell.begin_shapes_rec(self.index["metal1"])).merged().each()),
                         key=lambda polygon: polygon.bbox().left)
-        if activ.height() != width_nm or len(strips) != 2:
+        # under 0.3 um the PCell widens the active area at the contacts, so the width is read under the gate
+        channel = (db.Region(cell.begin_shapes_rec(self.index["activ"]))
+                   & db.Region(cell.begin_shapes_rec(self.index["gatpoly"]))).bbox()
+        if channel.height() != width_nm or len(strips) != 2:
             raise RuntimeError(f"unexpected {name} PCell geometry at w={width_nm} nm, l={length_nm} nm")
         source, drain = (strip.bbox() for strip in strips)
 
@@ -93,6 +105,29 @@ class Primitives:
         gate = contact.enlarged(METAL1_ENDCAP, METAL1_ENDCAP)
         cell.shapes(self.index["metal1"]).insert(gate)
         return Finger(cell=cell, activ=activ, source=source, drain=drain, gate=gate)
+
+    def resistor(self, width_nm: int, length_nm: int) -> Segment:
+        """One straight rppd segment from the kit's PCell, without its pin shapes."""
+        key = ("rppd", width_nm, length_nm)
+        if key in self.segments:
+            return self.segments[key]
+        pcell = self.layout.create_cell("rppd", "SG13_dev", {
+            "w": f"{width_nm * DBU_UM:.3f}u", "l": f"{length_nm * DBU_UM:.3f}u", "b": 0})
+        if pcell is None:
+            raise RuntimeError("SG13_dev PCells are not loaded; run under klayout with KLAYOUT_PATH set to the kit")
+        cell = self.layout.create_cell(f"segment_rppd_w{width_nm}_l{length_nm}")
+        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+        cell.flatten(True)
+        # pins of the PCell would name its heads in the extraction
+        for name in ("metal1_pin", "text"):
+            cell.shapes(self.index[name]).clear()
+        body = db.Region(cell.shapes(self.index["polyres"])).bbox()
+        heads = sorted((polygon.bbox() for polygon in db.Region(cell.shapes(self.index["metal1"])).merged().each()),
+                       key=lambda box: box.bottom)
+        if body.width() != width_nm or body.height() != length_nm or len(heads) != 2:
+            raise RuntimeError(f"unexpected rppd PCell geometry at w={width_nm} nm, l={length_nm} nm")
+        self.segments[key] = Segment(cell=cell, body=body, bottom=heads[0], top=heads[1])
+        return self.segments[key]
 
     def ring_outline(self, inner: db.Box) -> db.Box:
         """Outer edge of the first metal of the tap ring drawn outside `inner`."""

@@ -1,0 +1,251 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .rows import Channel, Slot, draw_rows, finish_block
+
+# spacing between placed blocks, and from a block's edge to the nearest routing track
+BLOCK_GAP = 2000
+CHANNEL_MARGIN = 1000
+# unmatched fingers share a row up to this width, or the width of the widest finger
+ROW_WIDTH = 12000
+RESISTOR_SPACE = 1000
+# the heads of a resistor segment clear the channel tracks by this much
+HEAD_CLEARANCE = 300
+SHORTEST_TRACK = 2000
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    box: db.Box
+
+
+@dataclass(frozen=True)
+class Block:
+    cell: db.Cell
+    pins: tuple[Pin, ...]
+
+
+def read_pins(cell: db.Cell, index: dict, nets: dict[str, str] | None = None) -> tuple[Pin, ...]:
+    """Labelled third-metal pins of a flat block, renamed through `nets` where given."""
+    boxes = [shape.box for shape in cell.shapes(index["metal3_pin"]).each() if shape.is_box()]
+    pins = []
+    for shape in cell.shapes(index["metal3_label"]).each():
+        if not shape.is_text():
+            continue
+        point = shape.text.trans.disp
+        owners = [box for box in boxes if box.contains(point)]
+        if len(owners) != 1:
+            raise RuntimeError(f"{cell.name}: label {shape.text.string} lies on {len(owners)} pins, not one")
+        name = shape.text.string
+        if nets is not None:
+            if name not in nets:
+                raise RuntimeError(f"{cell.name}: pin {name} is not a port of the cell")
+            name = nets[name]
+        pins.append(Pin(name, owners[0]))
+    return tuple(pins)
+
+
+def section_rows(primitives, polarity: str, devices) -> list[list[Slot]]:
+    """Unmatched fingers in rows, one length to a row, each row cut at ROW_WIDTH or its widest finger."""
+    by_length: dict[int, list[Slot]] = {}
+    for device in devices:
+        slot = Slot(device.name, device.drain, device.gate, device.source,
+                    round(device.size.width_um * 1000), round(device.size.length_um * 1000))
+        by_length.setdefault(slot.length_nm, []).extend([slot] * device.size.fingers)
+    steps = {slot: primitives.finger(polarity, slot.width_nm, slot.length_nm).activ.width() + primitives.finger_space
+             for slots in by_length.values() for slot in slots}
+    limit = max(ROW_WIDTH, *steps.values())
+    rows = []
+    for slots in by_length.values():
+        row, width = [], 0
+        for slot in slots:
+            if row and width + steps[slot] > limit:
+                rows.append(row)
+                row, width = [], 0
+            row.append(slot)
+            width += steps[slot]
+        rows.append(row)
+    return rows
+
+
+def draw_section(primitives, layout: db.Layout, name: str, polarity: str, rail: str, devices,
+                 shared: tuple[str, ...], grid_nm: int) -> db.Cell:
+    """Transistors of one polarity in rows inside one tap ring, with pins for the nets they share."""
+    cell = layout.create_cell(name)
+    ports = (rail, *(net for net in shared if net != rail))
+    rows = section_rows(primitives, polarity, devices)
+    draw_rows(primitives, cell, polarity, rail, ports, [[row] for row in rows], grid_nm)
+    return cell
+
+
+def draw_resistor(primitives, layout: db.Layout, name: str, resistor, shared: tuple[str, ...],
+                  grid_nm: int) -> db.Cell:
+    """Series segments side by side in a serpentine inside a p-tap ring tied to the body net."""
+    cell = layout.create_cell(name)
+    index = primitives.index
+    pitch = primitives.pitch
+    half_track = primitives.track // 2
+    half_via1 = primitives.via1 // 2
+    half_pad = primitives.via_metal // 2
+
+    def box(layer, left, bottom, right, top_edge):
+        cell.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
+
+    def via1(x, y):
+        box("via1", x - half_via1, y - half_via1, x + half_via1, y + half_via1)
+        box("metal1", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+
+    segment = primitives.resistor(round(resistor.size.width_um * 1000), round(resistor.size.length_um * 1000))
+    outline = segment.cell.bbox()
+    step = -(-(outline.width() + RESISTOR_SPACE) // (2 * grid_nm)) * 2 * grid_nm
+    segment_nets = resistor.segment_nets()
+    ends = (resistor.first, resistor.second)
+
+    # heads by side; even segments run up from their first net, odd ones down
+    sides: dict[str, list[tuple[str, db.Box]]] = {"bottom": [], "top": []}
+    placements = []
+    for number, (first, second) in enumerate(segment_nets):
+        bottom_net, top_net = (first, second) if number % 2 == 0 else (second, first)
+        placements.append((number * step - outline.left, bottom_net, top_net))
+    lower = Channel([net for net in ends if any(net == bottom for _, bottom, _ in placements)])
+    upper = Channel([net for net in ends if net not in lower.nets])
+    lift = half_track + pitch * len(lower.nets) + HEAD_CLEARANCE - segment.bottom.bottom
+    for x, bottom_net, top_net in placements:
+        cell.insert(db.CellInstArray(segment.cell.cell_index(), db.Trans(x, lift)))
+        sides["bottom"].append((bottom_net, segment.bottom.moved(x, lift)))
+        sides["top"].append((top_net, segment.top.moved(x, lift)))
+
+    # joins between neighbouring heads
+    for heads in sides.values():
+        for (net, head), (other, neighbour) in zip(heads, heads[1:]):
+            if net == other:
+                box("metal1", head.left, head.bottom, neighbour.right, head.top)
+
+    # end heads down or up to their tracks
+    for number, net in enumerate(lower.nets):
+        lower.y[net] = half_track + pitch * (len(lower.nets) - 1 - number)
+    head_top = max(head.top for _, head in sides["top"])
+    for number, net in enumerate(upper.nets):
+        upper.y[net] = head_top + HEAD_CLEARANCE + half_track + pitch * number
+    for channel, side in ((lower, "bottom"), (upper, "top")):
+        for net in channel.nets:
+            for head_net, head in sides[side]:
+                if head_net != net:
+                    continue
+                x = head.center().x
+                y = channel.y[net]
+                box("metal1", head.left, min(y - half_pad, head.bottom), head.right, max(y + half_pad, head.top))
+                via1(x, y)
+                channel.x.setdefault(net, []).append(x)
+
+    content_top = max(lift + outline.top, max(upper.y.values(), default=0) + half_track) + pitch // 2
+    row_right = (len(placements) - 1) * step + outline.width()
+    ports = (resistor.body, *(net for net in shared if net != resistor.body))
+    finish_block(primitives, cell, "n", resistor.body, ports, [lower, upper], [], row_right, content_top)
+    return cell
+
+
+def _place(blocks: list[Block], y_of, mirrored: bool) -> list[tuple[Block, db.Trans]]:
+    placed = []
+    x = 0
+    for block in blocks:
+        outline = block.cell.bbox()
+        if mirrored:
+            trans = db.Trans(db.Trans.M0, db.Vector(x - outline.left, y_of(outline)))
+        else:
+            trans = db.Trans(db.Vector(x - outline.left, y_of(outline)))
+        placed.append((block, trans))
+        x += outline.width() + BLOCK_GAP
+    return placed
+
+
+def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Block],
+                    ports: tuple[str, ...], port_pins: str) -> None:
+    """Blocks in a lower row facing up and an upper row facing down, joined across the channel between.
+
+    Every pin runs on the third metal to its net's track on the fourth metal. With port_pins
+    "edge" each port's column goes on up to the top edge and carries the pin there, for a cell
+    that a top cell places again; with "track" the pin and label lie on the port's track.
+    """
+    index = primitives.index
+    pitch = primitives.pitch
+    half_track = primitives.track // 2
+    half_via3 = primitives.via3 // 2
+    if port_pins not in ("edge", "track"):
+        raise ValueError(f"port pins go on the edge or on the track, not {port_pins!r}")
+    if upper and port_pins == "edge":
+        raise ValueError("edge pins need a single row of blocks")
+
+    def box(layer, left, bottom, right, top_edge):
+        top.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
+
+    lower_top = max(block.cell.bbox().height() for block in lower)
+    placed_lower = _place(lower, lambda outline: -outline.bottom, False)
+
+    # nets in the order ports first, then as the pins come
+    names = list(ports)
+    for block in lower + upper:
+        for pin in block.pins:
+            if pin.net not in names:
+                names.append(pin.net)
+    track_y = {net: lower_top + CHANNEL_MARGIN + half_track + pitch * number for number, net in enumerate(names)}
+    channel_top = track_y[names[-1]] + half_track + CHANNEL_MARGIN
+    placed_upper = _place(upper, lambda outline: channel_top + outline.top, True)
+
+    # columns from each pin's channel end to its track
+    columns: dict[str, list[int]] = {net: [] for net in names}
+    for placed, facing_up in ((placed_lower, True), (placed_upper, False)):
+        for block, trans in placed:
+            top.insert(db.CellInstArray(block.cell.cell_index(), trans))
+            for pin in block.pins:
+                moved = trans * pin.box
+                x = moved.center().x
+                y = track_y[pin.net]
+                if facing_up:
+                    box("metal3", x - half_track, moved.top - 1, x + half_track, y + half_track)
+                else:
+                    box("metal3", x - half_track, y - half_track, x + half_track, moved.bottom + 1)
+                box("via3", x - half_via3, y - half_via3, x + half_via3, y + half_via3)
+                columns[pin.net].append(x)
+
+    for net in names:
+        xs = columns[net]
+        if not xs:
+            raise RuntimeError(f"{top.name}: port {net} has no pin in any block")
+        if len(xs) < 2 and net not in ports:
+            raise RuntimeError(f"{top.name}: net {net} has one pin and is not a port")
+        y = track_y[net]
+        left, right = min(xs) - half_track, max(xs) + half_track
+        right = max(right, left + SHORTEST_TRACK)
+        box("metal4", left, y - half_track, right, y + half_track)
+        if net not in ports:
+            continue
+        if port_pins == "track":
+            box("metal4_pin", left, y - half_track, left + SHORTEST_TRACK, y + half_track)
+            top.shapes(index["metal4_label"]).insert(db.Text(net, db.Trans(left + SHORTEST_TRACK // 2, y)))
+        else:
+            x = max(xs)
+            box("metal3", x - half_track, y - half_track, x + half_track, channel_top)
+            box("metal3_pin", x - half_track, channel_top - pitch, x + half_track, channel_top)
+            top.shapes(index["metal3_label"]).insert(db.Text(net, db.Trans(x, channel_top - pitch // 2)))
+
+
+def balanced_rows(blocks: list[Block]) -> tuple[list[Block], list[Block]]:
+    """Blocks split into two rows of about equal width, the widest placed first."""
+    rows: tuple[list[Block], list[Block]] = ([], [])
+    widths = [0, 0]
+    for block in sorted(blocks, key=lambda block: -block.cell.bbox().width()):
+        row = 0 if widths[0] <= widths[1] else 1
+        rows[row].append(block)
+        widths[row] += block.cell.bbox().width() + BLOCK_GAP
+    return rows
+
+
+def clear_pins(cell: db.Cell, index: dict) -> None:
+    for layer in ("metal3_pin", "metal3_label", "metal4_pin", "metal4_label"):
+        if layer in index:
+            cell.shapes(index[layer]).clear()
