@@ -49,9 +49,9 @@ check-latch:
 signoff: build
 	signoff run signoff/comparator_$(SHORT).toml
 
-# refresh the committed netlists from the last build
+# refresh the committed netlists and abstracts from the last build
 views:
-	cp $(BUILD)/*.spice designs/comparator/$(SHORT)/
+	cp $(BUILD)/*.spice $(BUILD)/*.lef designs/comparator/$(SHORT)/
 
 # the kit's PCell library writes a fixed file name in TMPDIR, so every drawing gets its own
 %.gds: $(SIZING) $(LAYOUT_SOURCES)
@@ -59,6 +59,9 @@ views:
 	TMPDIR=$(abspath $@.tmp) KLAYOUT_PATH=$(klayout_path_$(KIT)) $(KLAYOUT) -zz -rd kit=$(KIT) -rd sizing=$(SIZING) \
 	    -rd cell=$(notdir $*) -rd output=$@ -r $(ROOT)/dibso/layout/draw.py
 	rm -rf $@.tmp
+
+%.lef: %.gds $(LAYOUT_SOURCES)
+	$(KLAYOUT) -zz -rd kit=$(KIT) -rd cell=$(notdir $*) -rd gds=$< -rd output=$@ -r $(ROOT)/dibso/layout/lef.py
 
 clean:
 	rm -rf build

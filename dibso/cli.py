@@ -30,7 +30,7 @@ def build(kit_name: str, output: Path, sizing_path: str | None, cells: list[str]
     # cells without a layout yet get their netlist only
     drawn = [cell for cell in cells if cell in DRAWN_CELLS]
     if gds and drawn:
-        targets = [str(output / f"{cell}.gds") for cell in drawn]
+        targets = [str(output / f"{cell}.{view}") for cell in drawn for view in ("gds", "lef")]
         command = ["make", "-f", str(ROOT / "Makefile"), f"KIT={kit.name}",
                    f"SIZING={os.path.abspath(sizing_path)}", *targets]
         subprocess.run(command, check=True)
@@ -39,12 +39,12 @@ def build(kit_name: str, output: Path, sizing_path: str | None, cells: list[str]
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="dibso")
     commands = parser.add_subparsers(dest="command", required=True)
-    build_parser = commands.add_parser("build", help="write the netlists of the cells and draw the drawn ones")
+    build_parser = commands.add_parser("build", help="write the netlists of the cells, draw the drawn ones and write their LEF")
     build_parser.add_argument("output", type=Path)
     build_parser.add_argument("--kit", required=True)
     build_parser.add_argument("--sizing")
     build_parser.add_argument("--cell", action="append", choices=sorted(CELL_PLANS))
-    build_parser.add_argument("--no-gds", action="store_true", help="write the netlists only")
+    build_parser.add_argument("--no-gds", action="store_true", help="write the netlists only, no layout or LEF")
     char_parser = commands.add_parser("char", help="characterise one device: gm/ID, ft and gain tables, Pelgrom fit")
     char_parser.add_argument("--kit", required=True)
     char_parser.add_argument("--device", required=True)

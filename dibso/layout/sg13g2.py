@@ -17,9 +17,16 @@ LAYERS = {
     "metal3": (30, 0),
     "metal3_pin": (30, 2),
     "metal3_label": (30, 25),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "metal4_pin": (50, 2),
+    "metal4_label": (50, 25),
     "psd": (14, 0),
     "nwell": (31, 0),
 }
+
+# the kit's LEF names of the metals above, bottom up
+LEF_METALS = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4"}
 
 # rules in nm
 CONTACT = 160

@@ -19,6 +19,9 @@ ROUTING = {
     "metal3_label": "met2_label",
 }
 
+# the kit's LEF names of the metals in its layer table, bottom up
+LEF_METALS = {"li1": "li1", "met1": "met1", "met2": "met2"}
+
 
 def _nm(rule: str) -> int:
     return round(SKY130.rules_um[rule] / DBU_UM)
