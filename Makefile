@@ -60,6 +60,8 @@ views:
 	    -rd cell=$(notdir $*) -rd output=$@ -r $(ROOT)/dibso/layout/draw.py
 	rm -rf $@.tmp
 
+# make would remove a drawing it made only on the way to its LEF
+.NOTINTERMEDIATE: %.gds
 %.lef: %.gds $(LAYOUT_SOURCES)
 	$(KLAYOUT) -zz -rd kit=$(KIT) -rd cell=$(notdir $*) -rd gds=$< -rd output=$@ -r $(ROOT)/dibso/layout/lef.py
 

@@ -33,3 +33,8 @@ def test_garbled_sizing_returns_two(table, write_table, tmp_path, capsys):
     error = capsys.readouterr().err
     assert str(path) in error
     assert "cells.cmp_pair_p.M1P.fingers" in error
+
+
+def test_drawn_cell_gets_its_lef_beside_its_layout(tmp_path):
+    assert main(["build", "--kit", "ihp-sg13g2", "--cell", "cmp_latch", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cmp_latch.gds", "cmp_latch.lef", "cmp_latch.spice"]
