@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
     make signoff      # install, build the cells from source and sign them off
     make test         # install and run the tests
 
-`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). With `--curves 2,2.5` it writes the output curves of single fingers of those widths instead, and `--widths` sets the finger widths of its mismatch runs. `dibso size comparator --kit KIT --spec specs/supply_monitor.toml` searches the finger counts of the comparator with the hand model and prints its predicted figures (see the manual page Hand model, section Sizing). `make build` alone writes the netlists of every cell and the layouts of the drawn cells to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells. `python3 tests/cases/bringup.py --kit KIT --corner tt` runs the comparator schematic in ngspice and prints its currents, trips and delays (see the report Schematic bring-up of the comparator). `make check-latch KIT=sky130` runs the latch-alone bench on the extracted decision stage at every corner and holds the hand model's effective ratio to it (see the manual page Decision stage).
+`dibso char --kit KIT --device DEVICE --L 0.5,1,2` characterises one device into data/KIT (see the manual page Device characterisation). With `--curves 2,2.5` it writes the output curves of single fingers of those widths instead, and `--widths` sets the finger widths of its mismatch runs. `dibso size comparator --kit KIT --spec specs/supply_monitor.toml` searches the finger counts of the comparator with the hand model and prints its predicted figures (see the manual page Hand model, section Sizing). `make build` alone writes the netlists of every cell and the layouts and LEF abstracts of the drawn cells to build/sg13g2, and `make build KIT=sky130` to build/sky130. `dibso build --kit sky130 DIR` does the same into another folder. `make signoff KIT=sky130` signs off the sky130A cells. `python3 tests/cases/bringup.py --kit KIT --corner tt` runs the comparator schematic in ngspice and prints its currents, trips and delays (see the report Schematic bring-up of the comparator). `make check-latch KIT=sky130` runs the latch-alone bench on the extracted decision stage at every corner and holds the hand model's effective ratio to it (see the manual page Decision stage).
 
 ## Tools needed
 

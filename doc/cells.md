@@ -48,6 +48,20 @@ The tap ring is drawn on the tap layer (65/44) with licon, li1, mcon and met1 al
 
 The netlists give w and l in microns without a unit suffix on sky130A, because the kit's model library scales them itself, and nf=1 for every finger.
 
+## LEF abstract
+
+Each drawn cell has a LEF abstract of class BLOCK, written by `make` from the cell's GDS with KLayout (dibso/layout/lef.py), in the kit's own layer names and in database units of 1000 per micron. Its origin and size are the bounding box of the GDS. It has one PIN for each port, in the port order of the Ports table, whose rectangles are the port's labelled shapes on the pin layer of any metal in the kit's layer table. A pin shape without a port label, such as the first-metal pins of the ihp-sg13g2 PCells, is metal like any other. All remaining metal on every level is given as OBS rectangles, with the port pins cut out on their own level. The pins take these properties:
+
+| Port | DIRECTION | USE |
+| --- | --- | --- |
+| VDD | INOUT | POWER |
+| VSS | INOUT | GROUND |
+| a port that reaches gates only | INPUT | SIGNAL |
+| a port that reaches drains, sources or resistors only | OUTPUT | SIGNAL |
+| any other port | INOUT | SIGNAL |
+
+The build stops, and leaves no LEF, when a port has no pin shape, when a pin shape carries two labels or the label of a net that is no port, when a pin shape leaves its metal, or when the GDS is missing, unreadable or holds another top cell. The lef check of signoff holds each abstract to its layout. It passed on all four drawn cells of both kits (`signoff run signoff/comparator_sg13g2.toml --only lef`, and the same for comparator_sky130, after `make cells` for each kit).
+
 ## Views
 
-The GDS is made by `make` (build/sg13g2/CELL.gds and build/sky130/CELL.gds) and never committed. The netlists in designs/comparator/sg13g2 and designs/comparator/sky130 are written by `dibso build` from the sizing and are held equal to the built ones by the rebuilt check of signoff.
+The GDS is made by `make` (build/sg13g2/CELL.gds and build/sky130/CELL.gds) and never committed. The netlists and the LEF abstracts of the drawn cells in designs/comparator/sg13g2 and designs/comparator/sky130 are written by `dibso build` and are held equal to the built ones by the rebuilt check of signoff. `make views` copies both from the last build.
