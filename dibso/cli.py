@@ -39,7 +39,8 @@ def build(kit_name: str, output: Path, sizing_path: str | None, cells: list[str]
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="dibso")
     commands = parser.add_subparsers(dest="command", required=True)
-    build_parser = commands.add_parser("build", help="write the netlists of the cells, draw the drawn ones and write their LEF")
+    build_parser = commands.add_parser(
+        "build", help="write the netlists of the cells, draw the drawn ones and write their LEF")
     build_parser.add_argument("output", type=Path)
     build_parser.add_argument("--kit", required=True)
     build_parser.add_argument("--sizing")
