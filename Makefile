@@ -49,9 +49,9 @@ check-latch:
 signoff: build
 	signoff run signoff/comparator_$(SHORT).toml
 
-# refresh the committed netlists from the last build
+# refresh the committed netlists and abstracts from the last build
 views:
-	cp $(BUILD)/*.spice designs/comparator/$(SHORT)/
+	cp $(BUILD)/*.spice $(BUILD)/*.lef designs/comparator/$(SHORT)/
 
 # the kit's PCell library writes a fixed file name in TMPDIR, so every drawing gets its own
 define draw
@@ -68,6 +68,11 @@ endef
 TOP_PARTS := cmp_bias cmp_pair_n cmp_pair_p cmp_mirror cmp_latch cmp_buffer
 %/comparator.gds: $(SIZING) $(LAYOUT_SOURCES) $(TOP_PARTS:%=\%/%.gds)
 	$(draw)
+
+# make would remove a drawing it made only on the way to its LEF
+.NOTINTERMEDIATE: %.gds
+%.lef: %.gds $(LAYOUT_SOURCES)
+	$(KLAYOUT) -zz -rd kit=$(KIT) -rd cell=$(notdir $*) -rd gds=$< -rd output=$@ -r $(ROOT)/dibso/layout/lef.py
 
 clean:
 	rm -rf build

@@ -28,6 +28,9 @@ LAYERS = {
     "text": (63, 0),
 }
 
+# the kit's LEF names of the metals above, bottom up
+LEF_METALS = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4"}
+
 # rules in nm
 CONTACT = 160
 CONTACT_SPACE = 240
