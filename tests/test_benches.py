@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -9,12 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["cmp_bias", "cmp_pair_n", "cmp_pair_p", "cmp_mirror", "cmp_latch", "cmp_buffer", "comparator"]
 
 
-def run_bench(bench, folder):
+def run_bench(bench, folder, cells=None):
     # the sign-off supplies models, supply and cells in the same way
     simulator = SIMULATORS["ihp-sg13g2"]
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     lines = [body[0], simulator.library("tt"), ".lib cornerRES.lib res_typ", ".param vdd=1.2", ".temp 27"]
-    lines += [(ROOT / "designs" / "comparator" / "sg13g2" / f"{cell}.spice").read_text() for cell in CELLS]
+    cells = cells or {}
+    for cell in CELLS:
+        path = cells.get(cell, ROOT / "designs" / "comparator" / "sg13g2" / f"{cell}.spice")
+        lines.append(Path(path).read_text())
     run_ngspice("\n".join(lines + body[1:]) + "\n", folder, simulator)
     log = (folder / "ngspice.log").read_text()
     figures = {}
@@ -53,3 +57,54 @@ def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path):
     for ramp, dc in zip(figures["hyst_mv"], [21.8, 21.8, 22.2, 22.6, 23.0]):
         assert dc < ramp < dc + 1.5
     assert max(abs(value) for value in figures["offset_mv"]) < 0.1
+
+
+def patched_cell(cell, folder, drop=(), add=()):
+    # a copy of a committed cell built in the test's folder
+    text = (ROOT / "designs" / "comparator" / "sg13g2" / f"{cell}.spice").read_text().splitlines()
+    kept = [line for line in text if line.split()[:1] not in [[name] for name in drop]]
+    assert kept[-1] == ".ends" and len(kept) == len(text) - len(drop)
+    kept = kept[:-1] + list(add) + kept[-1:]
+    path = folder / f"{cell}.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def test_psrr_bench_prints_one_finite_figure(tmp_path):
+    figures = run_bench("psrr", tmp_path)
+    assert len(figures["psrr_db"]) == 1
+    # shifts under 5 uV read as 5 uV, so the figure stays at or below 72.04 dB
+    assert math.isfinite(figures["psrr_db"][0])
+    assert 20 < figures["psrr_db"][0] <= 72.05
+
+
+def test_startup_bench_starts_from_every_ramp(tmp_path):
+    figures = run_bench("startup", tmp_path)
+    assert figures["startup_ok"] == [1.0] * 6
+    # the voltage over R1 once the reference runs, 55.39 mV at tt
+    assert figures["bias_nr_mv"] == pytest.approx([55.39] * 6, abs=0.1)
+
+
+def test_reference_starts_without_its_startup_device(tmp_path):
+    # the reference leaves the zero state without MS4 at every ramp in simulation, so the
+    # bench cannot show a start-up failure by removing it
+    bias = patched_cell("cmp_bias", tmp_path, drop=["XMS4_1"])
+    figures = run_bench("startup", tmp_path / "run", cells={"cmp_bias": bias})
+    assert figures["startup_ok"] == [1.0] * 6
+    assert figures["bias_nr_mv"] == pytest.approx([55.39] * 6, abs=0.1)
+
+
+def test_output_check_passes_with_the_reference_held_off(tmp_path):
+    # with NG tied to VSS the comparator still resolves 50 mV on leakage, so only the
+    # voltage over R1 (about 1 mV instead of 55 mV) shows the dead reference
+    bias = patched_cell("cmp_bias", tmp_path, add=["Vdead NG VSS 0"])
+    figures = run_bench("startup", tmp_path / "run", cells={"cmp_bias": bias})
+    assert figures["startup_ok"] == [1.0] * 6
+    assert max(figures["bias_nr_mv"]) < 5
+
+
+def test_startup_bench_flags_an_output_that_stays_low(tmp_path):
+    buffer = patched_cell("cmp_buffer", tmp_path, drop=["XMB8_1"])
+    figures = run_bench("startup", tmp_path / "run", cells={"cmp_buffer": buffer})
+    # INP above INN in the first three runs, below in the last three
+    assert figures["startup_ok"] == [0.0, 0.0, 0.0, 1.0, 1.0, 1.0]
