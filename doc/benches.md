@@ -9,12 +9,20 @@ The benches are plain ngspice decks in benches/, each with a title line. They in
 | delay | at 0.4, 0.6 and 0.8 V the DC trip sweeps first, then INP steps with a 1 ns edge from 10 mV below the lower trip to 10 mV above the upper trip and back, 50 fF on OUT. The delay runs from the input midpoint to OUT at VDD/2. | delay_ns for each edge and common mode |
 | supply | operating points at 0.6 V with INP 50 mV below and 50 mV above INN | idd_ua for each output state |
 | latch | cmp_latch alone, fed by two currents into OP and ON at totals of 2, 4 and 8 uA, whose share ramps from -0.5 to 0.5 and back over 2 ms each way (see Decision stage, section Latch-alone bench) | r_eff_up_NUA and r_eff_down_NUA, the current ratio at which OP and ON cross in each direction |
+| psrr | INN at 0.6 V. A ramp of INP at 1 mV/us from 20 mV below INN to 20 mV above and back finds the trips roughly. Windows of 1.5 mV at 0.1 mV/us then cross each trip, first without ripple and then with a 1 MHz ripple of 20 mV amplitude on VDD at eight phases 45 degrees apart, so that one run trips near the worst phase. PSRR is the ripple over the largest shift of either trip, in dB. | psrr_db |
+| startup | VDD ramped from 0 V to {vdd} in 1 us, 10 us and 1 ms, with INP 50 mV above INN at 0.6 V and then 50 mV below. OUT is read 10 us after the end of the ramp and must lie above 90% of VDD with INP above INN and under 10% with INP below. | startup_ok (1 or 0) and bias_nr_mv, the voltage over R1 of the reference, for each of the six runs |
 
 The offset is the mean of the two trips less the common mode and the hysteresis their difference, both rounded to 1 uV, because exact symmetry otherwise leaves residues near 1e-16 mV that read as a missing unit prefix.
 
 ## Ramp form on sky130A
 
 Under the sign-off's ngspice settings the DC sweep of the sky130A comparator falls back to gmin stepping at every step and jumps to the other branch, so the hysteresis reads negative and a run takes about 9 minutes (run DC trip bench on the sky130A schematic). The sky130A configuration therefore runs trip_ramp as its trip bench. Each trip lags the ramp by the delay times 1 mV/us, which widens the hysteresis by about twice the delay in mV per us (about 0.8 mV at 400 ns) and leaves the offset alone. The delay bench starts from the DC trip sweep and is not run on sky130A.
+
+## Supply ripple and start-up
+
+The ripple moves each trip by about 10 uV on the ihp-sg13g2 schematic, which is close to the error of the trips themselves at the bench's 40 ns step. Shifts under 5 uV therefore read as 5 uV, and psrr_db is at most 72.0 dB. The eight phases leave the worst phase at most 22.5 degrees away from a sampled one. The figure moves by 1.5 to 2 dB between a 40 ns and a 50 ns step, and at 50 ns the tt run stopped with a time step too small on OUT, so the step must not be raised.
+
+The start-up check reads OUT only. On the ihp-sg13g2 schematic the reference leaves the zero state without its start-up device MS4, and the comparator still resolves 50 mV with NG tied to VSS, where only bias_nr_mv (about 1 mV instead of 55 mV) shows the dead reference. The sign-off prints bias_nr_mv and the measured values beside startup_ok, and no row judges them.
 
 ## Cross-checks
 
