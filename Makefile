@@ -11,6 +11,12 @@ ifeq ($(SHORT),)
 $(error unknown kit $(KIT); the kits are ihp-sg13g2 and sky130)
 endif
 
+ifneq ($(filter crossings,$(MAKECMDGOALS)),)
+ifneq ($(KIT),ihp-sg13g2)
+$(error the crossings are defined on ihp-sg13g2 only, not on $(KIT))
+endif
+endif
+
 SIZING ?= designs/comparator/$(SHORT).json
 BUILD := build/$(SHORT)
 LAYOUT_SOURCES := $(wildcard $(ROOT)/dibso/*.py $(ROOT)/dibso/layout/*.py)
@@ -18,7 +24,7 @@ LAYOUT_SOURCES := $(wildcard $(ROOT)/dibso/*.py $(ROOT)/dibso/layout/*.py)
 klayout_path_ihp-sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 klayout_path_sky130 :=
 
-.PHONY: install test build cells check-structure check-char check-latch signoff views clean
+.PHONY: install test build cells check-structure check-char check-latch signoff crossings views clean
 CELLS := cmp_pair_n cmp_pair_p cmp_latch cmp_mirror
 
 install:
@@ -48,6 +54,21 @@ check-latch:
 
 signoff: build
 	signoff run signoff/comparator_$(SHORT).toml
+
+# corner crossings outside CI, one core
+CROSSINGS := ss_cold_low ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSINGS_CORE ?= 4
+
+# every run goes ahead after a failed one, and the target fails at the end naming the failed runs
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	@failed=; \
+	for corner in $(CROSSINGS); do for bench in supply trip; do \
+	    taskset -c $(CROSSINGS_CORE) signoff sim signoff/crossings_sg13g2.toml $$bench --corner $$corner --samples 0 -j 1 \
+	        --out build/crossings/$$corner.$$bench > build/crossings/$$corner.$$bench.log 2>&1 || failed="$$failed $$corner.$$bench"; \
+	    head -n 1 build/crossings/$$corner.$$bench.log; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossing runs failed:$$failed (logs in build/crossings)" >&2; exit 1; fi
 
 # refresh the committed netlists from the last build
 views:
