@@ -20,6 +20,10 @@ Under the sign-off's ngspice settings the DC sweep of the sky130A comparator fal
 
 The DC trip points were compared once with a ramp of 0.1 mV/us on the ihp-sg13g2 schematic at tt (run Trip points from DC and from a slow ramp). The bench outputs at tt on ihp-sg13g2 are held by tests to the figures of the schematic bring-up.
 
+## Crossings
+
+The crossing runs put the supply and trip benches, without mismatch, at ten corners of ihp-sg13g2 that the specification does not list: ss at -40 C and ff at 125 C with the supply 10% low (1.08 V), sf and fs at -40 C and 125 C with typical passives, and ss transistors with bcs passives and ff transistors with wcs passives at -40 C and 125 C. They are defined in their own configuration, which includes the locked limits and adds the crossing corners, and they are run by `make crossings KIT=ihp-sg13g2` into build/crossings, outside CI. A crossing fails where the supply exceeds 25 uA, the hysteresis leaves 10 to 30 mV, the offset leaves 9 mV either side, or a trip falls outside the sweep. The figures are in the run record Corner crossings on ihp-sg13g2.
+
 ## Faults of the specification rows
 
 Two faults of the ihp-sg13g2 sign-off plant a design error in the committed netlists and must fail a row of the trip bench on the schematic. They are patches in tests/faults, and the sign-off runs only the row that each must fail.
