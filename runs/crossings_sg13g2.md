@@ -39,6 +39,18 @@ For comparison, the same two commands at the five corners of the specification (
 
 Two crossings widen the range of the hysteresis beyond the corners of the specification. ss_bcs_hot reads 25.4 mV at 0.8 V against 25.0 mV at ss_hot, and ff_wcs_hot reads 13.8 mV at 0.4 V against 14.6 mV at ff_hot. The greatest supply current stays that of ff_hot (21.60 uA), because the low supply at ff_hot_low lowers it by about 1 uA.
 
+## Mismatch at ss_bcs_hot
+
+ss_bcs_hot, the crossing with the widest hysteresis, was also run with 40 mismatch samples (`taskset -c 4 signoff sim signoff/crossings_sg13g2.toml trip --corner ss_bcs_hot --samples 40 -j 1`, 537 s on one core shared with the make target). Every mismatch row of the specification is met there.
+
+| Figure | 0.4 V | 0.6 V | 0.8 V |
+| --- | --- | --- | --- |
+| offset sigma | 1.31 mV | 1.33 mV | 1.37 mV |
+| offset, mean less 3 sigma | -4.09 mV | -4.16 mV | -4.27 mV |
+| offset, mean plus 3 sigma | 3.76 mV | 3.81 mV | 3.92 mV |
+
+The hysteresis of the samples runs from 22.6 to 26.6 mV over the five common modes, the widest in sample 34, 3.4 mV inside the 30 mV limit. The offset sigma also meets the stretch bar of 1.5 mV at all three common modes.
+
 ## Limits of these runs
 
-The offset without mismatch is 0 at every crossing, because the circuit is symmetric, so the offset criterion only shows that the sweep found both trips. The offset rows of the specification are mismatch spreads, and the nominal runs do not test them. The trips are read on the 0.2 mV grid of the DC sweep, so each hysteresis is known to about 0.4 mV. The trip bench took about 7.5 s a run, not 1 s.
+The offset without mismatch is 0 at every crossing, because the circuit is symmetric, so the offset criterion only shows that the sweep found both trips. The offset rows of the specification are mismatch spreads, and the nominal runs do not test them. Mismatch was run at ss_bcs_hot only, and the other nine crossings have no mismatch figures. The trips are read on the 0.2 mV grid of the DC sweep, so each hysteresis is known to about 0.4 mV. The trip bench took about 7.5 s a run, not 1 s.
