@@ -54,3 +54,4 @@ The hysteresis of the samples runs from 22.6 to 26.6 mV over the five common mod
 ## Limits of these runs
 
 The offset without mismatch is 0 at every crossing, because the circuit is symmetric, so the offset criterion only shows that the sweep found both trips. The offset rows of the specification are mismatch spreads, and the nominal runs do not test them. Mismatch was run at ss_bcs_hot only, and the other nine crossings have no mismatch figures. The trips are read on the 0.2 mV grid of the DC sweep, so each hysteresis is known to about 0.4 mV. The trip bench took about 7.5 s a run, not 1 s.
+`signoff validate` also accepts sf and fs corners with res, cap and hbt set, but those forms were not run.
