@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from itertools import permutations
 
 import klayout.db as db
 
@@ -15,6 +16,9 @@ RESISTOR_SPACE = 1000
 # the heads of a resistor segment clear the channel tracks by this much
 HEAD_CLEARANCE = 300
 SHORTEST_TRACK = 2000
+RAILS = ("VDD", "VSS")
+# weight of the placement's width against the summed signal track length
+ROW_WEIGHT = 4
 
 
 @dataclass(frozen=True)
@@ -192,8 +196,10 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
         for pin in block.pins:
             if pin.net not in names:
                 names.append(pin.net)
-    track_y = {net: lower_top + CHANNEL_MARGIN + half_track + pitch * number for number, net in enumerate(names)}
-    channel_top = track_y[names[-1]] + half_track + CHANNEL_MARGIN
+    tracks = track_order(names)
+    track_y = {net: lower_top + CHANNEL_MARGIN + half_track + pitch * number
+               for number, net in enumerate(tracks) if net is not None}
+    channel_top = lower_top + CHANNEL_MARGIN + pitch * (len(tracks) - 1) + 2 * half_track + CHANNEL_MARGIN
     placed_upper = _place(upper, lambda outline: channel_top + outline.top, True)
 
     # columns from each pin's channel end to its track
@@ -234,15 +240,52 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
             top.shapes(index["metal3_label"]).insert(db.Text(net, db.Trans(x, channel_top - pitch // 2)))
 
 
-def balanced_rows(blocks: list[Block]) -> tuple[list[Block], list[Block]]:
-    """Blocks split into two rows of about equal width, the widest placed first."""
-    rows: tuple[list[Block], list[Block]] = ([], [])
-    widths = [0, 0]
-    for block in sorted(blocks, key=lambda block: -block.cell.bbox().width()):
-        row = 0 if widths[0] <= widths[1] else 1
-        rows[row].append(block)
-        widths[row] += block.cell.bbox().width() + BLOCK_GAP
-    return rows
+def track_order(nets: list[str]) -> list[str | None]:
+    """Channel tracks bottom up, no two signals side by side.
+
+    A rail or an empty track (None) separates every two signals, because the coupling of
+    neighbouring tracks over a channel's length loads the decision and buffer nodes more
+    than their devices do.
+    """
+    signals = [net for net in nets if net not in RAILS]
+    rails = [net for net in nets if net in RAILS]
+    order: list[str | None] = []
+    for number, net in enumerate(signals):
+        if number:
+            order.append(rails.pop(0) if rails else None)
+        order.append(net)
+    return order + rails
+
+
+def _spans(lower: list[Block], upper: list[Block]) -> int:
+    """Summed length of the signal tracks for blocks in this order."""
+    columns: dict[str, list[int]] = {}
+    for row in (lower, upper):
+        x = 0
+        for block in row:
+            outline = block.cell.bbox()
+            for pin in block.pins:
+                columns.setdefault(pin.net, []).append(x - outline.left + pin.box.center().x)
+            x += outline.width() + BLOCK_GAP
+    return sum(max(xs) - min(xs) for net, xs in columns.items() if net not in RAILS)
+
+
+def arranged_rows(blocks: list[Block]) -> tuple[list[Block], list[Block]]:
+    """Blocks in two rows, ordered for the shortest signal tracks in a box not much wider than needed.
+
+    Every order and split is tried; the cost is the summed signal track length plus
+    ROW_WEIGHT times the wider row, ties to the earlier order.
+    """
+    best = None
+    for order in permutations(range(len(blocks))):
+        for split in range(1, len(blocks)):
+            lower = [blocks[number] for number in order[:split]]
+            upper = [blocks[number] for number in order[split:]]
+            width = max(sum(block.cell.bbox().width() + BLOCK_GAP for block in row) for row in (lower, upper))
+            cost = _spans(lower, upper) + ROW_WEIGHT * width
+            if best is None or cost < best[0]:
+                best = (cost, lower, upper)
+    return best[1], best[2]
 
 
 def clear_pins(cell: db.Cell, index: dict) -> None:

@@ -7,7 +7,7 @@ import klayout.db as db  # noqa: E402
 
 from dibso.cells import cell_devices, cell_instances, cell_plan, cell_resistors  # noqa: E402
 from dibso.kits import kit_named  # noqa: E402
-from dibso.layout.blocks import (Block, balanced_rows, clear_pins, draw_resistor, draw_section,  # noqa: E402
+from dibso.layout.blocks import (Block, arranged_rows, clear_pins, draw_resistor, draw_section,  # noqa: E402
                                  place_and_route, read_pins)
 from dibso.layout.rows import Slot, draw_rows  # noqa: E402
 from dibso.placement import group_rows  # noqa: E402
@@ -100,7 +100,7 @@ def draw_top(primitives, layout, plan, folder: Path):
         nets = dict(zip(cell_plan(instance.cell).ports, instance.nets))
         blocks.append(Block(cell, read_pins(cell, primitives.index, nets)))
     top = layout.create_cell(plan.name)
-    lower, upper = balanced_rows(blocks)
+    lower, upper = arranged_rows(blocks)
     place_and_route(primitives, top, lower, upper, plan.ports, "track")
     return _with_own_pins(top, primitives.index)
 
