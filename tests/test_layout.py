@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from dibso.cells import CELL_PLANS, DRAWN_CELLS
+from dibso.cells import CELL_PLANS, DRAWN_CELLS, cells_drawn
 from dibso.kits import SKY130
 from dibso.units import read_sizing
 
@@ -95,4 +95,58 @@ def test_garbled_sizing_stops_make(root, table, write_table, tmp_path):
     result = make_gds(root, "ihp-sg13g2", write_table(table), [target])
     assert result.returncode != 0
     assert "cells.cmp_latch.M10.width_um: missing field" in result.stdout + result.stderr
+    assert not target.exists()
+
+
+BLOCK_CELLS = [cell for cell in cells_drawn("ihp-sg13g2") if cell not in DRAWN_CELLS]
+TOP_LAYERS = {"label": (50, 25), "metal": (50, 0), "poly": (5, 0), "diffusion": (1, 0)}
+
+
+@pytest.fixture(scope="module")
+def blocks_drawn(root, tmp_path_factory):
+    assert not tools_missing(), f"layout cannot be drawn without {', '.join(tools_missing())}"
+    sizing_path = root / "designs" / "comparator" / "sg13g2.json"
+    folder = tmp_path_factory.mktemp("layout_blocks")
+    targets = {cell: folder / f"{cell}.gds" for cell in cells_drawn("ihp-sg13g2")}
+    result = make_gds(root, "ihp-sg13g2", sizing_path, targets.values())
+    assert result.returncode == 0, result.stderr
+    facts = {cell: gds_facts(path, TOP_LAYERS if CELL_PLANS[cell].instances else FACT_LAYERS["ihp-sg13g2"])
+             for cell, path in targets.items()}
+    return read_sizing(sizing_path), facts
+
+
+def test_block_cells_are_the_mixed_and_top_cells():
+    assert BLOCK_CELLS == ["cmp_bias", "cmp_buffer", "comparator"]
+
+
+@pytest.mark.parametrize("cell", BLOCK_CELLS)
+def test_block_cell_ports_labelled_once_on_metal(blocks_drawn, cell):
+    _, facts = blocks_drawn
+    assert facts[cell]["top_cells"] == [cell]
+    labels = facts[cell]["labels"]
+    assert sorted(name for name, _ in labels) == sorted(CELL_PLANS[cell].ports)
+    assert all(on_metal for _, on_metal in labels)
+
+
+# the unmatched blocks carry no dummies
+@pytest.mark.parametrize("cell", ["cmp_bias", "cmp_buffer"])
+def test_block_gates_are_the_fingers(blocks_drawn, cell):
+    sizing, facts = blocks_drawn
+    transistors = {terminals.name for terminals in CELL_PLANS[cell].terminals}
+    fingers = sum(size.fingers for name, size in sizing.cells[cell].devices.items() if name in transistors)
+    assert facts[cell]["gates"] == fingers
+
+
+def test_top_cell_holds_every_gate_of_its_parts(blocks_drawn):
+    _, facts = blocks_drawn
+    parts = [instance.cell for instance in CELL_PLANS["comparator"].instances]
+    assert facts["comparator"]["gates"] == sum(facts[cell]["gates"] for cell in parts)
+
+
+def test_top_cell_without_its_parts_fails(root, tmp_path):
+    assert not tools_missing()
+    target = tmp_path / "comparator.gds"
+    result = make_gds(root, "ihp-sg13g2", root / "designs" / "comparator" / "sg13g2.json", [target])
+    assert result.returncode != 0
+    assert "cmp_bias.gds: the layout of cmp_bias is missing" in result.stdout + result.stderr
     assert not target.exists()

@@ -1,4 +1,4 @@
-# Matched cells
+# Cells
 
 The matched cells hold the matched devices of the comparator: the two input pairs, the decision stage and the current mirror. Every gate finger is its own device in the netlist, at its drawn width, so the schematic and the extracted netlist carry the same mismatch draws. Dummies are drawn in the layout only. LVS drops them because all their terminals sit on the rail.
 
@@ -30,6 +30,25 @@ Sources and drains are wired down, and gates up, on first metal to horizontal se
 
 A closed tap ring with contacts and first metal surrounds each cell: p-tap in pSD around the NMOS cells and n-tap inside the n-well around cmp_pair_p and cmp_mirror. On ihp-sg13g2 the transistors are the kit's SG13_dev nmos and pmos PCells with one gate each. The gate contacts, taps and wiring are drawn by the project.
 
+## Bias, buffer and top cell
+
+cmp_bias and cmp_buffer hold devices of both polarities and no matched group, and are drawn on ihp-sg13g2 only so far. Each is drawn as blocks, one for its PMOS devices in an n-well with an n-tap ring tied to VDD, one for its NMOS devices in a p-tap ring tied to VSS, and in cmp_bias one for the resistor R1 in a p-tap ring tied to its body net (VSS). Inside a block the fingers stand in rows of one length, in the order of the cell's device list, and a row is cut where it would grow wider than 12 um or its widest finger. These rows carry no dummies, because no device of the two cells is matched to another. Channels, trunks and the ring are drawn as in the matched cells, and a block has a pin for each net that it shares with another block or with the cell's ports.
+
+| Cell | Port | Net |
+| --- | --- | --- |
+| cmp_bias | VBN | gate of the NMOS tail, diode MN3 |
+| | VBP | gate of the PMOS tail, diode MP1 |
+| | VDD, VSS | supply and ground, with the n-tap and p-tap rings |
+| cmp_buffer | OP, ON | gates of MB2 and MB3 |
+| | OUT | output inverter MB8 and MB9 |
+| | VDD, VSS | supply and ground, with the n-tap and p-tap rings |
+
+R1 is a chain of straight segments of the kit's rppd PCell, drawn side by side 1 um apart and joined head to head by first metal in a serpentine, so that both ends of a chain of an even count lie at the bottom. The PCell's own pin shapes are removed, because they would name its heads in the extraction.
+
+The blocks of a cell stand in one row, 2 um apart, below a routing channel. Every pin runs up on third metal to its net's horizontal track on fourth metal (Metal4, joined by Via3). A rail or an empty track separates every two signal tracks, because the coupling between neighbouring tracks along a channel loads the decision and buffer nodes more than their own devices do. A port of the cell goes on up on third metal to the top edge, where it carries the pin and the label, so that the top cell meets it in the same way as the pins of a matched cell.
+
+The top cell comparator places the six cells in two rows that face one channel, the upper row mirrored so that its pins point down. Every order of the cells and every split between the rows is tried, and the one with the least summed length of the signal tracks plus four times the width of the wider row is drawn. The pins and labels of the placed cells are removed, and VDD, VSS, INP, INN and OUT are labelled on their Metal4 tracks (pin 50/2, text 50/25). The top cell is drawn from the GDS of its parts in the same build folder, so `dibso build` names them all to make, and a top cell drawn without its parts fails.
+
 ## sky130A
 
 On sky130A every shape is the project's own, drawn with klayout.db from the kit's rules as listed in the kit description (dibso/kits.py). No PCell or kit layout is used. The generic routing levels map onto the kit as follows.
@@ -60,7 +79,7 @@ Each drawn cell has a LEF abstract of class BLOCK, written by `make` from the ce
 | a port that reaches drains, sources or resistors only | OUTPUT | SIGNAL |
 | any other port | INOUT | SIGNAL |
 
-The build stops, and leaves no LEF, when a port has no pin shape, when a pin shape carries two labels or the label of a net that is no port, when a pin shape leaves its metal, or when the GDS is missing, unreadable or holds another top cell. The lef check of signoff holds each abstract to its layout. It passed on all four drawn cells of both kits (`signoff run signoff/comparator_sg13g2.toml --only lef`, and the same for comparator_sky130, after `make cells` for each kit).
+The build stops, and leaves no LEF, when a port has no pin shape, when a pin shape carries two labels or the label of a net that is no port, when a pin shape leaves its metal, or when the GDS is missing, unreadable or holds another top cell. The lef check of signoff holds each abstract to its layout. It passed on the seven drawn cells of ihp-sg13g2 in `signoff run signoff/comparator_sg13g2.toml` after `make cells KIT=ihp-sg13g2`, and on the four drawn cells of sky130A with `--only lef` on comparator_sky130.
 
 ## Views
 
