@@ -7,6 +7,10 @@ Vinp inp inn {vd}
 Cload out 0 50f
 Xdut vdd vss inp inn out comparator
 
+* gear integration, because the default trapezoidal rule stopped the 1 ms ramp of the
+* extracted comparator at ss_cold with a timestep too small on OUT
+.option method=gear
+
 .control
 foreach difference 0.05 -0.05
   foreach rise 1u 10u 1m

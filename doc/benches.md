@@ -34,11 +34,11 @@ The crossing runs put the supply and trip benches, without mismatch, at ten corn
 
 ## Faults of the specification rows
 
-Two faults of the ihp-sg13g2 sign-off plant a design error in the committed netlists and must fail a row of the trip bench on the schematic. They are patches in tests/faults, and the sign-off runs only the row that each must fail.
+Two faults of the ihp-sg13g2 sign-off plant a design error in the committed sizing, so that the netlists and the layouts are built with it, and must fail a row of the specification after extraction. They are patches in tests/faults, each fault copy is rebuilt with `make cells`, and the sign-off runs only the row that each must fail.
 
 | Fault | Patch | Must fail |
 | --- | --- | --- |
-| wide_input | the four fingers of M1N 30% wider than those of M2N | offset_spread_0v8 on the schematic, where the NMOS pair works alone |
-| doubled_latch | the fingers of M11 and M12 twice as wide as those of M10 and M13 | hysteresis on the schematic |
+| wide_input | six fingers of M1N against the four of M2N, so the NMOS pair is 50% wider on one side | offset_spread_0v8, where the NMOS pair works alone |
+| doubled_latch | twelve fingers each of M11 and M12 against the four of M10 and M13, twice the cross-coupled width | hysteresis |
 
-The layouts are not patched, because a sizing with unequal finger widths in a matched group is refused. With both faults the faults step of a whole `signoff run` of ihp-sg13g2 takes about 6 minutes (run record CI run, sizer, budgets and cmp_mirror), and about 18 minutes with `--only faults`, which first runs the trip bench on the clean copy.
+The faults change finger counts rather than finger widths, because a sizing with unequal finger widths in a matched group is refused.
