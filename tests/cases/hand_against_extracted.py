@@ -54,6 +54,7 @@ def read_log(folder, counts, positive=False):
         text = log.read_text()
     except OSError as error:
         raise ComparisonError(f"{log}: cannot read ({error.strerror})") from None
+    # a line that begins with a figure name must parse whole
     figures = {name: [] for name in counts}
     for number, line in enumerate(text.split("\n"), 1):
         word = WORD.match(line)
@@ -69,6 +70,8 @@ def read_log(folder, counts, positive=False):
         if positive and value <= 0:
             raise ComparisonError(f"{log}: line {number} is not above zero: {line.strip()!r}")
         figures[word[1]].append(value)
+
+    # figure counts
     for name, count in counts.items():
         if not figures[name]:
             raise ComparisonError(f"{log}: no {name} figure")
@@ -237,7 +240,7 @@ def main(argv=None):
         bench = read_spec_run(arguments.spec)
         printouts = read_printouts(arguments.bringup)
         wiring = wiring_capacitance_ff(arguments.netlist) if arguments.netlist else None
-        # tails with OUT high, as the hand model record takes them
+        # tails with OUT high at 0.6 V
         tails = {corner: (_figure(printouts, KIT, corner, "tail_n_high_ua"),
                           _figure(printouts, KIT, corner, "tail_p_high_ua")) for corner in TRIP_CORNERS}
         points = hand_trip(tails)
