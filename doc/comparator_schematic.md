@@ -1,6 +1,6 @@
 # Comparator schematic
 
-The top cell comparator places the four matched cells with the bias and the buffer, one instance each. The bias, the buffer and the top cell exist as netlists only. `dibso build` writes a netlist for every cell and draws the GDS of the matched cells alone, and the sign-off configurations list only the drawn cells in their library while the rebuilt check holds every committed netlist to the built one.
+The top cell comparator places the four matched cells with the bias and the buffer, one instance each. `dibso build` writes a netlist for every cell and draws the GDS of every cell that has a layout on the kit: all seven on ihp-sg13g2, and the four matched cells on sky130A, where the bias, the buffer and the top cell exist as netlists only. The sign-off configurations list the drawn cells in their library, and the rebuilt check holds every committed netlist to the built one.
 
 ## Top cell
 
