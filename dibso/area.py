@@ -5,6 +5,7 @@ from typing import Mapping
 
 from .cells import ROWS_PER_GROUP, CellPlan, cell_devices, cell_plan, cell_resistors
 from .kits import SKY130, Kit, KitError, kit_named
+from .layout.tracks import track_order
 from .units import CellSizing, DataError, DeviceSize, Sizing, device_size_from
 
 
@@ -85,8 +86,9 @@ RULES = {
 class _Row:
     # width and length of each finger in nm, dummies included
     fingers: tuple[tuple[int, int], ...]
-    channel_nets: int
-    gate_nets: int
+    # tracks of the source and drain channel and of the gate channel, empty ones included
+    channel_tracks: int
+    gate_tracks: int
 
 
 def _rules(kit: Kit | str) -> tuple[Kit, LayoutRules]:
@@ -106,6 +108,10 @@ def _nm(value_um: float) -> int:
     return round(value_um * 1000)
 
 
+def _tracks(nets: set[str]) -> int:
+    return len(track_order(sorted(nets)))
+
+
 def _step(activ: int, rules: LayoutRules) -> int:
     # the rows snap each finger step to twice the grid
     coarse = 2 * rules.grid
@@ -118,8 +124,8 @@ def _row_length(row: _Row, rules: LayoutRules) -> int:
 
 
 def _group_height(rows: list[_Row], rules: LayoutRules) -> int:
-    channel = max(row.channel_nets for row in rows)
-    gates = max(row.gate_nets for row in rows)
+    channel = max(row.channel_tracks for row in rows)
+    gates = max(row.gate_tracks for row in rows)
     height = 0
     for row in rows:
         tallest = max(width for width, _ in row.fingers)
@@ -171,7 +177,7 @@ def _drawn_area(plan: CellPlan, sizes: Mapping[str, DeviceSize], rules: LayoutRu
         nets |= channel | gates
         per_row = sum(sizes[name].fingers for name in group) // ROWS_PER_GROUP
         finger = (_nm(sizes[group[0]].width_um), _nm(sizes[group[0]].length_um))
-        row = _Row((finger,) * (per_row + 2), len(channel), len(gates))
+        row = _Row((finger,) * (per_row + 2), _tracks(channel), _tracks(gates))
         groups.append([row] * ROWS_PER_GROUP)
     return _block_area(groups, len(nets), plan.polarity, rules)
 
@@ -194,7 +200,7 @@ def _undrawn_area(plan: CellPlan, sizes: Mapping[str, DeviceSize], rules: Layout
             lengths[shortest] += finger[1] + 2 * rules.diffusion_extension + rules.finger_space
         channel = {net for device in devices for net in (device.source, device.drain)}
         gates = {device.gate for device in devices}
-        drawn = [_Row((row[0], *row, row[-1]), len(channel), len(gates)) for row in rows if row]
+        drawn = [_Row((row[0], *row, row[-1]), _tracks(channel), _tracks(gates)) for row in rows if row]
         area += _block_area([drawn], len(channel | gates), polarity, rules)
     for resistor in plan.resistors:
         area += _resistor_area(sizes[resistor.name], rules)

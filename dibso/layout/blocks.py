@@ -6,6 +6,7 @@ from itertools import permutations
 import klayout.db as db
 
 from .rows import Channel, Slot, draw_rows, finish_block
+from .tracks import RAILS, track_order
 
 # spacing between placed blocks, and from a block's edge to the nearest routing track
 BLOCK_GAP = 2000
@@ -16,7 +17,6 @@ RESISTOR_SPACE = 1000
 # the heads of a resistor segment clear the channel tracks by this much
 HEAD_CLEARANCE = 300
 SHORTEST_TRACK = 2000
-RAILS = ("VDD", "VSS")
 # weight of the placement's width against the summed signal track length
 ROW_WEIGHT = 4
 
@@ -238,23 +238,6 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
             box("metal3", x - half_track, y - half_track, x + half_track, channel_top)
             box("metal3_pin", x - half_track, channel_top - pitch, x + half_track, channel_top)
             top.shapes(index["metal3_label"]).insert(db.Text(net, db.Trans(x, channel_top - pitch // 2)))
-
-
-def track_order(nets: list[str]) -> list[str | None]:
-    """Channel tracks bottom up, no two signals side by side.
-
-    A rail or an empty track (None) separates every two signals, because the coupling of
-    neighbouring tracks over a channel's length loads the decision and buffer nodes more
-    than their devices do.
-    """
-    signals = [net for net in nets if net not in RAILS]
-    rails = [net for net in nets if net in RAILS]
-    order: list[str | None] = []
-    for number, net in enumerate(signals):
-        if number:
-            order.append(rails.pop(0) if rails else None)
-        order.append(net)
-    return order + rails
 
 
 def _spans(lower: list[Block], upper: list[Block]) -> int:

@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .tracks import track_order
+
 
 @dataclass(frozen=True)
 class Finger:
@@ -64,8 +66,8 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
     row_right = 0
     bottom_edge = 0
     for group in groups:
-        bottom_count = max(len(_nets(row, ("source", "drain"))) for row in group)
-        top_count = max(len(_nets(row, ("gate",))) for row in group)
+        bottom_count = max(len(track_order(_nets(row, ("source", "drain")))) for row in group)
+        top_count = max(len(track_order(_nets(row, ("gate",)))) for row in group)
         for row in group:
             fingers = [primitives.finger(polarity, slot.width_nm, slot.length_nm) for slot in row]
             activ_width = max(finger.activ.width() for finger in fingers)
@@ -75,10 +77,12 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
             center = base + height // 2
             lower = Channel(_nets(row, ("source", "drain")))
             upper = Channel(_nets(row, ("gate",)))
-            for number, net in enumerate(lower.nets):
-                lower.y[net] = base - pitch * (number + 1)
-            for number, net in enumerate(upper.nets):
-                upper.y[net] = base + height + 900 + pitch * number
+            for number, net in enumerate(track_order(lower.nets)):
+                if net is not None:
+                    lower.y[net] = base - pitch * (number + 1)
+            for number, net in enumerate(track_order(upper.nets)):
+                if net is not None:
+                    upper.y[net] = base + height + 900 + pitch * number
 
             # fingers and their stubs to the channels
             for column, (slot, finger) in enumerate(zip(row, fingers)):
