@@ -17,15 +17,17 @@ SIZINGS = {
     ("sky130", "other"): "tests/cases/area/sky130_other.json",
 }
 
-# bounding boxes of the drawn cells in um2, from the builds and the measuring script in the
+# bounding boxes of the drawn row cells in um2, from the builds and the measuring script in the
 # record Area estimate against the drawn cells:
 # $PYTHON_EXE tests/cases/cell_areas.py ihp-sg13g2=/tmp/area_sg13g2 sky130=/tmp/area_sky130, and the same
 # with the other sizings through --sizing
 DRAWN_UM2 = {
-    ("ihp-sg13g2", "committed"): {"cmp_pair_n": 541.08, "cmp_pair_p": 561.08, "cmp_latch": 725.15},
-    ("sky130", "committed"): {"cmp_pair_n": 515.82, "cmp_pair_p": 845.52, "cmp_latch": 1125.28},
-    ("ihp-sg13g2", "other"): {"cmp_pair_n": 535.23, "cmp_pair_p": 676.37, "cmp_latch": 353.28},
-    ("sky130", "other"): {"cmp_pair_n": 595.50, "cmp_pair_p": 642.00, "cmp_latch": 254.80},
+    ("ihp-sg13g2", "committed"): {"cmp_pair_n": 611.60, "cmp_pair_p": 633.12, "cmp_mirror": 544.69,
+                                  "cmp_latch": 802.70},
+    ("sky130", "committed"): {"cmp_pair_n": 581.07, "cmp_pair_p": 926.75, "cmp_mirror": 608.24,
+                              "cmp_latch": 1218.72},
+    ("ihp-sg13g2", "other"): {"cmp_pair_n": 616.81, "cmp_pair_p": 747.91, "cmp_latch": 387.97},
+    ("sky130", "other"): {"cmp_pair_n": 664.50, "cmp_pair_p": 727.31, "cmp_latch": 272.72},
 }
 TOLERANCE = 0.01
 MEASURE_SCRIPT = Path(__file__).parent / "cases" / "cell_areas.py"
