@@ -9,6 +9,7 @@ import pytest
 
 from dibso.cells import CELL_PLANS, DRAWN_CELLS
 from dibso.kits import SKY130
+from dibso.layout.tracks import track_order
 from dibso.units import read_sizing
 
 FACTS_SCRIPT = Path(__file__).parent / "cases" / "gds_facts.py"
@@ -96,3 +97,19 @@ def test_garbled_sizing_stops_make(root, table, write_table, tmp_path):
     assert result.returncode != 0
     assert "cells.cmp_latch.M10.width_um: missing field" in result.stdout + result.stderr
     assert not target.exists()
+
+
+# channel tracks in order; a rail separates two signals while rails remain, then an empty track
+@pytest.mark.parametrize("nets, tracks", [
+    (["VSS", "OP", "ON"], ["OP", "VSS", "ON"]),
+    (["OP", "ON"], ["OP", None, "ON"]),
+    (["ON", "OP"], ["ON", None, "OP"]),
+    (["A", "VDD", "B", "C", "VSS", "D"], ["A", "VDD", "B", "VSS", "C", None, "D"]),
+    (["VDD", "A", "VSS"], ["A", "VDD", "VSS"]),
+    (["VSS"], ["VSS"]),
+    ([], []),
+], ids=["rail-between", "empty-between", "other-order", "rails-run-out", "rails-left", "rail-only", "none"])
+def test_track_order_keeps_signals_apart(nets, tracks):
+    assert track_order(nets) == tracks
+    assert all(first is None or second is None or "VDD" in (first, second) or "VSS" in (first, second)
+               for first, second in zip(tracks, tracks[1:]))
