@@ -32,7 +32,7 @@ The wiring capacitance is the sum of the Cw lines of build/signoff/comparator_sg
 
 The delay row (at most 100 ns) is still missed at both corners. The rising delays are the lower figure of each range and the falling delays the upper one. At ss_hot after the change, the sign-off reports 5 values instead of 6, because two falling delays (at 0.6 V and 0.8 V common mode) are equal to the printed digits.
 
-The OP to ON coupling inside cmp_latch falls from 32 fF to 10.8 fF in the cell's own extraction. The rest of the remaining coupling lies in cmp_mirror (2.4 fF), cmp_buffer (2.5 fF) and the top-level routing. The buffer nodes hardly change, because their wiring lies in the block channels and trunks of cmp_buffer, which already kept signals apart.
+In the cells' own extractions of the same runs (build/signoff/comparator_sg13g2/netlists), the OP to ON coupling falls from 32.1 fF to 10.8 fF in cmp_latch, while cmp_mirror goes from 2.1 fF to 2.4 fF and cmp_buffer from 3.2 fF to 2.5 fF. The rest of the remaining coupling lies in the top-level routing. The buffer nodes hardly change, because their wiring lies in the block channels and trunks of cmp_buffer, which already kept signals apart.
 
 ## Areas
 
