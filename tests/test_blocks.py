@@ -3,7 +3,7 @@ import pytest
 db = pytest.importorskip("klayout.db")
 
 from dibso.layout.blocks import (BLOCK_GAP, ROW_WIDTH, Block, _spans, arranged_rows,  # noqa: E402
-                                 place_and_route, read_pins, section_rows, track_order)
+                                 place_and_route, read_pins, section_rows)
 from dibso.layout.rows import Finger  # noqa: E402
 
 LAYERS = {"metal3": (30, 0), "metal3_pin": (30, 2), "metal3_label": (30, 25), "via3": (49, 0),
@@ -42,18 +42,6 @@ def layout():
 @pytest.fixture
 def primitives(layout):
     return FakePrimitives(layout)
-
-
-def test_signals_never_neighbour():
-    assert track_order(["OP", "ON", "VSS", "Y"]) == ["OP", "VSS", "ON", None, "Y"]
-
-
-def test_rails_left_over_go_last():
-    assert track_order(["VDD", "VSS", "OUT"]) == ["OUT", "VDD", "VSS"]
-
-
-def test_one_signal_needs_no_spacer():
-    assert track_order(["OUT"]) == ["OUT"]
 
 
 def test_pins_read_with_their_labels(layout, primitives):
@@ -169,3 +157,25 @@ def test_finger_wider_than_a_row_stands_alone(layout, primitives):
     rows = section_rows(primitives, "p", [Device("MS", 0.15, 20.0, 2)])
     assert [len(row) for row in rows] == [1, 1]
 
+
+
+@pytest.mark.parametrize("apart", [0, 595])
+def test_columns_of_two_rows_that_meet_fail(layout, primitives, apart):
+    index = primitives.index
+    # B's track lies above A's, so B's column from below passes A's column from above
+    lower = block(layout, index, "lower", 4000, [("B", 1000), ("A", 3000)])
+    upper = block(layout, index, "upper", 4000, [("A", 1000 + apart), ("B", 3500)])
+    top = layout.create_cell("top")
+    with pytest.raises(RuntimeError, match="the columns of B and A meet at x = 1.000 um"):
+        place_and_route(primitives, top, [Block(lower, read_pins(lower, index))],
+                        [Block(upper, read_pins(upper, index))], ("A", "B"), "track")
+
+
+def test_columns_a_pitch_apart_pass(layout, primitives):
+    index = primitives.index
+    lower = block(layout, index, "lower", 4000, [("B", 1000), ("A", 3000)])
+    upper = block(layout, index, "upper", 4000, [("A", 1000 + primitives.pitch), ("B", 3500)])
+    top = layout.create_cell("top")
+    place_and_route(primitives, top, [Block(lower, read_pins(lower, index))],
+                    [Block(upper, read_pins(upper, index))], ("A", "B"), "track")
+    assert len(list(top.shapes(index["via3"]).each())) == 4

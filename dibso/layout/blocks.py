@@ -6,6 +6,7 @@ from itertools import permutations
 import klayout.db as db
 
 from .rows import Channel, Slot, draw_rows, finish_block
+from .tracks import RAILS, track_order
 
 # spacing between placed blocks, and from a block's edge to the nearest routing track
 BLOCK_GAP = 2000
@@ -16,7 +17,6 @@ RESISTOR_SPACE = 1000
 # the heads of a resistor segment clear the channel tracks by this much
 HEAD_CLEARANCE = 300
 SHORTEST_TRACK = 2000
-RAILS = ("VDD", "VSS")
 # weight of the placement's width against the summed signal track length
 ROW_WEIGHT = 4
 
@@ -204,6 +204,7 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
 
     # columns from each pin's channel end to its track
     columns: dict[str, list[int]] = {net: [] for net in names}
+    spans: list[tuple[str, int, int, int]] = []
     for placed, facing_up in ((placed_lower, True), (placed_upper, False)):
         for block, trans in placed:
             top.insert(db.CellInstArray(block.cell.cell_index(), trans))
@@ -212,11 +213,14 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
                 x = moved.center().x
                 y = track_y[pin.net]
                 if facing_up:
-                    box("metal3", x - half_track, moved.top - 1, x + half_track, y + half_track)
+                    low, high = moved.top - 1, y + half_track
                 else:
-                    box("metal3", x - half_track, y - half_track, x + half_track, moved.bottom + 1)
+                    low, high = y - half_track, moved.bottom + 1
+                box("metal3", x - half_track, low, x + half_track, high)
                 box("via3", x - half_via3, y - half_via3, x + half_via3, y + half_via3)
                 columns[pin.net].append(x)
+                spans.append((pin.net, x, low, high))
+    _columns_apart(top.name, spans, pitch)
 
     for net in names:
         xs = columns[net]
@@ -240,21 +244,16 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
             top.shapes(index["metal3_label"]).insert(db.Text(net, db.Trans(x, channel_top - pitch // 2)))
 
 
-def track_order(nets: list[str]) -> list[str | None]:
-    """Channel tracks bottom up, no two signals side by side.
+def _columns_apart(name: str, spans: list[tuple[str, int, int, int]], pitch: int) -> None:
+    """Refuse columns of two nets closer than a pitch over a common height.
 
-    A rail or an empty track (None) separates every two signals, because the coupling of
-    neighbouring tracks over a channel's length loads the decision and buffer nodes more
-    than their devices do.
+    A column of the lower row and one of the upper row can meet in the channel, where
+    nothing else keeps them apart.
     """
-    signals = [net for net in nets if net not in RAILS]
-    rails = [net for net in nets if net in RAILS]
-    order: list[str | None] = []
-    for number, net in enumerate(signals):
-        if number:
-            order.append(rails.pop(0) if rails else None)
-        order.append(net)
-    return order + rails
+    for number, (net, x, low, high) in enumerate(spans):
+        for other, other_x, other_low, other_high in spans[number + 1:]:
+            if other != net and abs(other_x - x) < pitch and low < other_high and other_low < high:
+                raise RuntimeError(f"{name}: the columns of {net} and {other} meet at x = {x / 1000:.3f} um")
 
 
 def _spans(lower: list[Block], upper: list[Block]) -> int:
