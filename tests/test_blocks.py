@@ -84,7 +84,7 @@ def test_arrangement_puts_joined_blocks_over_each_other(layout, primitives):
     cells = [block(layout, index, f"b{number}", 10000, [(net, 5000)])
              for number, net in enumerate(["X", "Y", "X", "Y"])]
     blocks = [Block(cell, read_pins(cell, index)) for cell in cells]
-    lower, upper = arranged_rows(blocks)
+    lower, upper = arranged_rows(blocks, (), 600)
     assert len(lower) == len(upper) == 2
     # each net's two pins stand one above the other, so no signal track runs along the channel
     assert _spans(lower, upper) == 0
@@ -179,3 +179,25 @@ def test_columns_a_pitch_apart_pass(layout, primitives):
     place_and_route(primitives, top, [Block(lower, read_pins(lower, index))],
                     [Block(upper, read_pins(upper, index))], ("A", "B"), "track")
     assert len(list(top.shapes(index["via3"]).each())) == 4
+
+
+def test_arrangement_avoids_columns_that_meet(layout, primitives):
+    index = primitives.index
+    # with A's track below B's, B may not rise where A falls
+    first = block(layout, index, "first", 4000, [("B", 1000)])
+    second = block(layout, index, "second", 4000, [("A", 1000), ("B", 3000)])
+    blocks = [Block(first, read_pins(first, index)), Block(second, read_pins(second, index))]
+    lower, upper = arranged_rows(blocks, ("A", "B"), primitives.pitch)
+    assert [block.cell.name for block in lower] == ["second"]
+    top = layout.create_cell("top")
+    place_and_route(primitives, top, lower, upper, ("A", "B"), "track")
+
+
+def test_arrangement_without_a_clear_placement_fails(layout, primitives):
+    index = primitives.index
+    # each placement puts B under A at one of the two columns
+    first = block(layout, index, "first", 4000, [("B", 1000), ("A", 3000)])
+    second = block(layout, index, "second", 4000, [("A", 1000), ("B", 3000)])
+    blocks = [Block(first, read_pins(first, index)), Block(second, read_pins(second, index))]
+    with pytest.raises(RuntimeError, match="keeps their columns apart"):
+        arranged_rows(blocks, ("A", "B"), primitives.pitch)

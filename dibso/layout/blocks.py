@@ -190,12 +190,7 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
     lower_top = max(block.cell.bbox().height() for block in lower)
     placed_lower = _place(lower, lambda outline: -outline.bottom, False)
 
-    # nets in the order ports first, then as the pins come
-    names = list(ports)
-    for block in lower + upper:
-        for pin in block.pins:
-            if pin.net not in names:
-                names.append(pin.net)
+    names = channel_nets(ports, lower + upper)
     tracks = track_order(names)
     track_y = {net: lower_top + CHANNEL_MARGIN + half_track + pitch * number
                for number, net in enumerate(tracks) if net is not None}
@@ -256,25 +251,47 @@ def _columns_apart(name: str, spans: list[tuple[str, int, int, int]], pitch: int
                 raise RuntimeError(f"{name}: the columns of {net} and {other} meet at x = {x / 1000:.3f} um")
 
 
+def channel_nets(ports: tuple[str, ...], blocks: list[Block]) -> list[str]:
+    """Nets of a channel, the ports first and the others by name, whatever the placement."""
+    others = sorted({pin.net for block in blocks for pin in block.pins} - set(ports))
+    return [*ports, *others]
+
+
+def _columns(row: list[Block]) -> list[tuple[str, int]]:
+    """Net and x of every pin of a row placed from x = 0."""
+    columns = []
+    x = 0
+    for block in row:
+        outline = block.cell.bbox()
+        columns += [(pin.net, x - outline.left + pin.box.center().x) for pin in block.pins]
+        x += outline.width() + BLOCK_GAP
+    return columns
+
+
 def _spans(lower: list[Block], upper: list[Block]) -> int:
     """Summed length of the signal tracks for blocks in this order."""
     columns: dict[str, list[int]] = {}
-    for row in (lower, upper):
-        x = 0
-        for block in row:
-            outline = block.cell.bbox()
-            for pin in block.pins:
-                columns.setdefault(pin.net, []).append(x - outline.left + pin.box.center().x)
-            x += outline.width() + BLOCK_GAP
+    for net, x in _columns(lower) + _columns(upper):
+        columns.setdefault(net, []).append(x)
     return sum(max(xs) - min(xs) for net, xs in columns.items() if net not in RAILS)
 
 
-def arranged_rows(blocks: list[Block]) -> tuple[list[Block], list[Block]]:
+def _meet(lower: list[Block], upper: list[Block], rank: dict[str, int], pitch: int) -> bool:
+    # a rising column passes a falling one where its track lies above the other's
+    falling = _columns(upper)
+    return any(abs(x - other_x) < pitch and rank[net] > rank[other]
+               for net, x in _columns(lower) for other, other_x in falling if other != net)
+
+
+def arranged_rows(blocks: list[Block], ports: tuple[str, ...], pitch: int) -> tuple[list[Block], list[Block]]:
     """Blocks in two rows, ordered for the shortest signal tracks in a box not much wider than needed.
 
-    Every order and split is tried; the cost is the summed signal track length plus
-    ROW_WEIGHT times the wider row, ties to the earlier order.
+    Every order and split whose columns do not meet in the channel is tried; the cost is
+    the summed signal track length plus ROW_WEIGHT times the wider row, ties to the
+    earlier order.
     """
+    tracks = track_order(channel_nets(ports, blocks))
+    rank = {net: number for number, net in enumerate(tracks) if net is not None}
     best = None
     for order in permutations(range(len(blocks))):
         for split in range(1, len(blocks)):
@@ -282,8 +299,10 @@ def arranged_rows(blocks: list[Block]) -> tuple[list[Block], list[Block]]:
             upper = [blocks[number] for number in order[split:]]
             width = max(sum(block.cell.bbox().width() + BLOCK_GAP for block in row) for row in (lower, upper))
             cost = _spans(lower, upper) + ROW_WEIGHT * width
-            if best is None or cost < best[0]:
+            if (best is None or cost < best[0]) and not _meet(lower, upper, rank, pitch):
                 best = (cost, lower, upper)
+    if best is None:
+        raise RuntimeError("no placement of the blocks keeps their columns apart in the channel")
     return best[1], best[2]
 
 

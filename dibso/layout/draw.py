@@ -100,7 +100,7 @@ def draw_top(primitives, layout, plan, folder: Path):
         nets = dict(zip(cell_plan(instance.cell).ports, instance.nets))
         blocks.append(Block(cell, read_pins(cell, primitives.index, nets)))
     top = layout.create_cell(plan.name)
-    lower, upper = arranged_rows(blocks)
+    lower, upper = arranged_rows(blocks, plan.ports, primitives.pitch)
     place_and_route(primitives, top, lower, upper, plan.ports, "track")
     return _with_own_pins(top, primitives.index)
 
