@@ -207,3 +207,7 @@ def test_malformed_group_is_refused(tmp_path, capsys, group):
     with pytest.raises(SystemExit):
         wiring.main([str(run_folder(tmp_path / "tt")), "--drop", group])
     assert "is not a comma-separated list" in capsys.readouterr().err
+
+
+def test_rounded_difference_prints_no_negative_zero():
+    assert wiring._figure(-1e-17) == "0.0" and wiring._figure(-0.06) == "-0.1"

@@ -225,13 +225,18 @@ def results_table(results):
     return lines
 
 
+def _figure(value):
+    # adding zero turns the -0.0 of a rounded difference into 0.0
+    return f"{round(value, 1) + 0.0:.1f}"
+
+
 def where_table(table):
     cells = list(next(iter(table.values()))[0])
     lines = ["| Net | " + " | ".join(cells) + " | Top-cell routing | Total |",
              "| --- | " + " | ".join("---" for _ in cells) + " | --- | --- |"]
     for net, (parts, total) in table.items():
-        inside = " | ".join(f"{parts[cell]:.1f}" for cell in cells)
-        lines.append(f"| {net} | {inside} | {total - sum(parts.values()):.1f} | {total:.1f} |")
+        inside = " | ".join(_figure(parts[cell]) for cell in cells)
+        lines.append(f"| {net} | {inside} | {_figure(total - sum(parts.values()))} | {_figure(total)} |")
     return lines
 
 
