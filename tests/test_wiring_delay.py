@@ -99,18 +99,26 @@ def test_netlist_without_wiring_fails(tmp_path):
         wiring.read_wires(netlist)
 
 
-def test_per_cell_wiring_and_top_routing(tmp_path):
-    schematic = tmp_path / "comparator.spice"
+def two_cells(root):
+    schematic = root / "designs" / "comparator.spice"
+    schematic.parent.mkdir()
     schematic.write_text(".subckt comparator VDD VSS INP INN OUT\nXpair INP INN ON OP VSS cmp_pair\n"
                          "Xbuffer OP ON OUT VSS cmp_buffer\n.ends\n")
-    cells = tmp_path / "netlists"
+    (schematic.parent / "cmp_pair.spice").write_text(".subckt cmp_pair INP INN D1 D2 VSS\n.ends\n")
+    (schematic.parent / "cmp_buffer.spice").write_text(".subckt cmp_buffer OP ON OUT VSS\n.ends\n")
+    cells = root / "netlists"
     cells.mkdir()
     (cells / "cmp_pair.spice").write_text(".subckt cmp_pair INP INN D1 D2 VSS\nCw0 D2 VSS 3e-15\n"
                                           "Cw1 D1 VSS 1e-15\nCw2 D1 D2 2e-15\n.ends\n")
     (cells / "cmp_buffer.spice").write_text(".subckt cmp_buffer OP ON OUT VSS\nCw0 OP y 4e-15\n"
                                             "Cw1 y VSS 5e-15\n.ends\n")
-    top = tmp_path / "top.spice"
+    top = root / "top.spice"
     top.write_text("Cw0 op VSS 10e-15\nCw1 op on 2e-15\nCw2 xbuffer_y VSS 6e-15\nCw3 op xbuffer_y 4e-15\n")
+    return cells, schematic, top
+
+
+def test_per_cell_wiring_and_top_routing(tmp_path):
+    cells, schematic, top = two_cells(tmp_path)
     table = wiring.where(cells, schematic, ["op", "xbuffer_y"], top)
     assert table["op"][0] == pytest.approx({"cmp_pair": 5.0, "cmp_buffer": 4.0})
     assert table["op"][1] == pytest.approx(16.0)
@@ -211,3 +219,20 @@ def test_malformed_group_is_refused(tmp_path, capsys, group):
 
 def test_rounded_difference_prints_no_negative_zero():
     assert wiring._figure(-1e-17) == "0.0" and wiring._figure(-0.06) == "-0.1"
+
+
+def test_reordered_cell_ports_fail(tmp_path):
+    cells, schematic, top = two_cells(tmp_path)
+    (cells / "cmp_pair.spice").write_text(".subckt cmp_pair INP INN D2 D1 VSS\nCw0 D2 VSS 3e-15\n.ends\n")
+    with pytest.raises(wiring.WiringError, match="cmp_pair.spice: ports inp inn d2 d1 vss differ from the schematic's"):
+        wiring.where(cells, schematic, ["op"], top)
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    cells, schematic, top = two_cells(tmp_path)
+    (cells / "cmp_buffer.spice").unlink()
+    with pytest.raises(wiring.WiringError, match=f"{cells / 'cmp_buffer.spice'}: no such file"):
+        wiring.where(cells, schematic, ["op"], top)
+    (schematic.parent / "cmp_pair.spice").write_text("* no subckt\n")
+    with pytest.raises(wiring.WiringError, match="no .subckt cmp_pair"):
+        wiring.where(cells, schematic, ["op"], top)

@@ -176,7 +176,11 @@ def cell_nets(schematic):
 
 
 def ports(netlist, cell):
-    for line in Path(netlist).read_text().splitlines():
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise WiringError(f"{netlist}: cannot read ({error.strerror})") from None
+    for line in lines:
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             return [port.lower() for port in words[2:]]
@@ -195,7 +199,11 @@ def where(netlists, schematic, nets, top):
             path = netlists / f"{cell}.spice"
             if not path.is_file():
                 raise WiringError(f"{path}: no such file")
-            names = {port for port, connection in zip(ports(path, cell), connections) if connection == net}
+            extracted = ports(path, cell)
+            drawn = ports(Path(schematic).parent / f"{cell}.spice", cell)
+            if extracted != drawn:
+                raise WiringError(f"{path}: ports {' '.join(extracted)} differ from the schematic's {' '.join(drawn)}")
+            names = {port for port, connection in zip(extracted, connections) if connection == net}
             # internal nets of a cell appear in the flat top extraction as x<instance>_<net>
             prefix = f"x{instance}_"
             if net.startswith(prefix):
