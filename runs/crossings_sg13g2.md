@@ -39,6 +39,10 @@ For comparison, the same two commands at the five corners of the specification (
 
 Two crossings widen the range of the hysteresis beyond the corners of the specification. ss_bcs_hot reads 25.4 mV at 0.8 V against 25.0 mV at ss_hot, and ff_wcs_hot reads 13.8 mV at 0.4 V against 14.6 mV at ff_hot. The greatest supply current stays that of ff_hot (21.60 uA), because the low supply at ff_hot_low lowers it by about 1 uA.
 
+## Extracted comparator
+
+Once the whole comparator was drawn, the same target was run again on commit 686b992 with the layouts of build/sg13g2 (`make crossings KIT=ihp-sg13g2`, on two cores shared with a sign-off run). Every run now simulated the top cell as Magic extracted it, as the header of each run's cell netlist says. Every supply current and every hysteresis at the five common modes equals the schematic figure of the table above to the printed digits, because the extraction adds capacitance only and both benches are operating points and DC sweeps. No crossing misses after extraction either. The delay, which the wiring does change, was not run at the crossings.
+
 ## Mismatch at ss_bcs_hot
 
 ss_bcs_hot, the crossing with the widest hysteresis, was also run with 40 mismatch samples (`taskset -c 4 signoff sim signoff/crossings_sg13g2.toml trip --corner ss_bcs_hot --samples 40 -j 1`, 537 s on one core shared with the make target). Every mismatch row of the specification is met there.
