@@ -41,7 +41,7 @@ Two crossings widen the range of the hysteresis beyond the corners of the specif
 
 ## Extracted comparator
 
-Once the whole comparator was drawn, the same target was run again on commit 1ee6a5c with the layouts of build/sg13g2 (`make crossings KIT=ihp-sg13g2`, on two cores shared with a sign-off run). Every run now simulated the top cell as Magic extracted it, as the header of each run's cell netlist says. Every supply current and every hysteresis at the five common modes equals the schematic figure of the table above to the printed digits, because the extraction adds capacitance only and both benches are operating points and DC sweeps. No crossing misses after extraction either. The delay, which the wiring does change, was not run at the crossings.
+Once the whole comparator was drawn, the same target was run again on commit f607a55 with the layouts of build/sg13g2 (`make crossings KIT=ihp-sg13g2`, on two cores shared with a sign-off run). Every run now simulated the top cell as Magic extracted it, as the header of each run's cell netlist says. Every supply current and every hysteresis at the five common modes equals the schematic figure of the table above to the printed digits, because the extraction adds capacitance only and both benches are operating points and DC sweeps. No crossing misses after extraction either. The delay, which the wiring does change, was not run at the crossings.
 
 ## Mismatch at ss_bcs_hot
 
