@@ -240,14 +240,14 @@ MACRO cmp_bias
       RECT 23.660 0.340 23.960 35.910 ;
       RECT 47.720 1.360 48.020 35.910 ;
       RECT 25.460 1.570 25.760 30.710 ;
-      RECT 72.840 1.960 73.140 35.510 ;
-      RECT 45.920 2.560 46.220 35.510 ;
+      RECT 72.840 1.960 73.140 34.310 ;
+      RECT 45.920 2.560 46.220 34.310 ;
       RECT 24.260 2.770 24.560 33.110 ;
       RECT 45.320 3.760 45.620 33.110 ;
       RECT 26.060 3.970 26.360 31.910 ;
       RECT 26.660 8.670 26.960 14.670 ;
-      RECT 46.520 11.060 46.820 34.310 ;
-      RECT 24.860 11.070 25.160 34.310 ;
+      RECT 46.520 11.060 46.820 35.510 ;
+      RECT 24.860 11.070 25.160 35.510 ;
       RECT 47.120 21.360 47.420 35.910 ;
     LAYER Metal4 ;
       RECT 25.460 30.410 47.420 30.710 ;
@@ -255,8 +255,8 @@ MACRO cmp_bias
       RECT 26.060 31.610 48.020 31.910 ;
       RECT 44.720 32.210 72.540 32.510 ;
       RECT 24.260 32.810 45.620 33.110 ;
-      RECT 24.860 34.010 46.820 34.310 ;
-      RECT 45.920 35.210 73.140 35.510 ;
+      RECT 45.920 34.010 73.140 34.310 ;
+      RECT 24.860 35.210 46.820 35.510 ;
   END
 END cmp_bias
 

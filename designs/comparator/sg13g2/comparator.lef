@@ -938,48 +938,48 @@ MACRO comparator
       RECT 124.440 0.130 124.740 39.610 ;
       RECT 23.660 0.340 23.960 38.410 ;
       RECT 107.900 0.340 108.200 38.410 ;
-      RECT 47.720 1.360 48.020 42.610 ;
+      RECT 47.720 1.360 48.020 47.410 ;
       RECT 126.240 1.360 126.540 25.540 ;
       RECT 25.460 1.570 25.760 30.710 ;
-      RECT 72.840 1.960 73.140 35.510 ;
+      RECT 72.840 1.960 73.140 34.310 ;
       RECT 94.430 1.960 94.730 30.160 ;
       RECT 112.100 2.170 112.400 18.170 ;
-      RECT 45.920 2.560 46.220 35.510 ;
+      RECT 45.920 2.560 46.220 34.310 ;
       RECT 125.640 2.560 125.940 24.340 ;
       RECT 24.260 2.770 24.560 33.110 ;
       RECT 45.320 3.760 45.620 33.110 ;
       RECT 26.060 3.970 26.360 31.910 ;
       RECT 110.300 4.170 110.600 24.340 ;
       RECT 111.500 5.370 111.800 26.740 ;
-      RECT 93.230 5.460 93.530 41.410 ;
+      RECT 93.230 5.460 93.530 46.210 ;
       RECT 126.840 6.260 127.140 26.740 ;
       RECT 110.900 7.770 111.200 25.540 ;
       RECT 26.660 8.670 26.960 14.670 ;
       RECT 125.040 9.460 125.340 40.210 ;
-      RECT 92.630 10.760 92.930 45.010 ;
-      RECT 46.520 11.060 46.820 34.310 ;
-      RECT 24.860 11.070 25.160 34.310 ;
-      RECT 92.030 11.960 92.330 43.810 ;
-      RECT 109.100 12.670 109.400 46.210 ;
-      RECT 108.500 13.870 108.800 47.410 ;
+      RECT 92.630 10.760 92.930 42.610 ;
+      RECT 46.520 11.060 46.820 35.510 ;
+      RECT 24.860 11.070 25.160 35.510 ;
+      RECT 92.030 11.960 92.330 41.410 ;
+      RECT 109.100 12.670 109.400 45.010 ;
+      RECT 108.500 13.870 108.800 43.810 ;
       RECT 109.700 15.070 110.000 23.140 ;
       RECT 90.830 18.660 91.130 37.810 ;
       RECT 91.430 19.860 91.730 39.010 ;
-      RECT 47.120 21.360 47.420 41.410 ;
+      RECT 47.120 21.360 47.420 46.210 ;
       RECT 81.020 37.510 81.320 61.180 ;
       RECT 84.020 38.110 84.320 79.710 ;
       RECT 113.010 38.110 113.310 68.710 ;
       RECT 81.620 38.710 81.920 59.980 ;
       RECT 62.820 39.310 63.120 60.700 ;
-      RECT 83.420 42.310 83.720 74.380 ;
-      RECT 110.610 43.510 110.910 63.880 ;
-      RECT 111.210 44.710 111.510 66.280 ;
-      RECT 61.620 45.910 61.920 59.470 ;
-      RECT 82.820 45.910 83.120 69.080 ;
-      RECT 111.810 45.910 112.110 65.080 ;
-      RECT 62.220 47.110 62.520 58.270 ;
-      RECT 82.220 47.110 82.520 67.880 ;
-      RECT 112.410 47.110 112.710 67.480 ;
+      RECT 110.610 41.110 110.910 63.880 ;
+      RECT 111.210 42.310 111.510 66.280 ;
+      RECT 62.220 43.510 62.520 58.270 ;
+      RECT 82.220 43.510 82.520 67.880 ;
+      RECT 112.410 43.510 112.710 67.480 ;
+      RECT 61.620 44.710 61.920 59.470 ;
+      RECT 82.820 44.710 83.120 69.080 ;
+      RECT 111.810 44.710 112.110 65.080 ;
+      RECT 83.420 47.110 83.720 74.380 ;
       RECT 84.620 49.680 84.920 77.880 ;
     LAYER Metal4 ;
       RECT 109.100 20.440 111.100 20.740 ;
@@ -995,18 +995,18 @@ MACRO comparator
       RECT 26.060 31.610 48.020 31.910 ;
       RECT 44.720 32.210 72.540 32.510 ;
       RECT 24.260 32.810 45.620 33.110 ;
-      RECT 24.860 34.010 46.820 34.310 ;
-      RECT 45.920 35.210 73.140 35.510 ;
+      RECT 45.920 34.010 73.140 34.310 ;
+      RECT 24.860 35.210 46.820 35.510 ;
       RECT 83.020 37.510 91.130 37.810 ;
       RECT 25.660 38.110 113.310 38.410 ;
       RECT 83.620 38.710 91.730 39.010 ;
       RECT 64.820 39.310 124.740 39.610 ;
-      RECT 47.120 41.110 93.530 41.410 ;
-      RECT 47.720 42.310 83.720 42.610 ;
-      RECT 92.030 43.510 110.910 43.810 ;
-      RECT 92.630 44.710 111.510 45.010 ;
-      RECT 61.620 45.910 112.110 46.210 ;
-      RECT 62.220 47.110 112.710 47.410 ;
+      RECT 92.030 41.110 110.910 41.410 ;
+      RECT 92.630 42.310 111.510 42.610 ;
+      RECT 62.220 43.510 112.710 43.810 ;
+      RECT 61.620 44.710 112.110 45.010 ;
+      RECT 47.120 45.910 93.530 46.210 ;
+      RECT 47.720 47.110 83.720 47.410 ;
   END
 END comparator
 
