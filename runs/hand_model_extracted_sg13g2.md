@@ -84,6 +84,58 @@ The supply budget lies 24.5 % below the bench with OUT low and 26.9 % below with
 
 The delay budget lies 84 % to 86 % below the bench at each common mode, and the falling edge is the slower one throughout. The schematic bring-up of the same sizing gave 73.8 ns to 77.3 ns, 2.0 to 2.4 times the budget, because the budget counts only the gates of M10, M12 and MB2 on a decision node. The extracted bench is 2.9 to 3.0 times the schematic again. The likely cause is the wiring capacitance of the decision nodes. Each of OP and ON carries about 106 fF to 110 fF of wiring, as much as the whole of the budget's node capacitance, and 49.7 fF of it couples OP to ON, which counts about twice because the two nodes move in opposite senses during regeneration. The slew and the regeneration both scale with the node capacitance. The buffer nodes carry less wiring (18.7 fF on Y, 16.0 fF on Z and 17.4 fF on OUT, against the 50 fF load).
 
+## Commit f607a55
+
+The same comparison was printed again from the spec folder and the extracted top cell of `signoff run signoff/comparator_sg13g2.toml` on commit f607a55, whose row cells keep a rail or an empty track between every two signal tracks and whose top cell is placed so that no two routing columns meet. The bring-up printouts above were used again, because the sizing and the schematic did not change. The command was the one above with the new spec folder and netlist.
+
+The hysteresis and the supply currents are the same as on commit af5e641, and the delay is 12 % to 13 % shorter with less wiring on the decision nodes. The offset sigma moved by up to 14 % without any change of the circuit, because the extracted devices are numbered in another order and so draw other mismatch samples. Forty samples leave about 11 % of sampling error in a sigma, so the two runs agree within it. At tt and 0.8 V the hand sigma now lies 26.5 % over the bench, beyond the band of 25 %, and this miss stands under dibso:prediction:sg13g2 on the pending list.
+
+### Trip bench
+
+| Corner | NMOS tail | PMOS tail |
+| --- | --- | --- |
+| tt | 3.92 uA | 1.762 uA |
+| ss_cold | 2.42 uA | 1.16 uA |
+
+| Figure | Corner | Hand | Bench | Difference | Band | Beyond band |
+| --- | --- | --- | --- | --- | --- | --- |
+| hysteresis at 0.4 V | tt | 21.18 mV | 21.8 mV | -2.8 % | 20 % |  |
+| offset sigma at 0.4 V | tt | 1.221 mV | 1.174 mV | +4.0 % | 25 % |  |
+| hysteresis at 0.8 V | tt | 21.2 mV | 23 mV | -7.8 % | 20 % |  |
+| offset sigma at 0.8 V | tt | 1.646 mV | 1.301 mV | +26.5 % | 25 % | yes |
+| hysteresis at 0.4 V | ss_cold | 16.94 mV | 17.4 mV | -2.6 % | 20 % |  |
+| offset sigma at 0.4 V | ss_cold | 1.221 mV | 1.177 mV | +3.7 % | 25 % |  |
+| hysteresis at 0.8 V | ss_cold | 16.91 mV | 18.2 mV | -7.1 % | 20 % |  |
+| offset sigma at 0.8 V | ss_cold | 1.663 mV | 1.527 mV | +8.9 % | 25 % |  |
+
+### Supply bench
+
+| Figure | Corner | Hand | Bench | Difference | Band | Beyond band |
+| --- | --- | --- | --- | --- | --- | --- |
+| supply, OUT low | ff_hot | 15.79 uA | 20.92 uA | -24.5 % | 20 % | yes |
+| supply, OUT high | ff_hot | 15.79 uA | 21.6 uA | -26.9 % | 20 % | yes |
+
+### Delay bench
+
+| Figure | Corner | Hand | Bench | Difference | Band | Beyond band |
+| --- | --- | --- | --- | --- | --- | --- |
+| delay at 0.4 V, slower edge | ss_cold | 31.93 ns | 200.9 ns | -84.1 % | 20 % | yes |
+| delay at 0.6 V, slower edge | ss_cold | 31.93 ns | 193.9 ns | -83.5 % | 20 % | yes |
+| delay at 0.8 V, slower edge | ss_cold | 37.66 ns | 203.1 ns | -81.5 % | 20 % | yes |
+
+| Common mode | Hand node capacitance | Hand total | Bench rise | Bench fall |
+| --- | --- | --- | --- | --- |
+| 0.4 V | 120.4 fF | 31.9 ns | 150.0 ns | 200.9 ns |
+| 0.6 V | 120.4 fF | 31.9 ns | 143.1 ns | 193.9 ns |
+| 0.8 V | 109.1 fF | 37.7 ns | 160.0 ns | 203.1 ns |
+
+Wiring capacitance of the decision nodes in the extracted netlist:
+
+| Node | Wiring capacitance | Of it to the other decision node |
+| --- | --- | --- |
+| OP | 90.6 fF | 26.8 fF |
+| ON | 87.6 fF | 26.8 fF |
+
 ## Not run
 
-The sign-off run and its extraction were not repeated. The hand model was not compared at ff_hot, nor at 0.6 V common mode for the trip bench, and no sky130A comparison was made. No simulation with the wiring capacitance removed was run, so the share of the delay miss due to wiring is inferred from the capacitances and not measured.
+The sign-off run and its extraction were not repeated. The hand model was not compared at ff_hot, nor at 0.6 V common mode for the trip bench, and no sky130A comparison was made. The share of the delay miss due to wiring was measured later, in the record Delay against the wiring capacitance on ihp-sg13g2.
