@@ -21,12 +21,12 @@ The table below holds the findings of the design review of the comparator plan, 
      - On sky130A the NMOS pair never works alone at a Monte Carlo point once the PMOS pair is shortened for headroom. A 30% wider NMOS device then plants about 4.4 mV, which offset_spread catches only while sigma is above 1.53 mV, and a design that meets the stretch sigma hides the fault.
      - blocks sign-off
      - wide_input widens a device of the pair that works alone at a Monte Carlo point (the PMOS pair at 0.4 V on sky130A, the NMOS pair at 0.8 V on ihp-sg13g2). ``dibso size`` prints the planted offset and its margin against the spread row (the comparator plan, section Faults).
-     - wide_input is a fault of the ihp-sg13g2 sign-off, planted in the netlist of cmp_pair_n, and every ``signoff run`` reports it caught on the schematic at 0.8 V (run record CI run, sizer, budgets and cmp_mirror). Planned: the same in the layout and on sky130A at the final sizing of each kit.
+     - wide_input is a fault of the ihp-sg13g2 sign-off, planted in the sizing as six fingers of M1N against four of M2N, so in the netlists and the layout, and ``signoff run`` reports it caught after extraction at 0.8 V (-14.63 mV against -9 mV at tt, in the sign-off on commit f607a55). Planned: the same on sky130A.
    * - R3
      - Offset and hysteresis over mismatch were judged only at tt. A sizing with 2.83 mV sigma at tt reaches 3.12 mV at 125 C, and at -40 C the hysteresis (about 12.8 mV nominal) has samples below 10 mV, with no pending key for either miss.
      - wrong result
      - Monte Carlo rows at ss_cold and ff_hot are part of the locked limits, with all three common-mode points from one run. The sizer holds V_H plus and minus 2.5 sigma(V_H) inside the hysteresis window at those corners, and ``dibso verify`` exits non-zero on a miss not listed under dibso:verify (the comparator plan, section Rows).
-     - The ``_extremes`` rows run in each ``signoff run`` on the schematic of the comparator with the extracted central cells, on both kits. They caught the first-cut ihp-sg13g2 latch's loss of hysteresis at ff_hot, which R12 to R14 mend, and both kits now meet them on the schematic. Planned: the same after the comparator is drawn, and a recorded run of ``dibso verify --corners all --mc 40`` before each release.
+     - The ``_extremes`` rows run in each ``signoff run``. They caught the first-cut ihp-sg13g2 latch's loss of hysteresis at ff_hot, which R12 to R14 mend. On ihp-sg13g2 they now run on the extracted comparator and are met (offset sigma at most 1.53 mV, sample hysteresis 13.8 mV at least, datasheet of the comparator on ihp-sg13g2), and on sky130A they run on the schematic. Planned: the same after the sky130A comparator is drawn, and a recorded run of ``dibso verify --corners all --mc 40`` before each release.
    * - R4
      - The headroom rule held only the tails in saturation. On ihp-sg13g2 at ss_cold and 0.8 V the NMOS pair works alone, and a mirror diode at gm/ID 10 leaves it 0.02 V of drain-source voltage, which an area-minimising search would choose.
      - wrong result
@@ -36,7 +36,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - The hysteresis equation left out the drain imbalance of the latched state. The decision nodes sit 0.3 V to 0.6 V apart, and through the output conductance of the feeds (gm/gds of 100 to 200, tens at L = 0.15 um) each trip moves inwards by several millivolts, enough to take the -40 C hysteresis below 10 mV and the prediction outside its band.
      - blocks sign-off
      - The model carries the drain terms (gds of the feeds, channel-length modulation of M11 and M12) from the characterisation tables, and the sizer keeps their sum under 10% of V_trip by its choice of lengths or by cascoding the feeds. The hysteresis is centred for equal ratio margins over temperature, about 13.2 mV cold and 22.6 mV hot (the comparator plan, section Hysteresis).
-     - The feed term stays, and R14 replaces the bound of 10% on the channel-length modulation of M11 and M12, which the effective ratio now carries. The hand hysteresis lies within 10% of the schematic trip bench on ihp-sg13g2 and within 19% of its ramp form on sky130A (run Hand model against the schematic trip bench). The hysteresis rows at ss_cold run in each ``signoff run``. Planned: the comparison after extraction of the whole comparator.
+     - The feed term stays, and R14 replaces the bound of 10% on the channel-length modulation of M11 and M12, which the effective ratio now carries. The hand hysteresis lies within 10% of the schematic trip bench on ihp-sg13g2 and within 19% of its ramp form on sky130A (run Hand model against the schematic trip bench). The hysteresis rows at ss_cold run in each ``signoff run``. After extraction of the whole ihp-sg13g2 comparator the hand hysteresis lies 3% to 8% under the trip bench at tt and ss_cold, 0.4 V and 0.8 V (run Hand model and budgets against the extracted ihp-sg13g2 comparator).
    * - R6
      - The CI estimate counted 120 fault runs where signoff makes several hundred, and costed each run as its model load alone. With the three Monte Carlo common-mode points as separate runs, sky130A alone needed about an hour on two cores.
      - blocks sign-off
@@ -46,7 +46,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - A 1 uA reference spreads by 3.4 (xhigh_po) to 4.2 (rhigh) from ss_cold to ff_hot. Tails that meet the delay limit at ss_cold (about 1.6 uA into 40 fF) reach 20 uA at ff_hot with the NMOS branch counted twice, and with the self-biased buffer growing tenfold from ss_cold to tt the supply limit is exceeded.
      - blocks sign-off
      - The reference runs at 0.25 uA to 0.5 uA and is mirrored up, and its resistor is chosen by temperature coefficient. The supply current is budgeted branch by branch at ff_hot, the delay at ss_cold with the buffer included, and the buffer current is solved at each corner (the comparator plan, section Budgets).
-     - The supply row (worst at ff_hot) runs on the schematic on both kits, and the delay row (worst at ss_cold) on ihp-sg13g2. Planned: both after extraction of the whole comparator, the delay row on sky130A, and one comparison of the per-branch estimate with the supply bench.
+     - On ihp-sg13g2 both rows run on the extracted comparator. The supply row is met (21.60 uA at ff_hot), and the delay row is missed (203.1 ns at ss_cold), lost to the wiring of the decision and buffer nodes (run Delay against the wiring capacitance on ihp-sg13g2). The per-branch supply estimate lies 24.5% and 26.9% under the extracted supply bench at ff_hot, and the delay budget 82% to 84% under the delay bench at ss_cold (run Hand model and budgets against the extracted ihp-sg13g2 comparator). On sky130A the supply row runs on the schematic. Planned: the delay row on sky130A.
    * - R8
      - sky130A applies its mismatch geometry factors per instance. A 16 um device written with nf draws once with a factor of 1.04, while the extracted layout has 16 fingers at 1.35 each, so the extracted sigma is up to 30% above the schematic one, and one A_VT fitted over all sizes misstates the input and latch devices by 10% to 40%.
      - wrong result
@@ -86,4 +86,4 @@ The table below holds the findings of the design review of the comparator plan, 
 Status
 ------
 
-The repository holds the matched cells (cmp_pair_n, cmp_pair_p, cmp_latch and cmp_mirror) on both kits, which CI signs off for DRC, LVS and extraction, the layout-structure check with its two layout faults, the device characterisation with its Pelgrom fit and output curves, the hand model of the signal path with the decision stage solved at its fold, the bias, supply, delay and area budgets, the sizer `dibso size`, the latch-alone bench with its check, and the schematic of the whole comparator, on which the sign-off runs its benches. The rows that still say Planned do not exist yet.
+The repository holds the whole comparator on ihp-sg13g2, drawn and routed, which CI signs off for DRC, LVS, extraction and LEF and runs through every row of the specification after extraction, and the matched cells (cmp_pair_n, cmp_pair_p, cmp_latch and cmp_mirror) on sky130A, signed off in the same way, with the benches run there on the schematic of the comparator. It also holds the layout-structure check with its two layout faults, the two faults of the specification rows on ihp-sg13g2, the device characterisation with its Pelgrom fit and output curves, the hand model of the signal path with the decision stage solved at its fold, the bias, supply, delay and area budgets, the sizer `dibso size`, and the latch-alone bench with its check. The rows that still say Planned do not exist yet.
