@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from dibso.char import SIMULATORS, run_ngspice
+from dibso.char import SIMULATORS, SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["cmp_bias", "cmp_pair_n", "cmp_pair_p", "cmp_mirror", "cmp_latch", "cmp_buffer", "comparator"]
@@ -47,6 +47,38 @@ def test_delay_bench_gives_both_edges_at_three_points(tmp_path):
     assert len(figures["delay_ns"]) == 6
     # the bring-up transient gives at most 66.8 ns at tt
     assert max(figures["delay_ns"]) == pytest.approx(66.8, rel=0.05)
+
+
+def test_ramp_delay_bench_agrees_with_the_dc_form(tmp_path):
+    dc = run_bench("delay", tmp_path / "dc")
+    ramp = run_bench("delay_ramp", tmp_path / "ramp")
+    assert len(ramp["delay_ns"]) == 6
+    # same order of edges and common modes, 0.6% apart at most at tt
+    for value, reference in zip(ramp["delay_ns"], dc["delay_ns"], strict=True):
+        assert value == pytest.approx(reference, rel=0.05)
+
+
+def measured(folder, name):
+    log = (folder / "ngspice.log").read_text()
+    return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)$", log, re.MULTILINE)]
+
+
+def test_ramp_delay_windows_open_well_before_each_trip(tmp_path):
+    run_bench("delay_ramp", tmp_path)
+    coarse_rising, rising = measured(tmp_path, "coarse_rising"), measured(tmp_path, "rising")
+    coarse_falling, falling = measured(tmp_path, "coarse_falling"), measured(tmp_path, "falling")
+    assert len(coarse_rising) == len(rising) == len(coarse_falling) == len(falling) == 3
+    # each window opens 3 mV before the coarse trip, which lags by about 0.3 mV at tt
+    for coarse, fine in zip(coarse_rising, rising):
+        assert coarse - 0.003 + 0.001 < fine < coarse
+    for coarse, fine in zip(coarse_falling, falling):
+        assert coarse < fine < coarse + 0.003 - 0.001
+
+
+def test_ramp_delay_bench_fails_without_a_trip(tmp_path):
+    buffer = patched_cell("cmp_buffer", tmp_path, drop=["XMB8_1"])
+    with pytest.raises(SimulationError, match="coarse_rising"):
+        run_bench("delay_ramp", tmp_path / "run", cells={"cmp_buffer": buffer})
 
 
 def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path):
