@@ -7,6 +7,7 @@ The benches are plain ngspice decks in benches/, each with a title line. They in
 | trip | INN at 0.4 V to 0.8 V in 0.1 V steps. INP swept by DC from 60 mV below INN to 60 mV above and back in 0.2 mV steps, each sweep starting on the far side so that it follows one branch of the hysteresis. The trips are where OUT crosses VDD/2, interpolated. | offset_mv and hyst_mv at each common mode, offset_0v4_mv, offset_0v6_mv and offset_0v8_mv |
 | trip_ramp | the same common-mode points, with INP ramped at 1 mV/us from 60 mV below INN to 60 mV above and back in one transient | offset_mv and hyst_mv at each common mode, offset_0v4_mv, offset_0v6_mv and offset_0v8_mv |
 | delay | at 0.4, 0.6 and 0.8 V the DC trip sweeps first, then INP steps with a 1 ns edge from 10 mV below the lower trip to 10 mV above the upper trip and back, 50 fF on OUT. The delay runs from the input midpoint to OUT at VDD/2. | delay_ns for each edge and common mode |
+| delay_ramp | the steps, load and delay of the delay bench at the same common-mode points, with the trips from ramps of INP. A ramp at 1 mV/us from 60 mV below INN to 60 mV above and back finds the trips roughly, and windows of 3.5 mV at 0.1 mV/us, which open 3 mV before each rough trip, find them again. | delay_ns for each edge and common mode |
 | supply | operating points at 0.6 V with INP 50 mV below and 50 mV above INN | idd_ua for each output state |
 | latch | cmp_latch alone, fed by two currents into OP and ON at totals of 2, 4 and 8 uA, whose share ramps from -0.5 to 0.5 and back over 2 ms each way (see Decision stage, section Latch-alone bench) | r_eff_up_NUA and r_eff_down_NUA, the current ratio at which OP and ON cross in each direction |
 | psrr | INN at 0.6 V. A ramp of INP at 1 mV/us from 20 mV below INN to 20 mV above and back finds the trips roughly. Windows of 1.5 mV at 0.1 mV/us then cross each trip, first without ripple and then with a 1 MHz ripple of 20 mV amplitude on VDD at eight phases 45 degrees apart, so that one run trips near the worst phase. PSRR is the ripple over the largest shift of either trip, in dB. | psrr_db |
@@ -16,7 +17,9 @@ The offset is the mean of the two trips less the common mode and the hysteresis 
 
 ## Ramp form on sky130A
 
-Under the sign-off's ngspice settings the DC sweep of the sky130A comparator falls back to gmin stepping at every step and jumps to the other branch, so the hysteresis reads negative and a run takes about 9 minutes (run DC trip bench on the sky130A schematic). The sky130A configuration therefore runs trip_ramp as its trip bench. Each trip lags the ramp by the delay times 1 mV/us, which widens the hysteresis by about twice the delay in mV per us (about 0.8 mV at 400 ns) and leaves the offset alone. The delay bench starts from the DC trip sweep and is not run on sky130A.
+Under the sign-off's ngspice settings the DC sweep of the sky130A comparator falls back to gmin stepping at every step and jumps to the other branch, so the hysteresis reads negative and a run takes about 9 minutes (run DC trip bench on the sky130A schematic). The sky130A configuration therefore runs trip_ramp as its trip bench and delay_ramp as its delay bench. Each trip lags the ramp by the delay times the slope. On trip_ramp this widens the hysteresis by about twice the delay in mV per us (about 0.8 mV at 400 ns) and leaves the offset alone.
+
+In delay_ramp the lag would add to the 10 mV overdrive of the steps and shorten the delay, so each trip is found again at a tenth of the slope. At 1 mV/us the trips lag by 0.25 to 0.31 mV on the ihp-sg13g2 schematic at tt and by 0.85 to 1.21 mV on the sky130A schematic, which leaves the windows at least 1.8 mV of lead. At tt on the ihp-sg13g2 schematic the six delays lie 0.1% to 0.6% under those of the delay bench. On sky130A, where the DC form cannot be run, windows at 0.02 mV/us instead of 0.1 mV/us move the trips by 0.18 to 0.22 mV and lengthen the delays by 1.2% to 1.5% at tt. The lags at the three slopes follow the square root of the slope, which puts the lag left at 0.1 mV/us near 0.3 to 0.4 mV, so delay_ramp reads about 2% to 2.5% short on sky130A. The figures are in the run record Delay bench from slow ramps.
 
 ## Supply ripple and start-up
 
