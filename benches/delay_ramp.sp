@@ -28,7 +28,7 @@ foreach point 0.4 0.6 0.8
   let value = coarse_falling - 0.0005
   set downto_value = "$&value"
 
-  * The coarse trips lag by the delay times 1 mV/us, about 0.5 mV on ihp-sg13g2 and more on
+  * The coarse trips lag by the delay times 1 mV/us, up to 0.3 mV on ihp-sg13g2 and 1.2 mV on
   * sky130A, so each trip is found again in a window of 3.5 mV at 0.1 mV/us that begins 3 mV
   * before it. The windows start from 60 mV below INN, where the operating point has one branch.
   alter @vinp[pwl] = [ 0 -0.06 5u $upfrom_value 40u $upto_value 42u $downfrom_value 77u $downto_value ]
