@@ -1,13 +1,16 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
 
 import pytest
 
-from dibso.char import SIMULATORS, run_ngspice
+from dibso.char import SIMULATORS, SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["cmp_bias", "cmp_pair_n", "cmp_pair_p", "cmp_mirror", "cmp_latch", "cmp_buffer", "comparator"]
+# the sky130A sign-off names the drain current of MS3 for the bias start-up bench in the same way
+SKY130_DRAIN = 'set startup_drain = "@m.xdut.xbias.xms3_1.msky130_fd_pr__nfet_01v8[id]"'
 
 
 def run_bench(bench, folder, cells=None):
@@ -59,9 +62,28 @@ def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path):
     assert max(abs(value) for value in figures["offset_mv"]) < 0.1
 
 
-def patched_cell(cell, folder, drop=(), add=()):
+def run_sky130_bench(bench, folder, cells=None, drain=SKY130_DRAIN):
+    # the sky130A models as the sign-off loads them at tt, the passives typical
+    simulator = SIMULATORS["sky130"]
+    if drain is not None:
+        simulator = dataclasses.replace(simulator, spiceinit=simulator.spiceinit + (drain,))
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    lines = [body[0], simulator.library("tt"), ".param vdd=1.8", ".temp 27"]
+    cells = cells or {}
+    for cell in CELLS:
+        path = cells.get(cell, ROOT / "designs" / "comparator" / "sky130" / f"{cell}.spice")
+        lines.append(Path(path).read_text())
+    run_ngspice("\n".join(lines + body[1:]) + "\n", folder, simulator)
+    log = (folder / "ngspice.log").read_text()
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE):
+        figures.setdefault(name, []).append(float(value))
+    return figures, log
+
+
+def patched_cell(cell, folder, drop=(), add=(), short="sg13g2"):
     # a copy of a committed cell built in the test's folder
-    text = (ROOT / "designs" / "comparator" / "sg13g2" / f"{cell}.spice").read_text().splitlines()
+    text = (ROOT / "designs" / "comparator" / short / f"{cell}.spice").read_text().splitlines()
     kept = [line for line in text if line.split()[:1] not in [[name] for name in drop]]
     assert kept[-1] == ".ends" and len(kept) == len(text) - len(drop)
     kept = kept[:-1] + list(add) + kept[-1:]
@@ -108,3 +130,85 @@ def test_startup_bench_flags_an_output_that_stays_low(tmp_path):
     figures = run_bench("startup", tmp_path / "run", cells={"cmp_buffer": buffer})
     # INP above INN in the first three runs, below in the last three
     assert figures["startup_ok"] == [0.0, 0.0, 0.0, 1.0, 1.0, 1.0]
+
+
+@pytest.mark.xfail(strict=True, reason="on the sky130A schematic at tt the reference reaches 90% 10.8 us after "
+                   "the 100 us ramp, past the check 10 us after it")
+def test_bias_starts_from_both_ramps_on_sky130(tmp_path):
+    figures, _ = run_sky130_bench("bias_startup", tmp_path)
+    assert figures["bias_start_ok"] == [1.0, 1.0]
+
+
+def test_bias_start_times_on_sky130(tmp_path):
+    figures, _ = run_sky130_bench("bias_startup", tmp_path)
+    # 6.3 us after the 1 us ramp and 10.8 us after the 100 us ramp at tt, with 47 mV over R1
+    # that holds still over the second half of the hold
+    assert figures["bias_start_ok"] == [1.0, 0.0]
+    assert figures["bias_start_us"] == pytest.approx([6.3, 10.8], abs=0.3)
+    assert figures["final_v"] == pytest.approx([0.0467] * 2, abs=0.0005)
+    assert all(abs(value) < 0.01 for value in figures["bias_hold_drift_pct"])
+    # the start-up branch keeps a few picoamperes once the reference runs
+    assert all(0 < value < 0.1 for value in figures["startup_branch_na"])
+
+
+def test_bias_stays_off_without_its_startup_devices_on_sky130(tmp_path):
+    # MS3 stays so that the bench's current probe finds its device, and alone it cannot
+    # pull the reference out of the zero state
+    bias = patched_cell("cmp_bias", tmp_path, drop=["XMS1_1", "XMS2_1", "XMS4_1"], short="sky130")
+    figures, log = run_sky130_bench("bias_startup", tmp_path / "run", cells={"cmp_bias": bias})
+    assert figures["bias_start_ok"] == [0.0, 0.0]
+    assert max(figures["final_v"]) < 1e-4
+    assert "bias_start_us" not in figures
+    assert log.count("the reference did not start") == 2
+
+
+def stand_in_reference(folder, points):
+    # a comparator whose reference follows a given waveform after the ramp, for the bench's logic
+    wave = " ".join(f"{{ramp+{time}}} {value}" for time, value in points)
+    path = folder / "comparator.spice"
+    path.write_text(".subckt comparator vdd vss inp inn out\nXbias vdd vss stand_in_bias\n.ends\n"
+                    f".subckt stand_in_bias vdd vss\nVnr NR vss pwl(0 0 {wave})\n"
+                    "Rnr NR vss 1meg\n.ends\n")
+    empty = folder / "empty.spice"
+    empty.write_text("")
+    return {cell: empty for cell in CELLS} | {"comparator": path}
+
+
+def run_stand_in(folder, points, drain='set startup_drain = "v(xdut.xbias.nr)"'):
+    cells = stand_in_reference(folder, points)
+    figures, log = run_sky130_bench("bias_startup", folder / "run", cells=cells, drain=drain)
+    return figures, log
+
+
+@pytest.mark.parametrize("at_check, passes", [(0.04495, 0.0), (0.04505, 1.0)])
+def test_bias_check_at_ninety_percent(tmp_path, at_check, passes):
+    figures, _ = run_stand_in(tmp_path, [("9u", 0), ("10u", at_check), ("20u", 0.05)])
+    assert figures["bias_start_ok"] == [passes] * 2
+
+
+def test_bias_start_time_is_the_first_crossing(tmp_path):
+    # 45 mV is passed at 5.93 us, lost over the check at 10 us and passed again at 14.93 us
+    points = [("3u", 0), ("6u", 0.046), ("8u", 0.046), ("9u", 0), ("12u", 0), ("15u", 0.046), ("20u", 0.05)]
+    figures, _ = run_stand_in(tmp_path, points)
+    assert figures["bias_start_us"] == pytest.approx([3 + 3 * 45 / 46] * 2, abs=1e-3)
+    assert figures["bias_start_ok"] == [0.0, 0.0]
+
+
+@pytest.mark.parametrize("final, passes", [(0.0099, 0.0), (0.0101, 1.0)])
+def test_bias_under_ten_millivolts_counts_as_no_start(tmp_path, final, passes):
+    figures, log = run_stand_in(tmp_path, [("1u", 0), ("2u", final)])
+    assert figures["bias_start_ok"] == [passes] * 2
+    assert ("bias_start_us" in figures) == bool(passes)
+    assert ("the reference did not start" in log) == (not passes)
+
+
+def test_bias_bench_stops_without_the_drain_name(tmp_path):
+    with pytest.raises(SimulationError, match="startup_drain"):
+        run_stand_in(tmp_path, [("1u", 0), ("2u", 0.05)], drain=None)
+
+
+def test_bias_bench_stops_without_the_reference_node(tmp_path):
+    cells = stand_in_reference(tmp_path, [("1u", 0), ("2u", 0.05)])
+    cells["comparator"].write_text(cells["comparator"].read_text().replace("NR", "NX"))
+    with pytest.raises(SimulationError):
+        run_sky130_bench("bias_startup", tmp_path / "run", cells=cells, drain='set startup_drain = "v(xdut.xbias.nx)"')
