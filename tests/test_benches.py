@@ -75,8 +75,9 @@ def run_sky130_bench(bench, folder, cells=None, drain=SKY130_DRAIN):
         lines.append(Path(path).read_text())
     run_ngspice("\n".join(lines + body[1:]) + "\n", folder, simulator)
     log = (folder / "ngspice.log").read_text()
+    # meas lines pad the name with spaces, and the sign-off reads them as figures too
     figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE):
+    for name, value in re.findall(r"^(\w+) +=  ?(\S+)$", log, re.MULTILINE):
         figures.setdefault(name, []).append(float(value))
     return figures, log
 

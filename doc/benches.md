@@ -11,6 +11,7 @@ The benches are plain ngspice decks in benches/, each with a title line. They in
 | latch | cmp_latch alone, fed by two currents into OP and ON at totals of 2, 4 and 8 uA, whose share ramps from -0.5 to 0.5 and back over 2 ms each way (see Decision stage, section Latch-alone bench) | r_eff_up_NUA and r_eff_down_NUA, the current ratio at which OP and ON cross in each direction |
 | psrr | INN at 0.6 V. A ramp of INP at 1 mV/us from 20 mV below INN to 20 mV above and back finds the trips roughly. Windows of 1.5 mV at 0.1 mV/us then cross each trip, first without ripple and then with a 1 MHz ripple of 20 mV amplitude on VDD at eight phases 45 degrees apart, so that one run trips near the worst phase. PSRR is the ripple over the largest shift of either trip, in dB. | psrr_db |
 | startup | VDD ramped from 0 V to {vdd} in 1 us, 10 us and 1 ms, with INP 50 mV above INN at 0.6 V and then 50 mV below. OUT is read 10 us after the end of the ramp and must lie above 90% of VDD with INP above INN and under 10% with INP below. | startup_ok (1 or 0) and bias_nr_mv, the voltage over R1 of the reference, for each of the six runs |
+| bias_startup | VDD ramped from 0 V to {vdd} in 1 us and in 100 us and held for 1 ms after the ramp, with INP 50 mV above INN at 0.6 V. The voltage over R1 of the reference, v(xdut.xbias.nr), is read 10 us after the end of the ramp and must be at least 90% of its value at the end of the hold. | bias_start_ok (1 or 0), bias_start_us, startup_branch_na and bias_hold_drift_pct for each ramp |
 
 The offset is the mean of the two trips less the common mode and the hysteresis their difference, both rounded to 1 uV, because exact symmetry otherwise leaves residues near 1e-16 mV that read as a missing unit prefix.
 
@@ -23,6 +24,23 @@ Under the sign-off's ngspice settings the DC sweep of the sky130A comparator fal
 The ripple moves each trip by about 10 uV on the ihp-sg13g2 schematic, which is close to the error of the trips themselves at the bench's 40 ns step. Shifts under 5 uV therefore read as 5 uV, and psrr_db is at most 72.0 dB. The eight phases leave the worst phase at most 22.5 degrees away from a sampled one. The figure moves by 1.5 to 2 dB between a 40 ns and a 50 ns step, and at 50 ns the tt run stopped with a time step too small on OUT, so the step must not be raised.
 
 The start-up check reads OUT only. On the ihp-sg13g2 schematic the reference leaves the zero state without its start-up device MS4, and the comparator still resolves 50 mV with NG tied to VSS, where only bias_nr_mv (about 1 mV instead of 55 mV) shows the dead reference. The sign-off prints bias_nr_mv and the measured values beside startup_ok, and no row judges them.
+
+## Bias start-up
+
+The bias_startup bench judges the reference itself, which the start-up bench cannot do through OUT. The reference is read 10 us after the end of the ramp, because the start-up bench reads OUT then and that reading relies on a running bias. The final value is the voltage over R1 1 ms after the ramp. The slowest start on the sky130A schematic, at ss_cold after the 100 us ramp, ends about 135 us after the ramp (run Bias start-up on the sky130A schematic), so the hold is more than seven times longer, and bias_hold_drift_pct, the change over its second half, shows whether the value has settled.
+
+A reference held in the zero state also reaches 90% of its own final value, which is close to zero. A final value under 10 mV therefore counts as no start, and the run prints `bias_start_ok = 0`, the line "the reference did not start" and no bias_start_us. The running reference holds 37 to 62 mV over R1 at the sky130A corners and the held-off one under 0.1 mV, so the floor lies far from both.
+
+| Figure | Meaning |
+| --- | --- |
+| bias_start_ok | 1 where the final value is at least 10 mV and the reference 10 us after the ramp is at least 90% of it |
+| bias_start_us | time from the end of the ramp to the first rise of the reference through 90% of its final value, negative where it gets there while the supply still ramps |
+| startup_branch_na | drain current of MS3 at the end of the hold, the current that the start-up branch MS1, MS2, MS3 keeps drawing once the reference runs |
+| bias_hold_drift_pct | change of the final value between 500 us and 1 ms after the ramp, in percent of the final value |
+
+The drain current of MS3 is a device vector whose name depends on the kit, so the configuration sets it in the ngspice variable startup_drain through its [spice] init lines. The sky130A configuration names `@m.xdut.xbias.xms3_1.msky130_fd_pr__nfet_01v8[id]`, and an ihp-sg13g2 configuration would name `@n.xdut.xbias.xms3_1.nsg13_lv_nmos[ids]`. A configuration that sets no name stops the run with an ngspice error. The save of the vector follows each reset, because reset drops device vectors from the save list. Extracted netlists renumber the devices, so once cmp_bias has a layout the bench must run with --schematic.
+
+The transient step is at most 50 ns. With steps up to 1 us the start after the 1 us ramp at ss_cold came about 30 us early, and between 100 ns and 10 ns it moved by about 1 us.
 
 ## Cross-checks
 
