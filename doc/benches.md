@@ -43,6 +43,8 @@ A reference held in the zero state also reaches 90% of its own final value, whic
 
 The drain current of MS3 is a device vector whose name depends on the kit, so the configuration sets it in the ngspice variable startup_drain through its [spice] init lines. The sky130A configuration names `@m.xdut.xbias.xms3_1.msky130_fd_pr__nfet_01v8[id]`, and an ihp-sg13g2 configuration would name `@n.xdut.xbias.xms3_1.nsg13_lv_nmos[ids]`. A configuration that sets no name stops the run with an ngspice error. The save of the vector follows each reset, because reset drops device vectors from the save list. Extracted netlists renumber the devices, so once cmp_bias has a layout the bench must run with --schematic.
 
+The sky130A configuration lists the bench so that `signoff sim` runs it, but holds no row to its figure yet. On the sky130A schematic the reference is later than 10 us after the ramp at tt (100 us ramp), ss_cold and ff_cold (both ramps), although it starts in every run (run Bias start-up on the sky130A schematic), so such a row would fail there, and the sign-off runs no bench that no row uses.
+
 The transient step is at most 50 ns. With steps up to 1 us the start after the 1 us ramp at ss_cold came about 30 us early, and between 100 ns and 10 ns it moved by about 1 us.
 
 ## Cross-checks

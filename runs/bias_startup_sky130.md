@@ -23,7 +23,7 @@ The reference over R1 is read 10 us after the end of the ramp and compared with 
 | ff_hot | 1 us | 1 | 1.25 | 61.76 mV | 61.76 mV | 0.529 | 19.5 s |
 | ff_hot | 100 us | 1 | -20.79 | 61.76 mV | 61.76 mV | 0.529 | |
 
-bias_hold_drift_pct read 0 in every run. The row bias_startup is met at ss_hot and ff_hot and missed at tt, ss_cold and ff_cold. The reference starts in every run, but at the cold corners it takes 24 to 135 us after the ramp, and at tt 10.8 us after the 100 us ramp, which is past the check.
+bias_hold_drift_pct read 0 in every run. The criterion of bias_start_ok is met at ss_hot and ff_hot and missed at tt, ss_cold and ff_cold. The bias_startup row that these runs judged was later taken out of the sky130A configuration, which lists the bench for `signoff sim` only, because the pending list takes no new row of that kind, so the miss stands in the expected failure of the bench tests instead. The reference starts in every run, but at the cold corners it takes 24 to 135 us after the ramp, and at tt 10.8 us after the 100 us ramp, which is past the check.
 
 An earlier set of the same five commands, on commit 9549407 before the drift figure was added, gave the same bias_start_ok, bias_start_us, final values and start-up branch currents.
 
