@@ -81,6 +81,19 @@ MB6 is the pull-up of Z (X56, w=0.15u l=6u) and MB1 the tail of the buffer's inp
 
 A wider MB6 brings the falling edge down to the rising edge, but the rising edge stays at 136 ns to 161 ns with the wiring in place, so the row is still missed by 55 ns to 61 ns. Only with the decision-node wiring removed as well do these trials meet 100 ns.
 
+## Layout attempts
+
+Three changes of the layout code were tried against the delay row before this record, each measured with `signoff sim signoff/comparator_sg13g2.toml delay` on the extracted comparator after `signoff run ... --only drc,lvs,pex` passed on it.
+
+| Attempt | Commit or trial | Slowest edge at tt | Kept |
+| --- | --- | --- | --- |
+| first routed top cell, tracks in port order, cells split by width | 7d2a397 | 177.4 ns | replaced |
+| a rail or an empty track between signal tracks of the block channels, placement by shortest signal tracks | 83a78f1 | 167.3 ns | yes |
+| the same rule in the row channels of every cell | 7beff11 (run Spacing of the row channel tracks) | 149.2 ns | yes |
+| unmatched rows cut at 16 um instead of 12 um, on a copy of the tree at 686b992 | trial | 206 ns at ss_cold against 201 ns | no |
+
+The placement that keeps every two routing columns apart (commit f607a55) moved the slowest edge at ss_cold from 200.7 ns to 203.1 ns in its sign-off run.
+
 ## Conclusion
 
 With every wiring capacitor removed the slowest delay is 62.0 ns at tt and 70.5 ns at ss_cold, so the devices alone would meet the limit of 100 ns with about 30 ns to spare at ss_cold. The wiring of the decision nodes OP and ON costs 57 ns to 70 ns at ss_cold, depending on the edge and common mode, and 63 ns on the slowest figure. The wiring of the buffer nodes costs about 69 ns on the falling edge at ss_cold and about 24 ns on the rising edge, and 67 ns on the slowest figure. Each therefore costs about 60 ns to 70 ns of the slowest delay. Neither removal alone meets the row, and the two costs of the slowest figure, 63 ns and 67 ns, nearly add up to the 130 ns of the whole wiring. The steps left are the remaining layout work, a compact buffer cell and shorter top-level routes of OP and ON, or a sizing with less capacitance on the decision nodes. The trials above show that widening the buffer's pull-up alone does not suffice.
