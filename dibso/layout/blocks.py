@@ -5,7 +5,7 @@ from itertools import permutations
 
 import klayout.db as db
 
-from .rows import Channel, Slot, draw_rows, finish_block
+from .rows import Channel, Pen, Slot, draw_rows, finish_block
 from .tracks import RAILS, track_order
 
 # spacing between placed blocks, and from a block's edge to the nearest routing track
@@ -90,18 +90,11 @@ def draw_resistor(primitives, layout: db.Layout, name: str, resistor, shared: tu
                   grid_nm: int) -> db.Cell:
     """Series segments side by side in a serpentine inside a p-tap ring tied to the body net."""
     cell = layout.create_cell(name)
-    index = primitives.index
     pitch = primitives.pitch
     half_track = primitives.track // 2
-    half_via1 = primitives.via1 // 2
     half_pad = primitives.via_metal // 2
-
-    def box(layer, left, bottom, right, top_edge):
-        cell.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
-
-    def via1(x, y):
-        box("via1", x - half_via1, y - half_via1, x + half_via1, y + half_via1)
-        box("metal1", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+    pen = Pen(primitives, cell)
+    box = pen.box
 
     segment = primitives.resistor(round(resistor.size.width_um * 1000), round(resistor.size.length_um * 1000))
     outline = segment.cell.bbox()
@@ -143,7 +136,7 @@ def draw_resistor(primitives, layout: db.Layout, name: str, resistor, shared: tu
                 x = head.center().x
                 y = channel.y[net]
                 box("metal1", head.left, min(y - half_pad, head.bottom), head.right, max(y + half_pad, head.top))
-                via1(x, y)
+                pen.via(1, x, y)
                 channel.x.setdefault(net, []).append(x)
 
     content_top = max(lift + outline.top, max(upper.y.values(), default=0) + half_track) + pitch // 2
@@ -178,14 +171,12 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
     index = primitives.index
     pitch = primitives.pitch
     half_track = primitives.track // 2
-    half_via3 = primitives.via3 // 2
     if port_pins not in ("edge", "track"):
         raise ValueError(f"port pins go on the edge or on the track, not {port_pins!r}")
     if upper and port_pins == "edge":
         raise ValueError("edge pins need a single row of blocks")
-
-    def box(layer, left, bottom, right, top_edge):
-        top.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
+    pen = Pen(primitives, top)
+    box = pen.box
 
     lower_top = max(block.cell.bbox().height() for block in lower)
     placed_lower = _place(lower, lambda outline: -outline.bottom, False)
@@ -212,7 +203,7 @@ def place_and_route(primitives, top: db.Cell, lower: list[Block], upper: list[Bl
                 else:
                     low, high = y - half_track, moved.bottom + 1
                 box("metal3", x - half_track, low, x + half_track, high)
-                box("via3", x - half_via3, y - half_via3, x + half_via3, y + half_via3)
+                pen.via(3, x, y)
                 columns[pin.net].append(x)
                 spans.append((pin.net, x, low, high))
     _columns_apart(top.name, spans, pitch)

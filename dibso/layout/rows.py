@@ -41,6 +41,25 @@ class Channel:
     x: dict[str, list[int]] = field(default_factory=dict)
 
 
+class Pen:
+    """Boxes and vias of the routing levels, drawn into one cell."""
+
+    def __init__(self, primitives, cell: db.Cell):
+        self.primitives = primitives
+        self.cell = cell
+
+    def box(self, layer: str, left: int, bottom: int, right: int, top_edge: int) -> None:
+        self.cell.shapes(self.primitives.index[layer]).insert(db.Box(left, bottom, right, top_edge))
+
+    def via(self, level: int, x: int, y: int) -> None:
+        """One cut of Via1, Via2 or Via3 centred on (x, y), a Via1 cut with its first-metal pad."""
+        half = getattr(self.primitives, f"via{level}") // 2
+        self.box(f"via{level}", x - half, y - half, x + half, y + half)
+        if level == 1:
+            pad = self.primitives.via_metal // 2
+            self.box("metal1", x - pad, y - pad, x + pad, y + pad)
+
+
 def _snap(value: float, grid: int) -> int:
     return int(round(value / grid)) * grid
 
@@ -51,15 +70,9 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
     index = primitives.index
     pitch = primitives.pitch
     half_track = primitives.track // 2
-    half_via1 = primitives.via1 // 2
     half_pad = primitives.via_metal // 2
-
-    def box(layer, left, bottom, right, top_edge):
-        top.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
-
-    def via1(x, y):
-        box("via1", x - half_via1, y - half_via1, x + half_via1, y + half_via1)
-        box("metal1", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+    pen = Pen(primitives, top)
+    box = pen.box
 
     channels: list[Channel] = []
     dummies: list[tuple[str, db.Box]] = []
@@ -101,12 +114,12 @@ def draw_rows(primitives, top: db.Cell, polarity: str, rail: str, ports: tuple[s
                 for strip, net in ((source, slot.source), (drain, slot.drain)):
                     xc = strip.center().x
                     box("metal1", strip.left, lower.y[net] - half_pad, strip.right, strip.bottom + 1)
-                    via1(xc, lower.y[net])
+                    pen.via(1, xc, lower.y[net])
                     lower.x.setdefault(net, []).append(xc)
                 xc = gate.center().x
                 half_stub = source.width() // 2
                 box("metal1", xc - half_stub, gate.bottom, xc + half_stub, upper.y[slot.gate] + half_pad)
-                via1(xc, upper.y[slot.gate])
+                pen.via(1, xc, upper.y[slot.gate])
                 upper.x.setdefault(slot.gate, []).append(xc)
                 row_right = max(row_right, x + finger.activ.right)
             row_right = max(row_right, (len(row) - 1) * step + activ_width)
@@ -125,19 +138,8 @@ def finish_block(primitives, top: db.Cell, polarity: str, rail: str, ports: tupl
     index = primitives.index
     pitch = primitives.pitch
     half_track = primitives.track // 2
-    half_via1 = primitives.via1 // 2
-    half_via2 = primitives.via2 // 2
-    half_pad = primitives.via_metal // 2
-
-    def box(layer, left, bottom, right, top_edge):
-        top.shapes(index[layer]).insert(db.Box(left, bottom, right, top_edge))
-
-    def via1(x, y):
-        box("via1", x - half_via1, y - half_via1, x + half_via1, y + half_via1)
-        box("metal1", x - half_pad, y - half_pad, x + half_pad, y + half_pad)
-
-    def via2(x, y):
-        box("via2", x - half_via2, y - half_via2, x + half_via2, y + half_via2)
+    pen = Pen(primitives, top)
+    box = pen.box
 
     # trunks on the third metal, one per net
     nets = list(ports) + sorted({net for channel in channels for net in channel.nets} - set(ports))
@@ -147,7 +149,7 @@ def finish_block(primitives, top: db.Cell, polarity: str, rail: str, ports: tupl
         for net, y in channel.y.items():
             xs = channel.x[net]
             box("metal2", min(xs) - half_track, y - half_track, trunk_x[net] + half_track, y + half_track)
-            via2(trunk_x[net], y)
+            pen.via(2, trunk_x[net], y)
             spans[net].append(y)
 
     # tap ring around the content
@@ -168,9 +170,9 @@ def finish_block(primitives, top: db.Cell, polarity: str, rail: str, ports: tupl
         low = min(spans[net], default=content_top) - half_track
         if net == rail:
             low = rail_y - half_track
-            via2(x, rail_y)
+            pen.via(2, x, rail_y)
             if not primitives.ring_has_metal2:
-                via1(x, rail_y)
+                pen.via(1, x, rail_y)
                 box("metal2", x - 200, rail_y - 200, x + 200, rail_y + 200)
         box("metal3", x - half_track, low, x + half_track, content_top)
         if net in ports:
