@@ -13,21 +13,35 @@ CELLS = ["cmp_bias", "cmp_pair_n", "cmp_pair_p", "cmp_mirror", "cmp_latch", "cmp
 SKY130_DRAIN = 'set startup_drain = "@m.xdut.xbias.xms3_1.msky130_fd_pr__nfet_01v8[id]"'
 
 
-def run_bench(bench, folder, cells=None):
+# short name, supply and passives of each kit at tt, as the sign-off loads them
+KIT_SETUP = {"ihp-sg13g2": ("sg13g2", 1.2, (".lib cornerRES.lib res_typ",)), "sky130": ("sky130", 1.8, ())}
+
+
+def simulate(kit_name, bench, folder, cells=None, spiceinit=()):
     # the sign-off supplies models, supply and cells in the same way
-    simulator = SIMULATORS["ihp-sg13g2"]
+    simulator = SIMULATORS[kit_name]
+    if spiceinit:
+        simulator = dataclasses.replace(simulator, spiceinit=simulator.spiceinit + tuple(spiceinit))
+    short, supply_v, passives = KIT_SETUP[kit_name]
     body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    lines = [body[0], simulator.library("tt"), ".lib cornerRES.lib res_typ", ".param vdd=1.2", ".temp 27"]
+    lines = [body[0], simulator.library("tt"), *passives, f".param vdd={supply_v}", ".temp 27"]
     cells = cells or {}
     for cell in CELLS:
-        path = cells.get(cell, ROOT / "designs" / "comparator" / "sg13g2" / f"{cell}.spice")
+        path = cells.get(cell, ROOT / "designs" / "comparator" / short / f"{cell}.spice")
         lines.append(Path(path).read_text())
     run_ngspice("\n".join(lines + body[1:]) + "\n", folder, simulator)
-    log = (folder / "ngspice.log").read_text()
+    return (folder / "ngspice.log").read_text()
+
+
+def figures_in(log, pattern):
     figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE):
+    for name, value in re.findall(pattern, log, re.MULTILINE):
         figures.setdefault(name, []).append(float(value))
     return figures
+
+
+def run_bench(bench, folder, cells=None):
+    return figures_in(simulate("ihp-sg13g2", bench, folder, cells), r"^(\w+) = (\S+)$")
 
 
 def test_trip_bench_prints_every_common_mode(tmp_path):
@@ -95,23 +109,9 @@ def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path):
 
 
 def run_sky130_bench(bench, folder, cells=None, drain=SKY130_DRAIN):
-    # the sky130A models as the sign-off loads them at tt, the passives typical
-    simulator = SIMULATORS["sky130"]
-    if drain is not None:
-        simulator = dataclasses.replace(simulator, spiceinit=simulator.spiceinit + (drain,))
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    lines = [body[0], simulator.library("tt"), ".param vdd=1.8", ".temp 27"]
-    cells = cells or {}
-    for cell in CELLS:
-        path = cells.get(cell, ROOT / "designs" / "comparator" / "sky130" / f"{cell}.spice")
-        lines.append(Path(path).read_text())
-    run_ngspice("\n".join(lines + body[1:]) + "\n", folder, simulator)
-    log = (folder / "ngspice.log").read_text()
+    log = simulate("sky130", bench, folder, cells, () if drain is None else (drain,))
     # meas lines pad the name with spaces, and the sign-off reads them as figures too
-    figures = {}
-    for name, value in re.findall(r"^(\w+) +=  ?(\S+)$", log, re.MULTILINE):
-        figures.setdefault(name, []).append(float(value))
-    return figures, log
+    return figures_in(log, r"^(\w+) +=  ?(\S+)$"), log
 
 
 def patched_cell(cell, folder, drop=(), add=(), short="sg13g2"):
