@@ -46,7 +46,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - A 1 uA reference spreads by 3.4 (xhigh_po) to 4.2 (rhigh) from ss_cold to ff_hot. Tails that meet the delay limit at ss_cold (about 1.6 uA into 40 fF) reach 20 uA at ff_hot with the NMOS branch counted twice, and with the self-biased buffer growing tenfold from ss_cold to tt the supply limit is exceeded.
      - blocks sign-off
      - The reference runs at 0.25 uA to 0.5 uA and is mirrored up, and its resistor is chosen by temperature coefficient. The supply current is budgeted branch by branch at ff_hot, the delay at ss_cold with the buffer included, and the buffer current is solved at each corner (the comparator plan, section Budgets).
-     - On ihp-sg13g2 both rows run on the extracted comparator. The supply row is met (21.60 uA at ff_hot), and the delay row is missed (203.1 ns at ss_cold), lost to the wiring of the decision and buffer nodes (run Delay against the wiring capacitance on ihp-sg13g2). The per-branch supply estimate lies 24.5% and 26.9% under the extracted supply bench at ff_hot, and the delay budget 82% to 84% under the delay bench at ss_cold (run Hand model and budgets against the extracted ihp-sg13g2 comparator). On sky130A the supply row and, with the trips from slow ramps, the delay row run on the schematic, and the delay row is missed (200.5 ns to 440.4 ns, run Delay bench from slow ramps).
+     - On ihp-sg13g2 both rows run on the extracted comparator. The supply row is met (21.60 uA at ff_hot), and the delay row is missed (203.1 ns at ss_cold), lost to the wiring of the decision and buffer nodes (run Delay against the wiring capacitance on ihp-sg13g2). The per-branch supply estimate lies 24.5% and 26.9% under the extracted supply bench at ff_hot, and the delay budget 82% to 84% under the delay bench at ss_cold (run Hand model and budgets against the extracted ihp-sg13g2 comparator). On sky130A the supply row runs on the schematic, and the ramp form of the delay bench runs with `signoff sim` only, on the schematic, where it misses the row (200.5 ns to 440.4 ns, run Delay bench from slow ramps).
    * - R8
      - sky130A applies its mismatch geometry factors per instance. A 16 um device written with nf draws once with a factor of 1.04, while the extracted layout has 16 fingers at 1.35 each, so the extracted sigma is up to 30% above the schematic one, and one A_VT fitted over all sizes misstates the input and latch devices by 10% to 40%.
      - wrong result

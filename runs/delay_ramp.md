@@ -13,6 +13,8 @@ The sky130A runs followed `make cells KIT=sky130` and `signoff run signoff/compa
 
     taskset -c 2,3 signoff sim signoff/comparator_sky130.toml delay --corner CORNER
 
+(the bench was then named delay in the configuration; it is now listed as delay_ramp, for `signoff sim` only, because a whole `signoff run` failed on the item delay/schematic, which has no pending row)
+
 for CORNER tt, ss_cold, ss_hot, ff_cold and ff_hot. Because the top cell has no layout on sky130A, `signoff sim` writes the schematics of every cell into the run's netlist, the four drawn central cells included. The spec check of `signoff run` does the same for this row. It was run once from a copy of the sky130A configuration in build/ that holds the delay bench alone, so that the other rows failed at once for want of their benches:
 
     taskset -c 2,3 signoff run build/comparator_sky130_delay.toml --only drc,lvs,pex,spec
