@@ -41,7 +41,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - The CI estimate counted 120 fault runs where signoff makes several hundred, and costed each run as its model load alone. With the three Monte Carlo common-mode points as separate runs, sky130A alone needed about an hour on two cores.
      - blocks sign-off
      - The trip and delay benches sweep the common mode inside one run (alterparam keeps the mismatch sample) and print one figure per Monte Carlo point. The study Monte Carlo runs once, and the CI budget counts runs (the comparator plan, section CI).
-     - ``bash .ci/run`` timed under ``taskset -c 0,1`` with an empty HOME and recorded in runs/ by each change to CI, which must end within 60 minutes. The runs so far hold only the central cells, so the Monte Carlo count is not yet tested.
+     - ``bash .ci/run`` timed under ``taskset -c 0,1`` with an empty HOME and recorded in runs/ by each change to CI, which must end within 60 minutes. With the whole ihp-sg13g2 comparator extracted and both spec faults built from the layout, the run on commit 65f6572 took 47 min 36 s (run CI run with the whole ihp-sg13g2 comparator), with the Monte Carlo of three corners on the extracted ihp-sg13g2 netlist and on the sky130A schematic. The study Monte Carlo is not in it yet.
    * - R7
      - A 1 uA reference spreads by 3.4 (xhigh_po) to 4.2 (rhigh) from ss_cold to ff_hot. Tails that meet the delay limit at ss_cold (about 1.6 uA into 40 fF) reach 20 uA at ff_hot with the NMOS branch counted twice, and with the self-biased buffer growing tenfold from ss_cold to tt the supply limit is exceeded.
      - blocks sign-off
