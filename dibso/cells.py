@@ -17,33 +17,10 @@ class Terminals:
 
 
 @dataclass(frozen=True)
-class ResistorTerminals:
-    name: str
-    first: str
-    second: str
-    body: str
-
-
-@dataclass(frozen=True)
 class Instance:
     name: str
     cell: str
     nets: tuple[str, ...]
-
-
-@dataclass(frozen=True)
-class Resistor:
-    name: str
-    first: str
-    second: str
-    body: str
-    size: DeviceSize
-
-    def segment_nets(self) -> list[tuple[str, str]]:
-        """End nets of each series segment, first to second."""
-        inner = [f"{self.name}_{segment}" for segment in range(1, self.size.fingers)]
-        nets = [self.first, *inner, self.second]
-        return list(zip(nets, nets[1:]))
 
 
 # rail and polarity describe the drawn rows, so cells without layout leave them empty
@@ -56,14 +33,13 @@ class CellPlan:
     polarity: str = ""
     groups: tuple[tuple[str, ...], ...] = ()
     pairs: tuple[tuple[str, str], ...] = ()
-    resistors: tuple[ResistorTerminals, ...] = ()
     instances: tuple[Instance, ...] = ()
     drawn: bool = False
     drawn_on: tuple[str, ...] = ()
 
     @property
     def sized(self) -> bool:
-        return bool(self.terminals or self.resistors)
+        return bool(self.terminals)
 
 
 def _n(name, drain, gate, source):
@@ -81,17 +57,19 @@ def _x(name, cell, *nets):
 # matched groups are drawn as common-centroid rows, one group above the next;
 # pairs are the devices whose centroids the structure check holds together
 CELL_PLANS = {
+    # the tail is cascoded by MTC, whose gate VCN holds the drain of MTAIL at that of MN3 in the bias
     "cmp_pair_n": CellPlan(
         name="cmp_pair_n",
-        ports=("INP", "INN", "DN1", "DN2", "VBN", "VSS"),
+        ports=("INP", "INN", "DN1", "DN2", "VBN", "VCN", "VSS"),
         rail="VSS",
         polarity="n",
         terminals=(
             _n("M1N", "DN1", "INP", "TN"),
             _n("M2N", "DN2", "INN", "TN"),
-            _n("MTAIL", "TN", "VBN", "VSS"),
+            _n("MTC", "TN", "VCN", "TB"),
+            _n("MTAIL", "TB", "VBN", "VSS"),
         ),
-        groups=(("MTAIL",), ("M1N", "M2N")),
+        groups=(("MTAIL", "MTC"), ("M1N", "M2N")),
         pairs=(("M1N", "M2N"),),
         drawn=True,
     ),
@@ -124,23 +102,30 @@ CELL_PLANS = {
         pairs=(("M10", "M13"), ("M11", "M12"), ("M10", "M12"), ("M13", "M11")),
         drawn=True,
     ),
-    # beta multiplier (MP1, MP2, MN1, MN2, R1), VBN branch (MP3, MN3) and start-up (MS1 to MS4)
+    # self-cascode reference (MP1, MP2, MP4, MN1, MN2 with its cascode MC2, MSC over the triode MR),
+    # cascode bias MCB, NMOS tail bias MN3 under MC3 as the replica of the cascoded tail, and the
+    # start-up (pull-up MS1, sense MS2, injector MS3)
     "cmp_bias": CellPlan(
         name="cmp_bias",
-        ports=("VBN", "VBP", "VDD", "VSS"),
+        ports=("VBN", "VBP", "VCN", "VDD", "VSS"),
         terminals=(
             _p("MP1", "VBP", "VBP", "VDD"),
             _p("MP2", "NG", "VBP", "VDD"),
-            _n("MN1", "NG", "NG", "VSS"),
-            _n("MN2", "VBP", "NG", "NR"),
             _p("MP3", "VBN", "VBP", "VDD"),
-            _n("MN3", "VBN", "VBN", "VSS"),
-            _p("MS1", "SA", "SA", "VDD"),
-            _p("MS2", "SX", "VBN", "SA"),
-            _n("MS3", "SX", "NG", "VSS"),
-            _n("MS4", "VBP", "SX", "NG"),
+            _p("MP4", "NSC", "VBP", "VDD"),
+            _p("MP5", "VCN", "VBP", "VDD"),
+            _n("MN1", "NG", "NG", "VSS"),
+            _n("MN2", "D2", "NG", "NR"),
+            _n("MC2", "VBP", "VCN", "D2"),
+            _n("MSC", "NSC", "NSC", "NR"),
+            _n("MR", "NR", "NSC", "VSS"),
+            _n("MCB", "VCN", "VCN", "VSS"),
+            _n("MC3", "VBN", "VCN", "X3"),
+            _n("MN3", "X3", "VBN", "VSS"),
+            _p("MS1", "SX", "VBN", "VDD"),
+            _n("MS2", "SX", "NG", "VSS"),
+            _n("MS3", "VBP", "SX", "NG"),
         ),
-        resistors=(ResistorTerminals("R1", "NR", "VSS", "VSS"),),
         drawn_on=("ihp-sg13g2",),
     ),
     "cmp_mirror": CellPlan(
@@ -180,8 +165,8 @@ CELL_PLANS = {
         name="comparator",
         ports=("VDD", "VSS", "INP", "INN", "OUT"),
         instances=(
-            _x("Xbias", "cmp_bias", "VBN", "VBP", "VDD", "VSS"),
-            _x("Xpair_n", "cmp_pair_n", "INP", "INN", "DN1", "DN2", "VBN", "VSS"),
+            _x("Xbias", "cmp_bias", "VBN", "VBP", "VCN", "VDD", "VSS"),
+            _x("Xpair_n", "cmp_pair_n", "INP", "INN", "DN1", "DN2", "VBN", "VCN", "VSS"),
             _x("Xpair_p", "cmp_pair_p", "INP", "INN", "ON", "OP", "VBP", "VDD"),
             _x("Xmirror", "cmp_mirror", "DN1", "DN2", "OP", "ON", "VDD"),
             _x("Xlatch", "cmp_latch", "OP", "ON", "VSS"),
@@ -220,10 +205,10 @@ def _cell_sizes(name: str, sizing: Sizing, kit: Kit) -> dict[str, DeviceSize]:
     if name not in sizing.cells:
         raise DataError(f"{sizing.source}: cells.{name} is missing")
     sizes = sizing.cells[name].devices
-    expected = {terminals.name for terminals in plan.terminals} | {resistor.name for resistor in plan.resistors}
+    expected = {terminals.name for terminals in plan.terminals}
     for extra in sorted(sizes.keys() - expected):
         raise DataError(f"{sizing.source}: cells.{name}.{extra} is not a device of {name}")
-    for device in [*plan.terminals, *plan.resistors]:
+    for device in plan.terminals:
         if device.name not in sizes:
             raise DataError(f"{sizing.source}: cells.{name}.{device.name} is missing")
     return sizes
@@ -255,30 +240,6 @@ def cell_devices(name: str, sizing: Sizing, kit: Kit) -> list[Device]:
             raise DataError(f"{sizing.source}: cells.{name}: devices {', '.join(group)} set their ratio "
                             f"by finger count and must have one finger width")
     return devices
-
-
-def cell_resistors(name: str, sizing: Sizing, kit: Kit) -> list[Resistor]:
-    """Resistors of one cell, each with its series segments counted as fingers."""
-    plan = cell_plan(name)
-    sizes = _cell_sizes(name, sizing, kit)
-    if plan.resistors and kit.bias_resistor is None:
-        raise DataError(f"kit {kit.name} names no bias resistor")
-    resistors = []
-    for terminals in plan.resistors:
-        size = sizes[terminals.name]
-        where = f"{sizing.source}: cells.{name}.{terminals.name}"
-        model = kit.bias_resistor
-        if model.widths_um and not any(abs(size.width_um - width) < 1e-9 for width in model.widths_um):
-            widths = ", ".join(f"{width:g}" for width in model.widths_um)
-            raise DataError(f"{where}.width_um: {size.width_um} is not a width of {model.model} ({widths})")
-        if model.min_width_um is not None and size.width_um < model.min_width_um:
-            raise DataError(f"{where}.width_um: {size.width_um} is below the {model.model} minimum "
-                            f"{model.min_width_um}")
-        for field, value in (("width_um", size.width_um), ("length_um", size.length_um)):
-            if not on_grid(value, kit):
-                raise DataError(f"{where}.{field}: {value} is off the {kit.grid_um} um grid")
-        resistors.append(Resistor(terminals.name, terminals.first, terminals.second, terminals.body, size))
-    return resistors
 
 
 def cell_instances(name: str) -> list[Instance]:

@@ -10,48 +10,6 @@ class KitError(ValueError):
 
 
 @dataclass(frozen=True)
-class PolyResistor:
-    model: str
-    sheet_ohm: float
-    sheet_low_ohm: float
-    sheet_high_ohm: float
-    # body temperature coefficients of the kit's model, about tnom_c
-    tc1_per_k: float = 0.0
-    tc2_per_k2: float = 0.0
-    tnom_c: float = 27.0
-    # widths of the kit's fixed-width variants (model_0p35 and so on)
-    widths_um: tuple[float, ...] = ()
-    min_width_um: float | None = None
-    # the model's third terminal, tied to the substrate
-    body: bool = True
-    # drawn to electrical size of the body, below narrow_width_um the width shrinks by narrow_slope per um
-    length_offset_um: float = 0.0
-    width_offset_um: float = 0.0
-    narrow_width_um: float = 0.0
-    narrow_slope: float = 0.0
-    # contact heads of one segment, in ohm um over the width plus head_width_offset_um
-    head_ohm_um: float = 0.0
-    head_width_offset_um: float = 0.0
-
-    def segment_ohm(self, width_um: float, length_um: float, sheet_ohm: float) -> float:
-        width = width_um + self.width_offset_um - self.narrow_slope * max(self.narrow_width_um - width_um, 0.0)
-        head = self.head_ohm_um / (width + self.head_width_offset_um) if self.head_ohm_um else 0.0
-        return sheet_ohm * (length_um + self.length_offset_um) / width + head
-
-    def temperature_factor(self, temp_c: float) -> float:
-        step = temp_c - self.tnom_c
-        return 1.0 + self.tc1_per_k * step + self.tc2_per_k2 * step * step
-
-
-def reference_spread(resistor: PolyResistor, cold_c: float = -40.0, hot_c: float = 125.0) -> float:
-    """Ratio of n U_T ln K / R at fast and hot to slow and cold, high resistance cold and low hot."""
-    kelvin = 273.15
-    cold = resistor.sheet_high_ohm * resistor.temperature_factor(cold_c)
-    hot = resistor.sheet_low_ohm * resistor.temperature_factor(hot_c)
-    return (hot_c + kelvin) / (cold_c + kelvin) * cold / hot
-
-
-@dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
@@ -64,14 +22,8 @@ class Kit:
     finger_parameter: str
     # unit suffix of w and l in netlists; empty where the kit's models scale by 1e-6 themselves
     size_suffix: str = "u"
-    resistors: tuple[PolyResistor, ...] = ()
-    bias_resistor_model: str = ""
     layers: Mapping[str, tuple[int, int]] = field(default_factory=dict)
     rules_um: Mapping[str, float] = field(default_factory=dict)
-
-    @property
-    def bias_resistor(self) -> PolyResistor | None:
-        return next((resistor for resistor in self.resistors if resistor.model == self.bias_resistor_model), None)
 
 
 SG13G2 = Kit(
@@ -84,17 +36,7 @@ SG13G2 = Kit(
     min_width_um=0.15,
     min_length_um=0.13,
     finger_parameter="ng",
-    # sheet resistance at res_typ, res_bcs and res_wcs
-    resistors=(
-        PolyResistor("rsil", 7.0, 6.02, 7.98, tc1_per_k=3100e-6, tc2_per_k2=0.3e-6, min_width_um=0.5),
-        PolyResistor("rppd", 260.0, 234.0, 286.0, tc1_per_k=170e-6, tc2_per_k2=0.4e-6, min_width_um=0.5,
-                     width_offset_um=0.006, head_ohm_um=70.0),
-        PolyResistor("rhigh", 1360.0, 1020.0, 1700.0, tc1_per_k=-2300e-6, tc2_per_k2=2.1e-6, min_width_um=0.5),
-    ),
-    bias_resistor_model="rppd",
 )
-
-FIXED_RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 
 SKY130 = Kit(
     name="sky130",
@@ -107,19 +49,6 @@ SKY130 = Kit(
     min_length_um=0.15,
     finger_parameter="nf",
     size_suffix="",
-    # sheet resistance at the nominal, low and high resistor corners
-    resistors=(
-        PolyResistor("sky130_fd_pr__res_generic_po", 48.2, 42.1, 55.6, tc1_per_k=891.6e-6, tc2_per_k2=0.8443e-6,
-                     body=False),
-        PolyResistor("sky130_fd_pr__res_high_po", 325.0, 277.0, 370.0, tc1_per_k=514e-6, tc2_per_k2=1.22e-6,
-                     tnom_c=30.0, widths_um=FIXED_RESISTOR_WIDTHS_UM, length_offset_um=0.247,
-                     width_offset_um=-0.001, narrow_width_um=0.69, narrow_slope=0.0672, head_ohm_um=345.8,
-                     head_width_offset_um=0.1558),
-        # the body coefficient of res_xhigh_po falls with the sheet resistance, here at 2000 ohm
-        PolyResistor("sky130_fd_pr__res_xhigh_po", 2000.0, 1700.0, 2300.0, tc1_per_k=-2470e-6, tc2_per_k2=2.7e-6,
-                     tnom_c=25.0, widths_um=FIXED_RESISTOR_WIDTHS_UM),
-    ),
-    bias_resistor_model="sky130_fd_pr__res_high_po",
     # layers and periphery rules of the project's own primitives
     layers=MappingProxyType({
         "nwell": (64, 20),

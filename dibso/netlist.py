@@ -1,8 +1,8 @@
 from __future__ import annotations
 
-from .cells import Resistor, cell_devices, cell_instances, cell_plan, cell_resistors
+from .cells import cell_devices, cell_instances, cell_plan
 from .kits import Kit
-from .units import DataError, Device, Sizing
+from .units import Device, Sizing
 
 
 def _micron(value: float, kit: Kit) -> str:
@@ -19,19 +19,6 @@ def finger_lines(device: Device, kit: Kit) -> list[str]:
     ]
 
 
-def segment_lines(resistor: Resistor, kit: Kit) -> list[str]:
-    model = kit.bias_resistor
-    if model is None:
-        raise DataError(f"kit {kit.name} names no bias resistor")
-    size = resistor.size
-    body = f" {resistor.body}" if model.body else ""
-    return [
-        f"X{resistor.name}_{segment} {first} {second}{body} {model.model} "
-        f"w={_micron(size.width_um, kit)} l={_micron(size.length_um, kit)}"
-        for segment, (first, second) in enumerate(resistor.segment_nets(), 1)
-    ]
-
-
 def cell_netlist(name: str, sizing: Sizing, kit: Kit, source: str) -> str:
     plan = cell_plan(name)
     lines = [f"* {name} on {kit.name}, written by dibso build from {source}",
@@ -40,7 +27,5 @@ def cell_netlist(name: str, sizing: Sizing, kit: Kit, source: str) -> str:
         lines.append(f"{instance.name} {' '.join(instance.nets)} {instance.cell}")
     for device in cell_devices(name, sizing, kit):
         lines.extend(finger_lines(device, kit))
-    for resistor in cell_resistors(name, sizing, kit):
-        lines.extend(segment_lines(resistor, kit))
     lines.append(".ends")
     return "\n".join(lines) + "\n"

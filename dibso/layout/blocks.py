@@ -13,9 +13,6 @@ BLOCK_GAP = 2000
 CHANNEL_MARGIN = 1000
 # unmatched fingers share a row up to this width, or the width of the widest finger
 ROW_WIDTH = 12000
-RESISTOR_SPACE = 1000
-# the heads of a resistor segment clear the channel tracks by this much
-HEAD_CLEARANCE = 300
 SHORTEST_TRACK = 2000
 # weight of the placement's width against the summed signal track length
 ROW_WEIGHT = 4
@@ -83,66 +80,6 @@ def draw_section(primitives, layout: db.Layout, name: str, polarity: str, rail: 
     ports = (rail, *(net for net in shared if net != rail))
     rows = section_rows(primitives, polarity, devices)
     draw_rows(primitives, cell, polarity, rail, ports, [[row] for row in rows], grid_nm)
-    return cell
-
-
-def draw_resistor(primitives, layout: db.Layout, name: str, resistor, shared: tuple[str, ...],
-                  grid_nm: int) -> db.Cell:
-    """Series segments side by side in a serpentine inside a p-tap ring tied to the body net."""
-    cell = layout.create_cell(name)
-    pitch = primitives.pitch
-    half_track = primitives.track // 2
-    half_pad = primitives.via_metal // 2
-    pen = Pen(primitives, cell)
-    box = pen.box
-
-    segment = primitives.resistor(round(resistor.size.width_um * 1000), round(resistor.size.length_um * 1000))
-    outline = segment.cell.bbox()
-    step = -(-(outline.width() + RESISTOR_SPACE) // (2 * grid_nm)) * 2 * grid_nm
-    segment_nets = resistor.segment_nets()
-    ends = (resistor.first, resistor.second)
-
-    # heads by side; even segments run up from their first net, odd ones down
-    sides: dict[str, list[tuple[str, db.Box]]] = {"bottom": [], "top": []}
-    placements = []
-    for number, (first, second) in enumerate(segment_nets):
-        bottom_net, top_net = (first, second) if number % 2 == 0 else (second, first)
-        placements.append((number * step - outline.left, bottom_net, top_net))
-    lower = Channel([net for net in ends if any(net == bottom for _, bottom, _ in placements)])
-    upper = Channel([net for net in ends if net not in lower.nets])
-    lift = half_track + pitch * len(lower.nets) + HEAD_CLEARANCE - segment.bottom.bottom
-    for x, bottom_net, top_net in placements:
-        cell.insert(db.CellInstArray(segment.cell.cell_index(), db.Trans(x, lift)))
-        sides["bottom"].append((bottom_net, segment.bottom.moved(x, lift)))
-        sides["top"].append((top_net, segment.top.moved(x, lift)))
-
-    # joins between neighbouring heads
-    for heads in sides.values():
-        for (net, head), (other, neighbour) in zip(heads, heads[1:]):
-            if net == other:
-                box("metal1", head.left, head.bottom, neighbour.right, head.top)
-
-    # end heads down or up to their tracks
-    for number, net in enumerate(lower.nets):
-        lower.y[net] = half_track + pitch * (len(lower.nets) - 1 - number)
-    head_top = max(head.top for _, head in sides["top"])
-    for number, net in enumerate(upper.nets):
-        upper.y[net] = head_top + HEAD_CLEARANCE + half_track + pitch * number
-    for channel, side in ((lower, "bottom"), (upper, "top")):
-        for net in channel.nets:
-            for head_net, head in sides[side]:
-                if head_net != net:
-                    continue
-                x = head.center().x
-                y = channel.y[net]
-                box("metal1", head.left, min(y - half_pad, head.bottom), head.right, max(y + half_pad, head.top))
-                pen.via(1, x, y)
-                channel.x.setdefault(net, []).append(x)
-
-    content_top = max(lift + outline.top, max(upper.y.values(), default=0) + half_track) + pitch // 2
-    row_right = (len(placements) - 1) * step + outline.width()
-    ports = (resistor.body, *(net for net in shared if net != resistor.body))
-    finish_block(primitives, cell, "n", resistor.body, ports, [lower, upper], [], row_right, content_top)
     return cell
 
 

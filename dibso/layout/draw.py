@@ -5,10 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import klayout.db as db  # noqa: E402
 
-from dibso.cells import cell_devices, cell_instances, cell_plan, cell_resistors  # noqa: E402
+from dibso.cells import cell_devices, cell_instances, cell_plan  # noqa: E402
 from dibso.kits import kit_named  # noqa: E402
-from dibso.layout.blocks import (Block, arranged_rows, clear_pins, draw_resistor, draw_section,  # noqa: E402
-                                 place_and_route, read_pins)
+from dibso.layout.blocks import Block, arranged_rows, clear_pins, draw_section, place_and_route, read_pins  # noqa: E402
 from dibso.layout.rows import Slot, draw_rows  # noqa: E402
 from dibso.placement import group_rows  # noqa: E402
 from dibso.units import read_sizing  # noqa: E402
@@ -38,7 +37,7 @@ def draw(kit_name: str, sizing_path: str, cell_name: str, output: str) -> None:
     elif plan.groups:
         draw_matched(primitives, layout, plan, devices, grid_nm)
     else:
-        draw_blocks(primitives, layout, plan, devices, cell_resistors(cell_name, sizing, kit), grid_nm)
+        draw_blocks(primitives, layout, plan, devices, grid_nm)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(output)
 
@@ -60,27 +59,21 @@ def draw_matched(primitives, layout, plan, devices, grid_nm):
     return top
 
 
-def draw_blocks(primitives, layout, plan, devices, resistors, grid_nm):
-    """A cell of mixed devices as one block per polarity and per resistor, routed in one row."""
+def draw_blocks(primitives, layout, plan, devices, grid_nm):
+    """A cell of mixed devices as one block per polarity, routed in one row."""
     sections = []
     for polarity, rail in (("p", "VDD"), ("n", "VSS")):
         members = [device for device in devices.values() if device.polarity == polarity]
         if members:
             nets = {net for device in members for net in (device.drain, device.gate, device.source)} | {rail}
             sections.append((f"{plan.name}_{polarity}", polarity, rail, members, nets))
-    for resistor in resistors:
-        nets = {net for pair in resistor.segment_nets() for net in pair} | {resistor.body}
-        sections.append((f"{plan.name}_{resistor.name}", None, resistor.body, resistor, nets))
 
     # nets that leave a block get a pin on it
     blocks = []
     for name, polarity, rail, members, nets in sections:
         others = set(plan.ports).union(*(other[4] for other in sections if other[0] != name))
         shared = tuple(sorted(nets & others))
-        if polarity is None:
-            cell = draw_resistor(primitives, layout, name, members, shared, grid_nm)
-        else:
-            cell = draw_section(primitives, layout, name, polarity, rail, members, shared, grid_nm)
+        cell = draw_section(primitives, layout, name, polarity, rail, members, shared, grid_nm)
         blocks.append(Block(cell, read_pins(cell, primitives.index)))
 
     top = layout.create_cell(plan.name)

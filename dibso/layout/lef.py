@@ -46,9 +46,6 @@ def port_roles(plan: CellPlan, port: str) -> set[str]:
             roles.add("gate")
         if port in (device.drain, device.source):
             roles.add("channel")
-    for resistor in plan.resistors:
-        if port in (resistor.first, resistor.second):
-            roles.add("channel")
     for instance in plan.instances:
         placed = cell_plan(instance.cell)
         for net, inner in zip(instance.nets, placed.ports):

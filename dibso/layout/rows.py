@@ -17,14 +17,6 @@ class Finger:
 
 
 @dataclass(frozen=True)
-class Segment:
-    cell: db.Cell
-    body: db.Box
-    bottom: db.Box
-    top: db.Box
-
-
-@dataclass(frozen=True)
 class Slot:
     device: str | None
     drain: str

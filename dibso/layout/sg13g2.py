@@ -2,7 +2,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from .rows import Finger, Segment, ring_band, ring_cuts
+from .rows import Finger, ring_band, ring_cuts
 
 DBU_UM = 0.001
 
@@ -21,7 +21,6 @@ LAYERS = {
     "metal4": (50, 0),
     "metal4_pin": (50, 2),
     "metal4_label": (50, 25),
-    "polyres": (128, 0),
     "psd": (14, 0),
     "nwell": (31, 0),
     "metal1_pin": (8, 2),
@@ -67,7 +66,6 @@ class Primitives:
         self.layout.technology_name = "sg13g2"
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.fingers: dict[tuple, Finger] = {}
-        self.segments: dict[tuple, Segment] = {}
 
     def finger(self, polarity: str, width_nm: int, length_nm: int) -> Finger:
         key = (polarity, width_nm, length_nm)
@@ -108,29 +106,6 @@ class Primitives:
         gate = contact.enlarged(METAL1_ENDCAP, METAL1_ENDCAP)
         cell.shapes(self.index["metal1"]).insert(gate)
         return Finger(cell=cell, activ=activ, source=source, drain=drain, gate=gate)
-
-    def resistor(self, width_nm: int, length_nm: int) -> Segment:
-        """One straight rppd segment from the kit's PCell, without its pin shapes."""
-        key = ("rppd", width_nm, length_nm)
-        if key in self.segments:
-            return self.segments[key]
-        pcell = self.layout.create_cell("rppd", "SG13_dev", {
-            "w": f"{width_nm * DBU_UM:.3f}u", "l": f"{length_nm * DBU_UM:.3f}u", "b": 0})
-        if pcell is None:
-            raise RuntimeError("SG13_dev PCells are not loaded; run under klayout with KLAYOUT_PATH set to the kit")
-        cell = self.layout.create_cell(f"segment_rppd_w{width_nm}_l{length_nm}")
-        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
-        cell.flatten(True)
-        # pins of the PCell would name its heads in the extraction
-        for name in ("metal1_pin", "text"):
-            cell.shapes(self.index[name]).clear()
-        body = db.Region(cell.shapes(self.index["polyres"])).bbox()
-        heads = sorted((polygon.bbox() for polygon in db.Region(cell.shapes(self.index["metal1"])).merged().each()),
-                       key=lambda box: box.bottom)
-        if body.width() != width_nm or body.height() != length_nm or len(heads) != 2:
-            raise RuntimeError(f"unexpected rppd PCell geometry at w={width_nm} nm, l={length_nm} nm")
-        self.segments[key] = Segment(cell=cell, body=body, bottom=heads[0], top=heads[1])
-        return self.segments[key]
 
     def ring_outline(self, inner: db.Box) -> db.Box:
         """Outer edge of the first metal of the tap ring drawn outside `inner`."""

@@ -1,7 +1,7 @@
 * comparator on sky130, written by dibso build from designs/comparator/sky130.json
 .subckt comparator VDD VSS INP INN OUT
-Xbias VBN VBP VDD VSS cmp_bias
-Xpair_n INP INN DN1 DN2 VBN VSS cmp_pair_n
+Xbias VBN VBP VCN VDD VSS cmp_bias
+Xpair_n INP INN DN1 DN2 VBN VCN VSS cmp_pair_n
 Xpair_p INP INN ON OP VBP VDD cmp_pair_p
 Xmirror DN1 DN2 OP ON VDD cmp_mirror
 Xlatch OP ON VSS cmp_latch
