@@ -9,10 +9,11 @@ from dibso.units import DataError, read_sizing, sizing_from
 PAIR = "cmp_pair_n"
 
 # limit cases on cmp_pair_n as (devices, field, at the limit, just past it, message)
+TAIL = ("MTC", "MTAIL")
 LIMITS = [
-    pytest.param(("MTAIL",), "width_um", 0.15, 0.145, "below the kit minimum", id="width"),
-    pytest.param(("MTAIL",), "length_um", 0.13, 0.125, "below the kit minimum", id="length"),
-    pytest.param(("MTAIL",), "width_um", 0.155, 0.1525, "off the 0.005 um grid", id="grid"),
+    pytest.param(TAIL, "width_um", 0.15, 0.145, "below the kit minimum", id="width"),
+    pytest.param(TAIL, "length_um", 0.13, 0.125, "below the kit minimum", id="length"),
+    pytest.param(TAIL, "width_um", 0.155, 0.1525, "off the 0.005 um grid", id="grid"),
     pytest.param(("M1N", "M2N"), "fingers", 6, 5, "multiple of 2", id="fingers"),
 ]
 
@@ -40,10 +41,10 @@ def test_committed_sizing_passes(each_kit, cell):
 def test_sky130_minimum(table, field, limit, past):
     table["kit"] = "sky130"
     kit = kit_named("sky130")
-    change(table, ("MTAIL",), field, limit)
+    change(table, TAIL, field, limit)
     checked = {device.name: device.size for device in check(table, kit)}
     assert getattr(checked["MTAIL"], field) == limit
-    change(table, ("MTAIL",), field, past)
+    change(table, TAIL, field, past)
     with pytest.raises(DataError, match="below the kit minimum"):
         check(table, kit)
 

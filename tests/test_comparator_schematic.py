@@ -1,26 +1,17 @@
 import importlib.util
 import os
-import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from dibso.cells import CELL_PLANS, DRAWN_CELLS, cell_devices, cell_resistors
-from dibso.kits import KITS, reference_spread
+from dibso.cells import CELL_PLANS, DRAWN_CELLS, cell_devices
+from dibso.kits import KITS
 from dibso.netlist import cell_netlist
-from dibso.units import DataError, read_sizing, sizing_from
+from dibso.units import read_sizing
 
 NEW_CELLS = [cell for cell in CELL_PLANS if cell not in DRAWN_CELLS]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-RESISTOR_MODELS = {
-    "ihp-sg13g2": PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "resistors_mod.lib",
-    "sky130": PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_resistors.spice",
-}
 SUPPLY_LIMIT_UA = 25.0
-
-# a reference of a few hundred kilohm fits the area row only on these sheets
-SHEET_FLOOR_OHM = 200.0
 
 
 def bringup():
@@ -54,8 +45,6 @@ def test_one_line_per_finger(each_kit, cell):
     expected = [instance.name for instance in CELL_PLANS[cell].instances]
     expected += [f"X{device.name}_{finger}" for device in cell_devices(cell, sizing, kit)
                  for finger in range(1, device.size.fingers + 1)]
-    expected += [f"X{resistor.name}_{segment}" for resistor in cell_resistors(cell, sizing, kit)
-                 for segment in range(1, resistor.size.fingers + 1)]
     assert names == expected
 
 
@@ -75,18 +64,6 @@ def test_ports_follow_plan(each_kit, cell):
 @pytest.mark.parametrize("cell", NEW_CELLS)
 def test_no_ideal_element(each_kit, cell):
     assert all(tokens[0].upper().startswith("X") for tokens in element_lines(netlist(each_kit, cell)))
-
-
-@pytest.mark.parametrize("cell", NEW_CELLS)
-def test_resistor_segments_chain_in_series(each_kit, cell):
-    kit, _, sizing_path = each_kit
-    lines = element_lines(netlist(each_kit, cell))
-    for resistor in cell_resistors(cell, read_sizing(sizing_path), kit):
-        segments = [tokens for tokens in lines if tokens[0].startswith(f"X{resistor.name}_")]
-        ends = [(tokens[1], tokens[2]) for tokens in segments]
-        assert ends[0][0] == resistor.first and ends[-1][1] == resistor.second
-        assert all(left[1] == right[0] for left, right in zip(ends, ends[1:]))
-        assert {tokens[4] for tokens in segments} == {kit.bias_resistor.model}
 
 
 def test_top_cell_places_each_cell_once(each_kit):
@@ -113,59 +90,13 @@ def test_first_cut_passes_cell_check(each_kit, cell):
     kit, _, sizing_path = each_kit
     sizing = read_sizing(sizing_path)
     names = [device.name for device in cell_devices(cell, sizing, kit)]
-    names += [resistor.name for resistor in cell_resistors(cell, sizing, kit)]
     planned = [device.name for device in CELL_PLANS[cell].terminals]
-    planned += [resistor.name for resistor in CELL_PLANS[cell].resistors]
     assert names == planned
-
-
-def test_resistor_width_off_the_kit_variants_fails(each_kit):
-    kit, _, sizing_path = each_kit
-    table = read_sizing(sizing_path)
-    resistor = table.cells["cmp_bias"].devices["R1"]
-    narrow = {"width_um": 0.3, "length_um": resistor.length_um, "fingers": resistor.fingers}
-    value = {"kit": kit.name, "basis": "case", "cells": {"cmp_bias": {
-        **{name: {"width_um": size.width_um, "length_um": size.length_um, "fingers": size.fingers}
-           for name, size in table.cells["cmp_bias"].devices.items()}, "R1": narrow}}}
-    with pytest.raises(DataError, match="cells.cmp_bias.R1.width_um"):
-        cell_resistors("cmp_bias", sizing_from(value, "case.json"), kit)
 
 
 def test_top_cell_takes_no_sizes(each_kit):
     kit, _, sizing_path = each_kit
     assert cell_devices("comparator", read_sizing(sizing_path), kit) == []
-
-
-# the bias resistor
-@pytest.mark.parametrize("kit_name", sorted(KITS))
-def test_bias_resistor_has_the_flattest_reference(kit_name):
-    kit = KITS[kit_name]
-    candidates = [resistor for resistor in kit.resistors if resistor.sheet_ohm >= SHEET_FLOOR_OHM]
-    assert kit.bias_resistor == min(candidates, key=reference_spread)
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-@pytest.mark.parametrize("kit_name", sorted(KITS))
-def test_bias_resistor_is_a_kit_subcircuit_with_w_and_l(kit_name):
-    kit = KITS[kit_name]
-    model = kit.bias_resistor.model
-    block = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends", RESISTOR_MODELS[kit_name].read_text(),
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    assert block, model
-    header, *rest = logical_lines(block[0])
-    terminals = [word for word in header.split()[2:] if "=" not in word]
-    assert len(terminals) == (3 if kit.bias_resistor.body else 2)
-    declared = " ".join([header, *(line for line in rest if line.lower().startswith(".param"))])
-    assert {"w", "l"} <= {name.lower() for name in re.findall(r"(\w+)\s*=", declared)}
 
 
 # operating point in ngspice at tt

@@ -1,5 +1,4 @@
 import os
-import re
 from pathlib import Path
 
 import pytest
@@ -41,15 +40,6 @@ def test_sky130_devices_and_minima():
 def test_sky130_sizes_are_plain_microns():
     assert SKY130.size_suffix == ""
     assert ".option scale=1.0u" in (SKY130_MODELS / "models_global.spice").read_text()
-
-
-def test_sky130_resistors_are_kit_models():
-    models = (SKY130_MODELS / "models_resistors.spice").read_text()
-    assert [resistor.model for resistor in SKY130.resistors] == [
-        "sky130_fd_pr__res_generic_po", "sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"]
-    for resistor in SKY130.resistors:
-        assert re.search(rf"^\.subckt\s+{resistor.model}\s", models, re.MULTILINE)
-        assert resistor.sheet_low_ohm < resistor.sheet_ohm < resistor.sheet_high_ohm
 
 
 def test_sky130_rules_are_microns_on_grid():

@@ -83,7 +83,8 @@ def test_sky130_sizes_are_plain_microns(root, cell):
 
 # 10.125 um lies on the 5 nm grid and passes the cell check
 def test_wide_finger_keeps_its_width(table, kit):
-    table["cells"]["cmp_pair_n"]["MTAIL"]["width_um"] = 10.125
+    for device in ("MTAIL", "MTC"):
+        table["cells"]["cmp_pair_n"][device]["width_um"] = 10.125
     text = cell_netlist("cmp_pair_n", sizing_from(table, "case.json"), kit, SOURCE)
     widths = {parameters(tokens)["w"] for tokens in instances(text, "MTAIL")}
     assert widths == {"10.125u"}

@@ -30,8 +30,8 @@ PROBES = {
     "tail_p": ("xpair_p", "MTAIL"),
     "buffer_tail": ("xbuffer", "MB1"),
     "gain_stage": ("xbuffer", "MB6"),
-    "startup_chain": ("xbias", "MS2"),
-    "startup_injection": ("xbias", "MS4"),
+    "startup_sense": ("xbias", "MS2"),
+    "startup_injection": ("xbias", "MS3"),
 }
 CELL_OF_INSTANCE = {instance.name.lower(): instance.cell for instance in CELL_PLANS["comparator"].instances}
 
