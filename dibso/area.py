@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import asdict, dataclass
 from typing import Mapping
 
-from .cells import ROWS_PER_GROUP, CellPlan, cell_devices, cell_plan, cell_resistors
+from .cells import ROWS_PER_GROUP, CellPlan, cell_devices, cell_plan
 from .kits import SKY130, Kit, KitError, kit_named
 from .layout.tracks import track_order
 from .units import CellSizing, DataError, DeviceSize, Sizing, device_size_from
@@ -23,10 +23,6 @@ class LayoutRules:
     # p implant beyond a p-tap ring, n-well beyond an n-tap ring
     p_tap_margin: int
     n_well_margin: int
-    # poly resistors are not drawn yet, so the space between their segments and the
-    # contact head at each end are assumed figures
-    resistor_space: int
-    resistor_head: int
 
 
 # the gate channel starts this far above the diffusion, and the ring this far outside the content
@@ -57,8 +53,6 @@ def _sky130_rules() -> LayoutRules:
         tap_width=up(rules["licon_size"] + 2 * rules["licon_tap_enclosure_end"]),
         p_tap_margin=rules["implant_enclosure"],
         n_well_margin=rules["nwell_enclosure"],
-        resistor_space=500,
-        resistor_head=1000,
     )
 
 
@@ -75,8 +69,6 @@ RULES = {
         tap_width=360,
         p_tap_margin=100,
         n_well_margin=310,
-        resistor_space=500,
-        resistor_head=1000,
     ),
     "sky130": _sky130_rules(),
 }
@@ -143,14 +135,6 @@ def _block_area(groups: list[list[_Row]], nets: int, polarity: str, rules: Layou
     return width * (height + rules.pitch // 2 + 2 * margin)
 
 
-def _resistor_area(size: DeviceSize, rules: LayoutRules) -> int:
-    """Series segments side by side inside a p-tap ring."""
-    width = size.fingers * (_nm(size.width_um) + rules.resistor_space) - rules.resistor_space
-    height = _nm(size.length_um) + 2 * rules.resistor_head
-    margin = RING_CLEARANCE + rules.tap_width + rules.p_tap_margin
-    return (width + 2 * margin) * (height + 2 * margin)
-
-
 def _checked_sizes(kit: Kit, plan: CellPlan, sizes: Mapping[str, DeviceSize]) -> None:
     """Hold the sizes to the rules of the sizing reader, the netlist and the layout."""
     if not isinstance(sizes, Mapping):
@@ -164,7 +148,6 @@ def _checked_sizes(kit: Kit, plan: CellPlan, sizes: Mapping[str, DeviceSize]) ->
     sizing = Sizing(kit.name, "area estimate", {plan.name: CellSizing(plan.name, dict(sizes))},
                     source=f"sizes on {kit.name}")
     cell_devices(plan.name, sizing, kit)
-    cell_resistors(plan.name, sizing, kit)
 
 
 def _drawn_area(plan: CellPlan, sizes: Mapping[str, DeviceSize], rules: LayoutRules) -> int:
@@ -202,8 +185,6 @@ def _undrawn_area(plan: CellPlan, sizes: Mapping[str, DeviceSize], rules: Layout
         gates = {device.gate for device in devices}
         drawn = [_Row((row[0], *row, row[-1]), _tracks(channel), _tracks(gates)) for row in rows if row]
         area += _block_area([drawn], len(channel | gates), polarity, rules)
-    for resistor in plan.resistors:
-        area += _resistor_area(sizes[resistor.name], rules)
     return area
 
 
