@@ -14,8 +14,8 @@ The top cell comparator places the four matched cells with the bias and the buff
 
 | Instance | Cell | Nets, in the order of the cell's ports |
 | --- | --- | --- |
-| Xbias | cmp_bias | VBN VBP VDD VSS |
-| Xpair_n | cmp_pair_n | INP INN DN1 DN2 VBN VSS |
+| Xbias | cmp_bias | VBN VBP VCN VDD VSS |
+| Xpair_n | cmp_pair_n | INP INN DN1 DN2 VBN VCN VSS |
 | Xpair_p | cmp_pair_p | INP INN ON OP VBP VDD |
 | Xmirror | cmp_mirror | DN1 DN2 OP ON VDD |
 | Xlatch | cmp_latch | OP ON VSS |
@@ -29,6 +29,7 @@ DP1 of the PMOS pair joins ON and DP2 joins OP, and the mirror copies DN1 into O
 | --- | --- | --- |
 | cmp_bias | VBN | gate of the NMOS tail, the diode MN3 |
 | | VBP | gate of the PMOS tail, the diode MP1 |
+| | VCN | gate of the NMOS tail cascode MTC, the diode MCB |
 | | VDD, VSS | supply and ground |
 | cmp_mirror | DN1, DN2 | the diodes M3 and M4 on the NMOS pair's drains |
 | | OP, ON | drains of M5 and M6 |
@@ -39,23 +40,12 @@ DP1 of the PMOS pair joins ON and DP2 joins OP, and the mirror copies DN1 into O
 
 | Cell | Devices |
 | --- | --- |
-| cmp_bias | MP1, MP2, MN1, MN2 and R1 (beta multiplier), MP3 and MN3 (VBN branch), MS1 to MS4 (start-up) |
+| cmp_bias | MP1, MP2, MN1, MN2, MC2, MSC and MR (self-cascode reference), MP4 (MSC feed), MP5 and MCB (VCN branch), MP3, MC3 and MN3 (VBN branch), MS1 to MS3 (start-up) |
 | cmp_mirror | M3 and M4 (diodes), M5 and M6 (outputs) |
 | cmp_buffer | MB1 (tail), MB2 and MB3 (input pair), MB4 and MB5 (load mirror), MB6 and MB7 (gain stage), MB8 and MB9 (inverter) |
 
-The internal nets are NG (gate of MN1 and MN2), NR (top of R1), SA and SX (start-up chain and detector) in cmp_bias, and TB (tail), VB (bias), Y (amplifier output) and Z (gain stage output) in cmp_buffer.
-
-## Resistors
-
-The bias resistor is the kit's poly resistor with the flattest reference over temperature and corner among those with at least 200 ohm per square: rppd on ihp-sg13g2 and sky130_fd_pr__res_high_po on sky130A. The sizing gives its segment width and length and, in the field fingers, its number of series segments. Each segment is its own instance, and the segments chain through the nets R1_1, R1_2 and so on.
-
-| Kit | Segment line |
-| --- | --- |
-| ihp-sg13g2 | `XR1_1 NR R1_1 VSS rppd w=0.5u l=24u` |
-| sky130A | `XR1_1 NR R1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=12.5` |
-
-The third terminal is the substrate. The sky130A model scales w and l in microns itself, and its fixed-width variants set the widths that the cell check accepts (0.35, 0.69, 1.41, 2.85 and 5.73 um). The ihp-sg13g2 resistors take at least 0.5 um.
+The internal nets are NG (gate of MN1 and MN2), D2 (drain of MN2 under its cascode MC2), NR (drain of MR, source of MN2 and MSC), NSC (gate of MSC and MR), X3 (drain of MN3 under MC3) and SX (start-up sense node) in cmp_bias, TN (sources of M1N and M2N, drain of MTC) and TB (drain of MTAIL) in cmp_pair_n, and TB (tail), VB (bias), Y (amplifier output) and Z (gain stage output) in cmp_buffer.
 
 ## Simulation
 
-The ihp-sg13g2 resistors are r3_cmc devices, so ngspice must load r3_cmc.osdi beside psp103.osdi. The sky130A decks of the bring-up run without ngbehavior=hsa. With it, every step of the trip sweep falls back to gmin stepping and the sweep jumps to the other branch of the hysteresis, which reads as a negative hysteresis.
+The sky130A decks of the bring-up run without ngbehavior=hsa. With it, every step of the trip sweep falls back to gmin stepping and the sweep jumps to the other branch of the hysteresis, which reads as a negative hysteresis.

@@ -40,29 +40,9 @@ Both tails have four fingers of 2 um at L = 2 um, so their drain voltage stays a
 
 ## Bias
 
-The reference is a beta multiplier in weak inversion. MP1 and MP2 force equal currents into MN1 (two fingers of 4 x 1 um) and MN2 (eight such fingers, so K = 4), and R1 carries the difference of their gate-source voltages, so I_ref = n U_T ln K / R1.
+The first cut used a beta multiplier in weak inversion with a chain of poly resistor. Its reference spread 2.45 from ss_cold to ff_hot in the bring-up and left the 0.25 uA to 0.5 uA window at ff_hot, and the NMOS tail spread further because its drain voltage moved with the corner. The bias is now the resistorless self-cascode reference of the manual page Bias reference, and the NMOS tail has a cascode MTC of its own size.
 
-The resistor is chosen by its temperature coefficient. The reference spread below is the ratio of n U_T ln K / R at ff_hot (low sheet resistance, 125 C) to ss_cold (high sheet resistance, -40 C), from the sheet corners and the body coefficients of the kit's models.
-
-| Resistor | Sheet resistance (typ, bcs, wcs) | TC1 | Reference spread |
-| --- | --- | --- | --- |
-| rsil | 7.0, 6.02, 7.98 ohm | +3100 ppm/K | 1.38 |
-| rppd | 260, 234, 286 ohm | +170 ppm/K | 2.03 |
-| rhigh | 1360, 1020, 1700 ohm | -2300 ppm/K | 4.17 |
-
-rsil would flatten the reference best but needs about 18000 squares for 124 kohm, so R1 is rppd. It has ten series segments of 0.5 x 24 um, each about 12.4 kohm, 124 kohm in all. With n = 1.3 the hand estimate is 0.38 uA at tt. The bring-up reads 0.46 uA, which puts n near 1.6.
-
-| Corner | Hand | ngspice |
-| --- | --- | --- |
-| ss_cold | 0.27 uA | 0.31 uA |
-| tt | 0.38 uA | 0.46 uA |
-| ff_hot | 0.54 uA | 0.76 uA |
-
-The simulated spread is 2.45 against 2.03 by hand, so the reference leaves the 0.25 uA to 0.5 uA window at ff_hot.
-
-VBP is the gate of MP1 (one finger of 2 x 2 um), which the PMOS tail (four such fingers) mirrors by 4. MP3 copies MP1 into the diode MN3 (one finger of 1.15 x 2 um), whose gate is VBN, and the NMOS tail (four fingers of 2 x 2 um) mirrors it by 7.0. The NMOS tail is the larger one because the NMOS pair works alone at 0.8 V and sets the slowest delay there.
-
-The start-up branch holds SX high through the PMOS chain MS1 (diode) and MS2 (gate at VBN) while the reference is off, so MS4 injects current from VBP into NG. Once the reference runs, MS3 (a copy of one MN1 finger) pulls SX low and MS4 is off, apart from 4.6 nA of leakage at ff_hot. The chain still carries 0.15 nA at ss_cold and 20 nA at ff_hot, because MS2 only weakens as VBN rises. A start-up with no static current at all would need a latch that can hold the reference off after a supply dip, so the chain is kept and its current is counted in the supply.
+VBP is the gate of MP1 (one finger of 2 x 2 um), which the PMOS tail (four such fingers) mirrors by 4. MP3 (three such fingers) copies MP1 into the diode MN3 (one finger of 2 x 2 um under its cascode MC3), whose gate is VBN, and the NMOS tail (four fingers of 2 x 2 um under MTC) mirrors that by 4, so the NMOS tail carries 12 times the reference. The NMOS tail is the larger one because the NMOS pair works alone at 0.8 V and sets the slowest delay there.
 
 ## Mirror
 
@@ -87,6 +67,8 @@ The amplifier current settles where VSG(MB1) equals VDD less VGS(MB4). On ihp-sg
 The amplifier current spreads by 2.2 over the corners. MB6 carries current only while OUT is high, and the inverter draws none once OUT has settled.
 
 ## Supply current at ff_hot
+
+The table gives the budget of the first cut with its beta multiplier. The supply of the present bias is budgeted in the manual page Bias reference.
 
 | Branch | Hand | ngspice |
 | --- | --- | --- |

@@ -53,29 +53,9 @@ The NMOS tail has four fingers of 2 um at L = 2 um, as on ihp-sg13g2. The PMOS t
 
 ## Bias
 
-The reference is a beta multiplier in weak inversion. MP1 and MP2 force equal currents into MN1 (two fingers of 4 x 1 um) and MN2 (eight such fingers, so K = 4), and R1 carries the difference of their gate-source voltages, so I_ref = n U_T ln K / R1.
+The first cut used a beta multiplier in weak inversion with a chain of poly resistor. Its reference spread 1.91 from ss_cold to ff_hot in the bring-up, and the NMOS tail spread further because the pair left its drain about 10 mV above ground at ss_cold. The bias is now the resistorless self-cascode reference of the manual page Bias reference, and the NMOS tail has a cascode MTC of its own size.
 
-The resistor is chosen by its temperature coefficient. The reference spread below is the ratio of n U_T ln K / R at ff_hot (low sheet resistance, 125 C) to ss_cold (high sheet resistance, -40 C), from the sheet corners and the body coefficients of the kit's models.
-
-| Resistor | Sheet resistance (nominal, low, high) | TC1 | Reference spread |
-| --- | --- | --- | --- |
-| sky130_fd_pr__res_generic_po | 48.2, 42.1, 55.6 ohm | +892 ppm/K | 1.94 |
-| sky130_fd_pr__res_high_po | 325, 277, 370 ohm | +514 ppm/K | 2.09 |
-| sky130_fd_pr__res_xhigh_po | 2000, 1700, 2300 ohm | -2470 ppm/K | 3.47 |
-
-res_generic_po spreads a little less but needs about 2800 squares for 134 kohm, so R1 is res_high_po at its 0.35 um width. It has ten series segments of 0.35 x 12.5 um, each 12.7 kohm of body and 0.7 kohm of head, 134 kohm in all. With n = 1.3 the hand estimate is 0.35 uA at tt, and the bring-up agrees.
-
-| Corner | Hand | ngspice |
-| --- | --- | --- |
-| ss_cold | 0.25 uA | 0.26 uA |
-| tt | 0.35 uA | 0.35 uA |
-| ff_hot | 0.51 uA | 0.50 uA |
-
-The simulated spread is 1.91, and the reference stays inside 0.25 uA to 0.5 uA at every corner.
-
-VBP is the gate of MP1 (one finger of 1.4 x 2 um), which the PMOS tail (four fingers of 4 x 2 um) mirrors by 11.4 when it is saturated. MP3 copies MP1 into the diode MN3 (one finger of 1.15 x 2 um), whose gate is VBN, and the NMOS tail (four fingers of 2 x 2 um) mirrors it by 7.0. The PMOS tail is the larger one because the PMOS pair works alone at 0.4 V, where the delay is slowest, and its current counts once in the supply. At 0.6 V the PMOS tail sits at 0.33 V and copies only 6.6 times at tt.
-
-The start-up branch holds SX high through the PMOS chain MS1 (diode) and MS2 (gate at VBN) while the reference is off, so MS4 injects current from VBP into NG. Once the reference runs, MS3 (a copy of one MN1 finger) pulls SX low and MS4 is off. With VBN at its gate MS2 is below threshold, so the chain carries under 1 nA at every corner. The start-up devices are 0.42 x 8 um, because the kit's pfet_01v8 bin at 0.42 x 20 um has a negative Pclm at ss and stops ngspice.
+VBP is the gate of MP1 (one finger of 1.4 x 2 um), which the PMOS tail (twelve such fingers) mirrors by 12. MP3 (two such fingers) copies MP1 into the diode MN3 (one finger of 2 x 2 um under its cascode MC3), whose gate is VBN, and the NMOS tail (four fingers of 2 x 2 um under MTC) mirrors that by 4, so the NMOS tail carries 8 times the reference. The PMOS tail is the larger one because the PMOS pair works alone at 0.4 V, where the delay is slowest, and its current counts once in the supply.
 
 ## Mirror
 
@@ -100,6 +80,8 @@ The amplifier current settles where VSG(MB1) equals VDD less VGS(MB4). At ss_col
 The amplifier current spreads by 12 over the corners, and temperature moves it more than process. MB6 carries current only while OUT is high, and the inverter draws none once OUT has settled.
 
 ## Supply current at ff_hot
+
+The table gives the budget of the first cut with its beta multiplier. The supply of the present bias is budgeted in the manual page Bias reference.
 
 | Branch | Hand | ngspice |
 | --- | --- | --- |
