@@ -22,12 +22,12 @@ SIZINGS = {
 # $PYTHON_EXE tests/cases/cell_areas.py ihp-sg13g2=/tmp/area_sg13g2 sky130=/tmp/area_sky130, and the same
 # with the other sizings through --sizing
 DRAWN_UM2 = {
-    ("ihp-sg13g2", "committed"): {"cmp_pair_n": 611.60, "cmp_pair_p": 633.12, "cmp_mirror": 544.69,
+    ("ihp-sg13g2", "committed"): {"cmp_pair_n": 927.95, "cmp_pair_p": 633.12, "cmp_mirror": 544.69,
                                   "cmp_latch": 802.70},
-    ("sky130", "committed"): {"cmp_pair_n": 581.07, "cmp_pair_p": 926.75, "cmp_mirror": 608.24,
+    ("sky130", "committed"): {"cmp_pair_n": 671.47, "cmp_pair_p": 926.75, "cmp_mirror": 608.24,
                               "cmp_latch": 1218.72},
-    ("ihp-sg13g2", "other"): {"cmp_pair_n": 616.81, "cmp_pair_p": 747.91, "cmp_latch": 387.97},
-    ("sky130", "other"): {"cmp_pair_n": 664.50, "cmp_pair_p": 727.31, "cmp_latch": 272.72},
+    ("ihp-sg13g2", "other"): {"cmp_pair_n": 887.31, "cmp_pair_p": 747.91, "cmp_latch": 387.97},
+    ("sky130", "other"): {"cmp_pair_n": 760.49, "cmp_pair_p": 727.31, "cmp_latch": 272.72},
 }
 TOLERANCE = 0.01
 MEASURE_SCRIPT = Path(__file__).parent / "cases" / "cell_areas.py"
@@ -60,10 +60,10 @@ def test_comparator_holds_every_cell(root, each_kit):
 
 # (cell, devices changed together, field, smaller, larger); a matched group shares one size
 GROWTH = [
-    pytest.param("cmp_pair_n", ("M1N", "M2N"), "fingers", 4, 6, id="pair-fingers"),
-    pytest.param("cmp_pair_n", ("MTAIL",), "width_um", 2.0, 3.0, id="pair-width"),
+    pytest.param("cmp_pair_n", ("M1N", "M2N"), "fingers", 4, 8, id="pair-fingers"),
+    pytest.param("cmp_pair_n", ("MTAIL", "MTC"), "width_um", 2.0, 3.0, id="pair-width"),
     pytest.param("cmp_latch", ("M10", "M11", "M12", "M13"), "length_um", 4.0, 5.0, id="latch-length"),
-    pytest.param("cmp_bias", ("MS3",), "fingers", 1, 2, id="bias-fingers"),
+    pytest.param("cmp_bias", ("MN2",), "fingers", 20, 24, id="bias-fingers"),
     pytest.param("cmp_bias", ("MN2",), "width_um", 4.0, 5.0, id="bias-width"),
     pytest.param("cmp_buffer", ("MB1",), "length_um", 6.0, 8.0, id="buffer-length"),
 ]
@@ -87,9 +87,9 @@ def test_odd_fingers_of_matched_device_fail(root):
 
 def test_width_at_kit_minimum_passes_and_just_below_fails(root):
     sizes = sizes_of(root, "ihp-sg13g2", "cmp_bias")
-    assert cell_area_um2("ihp-sg13g2", "cmp_bias", resized(sizes, ("MS4",), width_um=0.15)) > 0
+    assert cell_area_um2("ihp-sg13g2", "cmp_bias", resized(sizes, ("MS1",), width_um=0.15)) > 0
     with pytest.raises(DataError, match="below the kit minimum"):
-        cell_area_um2("ihp-sg13g2", "cmp_bias", resized(sizes, ("MS4",), width_um=0.145))
+        cell_area_um2("ihp-sg13g2", "cmp_bias", resized(sizes, ("MS1",), width_um=0.145))
 
 
 def test_unequal_widths_in_a_group_fail_in_both_orders(root):

@@ -10,14 +10,14 @@ MACRO cmp_pair_n
   CLASS BLOCK ;
   ORIGIN 1.595 1.365 ;
   FOREIGN cmp_pair_n ;
-  SIZE 23.640 BY 24.580 ;
+  SIZE 24.560 BY 27.340 ;
   SYMMETRY X Y ;
   PIN INP
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 17.530 21.620 17.850 22.080 ;
+        RECT 17.530 24.380 17.850 24.840 ;
     END
   END INP
   PIN INN
@@ -25,7 +25,7 @@ MACRO cmp_pair_n
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 17.990 21.620 18.310 22.080 ;
+        RECT 17.990 24.380 18.310 24.840 ;
     END
   END INN
   PIN DN1
@@ -33,7 +33,7 @@ MACRO cmp_pair_n
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 18.450 21.620 18.770 22.080 ;
+        RECT 18.450 24.380 18.770 24.840 ;
     END
   END DN1
   PIN DN2
@@ -41,7 +41,7 @@ MACRO cmp_pair_n
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 18.910 21.620 19.230 22.080 ;
+        RECT 18.910 24.380 19.230 24.840 ;
     END
   END DN2
   PIN VBN
@@ -49,120 +49,146 @@ MACRO cmp_pair_n
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 19.370 21.620 19.690 22.080 ;
+        RECT 19.370 24.380 19.690 24.840 ;
     END
   END VBN
+  PIN VCN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 19.830 24.380 20.150 24.840 ;
+    END
+  END VCN
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 19.830 21.620 20.150 22.080 ;
+        RECT 20.290 24.380 20.610 24.840 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT -1.430 -1.200 21.880 -0.870 ;
-      RECT -1.430 -0.870 -1.100 3.290 ;
-      RECT 21.550 -0.870 21.880 3.290 ;
-      RECT 2.900 0.075 3.070 3.095 ;
-      RECT 5.740 0.075 5.910 3.095 ;
-      RECT 5.180 0.535 5.350 3.095 ;
-      RECT 8.020 0.535 8.190 3.095 ;
-      RECT 0.060 1.065 0.230 3.290 ;
-      RECT 2.340 1.065 2.510 3.290 ;
-      RECT 8.580 1.065 8.750 3.290 ;
-      RECT 10.860 1.065 11.030 3.290 ;
-      RECT -1.430 3.290 2.510 3.620 ;
-      RECT 4.040 3.290 4.210 4.065 ;
-      RECT 6.880 3.290 7.050 4.065 ;
-      RECT 8.580 3.290 21.880 3.620 ;
-      RECT -1.430 3.620 -1.100 7.660 ;
-      RECT 21.550 3.620 21.880 7.660 ;
-      RECT 2.900 4.445 3.070 7.465 ;
-      RECT 5.740 4.445 5.910 7.465 ;
-      RECT 5.180 4.905 5.350 7.465 ;
-      RECT 8.020 4.905 8.190 7.465 ;
-      RECT 0.060 5.435 0.230 7.660 ;
-      RECT 2.340 5.435 2.510 7.660 ;
-      RECT 8.580 5.435 8.750 7.660 ;
-      RECT 10.860 5.435 11.030 7.660 ;
-      RECT -1.430 7.660 2.510 7.990 ;
-      RECT 4.040 7.660 4.210 8.435 ;
-      RECT 6.880 7.660 7.050 8.435 ;
-      RECT 8.580 7.660 21.880 7.990 ;
-      RECT -1.430 7.990 -1.100 13.410 ;
-      RECT 21.550 7.990 21.880 13.410 ;
-      RECT 8.020 8.815 8.190 13.215 ;
-      RECT 10.860 8.815 11.030 13.215 ;
-      RECT 5.180 9.735 5.350 13.215 ;
-      RECT 13.700 9.735 13.870 13.215 ;
-      RECT 2.900 10.655 3.070 13.215 ;
-      RECT 5.740 10.655 5.910 13.215 ;
-      RECT 8.580 10.655 8.750 13.215 ;
-      RECT 11.420 10.655 11.590 13.215 ;
-      RECT 0.060 11.185 0.230 13.410 ;
-      RECT 2.340 11.185 2.510 13.410 ;
-      RECT 14.260 11.185 14.430 13.410 ;
-      RECT 16.540 11.185 16.710 13.410 ;
-      RECT -1.430 13.410 2.510 13.740 ;
-      RECT 4.040 13.410 4.210 14.185 ;
-      RECT 6.880 13.410 7.050 15.105 ;
-      RECT 9.720 13.410 9.890 15.105 ;
-      RECT 12.560 13.410 12.730 14.185 ;
-      RECT 14.260 13.410 21.880 13.740 ;
-      RECT -1.430 13.740 -1.100 20.080 ;
-      RECT 21.550 13.740 21.880 20.080 ;
-      RECT 8.020 15.485 8.190 19.885 ;
-      RECT 10.860 15.485 11.030 19.885 ;
-      RECT 5.180 16.405 5.350 19.885 ;
-      RECT 13.700 16.405 13.870 19.885 ;
-      RECT 2.900 17.325 3.070 19.885 ;
-      RECT 5.740 17.325 5.910 19.885 ;
-      RECT 8.580 17.325 8.750 19.885 ;
-      RECT 11.420 17.325 11.590 19.885 ;
-      RECT 0.060 17.855 0.230 20.080 ;
-      RECT 2.340 17.855 2.510 20.080 ;
-      RECT 14.260 17.855 14.430 20.080 ;
-      RECT 16.540 17.855 16.710 20.080 ;
-      RECT -1.430 20.080 2.510 20.410 ;
-      RECT 4.040 20.080 4.210 20.855 ;
-      RECT 6.880 20.080 7.050 21.775 ;
-      RECT 9.720 20.080 9.890 21.775 ;
-      RECT 12.560 20.080 12.730 20.855 ;
-      RECT 14.260 20.080 21.880 20.410 ;
-      RECT -1.430 20.410 -1.100 22.720 ;
-      RECT 21.550 20.410 21.880 22.720 ;
-      RECT -1.430 22.720 21.880 23.050 ;
+      RECT -1.430 -1.200 22.800 -0.870 ;
+      RECT -1.430 -0.870 -1.100 3.750 ;
+      RECT 22.470 -0.870 22.800 3.750 ;
+      RECT 8.020 0.075 8.190 3.555 ;
+      RECT 10.860 0.075 11.030 3.555 ;
+      RECT 2.900 0.535 3.070 3.555 ;
+      RECT 11.420 0.535 11.590 3.555 ;
+      RECT 5.180 0.995 5.350 3.555 ;
+      RECT 5.740 0.995 5.910 3.555 ;
+      RECT 8.580 0.995 8.750 3.555 ;
+      RECT 13.700 0.995 13.870 3.555 ;
+      RECT 0.060 1.525 0.230 3.750 ;
+      RECT 2.340 1.525 2.510 3.750 ;
+      RECT 14.260 1.525 14.430 3.750 ;
+      RECT 16.540 1.525 16.710 3.750 ;
+      RECT -1.430 3.750 2.510 4.080 ;
+      RECT 4.040 3.750 4.210 4.525 ;
+      RECT 6.880 3.750 7.050 5.445 ;
+      RECT 9.720 3.750 9.890 5.445 ;
+      RECT 12.560 3.750 12.730 4.525 ;
+      RECT 14.260 3.750 22.800 4.080 ;
+      RECT -1.430 4.080 -1.100 9.500 ;
+      RECT 22.470 4.080 22.800 9.500 ;
+      RECT 5.180 5.825 5.350 9.305 ;
+      RECT 13.700 5.825 13.870 9.305 ;
+      RECT 5.740 6.285 5.910 9.305 ;
+      RECT 8.580 6.285 8.750 9.305 ;
+      RECT 2.900 6.745 3.070 9.305 ;
+      RECT 8.020 6.745 8.190 9.305 ;
+      RECT 10.860 6.745 11.030 9.305 ;
+      RECT 11.420 6.745 11.590 9.305 ;
+      RECT 0.060 7.275 0.230 9.500 ;
+      RECT 2.340 7.275 2.510 9.500 ;
+      RECT 14.260 7.275 14.430 9.500 ;
+      RECT 16.540 7.275 16.710 9.500 ;
+      RECT -1.430 9.500 2.510 9.830 ;
+      RECT 4.040 9.500 4.210 10.275 ;
+      RECT 6.880 9.500 7.050 11.195 ;
+      RECT 9.720 9.500 9.890 11.195 ;
+      RECT 12.560 9.500 12.730 10.275 ;
+      RECT 14.260 9.500 22.800 9.830 ;
+      RECT -1.430 9.830 -1.100 16.170 ;
+      RECT 22.470 9.830 22.800 16.170 ;
+      RECT 8.020 11.575 8.190 15.975 ;
+      RECT 10.860 11.575 11.030 15.975 ;
+      RECT 5.180 12.495 5.350 15.975 ;
+      RECT 13.700 12.495 13.870 15.975 ;
+      RECT 2.900 13.415 3.070 15.975 ;
+      RECT 5.740 13.415 5.910 15.975 ;
+      RECT 8.580 13.415 8.750 15.975 ;
+      RECT 11.420 13.415 11.590 15.975 ;
+      RECT 0.060 13.945 0.230 16.170 ;
+      RECT 2.340 13.945 2.510 16.170 ;
+      RECT 14.260 13.945 14.430 16.170 ;
+      RECT 16.540 13.945 16.710 16.170 ;
+      RECT -1.430 16.170 2.510 16.500 ;
+      RECT 4.040 16.170 4.210 16.945 ;
+      RECT 6.880 16.170 7.050 17.865 ;
+      RECT 9.720 16.170 9.890 17.865 ;
+      RECT 12.560 16.170 12.730 16.945 ;
+      RECT 14.260 16.170 22.800 16.500 ;
+      RECT -1.430 16.500 -1.100 22.840 ;
+      RECT 22.470 16.500 22.800 22.840 ;
+      RECT 8.020 18.245 8.190 22.645 ;
+      RECT 10.860 18.245 11.030 22.645 ;
+      RECT 5.180 19.165 5.350 22.645 ;
+      RECT 13.700 19.165 13.870 22.645 ;
+      RECT 2.900 20.085 3.070 22.645 ;
+      RECT 5.740 20.085 5.910 22.645 ;
+      RECT 8.580 20.085 8.750 22.645 ;
+      RECT 11.420 20.085 11.590 22.645 ;
+      RECT 0.060 20.615 0.230 22.840 ;
+      RECT 2.340 20.615 2.510 22.840 ;
+      RECT 14.260 20.615 14.430 22.840 ;
+      RECT 16.540 20.615 16.710 22.840 ;
+      RECT -1.430 22.840 2.510 23.170 ;
+      RECT 4.040 22.840 4.210 23.615 ;
+      RECT 6.880 22.840 7.050 24.535 ;
+      RECT 9.720 22.840 9.890 24.535 ;
+      RECT 12.560 22.840 12.730 23.615 ;
+      RECT 14.260 22.840 22.800 23.170 ;
+      RECT -1.430 23.170 -1.100 25.480 ;
+      RECT 22.470 23.170 22.800 25.480 ;
+      RECT -1.430 25.480 22.800 25.810 ;
     LAYER met1 ;
-      RECT -1.430 -1.200 21.880 -0.870 ;
-      RECT -1.430 -0.870 -1.100 22.720 ;
-      RECT 21.550 -0.870 21.880 22.720 ;
-      RECT 2.825 0.000 20.150 0.320 ;
-      RECT 5.105 0.460 20.610 0.780 ;
-      RECT 3.965 3.820 19.690 4.140 ;
-      RECT 2.825 4.370 20.150 4.690 ;
-      RECT 5.105 4.830 20.610 5.150 ;
-      RECT 3.965 8.190 19.690 8.510 ;
-      RECT 7.945 8.740 19.230 9.060 ;
-      RECT 5.105 9.660 18.770 9.980 ;
-      RECT 2.825 10.580 20.610 10.900 ;
-      RECT 3.965 13.940 17.850 14.260 ;
-      RECT 6.805 14.860 18.310 15.180 ;
-      RECT 7.945 15.410 18.770 15.730 ;
-      RECT 5.105 16.330 19.230 16.650 ;
-      RECT 2.825 17.250 20.610 17.570 ;
-      RECT 3.965 20.610 18.310 20.930 ;
-      RECT 6.805 21.530 17.850 21.850 ;
-      RECT -1.430 22.720 21.880 23.050 ;
+      RECT -1.430 -1.200 22.800 -0.870 ;
+      RECT -1.430 -0.870 -1.100 25.480 ;
+      RECT 22.470 -0.870 22.800 25.480 ;
+      RECT 7.945 0.000 21.530 0.320 ;
+      RECT 2.825 0.460 20.610 0.780 ;
+      RECT 5.105 0.920 21.070 1.240 ;
+      RECT 3.965 4.280 19.690 4.600 ;
+      RECT 6.805 5.200 20.150 5.520 ;
+      RECT 5.105 5.750 21.530 6.070 ;
+      RECT 5.665 6.210 20.610 6.530 ;
+      RECT 2.825 6.670 21.070 6.990 ;
+      RECT 3.965 10.030 20.150 10.350 ;
+      RECT 6.805 10.950 19.690 11.270 ;
+      RECT 7.945 11.500 19.230 11.820 ;
+      RECT 5.105 12.420 18.770 12.740 ;
+      RECT 2.825 13.340 21.530 13.660 ;
+      RECT 3.965 16.700 17.850 17.020 ;
+      RECT 6.805 17.620 18.310 17.940 ;
+      RECT 7.945 18.170 18.770 18.490 ;
+      RECT 5.105 19.090 19.230 19.410 ;
+      RECT 2.825 20.010 21.530 20.330 ;
+      RECT 3.965 23.370 18.310 23.690 ;
+      RECT 6.805 24.290 17.850 24.610 ;
+      RECT -1.430 25.480 22.800 25.810 ;
     LAYER met2 ;
-      RECT 19.830 -1.195 20.150 21.620 ;
-      RECT 20.290 0.460 20.610 22.080 ;
-      RECT 19.370 3.820 19.690 21.620 ;
-      RECT 18.910 8.740 19.230 21.620 ;
-      RECT 18.450 9.660 18.770 21.620 ;
-      RECT 17.530 13.940 17.850 21.620 ;
-      RECT 17.990 14.860 18.310 21.620 ;
+      RECT 20.290 -1.195 20.610 24.380 ;
+      RECT 21.210 0.000 21.530 24.840 ;
+      RECT 20.750 0.920 21.070 24.840 ;
+      RECT 19.370 4.280 19.690 24.380 ;
+      RECT 19.830 5.200 20.150 24.380 ;
+      RECT 18.910 11.500 19.230 24.380 ;
+      RECT 18.450 12.420 18.770 24.380 ;
+      RECT 17.530 16.700 17.850 24.380 ;
+      RECT 17.990 17.620 18.310 24.380 ;
   END
 END cmp_pair_n
 
