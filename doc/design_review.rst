@@ -82,6 +82,31 @@ The table below holds the findings of the design review of the comparator plan, 
      - wrong result
      - The decision devices and the mirrors set their ratios by finger count at one finger width, which cell_devices enforces for every matched group of the drawn cells, and the output curves are taken at that finger size. r_eff carries the drain terms, and the bound of 10% and its target in the specification are gone. The latch is drawn as a spread row over its reverse, since both kits' counts put odd finger numbers of two devices in each row.
      - The hand hysteresis within 10% of the schematic trip bench on ihp-sg13g2 and within 19% of its ramp form on sky130A at tt, ss_cold and ff_hot, 0.4 V and 0.8 V (run Hand model against the schematic trip bench). The cell tests refuse a latch group with two finger widths, the first-cut latch among them.
+   * - R17
+     - The CI budget was set by a rule of thumb. A sign-off run costs 5.1 s on ihp-sg13g2 and 6.3 s on sky130A on two cores, so 270 runs a kit take 23 and 28 minutes, and with the study, the sky130A faults and the extracted sky130A comparator the CI would come to about 71 minutes, still about 62 with the tests at zero.
+     - blocks sign-off
+     - The CI budget is kept as runs per stage times measured seconds per run, with a target of 50 minutes. The trip search is narrowed, the study runs at three common-mode points, and the tests load each kit's models once.
+     - Every CI run is timed on two cores with an empty HOME and recorded with the time of each stage (run CI with the self-cascode bias). Planned: the narrowed trip search and the study with their costs.
+   * - R18
+     - With 30 fF of wiring on each decision node and no bound on the buffer, the extracted delay at ss_cold stays near 120 ns: 70.5 ns of devices, 21.6 ns for the decision nodes and 67 ns for the buffer wiring as drawn. The flatter reference does not speed the self-biased buffer up.
+     - blocks sign-off
+     - Every delay coefficient is taken per net (0.72 ns/fF for a decision node and 1.17 ns/fF for a buffer node at ss_cold). The wiring of Y, Z and VB together stays under 20 fF, and the sizing keeps t_dev / g + 0.72 C_dec / g + 1.17 C_buf under 85 ns, with g the gain in ss_cold current over the first cut.
+     - The delay row after extraction at every corner in each ``signoff run`` on ihp-sg13g2 (still open on the pending list). Planned: the per-net wiring sums of the extracted top cell in a run record, with the compact floorplan and buffer.
+   * - R19
+     - The tail target of 1.6 on ihp-sg13g2 was missed by the trial reference itself. It spread 1.61, and the NMOS tail spread 1.135 times its reference because TN rose from 283 mV to 453 mV over the corners, more at 0.8 V, where that tail alone sets the slowest edge and no supply bench read.
+     - wrong result
+     - The NMOS tail is cascoded by MTC on VCN, and MN3 by MC3 on the same gate, so the tail and its mirror diode see the same drain voltage. The reference spread is held to 1.6 on ihp-sg13g2 and 1.4 on sky130A, each tail to 1.75 and 1.5 where its pair works, the supply bench reads 0.4, 0.6 and 0.8 V, and the tails are budgeted at 0.8 V (Bias reference).
+     - The table of the reference and both tails at five corners and three common-mode points on both kits (run Bias reference currents), and the supply row at every common mode in each ``signoff run``.
+   * - R20
+     - The plan gave sky130A no route to 100 ns. The best simulated route reached 286 ns at ss_cold at 22.5 uA, and a tail spread of 1.4 gives at most 1.39 times the ss_cold current, which leaves about 206 ns before any wiring, because the delay there is set by the device capacitance of the decision nodes.
+     - blocks sign-off
+     - A sky130A route that cuts the decision-node capacitance by about three: shorter or narrower latch fingers with output curves and mismatch tables at that size first, fewer fingers at the same ratio with a placement that passes the centroid rule, a PMOS pair with less drain area and the hysteresis recentred, with the budget held against the schematic bench before layout.
+     - Planned: the sky130A delay row in ``signoff run`` at every corner, first on the schematic, then after extraction. The row stays open on the pending list.
+   * - R21
+     - The start-up requirement stopped at a 100 us ramp without mismatch, while the startup row ramps over 1 ms. The zero state of a self-cascode reference can attract (a trial with the first-cut start-up read 0.6 nA at 20 us and none at 300 us at sky130A ss_cold), slow ramps are the harder case, and mismatch moves the unstable middle point.
+     - wrong result
+     - MS2 senses the reference through NG and hands over on that current, well above the middle point, and MS3 injects into NG until it does. The startup row reads the reference itself 10 us after ramps of 1 us, 100 us and 1 ms and after a dip to 0.5 V and back (Bias reference, section Start-up).
+     - The startup row in each ``signoff run`` at every corner on both kits, the dead_start fault that removes the start-up branch, and the start-up record at the crossings and over 40 mismatch samples at ss_cold at nominal and 10% low supply (run Bias start-up).
 
 Status
 ------

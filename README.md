@@ -2,7 +2,7 @@
 
 DIBSO sizes, draws and signs off one continuous-time comparator with hysteresis for supply and power-on-reset monitors beside a bandgap. The comparator is drawn on ihp-sg13g2 (1.2 V) and sky130A (1.8 V). It is a Python 3.11 package with the command `dibso`, layout code in KLayout Python and ngspice benches.
 
-This release holds the whole comparator on ihp-sg13g2, drawn, routed and run through the sign-off after extraction: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p), the decision stage (cmp_latch), the current mirror (cmp_mirror), the bias (cmp_bias), the output buffer (cmp_buffer) and the top cell (comparator). On sky130A the four matched cells are drawn and signed off, and the bias, the buffer and the top cell exist as netlists without layout, so the sign-off runs the sky130A benches on the schematic of the comparator with the extracted matched cells. The rows that are not met yet stand on signoff/pending with their best figures, and doc/datasheet_sg13g2.md gives the ihp-sg13g2 figures. The sizes in designs/comparator/sg13g2.json and designs/comparator/sky130.json are first cuts by hand calculation, with the decision stage and the mirrors revised in simulation so that the hysteresis holds at every corner (see the manual page Decision stage).
+This release holds the whole comparator on ihp-sg13g2, drawn, routed and run through the sign-off after extraction: the NMOS input pair (cmp_pair_n), the PMOS input pair (cmp_pair_p), the decision stage (cmp_latch), the current mirror (cmp_mirror), the bias (cmp_bias), the output buffer (cmp_buffer) and the top cell (comparator). The bias is a self-cascode current reference without a resistor, on both kits (see the manual page Bias reference). On sky130A the four matched cells are drawn and signed off, and the bias, the buffer and the top cell exist as netlists without layout, so the sign-off runs the sky130A benches on the schematic of the comparator with the extracted matched cells. The rows that are not met yet stand on signoff/pending with their best figures, and doc/datasheet_sg13g2.md gives the ihp-sg13g2 figures. The sizes in designs/comparator/sg13g2.json and designs/comparator/sky130.json are first cuts by hand calculation, with the decision stage and the mirrors revised in simulation so that the hysteresis holds at every corner (see the manual page Decision stage).
 
 ## Set-up and use
 
@@ -39,5 +39,5 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | designs/ | committed sizings and the netlists written from them |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests with their own cases (tests/cases) |
-| doc/ | reference manual, the comparator schematic, the decision stage, the first-cut sizings and the design review table |
+| doc/ | reference manual, the comparator schematic, the bias reference, the decision stage, the first-cut sizings and the design review table |
 | runs/ | short reports of recorded runs |
