@@ -5,6 +5,7 @@ from typing import Mapping
 
 from .cells import ROWS_PER_GROUP, CellPlan, cell_devices, cell_plan
 from .kits import SKY130, Kit, KitError, kit_named
+from .layout.compact import compact_device, compact_plan
 from .layout.tracks import track_order
 from .units import CellSizing, DataError, DeviceSize, Sizing, device_size_from
 
@@ -29,8 +30,8 @@ class LayoutRules:
 GATE_RISE = 900
 RING_CLEARANCE = 600
 
-# The top cell is not drawn yet, so an assumed quarter of the cell areas is added for
-# placing and routing them.
+# The estimate does not place the cells of the top cell, so an assumed quarter of the
+# cell areas is added for placing and routing them.
 TOP_ROUTING_OVERHEAD = 0.25
 
 
@@ -188,6 +189,15 @@ def _undrawn_area(plan: CellPlan, sizes: Mapping[str, DeviceSize], rules: Layout
     return area
 
 
+def _compact_area(plan: CellPlan, sizes: Mapping[str, DeviceSize]) -> int:
+    """Bounding box in nm2 of the compact rows that the layout draws from the same plan."""
+    devices = [compact_device(terminals, sizes[terminals.name]) for terminals in plan.terminals]
+    try:
+        return compact_plan(devices, plan.ports).area_nm2
+    except ValueError as error:
+        raise DataError(f"{plan.name}: {error}") from None
+
+
 def cell_area_um2(kit: Kit | str, cell: str, sizes: Mapping[str, DeviceSize]) -> float:
     """Estimated bounding box area of one cell, drawn or not, from its device sizes."""
     kit, rules = _rules(kit)
@@ -195,7 +205,12 @@ def cell_area_um2(kit: Kit | str, cell: str, sizes: Mapping[str, DeviceSize]) ->
     if plan.instances:
         raise DataError(f"{cell} places cells and has no devices of its own; use comparator_area_um2")
     _checked_sizes(kit, plan, sizes)
-    area = _drawn_area(plan, sizes, rules) if plan.drawn else _undrawn_area(plan, sizes, rules)
+    if plan.drawn:
+        area = _drawn_area(plan, sizes, rules)
+    elif kit.name in plan.compact_on:
+        area = _compact_area(plan, sizes)
+    else:
+        area = _undrawn_area(plan, sizes, rules)
     return area * 1e-6
 
 

@@ -36,6 +36,8 @@ class CellPlan:
     instances: tuple[Instance, ...] = ()
     drawn: bool = False
     drawn_on: tuple[str, ...] = ()
+    # kits where the cell is drawn in compact rows routed over its devices
+    compact_on: tuple[str, ...] = ()
 
     @property
     def sized(self) -> bool:
@@ -127,6 +129,7 @@ CELL_PLANS = {
             _n("MS3", "VBP", "SX", "NG"),
         ),
         drawn_on=("ihp-sg13g2",),
+        compact_on=("ihp-sg13g2",),
     ),
     "cmp_mirror": CellPlan(
         name="cmp_mirror",

@@ -17,16 +17,17 @@ SIZINGS = {
     ("sky130", "other"): "tests/cases/area/sky130_other.json",
 }
 
-# bounding boxes of the drawn row cells in um2, from the builds and the measuring script in the
-# record Area estimate against the drawn cells:
+# bounding boxes of the drawn row cells and the compact bias in um2, from the builds and the measuring
+# script in the record Area estimate against the drawn cells:
 # $PYTHON_EXE tests/cases/cell_areas.py ihp-sg13g2=/tmp/area_sg13g2 sky130=/tmp/area_sky130, and the same
 # with the other sizings through --sizing
 DRAWN_UM2 = {
     ("ihp-sg13g2", "committed"): {"cmp_pair_n": 927.95, "cmp_pair_p": 633.12, "cmp_mirror": 544.69,
-                                  "cmp_latch": 802.70},
+                                  "cmp_latch": 802.70, "cmp_bias": 619.25},
     ("sky130", "committed"): {"cmp_pair_n": 671.47, "cmp_pair_p": 926.75, "cmp_mirror": 608.24,
                               "cmp_latch": 1218.72},
-    ("ihp-sg13g2", "other"): {"cmp_pair_n": 887.31, "cmp_pair_p": 747.91, "cmp_latch": 387.97},
+    ("ihp-sg13g2", "other"): {"cmp_pair_n": 887.31, "cmp_pair_p": 747.91, "cmp_latch": 387.97,
+                              "cmp_bias": 531.90},
     ("sky130", "other"): {"cmp_pair_n": 760.49, "cmp_pair_p": 727.31, "cmp_latch": 272.72},
 }
 TOLERANCE = 0.01
@@ -63,7 +64,7 @@ GROWTH = [
     pytest.param("cmp_pair_n", ("M1N", "M2N"), "fingers", 4, 8, id="pair-fingers"),
     pytest.param("cmp_pair_n", ("MTAIL", "MTC"), "width_um", 2.0, 3.0, id="pair-width"),
     pytest.param("cmp_latch", ("M10", "M11", "M12", "M13"), "length_um", 4.0, 5.0, id="latch-length"),
-    pytest.param("cmp_bias", ("MN2",), "fingers", 20, 24, id="bias-fingers"),
+    pytest.param("cmp_bias", ("MS3",), "fingers", 1, 2, id="bias-fingers"),
     pytest.param("cmp_bias", ("MN2",), "width_um", 4.0, 5.0, id="bias-width"),
     pytest.param("cmp_buffer", ("MB1",), "length_um", 6.0, 8.0, id="buffer-length"),
 ]

@@ -8,7 +8,9 @@ import klayout.db as db  # noqa: E402
 from dibso.cells import cell_devices, cell_instances, cell_plan  # noqa: E402
 from dibso.kits import kit_named  # noqa: E402
 from dibso.layout.blocks import Block, arranged_rows, clear_pins, draw_section, place_and_route, read_pins  # noqa: E402
-from dibso.layout.rows import Slot, draw_rows  # noqa: E402
+from dibso.layout.compact import (GATE_PAD_CENTER, STRIP_INSET, STRIP_WIDTH, compact_device,  # noqa: E402
+                                  compact_plan)
+from dibso.layout.rows import Pen, Slot, draw_rows  # noqa: E402
 from dibso.placement import group_rows  # noqa: E402
 from dibso.units import read_sizing  # noqa: E402
 
@@ -36,6 +38,8 @@ def draw(kit_name: str, sizing_path: str, cell_name: str, output: str) -> None:
         draw_top(primitives, layout, plan, Path(output).parent)
     elif plan.groups:
         draw_matched(primitives, layout, plan, devices, grid_nm)
+    elif kit_name in plan.compact_on:
+        draw_compact(primitives, layout, plan, devices)
     else:
         draw_blocks(primitives, layout, plan, devices, grid_nm)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
@@ -79,6 +83,39 @@ def draw_blocks(primitives, layout, plan, devices, grid_nm):
     top = layout.create_cell(plan.name)
     place_and_route(primitives, top, blocks, [], plan.ports, "edge")
     return _with_own_pins(top, primitives.index)
+
+
+def draw_compact(primitives, layout, plan, devices):
+    """A cell of mixed devices in rows routed over the devices, from the plan the area estimate uses."""
+    top = layout.create_cell(plan.name)
+    drawn = compact_plan([compact_device(device, device.size) for device in devices.values()], plan.ports)
+    pen = Pen(primitives, top)
+
+    # fingers, held to the shapes the plan assumed
+    for finger in drawn.fingers:
+        shape = primitives.finger(finger.polarity, finger.width_nm, finger.length_nm)
+        activ = shape.activ
+        expected = (finger.activ_width, finger.activ_height, STRIP_INSET, STRIP_WIDTH, GATE_PAD_CENTER)
+        found = (activ.width(), activ.height(), shape.source.left - activ.left, shape.source.width(),
+                 shape.gate.center().y - activ.top)
+        if found != expected:
+            raise RuntimeError(f"{plan.name}: the finger of {finger.device} is {found}, the plan assumed {expected}")
+        top.insert(db.CellInstArray(shape.cell.cell_index(),
+                                    db.Trans(finger.x - activ.left, finger.y - activ.bottom)))
+
+    # wiring, rings and pins
+    for layer, box in drawn.boxes:
+        pen.box(layer, *box)
+    for level, x, y in drawn.vias:
+        pen.via(level, x, y)
+    for polarity, inner in drawn.rings:
+        primitives.ring(top, db.Box(*inner), polarity)
+    for net, box in drawn.pins:
+        pen.box("metal3_pin", *box)
+        center = db.Box(*box).center()
+        top.shapes(primitives.index["metal3_label"]).insert(db.Text(net, db.Trans(center.x, center.y)))
+    top.flatten(True)
+    return top
 
 
 def draw_top(primitives, layout, plan, folder: Path):

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 import klayout.db as db  # noqa: E402
 
 from dibso.area import comparator_area_um2  # noqa: E402
-from dibso.cells import DRAWN_CELLS  # noqa: E402
+from dibso.cells import cells_drawn  # noqa: E402
 from dibso.cli import DEFAULT_SIZING  # noqa: E402
 from dibso.units import DataError, read_sizing  # noqa: E402
 
@@ -35,7 +35,7 @@ def rows(kit: str, build: Path, sizing_path: Path) -> list[str]:
     sizing = read_sizing(sizing_path)
     lines = []
     for cell, estimate in comparator_area_um2(kit, sizing).items():
-        if cell not in DRAWN_CELLS:
+        if cell not in cells_drawn(kit):
             lines.append(f"| {cell} | {kit} | {estimate:.2f} | not drawn | | |")
             continue
         width, height = drawn_box_um(build / f"{cell}.gds")

@@ -8,16 +8,16 @@ END UNITS
 
 MACRO cmp_bias
   CLASS BLOCK ;
-  ORIGIN 0.000 0.000 ;
+  ORIGIN 1.270 0.000 ;
   FOREIGN cmp_bias ;
-  SIZE 52.670 BY 75.020 ;
+  SIZE 23.280 BY 26.600 ;
   SYMMETRY X Y ;
   PIN VBN
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 47.860 74.420 48.160 75.020 ;
+        RECT 13.350 24.730 13.650 25.330 ;
     END
   END VBN
   PIN VBP
@@ -25,7 +25,7 @@ MACRO cmp_bias
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 48.460 74.420 48.760 75.020 ;
+        RECT 6.750 24.730 7.050 25.330 ;
     END
   END VBP
   PIN VCN
@@ -33,7 +33,7 @@ MACRO cmp_bias
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.060 74.420 49.360 75.020 ;
+        RECT 10.350 24.730 10.650 25.330 ;
     END
   END VCN
   PIN VDD
@@ -41,7 +41,7 @@ MACRO cmp_bias
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 23.660 74.420 23.960 75.020 ;
+        RECT 19.950 24.730 20.250 25.330 ;
     END
   END VDD
   PIN VSS
@@ -49,376 +49,345 @@ MACRO cmp_bias
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 45.460 74.420 45.760 75.020 ;
+        RECT 19.350 24.730 19.650 25.330 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 31.410 0.130 52.540 0.430 ;
-      RECT 0.340 0.340 28.940 0.640 ;
-      RECT 31.410 0.430 31.710 66.290 ;
-      RECT 52.240 0.430 52.540 66.290 ;
-      RECT 0.340 0.640 0.640 14.100 ;
-      RECT 28.640 0.640 28.940 14.100 ;
-      RECT 38.255 1.365 38.545 1.655 ;
-      RECT 41.185 1.365 41.475 1.655 ;
-      RECT 44.115 1.365 44.405 1.655 ;
-      RECT 21.835 1.575 22.125 1.865 ;
-      RECT 38.320 1.655 38.480 6.510 ;
-      RECT 41.250 1.655 41.410 6.510 ;
-      RECT 44.180 1.655 44.340 6.510 ;
-      RECT 21.900 1.865 22.060 9.120 ;
-      RECT 35.875 2.565 36.165 2.855 ;
-      RECT 38.805 2.565 39.095 2.855 ;
-      RECT 41.735 2.565 42.025 2.855 ;
-      RECT 18.905 2.775 19.195 3.065 ;
-      RECT 35.940 2.855 36.100 6.510 ;
-      RECT 38.870 2.855 39.030 6.510 ;
-      RECT 41.800 2.855 41.960 6.510 ;
-      RECT 18.970 3.065 19.130 9.120 ;
-      RECT 32.945 3.165 33.235 3.455 ;
-      RECT 33.010 3.455 33.170 6.510 ;
-      RECT 35.325 3.765 35.615 4.055 ;
-      RECT 10.115 3.975 10.405 4.265 ;
-      RECT 13.045 3.975 13.335 4.265 ;
-      RECT 15.975 3.975 16.265 4.265 ;
-      RECT 35.390 4.055 35.550 6.510 ;
-      RECT 10.180 4.265 10.340 9.120 ;
-      RECT 13.110 4.265 13.270 9.120 ;
-      RECT 16.040 4.265 16.200 9.120 ;
-      RECT 7.185 5.175 7.475 5.465 ;
-      RECT 7.250 5.465 7.410 9.120 ;
-      RECT 1.875 5.775 2.165 6.065 ;
-      RECT 4.805 5.775 5.095 6.065 ;
-      RECT 7.735 5.775 8.025 6.065 ;
-      RECT 10.665 5.775 10.955 6.065 ;
-      RECT 13.595 5.775 13.885 6.065 ;
-      RECT 16.525 5.775 16.815 6.065 ;
-      RECT 19.455 5.775 19.745 6.065 ;
-      RECT 1.940 6.065 2.100 9.120 ;
-      RECT 4.870 6.065 5.030 9.120 ;
-      RECT 7.800 6.065 7.960 9.120 ;
-      RECT 10.730 6.065 10.890 9.120 ;
-      RECT 13.660 6.065 13.820 9.120 ;
-      RECT 16.590 6.065 16.750 9.120 ;
-      RECT 19.520 6.065 19.680 9.120 ;
-      RECT 4.255 6.375 4.545 6.665 ;
-      RECT 4.320 6.665 4.480 9.120 ;
-      RECT 34.150 6.710 34.410 6.970 ;
-      RECT 37.080 6.710 37.340 6.970 ;
-      RECT 40.010 6.710 40.270 6.970 ;
-      RECT 42.940 6.710 43.200 6.970 ;
-      RECT 34.200 6.970 34.360 7.265 ;
-      RECT 37.130 6.970 37.290 7.265 ;
-      RECT 40.060 6.970 40.220 7.265 ;
-      RECT 42.990 6.970 43.150 7.265 ;
-      RECT 34.135 7.265 34.425 7.555 ;
-      RECT 37.065 7.265 37.355 7.555 ;
-      RECT 39.995 7.265 40.285 7.555 ;
-      RECT 42.925 7.265 43.215 7.555 ;
-      RECT 35.325 7.865 35.615 8.155 ;
-      RECT 38.255 7.865 38.545 8.155 ;
-      RECT 41.185 7.865 41.475 8.155 ;
-      RECT 44.115 7.865 44.405 8.155 ;
-      RECT 35.390 8.155 35.550 11.810 ;
-      RECT 38.320 8.155 38.480 11.810 ;
-      RECT 41.250 8.155 41.410 11.810 ;
-      RECT 44.180 8.155 44.340 11.810 ;
-      RECT 32.945 9.065 33.235 9.355 ;
-      RECT 35.875 9.065 36.165 9.355 ;
-      RECT 38.805 9.065 39.095 9.355 ;
-      RECT 41.735 9.065 42.025 9.355 ;
-      RECT 3.080 9.320 3.340 9.580 ;
-      RECT 6.010 9.320 6.270 9.580 ;
-      RECT 8.940 9.320 9.200 9.580 ;
-      RECT 11.870 9.320 12.130 9.580 ;
-      RECT 14.800 9.320 15.060 9.580 ;
-      RECT 17.730 9.320 17.990 9.580 ;
-      RECT 20.660 9.320 20.920 9.580 ;
-      RECT 33.010 9.355 33.170 11.810 ;
-      RECT 35.940 9.355 36.100 11.810 ;
-      RECT 38.870 9.355 39.030 11.810 ;
-      RECT 41.800 9.355 41.960 11.810 ;
-      RECT 3.130 9.580 3.290 9.875 ;
-      RECT 6.060 9.580 6.220 9.875 ;
-      RECT 8.990 9.580 9.150 9.875 ;
-      RECT 11.920 9.580 12.080 9.875 ;
-      RECT 14.850 9.580 15.010 9.875 ;
-      RECT 17.780 9.580 17.940 9.875 ;
-      RECT 20.710 9.580 20.870 9.875 ;
-      RECT 3.065 9.875 3.355 10.165 ;
-      RECT 5.995 9.875 6.285 10.165 ;
-      RECT 8.925 9.875 9.215 10.165 ;
-      RECT 11.855 9.875 12.145 10.165 ;
-      RECT 14.785 9.875 15.075 10.165 ;
-      RECT 17.715 9.875 18.005 10.165 ;
-      RECT 20.645 9.875 20.935 10.165 ;
-      RECT 1.875 10.475 2.165 10.765 ;
-      RECT 1.940 10.765 2.100 12.100 ;
-      RECT 22.315 11.075 22.605 11.365 ;
-      RECT 22.380 11.365 22.540 12.100 ;
-      RECT 34.150 12.010 34.410 12.270 ;
-      RECT 37.080 12.010 37.340 12.270 ;
-      RECT 40.010 12.010 40.270 12.270 ;
-      RECT 42.940 12.010 43.200 12.270 ;
-      RECT 34.200 12.270 34.360 12.565 ;
-      RECT 37.130 12.270 37.290 12.565 ;
-      RECT 40.060 12.270 40.220 12.565 ;
-      RECT 42.990 12.270 43.150 12.565 ;
-      RECT 12.110 12.320 12.370 12.580 ;
-      RECT 34.135 12.565 34.425 12.855 ;
-      RECT 37.065 12.565 37.355 12.855 ;
-      RECT 39.995 12.565 40.285 12.855 ;
-      RECT 42.925 12.565 43.215 12.855 ;
-      RECT 12.160 12.580 12.320 12.875 ;
-      RECT 12.095 12.875 12.385 13.165 ;
-      RECT 35.325 13.165 35.615 13.455 ;
-      RECT 38.255 13.165 38.545 13.455 ;
-      RECT 41.185 13.165 41.475 13.455 ;
-      RECT 44.115 13.165 44.405 13.455 ;
-      RECT 35.390 13.455 35.550 17.110 ;
-      RECT 38.320 13.455 38.480 17.110 ;
-      RECT 41.250 13.455 41.410 17.110 ;
-      RECT 44.180 13.455 44.340 17.110 ;
-      RECT 0.340 14.100 28.940 14.400 ;
-      RECT 32.945 14.365 33.235 14.655 ;
-      RECT 35.875 14.365 36.165 14.655 ;
-      RECT 38.805 14.365 39.095 14.655 ;
-      RECT 41.735 14.365 42.025 14.655 ;
-      RECT 33.010 14.655 33.170 17.110 ;
-      RECT 35.940 14.655 36.100 17.110 ;
-      RECT 38.870 14.655 39.030 17.110 ;
-      RECT 41.800 14.655 41.960 17.110 ;
-      RECT 34.150 17.310 34.410 17.570 ;
-      RECT 37.080 17.310 37.340 17.570 ;
-      RECT 40.010 17.310 40.270 17.570 ;
-      RECT 42.940 17.310 43.200 17.570 ;
-      RECT 34.200 17.570 34.360 17.865 ;
-      RECT 37.130 17.570 37.290 17.865 ;
-      RECT 40.060 17.570 40.220 17.865 ;
-      RECT 42.990 17.570 43.150 17.865 ;
-      RECT 34.135 17.865 34.425 18.155 ;
-      RECT 37.065 17.865 37.355 18.155 ;
-      RECT 39.995 17.865 40.285 18.155 ;
-      RECT 42.925 17.865 43.215 18.155 ;
-      RECT 35.325 18.465 35.615 18.755 ;
-      RECT 38.255 18.465 38.545 18.755 ;
-      RECT 41.185 18.465 41.475 18.755 ;
-      RECT 44.115 18.465 44.405 18.755 ;
-      RECT 35.390 18.755 35.550 22.410 ;
-      RECT 38.320 18.755 38.480 22.410 ;
-      RECT 41.250 18.755 41.410 22.410 ;
-      RECT 44.180 18.755 44.340 22.410 ;
-      RECT 32.945 19.665 33.235 19.955 ;
-      RECT 35.875 19.665 36.165 19.955 ;
-      RECT 38.805 19.665 39.095 19.955 ;
-      RECT 41.735 19.665 42.025 19.955 ;
-      RECT 33.010 19.955 33.170 22.410 ;
-      RECT 35.940 19.955 36.100 22.410 ;
-      RECT 38.870 19.955 39.030 22.410 ;
-      RECT 41.800 19.955 41.960 22.410 ;
-      RECT 34.150 22.610 34.410 22.870 ;
-      RECT 37.080 22.610 37.340 22.870 ;
-      RECT 40.010 22.610 40.270 22.870 ;
-      RECT 42.940 22.610 43.200 22.870 ;
-      RECT 34.200 22.870 34.360 23.165 ;
-      RECT 37.130 22.870 37.290 23.165 ;
-      RECT 40.060 22.870 40.220 23.165 ;
-      RECT 42.990 22.870 43.150 23.165 ;
-      RECT 34.135 23.165 34.425 23.455 ;
-      RECT 37.065 23.165 37.355 23.455 ;
-      RECT 39.995 23.165 40.285 23.455 ;
-      RECT 42.925 23.165 43.215 23.455 ;
-      RECT 35.325 23.765 35.615 24.055 ;
-      RECT 38.255 23.765 38.545 24.055 ;
-      RECT 41.185 23.765 41.475 24.055 ;
-      RECT 44.115 23.765 44.405 24.055 ;
-      RECT 35.390 24.055 35.550 27.710 ;
-      RECT 38.320 24.055 38.480 27.710 ;
-      RECT 41.250 24.055 41.410 27.710 ;
-      RECT 44.180 24.055 44.340 27.710 ;
-      RECT 32.945 24.965 33.235 25.255 ;
-      RECT 35.875 24.965 36.165 25.255 ;
-      RECT 38.805 24.965 39.095 25.255 ;
-      RECT 41.735 24.965 42.025 25.255 ;
-      RECT 33.010 25.255 33.170 27.710 ;
-      RECT 35.940 25.255 36.100 27.710 ;
-      RECT 38.870 25.255 39.030 27.710 ;
-      RECT 41.800 25.255 41.960 27.710 ;
-      RECT 34.150 27.910 34.410 28.170 ;
-      RECT 37.080 27.910 37.340 28.170 ;
-      RECT 40.010 27.910 40.270 28.170 ;
-      RECT 42.940 27.910 43.200 28.170 ;
-      RECT 34.200 28.170 34.360 28.465 ;
-      RECT 37.130 28.170 37.290 28.465 ;
-      RECT 40.060 28.170 40.220 28.465 ;
-      RECT 42.990 28.170 43.150 28.465 ;
-      RECT 34.135 28.465 34.425 28.755 ;
-      RECT 37.065 28.465 37.355 28.755 ;
-      RECT 39.995 28.465 40.285 28.755 ;
-      RECT 42.925 28.465 43.215 28.755 ;
-      RECT 44.115 29.065 44.405 29.355 ;
-      RECT 44.180 29.355 44.340 36.610 ;
-      RECT 38.255 30.265 38.545 30.555 ;
-      RECT 38.320 30.555 38.480 36.610 ;
-      RECT 35.875 31.465 36.165 31.755 ;
-      RECT 41.185 31.465 41.475 31.755 ;
-      RECT 35.940 31.755 36.100 36.610 ;
-      RECT 41.250 31.755 41.410 36.610 ;
-      RECT 35.325 32.665 35.615 32.955 ;
-      RECT 35.390 32.955 35.550 36.610 ;
-      RECT 38.805 33.265 39.095 33.555 ;
-      RECT 41.735 33.265 42.025 33.555 ;
-      RECT 38.870 33.555 39.030 36.610 ;
-      RECT 41.800 33.555 41.960 36.610 ;
-      RECT 32.945 33.865 33.235 34.155 ;
-      RECT 33.010 34.155 33.170 36.610 ;
-      RECT 34.150 36.810 34.410 37.070 ;
-      RECT 37.080 36.810 37.340 37.070 ;
-      RECT 40.010 36.810 40.270 37.070 ;
-      RECT 42.940 36.810 43.200 37.070 ;
-      RECT 34.200 37.070 34.360 37.365 ;
-      RECT 37.130 37.070 37.290 38.565 ;
-      RECT 40.060 37.070 40.220 39.765 ;
-      RECT 42.990 37.070 43.150 37.365 ;
-      RECT 34.135 37.365 34.425 37.655 ;
-      RECT 42.925 37.365 43.215 37.655 ;
-      RECT 37.065 38.565 37.355 38.855 ;
-      RECT 39.995 39.765 40.285 40.055 ;
-      RECT 38.375 40.365 38.665 40.655 ;
-      RECT 38.440 40.655 38.600 44.640 ;
-      RECT 35.935 41.565 36.225 41.855 ;
-      RECT 36.000 41.855 36.160 44.640 ;
-      RECT 32.945 42.165 33.235 42.455 ;
-      RECT 33.010 42.455 33.170 45.510 ;
-      RECT 35.325 42.765 35.615 43.055 ;
-      RECT 35.390 43.055 35.550 45.510 ;
-      RECT 37.170 44.860 37.430 45.120 ;
-      RECT 37.220 45.120 37.380 47.465 ;
-      RECT 34.150 45.710 34.410 45.970 ;
-      RECT 34.200 45.970 34.360 46.265 ;
-      RECT 34.135 46.265 34.425 46.555 ;
-      RECT 37.155 47.465 37.445 47.755 ;
-      RECT 38.185 48.065 38.475 48.355 ;
-      RECT 38.250 48.355 38.410 54.910 ;
-      RECT 36.805 49.265 37.095 49.555 ;
-      RECT 36.870 49.555 37.030 54.910 ;
-      RECT 34.325 50.465 34.615 50.755 ;
-      RECT 36.255 50.465 36.545 50.755 ;
-      RECT 34.390 50.755 34.550 56.410 ;
-      RECT 36.320 50.755 36.480 56.410 ;
-      RECT 32.945 51.665 33.235 51.955 ;
-      RECT 34.875 51.665 35.165 51.955 ;
-      RECT 33.010 51.955 33.170 56.410 ;
-      RECT 34.940 51.955 35.100 56.410 ;
-      RECT 37.510 55.110 37.770 55.370 ;
-      RECT 37.560 55.370 37.720 58.365 ;
-      RECT 33.650 56.610 33.910 56.870 ;
-      RECT 35.580 56.610 35.840 56.870 ;
-      RECT 33.700 56.870 33.860 57.165 ;
-      RECT 35.630 56.870 35.790 57.165 ;
-      RECT 33.635 57.165 33.925 57.455 ;
-      RECT 35.565 57.165 35.855 57.455 ;
-      RECT 37.495 58.365 37.785 58.655 ;
-      RECT 32.945 58.965 33.235 59.255 ;
-      RECT 33.010 59.255 33.170 61.310 ;
-      RECT 37.325 59.565 37.615 59.855 ;
-      RECT 37.390 59.855 37.550 61.310 ;
-      RECT 35.150 61.510 35.410 61.770 ;
-      RECT 35.200 61.770 35.360 62.065 ;
-      RECT 35.135 62.065 35.425 62.355 ;
-      RECT 32.945 62.665 33.235 62.955 ;
-      RECT 33.010 62.955 33.170 64.310 ;
-      RECT 43.325 63.265 43.615 63.555 ;
-      RECT 43.390 63.555 43.550 64.310 ;
-      RECT 38.150 64.510 38.410 64.770 ;
-      RECT 38.200 64.770 38.360 65.065 ;
-      RECT 38.135 65.065 38.425 65.355 ;
-      RECT 31.410 66.290 52.540 66.590 ;
+      RECT -0.930 0.130 21.670 0.430 ;
+      RECT -0.930 0.430 -0.630 19.040 ;
+      RECT 21.370 0.430 21.670 19.040 ;
+      RECT 10.385 1.065 10.675 1.355 ;
+      RECT 11.000 1.310 11.160 2.865 ;
+      RECT 13.380 1.310 13.540 2.865 ;
+      RECT 10.450 1.355 10.610 3.310 ;
+      RECT 13.865 1.665 14.155 1.955 ;
+      RECT 13.930 1.955 14.090 3.290 ;
+      RECT 16.305 2.265 16.595 2.555 ;
+      RECT 16.370 2.555 16.530 3.290 ;
+      RECT 0.005 2.865 0.295 3.155 ;
+      RECT 10.935 2.865 11.225 3.155 ;
+      RECT 13.315 2.865 13.605 3.155 ;
+      RECT 0.070 3.155 0.230 3.310 ;
+      RECT 11.000 3.155 11.160 3.310 ;
+      RECT 13.380 3.155 13.540 3.310 ;
+      RECT 5.195 3.470 5.485 3.810 ;
+      RECT 15.085 3.470 15.375 3.810 ;
+      RECT 12.140 3.510 12.400 3.770 ;
+      RECT 12.190 3.770 12.350 4.095 ;
+      RECT 12.125 4.095 12.415 4.385 ;
+      RECT 0.070 4.710 0.230 8.265 ;
+      RECT 1.450 4.710 1.610 7.665 ;
+      RECT 2.000 4.710 2.160 8.265 ;
+      RECT 3.380 4.710 3.540 7.665 ;
+      RECT 5.795 5.865 6.085 6.155 ;
+      RECT 13.655 5.865 13.945 6.155 ;
+      RECT 16.585 5.865 16.875 6.155 ;
+      RECT 5.860 6.155 6.020 8.710 ;
+      RECT 13.720 6.155 13.880 8.710 ;
+      RECT 16.650 6.155 16.810 8.710 ;
+      RECT 5.245 6.465 5.535 6.755 ;
+      RECT 10.790 6.710 10.950 7.665 ;
+      RECT 13.170 6.710 13.330 8.265 ;
+      RECT 16.100 6.710 16.260 7.665 ;
+      RECT 19.030 6.710 19.190 8.265 ;
+      RECT 5.310 6.755 5.470 8.710 ;
+      RECT 3.865 7.065 4.155 7.355 ;
+      RECT 10.175 7.065 10.465 7.355 ;
+      RECT 3.930 7.355 4.090 8.710 ;
+      RECT 10.240 7.355 10.400 8.710 ;
+      RECT 1.385 7.665 1.675 7.955 ;
+      RECT 3.315 7.665 3.605 7.955 ;
+      RECT 10.725 7.665 11.015 7.955 ;
+      RECT 16.035 7.665 16.325 7.955 ;
+      RECT 1.450 7.955 1.610 8.710 ;
+      RECT 3.380 7.955 3.540 8.710 ;
+      RECT 10.790 7.955 10.950 8.710 ;
+      RECT 16.100 7.955 16.260 8.710 ;
+      RECT 0.005 8.265 0.295 8.555 ;
+      RECT 1.935 8.265 2.225 8.555 ;
+      RECT 13.105 8.265 13.395 8.555 ;
+      RECT 18.965 8.265 19.255 8.555 ;
+      RECT 0.070 8.555 0.230 8.710 ;
+      RECT 2.000 8.555 2.160 8.710 ;
+      RECT 13.170 8.555 13.330 8.710 ;
+      RECT 19.030 8.555 19.190 8.710 ;
+      RECT 0.695 8.870 0.985 9.210 ;
+      RECT 2.625 8.870 2.915 9.210 ;
+      RECT 11.915 8.870 12.205 9.210 ;
+      RECT 14.845 8.870 15.135 9.210 ;
+      RECT 4.570 8.910 4.830 9.170 ;
+      RECT 8.000 8.910 8.260 9.170 ;
+      RECT 17.790 8.910 18.050 9.170 ;
+      RECT 4.620 9.170 4.780 9.495 ;
+      RECT 8.050 9.170 8.210 9.495 ;
+      RECT 17.840 9.170 18.000 9.495 ;
+      RECT 4.555 9.495 4.845 9.785 ;
+      RECT 7.985 9.495 8.275 9.785 ;
+      RECT 17.775 9.495 18.065 9.785 ;
+      RECT 0.070 10.110 0.230 11.665 ;
+      RECT 2.450 10.110 2.610 11.065 ;
+      RECT 3.000 10.110 3.160 11.665 ;
+      RECT 5.380 10.110 5.540 11.065 ;
+      RECT 5.930 10.110 6.090 11.665 ;
+      RECT 8.310 10.110 8.470 11.065 ;
+      RECT 8.860 10.110 9.020 11.665 ;
+      RECT 11.240 10.110 11.400 11.065 ;
+      RECT 11.790 10.110 11.950 11.665 ;
+      RECT 14.170 10.110 14.330 11.065 ;
+      RECT 14.720 10.110 14.880 11.665 ;
+      RECT 17.100 10.110 17.260 11.065 ;
+      RECT 17.650 10.110 17.810 11.665 ;
+      RECT 20.030 10.110 20.190 11.065 ;
+      RECT 2.385 11.065 2.675 11.355 ;
+      RECT 5.315 11.065 5.605 11.355 ;
+      RECT 8.245 11.065 8.535 11.355 ;
+      RECT 11.175 11.065 11.465 11.355 ;
+      RECT 14.105 11.065 14.395 11.355 ;
+      RECT 17.035 11.065 17.325 11.355 ;
+      RECT 19.965 11.065 20.255 11.355 ;
+      RECT 2.450 11.355 2.610 12.110 ;
+      RECT 5.380 11.355 5.540 12.110 ;
+      RECT 8.310 11.355 8.470 12.110 ;
+      RECT 11.240 11.355 11.400 12.110 ;
+      RECT 14.170 11.355 14.330 12.110 ;
+      RECT 17.100 11.355 17.260 12.110 ;
+      RECT 20.030 11.355 20.190 12.110 ;
+      RECT 0.005 11.665 0.295 11.955 ;
+      RECT 2.935 11.665 3.225 11.955 ;
+      RECT 5.865 11.665 6.155 11.955 ;
+      RECT 8.795 11.665 9.085 11.955 ;
+      RECT 11.725 11.665 12.015 11.955 ;
+      RECT 14.655 11.665 14.945 11.955 ;
+      RECT 17.585 11.665 17.875 11.955 ;
+      RECT 0.070 11.955 0.230 12.110 ;
+      RECT 3.000 11.955 3.160 12.110 ;
+      RECT 5.930 11.955 6.090 12.110 ;
+      RECT 8.860 11.955 9.020 12.110 ;
+      RECT 11.790 11.955 11.950 12.110 ;
+      RECT 14.720 11.955 14.880 12.110 ;
+      RECT 17.650 11.955 17.810 12.110 ;
+      RECT 1.195 12.270 1.485 12.610 ;
+      RECT 4.125 12.270 4.415 12.610 ;
+      RECT 7.055 12.270 7.345 12.610 ;
+      RECT 9.985 12.270 10.275 12.610 ;
+      RECT 12.915 12.270 13.205 12.610 ;
+      RECT 15.845 12.270 16.135 12.610 ;
+      RECT 18.775 12.270 19.065 12.610 ;
+      RECT 0.070 13.020 0.230 14.575 ;
+      RECT 2.450 13.020 2.610 13.975 ;
+      RECT 3.000 13.020 3.160 14.575 ;
+      RECT 5.380 13.020 5.540 13.975 ;
+      RECT 5.930 13.020 6.090 14.575 ;
+      RECT 8.310 13.020 8.470 13.975 ;
+      RECT 8.860 13.020 9.020 14.575 ;
+      RECT 11.240 13.020 11.400 13.975 ;
+      RECT 11.790 13.020 11.950 14.575 ;
+      RECT 14.170 13.020 14.330 13.975 ;
+      RECT 14.720 13.020 14.880 14.575 ;
+      RECT 17.100 13.020 17.260 13.975 ;
+      RECT 17.650 13.020 17.810 14.575 ;
+      RECT 20.030 13.020 20.190 13.975 ;
+      RECT 2.385 13.975 2.675 14.265 ;
+      RECT 5.315 13.975 5.605 14.265 ;
+      RECT 8.245 13.975 8.535 14.265 ;
+      RECT 11.175 13.975 11.465 14.265 ;
+      RECT 14.105 13.975 14.395 14.265 ;
+      RECT 17.035 13.975 17.325 14.265 ;
+      RECT 19.965 13.975 20.255 14.265 ;
+      RECT 2.450 14.265 2.610 15.020 ;
+      RECT 5.380 14.265 5.540 15.020 ;
+      RECT 8.310 14.265 8.470 15.020 ;
+      RECT 11.240 14.265 11.400 15.020 ;
+      RECT 14.170 14.265 14.330 15.020 ;
+      RECT 17.100 14.265 17.260 15.020 ;
+      RECT 20.030 14.265 20.190 15.020 ;
+      RECT 0.005 14.575 0.295 14.865 ;
+      RECT 2.935 14.575 3.225 14.865 ;
+      RECT 5.865 14.575 6.155 14.865 ;
+      RECT 8.795 14.575 9.085 14.865 ;
+      RECT 11.725 14.575 12.015 14.865 ;
+      RECT 14.655 14.575 14.945 14.865 ;
+      RECT 17.585 14.575 17.875 14.865 ;
+      RECT 0.070 14.865 0.230 15.020 ;
+      RECT 3.000 14.865 3.160 15.020 ;
+      RECT 5.930 14.865 6.090 15.020 ;
+      RECT 8.860 14.865 9.020 15.020 ;
+      RECT 11.790 14.865 11.950 15.020 ;
+      RECT 14.720 14.865 14.880 15.020 ;
+      RECT 17.650 14.865 17.810 15.020 ;
+      RECT 1.195 15.180 1.485 15.520 ;
+      RECT 4.125 15.180 4.415 15.520 ;
+      RECT 7.055 15.180 7.345 15.520 ;
+      RECT 9.985 15.180 10.275 15.520 ;
+      RECT 12.915 15.180 13.205 15.520 ;
+      RECT 15.845 15.180 16.135 15.520 ;
+      RECT 18.775 15.180 19.065 15.520 ;
+      RECT 0.070 15.930 0.230 17.485 ;
+      RECT 2.450 15.930 2.610 17.485 ;
+      RECT 3.000 15.930 3.160 16.885 ;
+      RECT 5.380 15.930 5.540 16.285 ;
+      RECT 5.930 15.930 6.090 16.885 ;
+      RECT 8.310 15.930 8.470 16.285 ;
+      RECT 8.860 15.930 9.020 16.885 ;
+      RECT 11.240 15.930 11.400 16.285 ;
+      RECT 11.790 15.930 11.950 16.885 ;
+      RECT 14.170 15.930 14.330 16.285 ;
+      RECT 14.720 15.930 14.880 16.885 ;
+      RECT 17.100 15.930 17.260 16.285 ;
+      RECT 17.650 15.930 17.810 16.885 ;
+      RECT 20.030 15.930 20.190 16.285 ;
+      RECT 5.315 16.285 5.605 16.575 ;
+      RECT 8.245 16.285 8.535 16.575 ;
+      RECT 11.175 16.285 11.465 16.575 ;
+      RECT 14.105 16.285 14.395 16.575 ;
+      RECT 17.035 16.285 17.325 16.575 ;
+      RECT 19.965 16.285 20.255 16.575 ;
+      RECT 5.380 16.575 5.540 17.930 ;
+      RECT 8.310 16.575 8.470 17.930 ;
+      RECT 11.240 16.575 11.400 17.930 ;
+      RECT 14.170 16.575 14.330 17.930 ;
+      RECT 17.100 16.575 17.260 17.930 ;
+      RECT 20.030 16.575 20.190 17.930 ;
+      RECT 2.935 16.885 3.225 17.175 ;
+      RECT 5.865 16.885 6.155 17.175 ;
+      RECT 8.795 16.885 9.085 17.175 ;
+      RECT 11.725 16.885 12.015 17.175 ;
+      RECT 14.655 16.885 14.945 17.175 ;
+      RECT 17.585 16.885 17.875 17.175 ;
+      RECT 3.000 17.175 3.160 17.930 ;
+      RECT 5.930 17.175 6.090 17.930 ;
+      RECT 8.860 17.175 9.020 17.930 ;
+      RECT 11.790 17.175 11.950 17.930 ;
+      RECT 14.720 17.175 14.880 17.930 ;
+      RECT 17.650 17.175 17.810 17.930 ;
+      RECT 0.005 17.485 0.295 17.775 ;
+      RECT 2.385 17.485 2.675 17.775 ;
+      RECT 0.070 17.775 0.230 17.930 ;
+      RECT 2.450 17.775 2.610 17.930 ;
+      RECT 1.195 18.090 1.485 18.430 ;
+      RECT 4.125 18.090 4.415 18.430 ;
+      RECT 7.055 18.090 7.345 18.430 ;
+      RECT 9.985 18.090 10.275 18.430 ;
+      RECT 12.915 18.090 13.205 18.430 ;
+      RECT 15.845 18.090 16.135 18.430 ;
+      RECT 18.775 18.090 19.065 18.430 ;
+      RECT -0.930 19.040 21.670 19.340 ;
+      RECT -0.930 20.410 21.670 20.710 ;
+      RECT -0.930 20.710 -0.630 25.960 ;
+      RECT 21.370 20.710 21.670 25.960 ;
+      RECT 0.005 21.375 0.295 21.665 ;
+      RECT 20.445 21.375 20.735 21.665 ;
+      RECT 0.070 21.665 0.230 21.800 ;
+      RECT 20.510 21.665 20.670 21.800 ;
+      RECT 10.225 21.980 10.515 22.320 ;
+      RECT 8.245 22.605 8.535 22.895 ;
+      RECT 11.175 22.605 11.465 22.895 ;
+      RECT 14.105 22.605 14.395 22.895 ;
+      RECT 0.070 22.850 0.230 24.405 ;
+      RECT 2.450 22.850 2.610 23.805 ;
+      RECT 3.000 22.850 3.160 24.405 ;
+      RECT 5.380 22.850 5.540 23.205 ;
+      RECT 5.930 22.850 6.090 24.405 ;
+      RECT 8.860 22.850 9.020 24.405 ;
+      RECT 11.790 22.850 11.950 24.405 ;
+      RECT 14.720 22.850 14.880 24.405 ;
+      RECT 17.100 22.850 17.260 23.805 ;
+      RECT 17.650 22.850 17.810 24.405 ;
+      RECT 20.030 22.850 20.190 23.205 ;
+      RECT 8.310 22.895 8.470 24.850 ;
+      RECT 11.240 22.895 11.400 24.850 ;
+      RECT 14.170 22.895 14.330 24.850 ;
+      RECT 5.315 23.205 5.605 23.495 ;
+      RECT 19.965 23.205 20.255 23.495 ;
+      RECT 5.380 23.495 5.540 24.850 ;
+      RECT 20.030 23.495 20.190 24.850 ;
+      RECT 2.385 23.805 2.675 24.095 ;
+      RECT 17.035 23.805 17.325 24.095 ;
+      RECT 2.450 24.095 2.610 24.850 ;
+      RECT 17.100 24.095 17.260 24.850 ;
+      RECT 0.005 24.405 0.295 24.695 ;
+      RECT 2.935 24.405 3.225 24.695 ;
+      RECT 5.865 24.405 6.155 24.695 ;
+      RECT 8.795 24.405 9.085 24.695 ;
+      RECT 11.725 24.405 12.015 24.695 ;
+      RECT 14.655 24.405 14.945 24.695 ;
+      RECT 17.585 24.405 17.875 24.695 ;
+      RECT 0.070 24.695 0.230 24.850 ;
+      RECT 3.000 24.695 3.160 24.850 ;
+      RECT 5.930 24.695 6.090 24.850 ;
+      RECT 8.860 24.695 9.020 24.850 ;
+      RECT 11.790 24.695 11.950 24.850 ;
+      RECT 14.720 24.695 14.880 24.850 ;
+      RECT 17.650 24.695 17.810 24.850 ;
+      RECT 1.195 25.010 1.485 25.350 ;
+      RECT 4.125 25.010 4.415 25.350 ;
+      RECT 7.055 25.010 7.345 25.350 ;
+      RECT 9.985 25.010 10.275 25.350 ;
+      RECT 12.915 25.010 13.205 25.350 ;
+      RECT 15.845 25.010 16.135 25.350 ;
+      RECT 18.775 25.010 19.065 25.350 ;
+      RECT -0.930 25.960 21.670 26.260 ;
     LAYER Metal2 ;
-      RECT 45.410 0.080 45.810 0.480 ;
-      RECT 23.610 0.290 24.010 0.690 ;
-      RECT 38.250 1.360 49.960 1.660 ;
-      RECT 21.830 1.570 27.560 1.870 ;
-      RECT 35.870 2.560 50.560 2.860 ;
-      RECT 18.900 2.770 25.160 3.070 ;
-      RECT 32.940 3.160 45.760 3.460 ;
-      RECT 35.320 3.760 46.360 4.060 ;
-      RECT 10.110 3.970 26.360 4.270 ;
-      RECT 7.180 5.170 24.560 5.470 ;
-      RECT 1.870 5.770 23.960 6.070 ;
-      RECT 4.250 6.370 26.960 6.670 ;
-      RECT 34.130 7.260 46.360 7.560 ;
-      RECT 35.320 7.860 49.960 8.160 ;
-      RECT 32.940 9.060 50.560 9.360 ;
-      RECT 3.060 9.870 26.960 10.170 ;
-      RECT 1.870 10.470 23.960 10.770 ;
-      RECT 22.310 11.070 25.760 11.370 ;
-      RECT 34.130 12.560 46.360 12.860 ;
-      RECT 12.090 12.870 26.360 13.170 ;
-      RECT 35.320 13.160 49.960 13.460 ;
-      RECT 32.940 14.360 50.560 14.660 ;
-      RECT 34.130 17.860 46.360 18.160 ;
-      RECT 35.320 18.460 49.960 18.760 ;
-      RECT 32.940 19.660 50.560 19.960 ;
-      RECT 34.130 23.160 46.360 23.460 ;
-      RECT 35.320 23.760 49.960 24.060 ;
-      RECT 32.940 24.960 50.560 25.260 ;
-      RECT 34.130 28.460 46.360 28.760 ;
-      RECT 44.110 29.060 47.560 29.360 ;
-      RECT 38.250 30.260 48.160 30.560 ;
-      RECT 35.870 31.460 51.160 31.760 ;
-      RECT 35.320 32.660 49.960 32.960 ;
-      RECT 38.800 33.260 45.760 33.560 ;
-      RECT 32.940 33.860 50.560 34.160 ;
-      RECT 34.130 37.360 46.360 37.660 ;
-      RECT 37.060 38.560 49.360 38.860 ;
-      RECT 39.990 39.760 48.160 40.060 ;
-      RECT 38.370 40.360 48.760 40.660 ;
-      RECT 35.930 41.560 46.360 41.860 ;
-      RECT 32.940 42.160 45.760 42.460 ;
-      RECT 35.320 42.760 47.560 43.060 ;
-      RECT 34.130 46.260 46.360 46.560 ;
-      RECT 37.150 47.460 47.560 47.760 ;
-      RECT 38.180 48.060 46.960 48.360 ;
-      RECT 36.800 49.260 50.560 49.560 ;
-      RECT 34.320 50.460 48.760 50.760 ;
-      RECT 32.940 51.660 49.960 51.960 ;
-      RECT 33.630 57.160 49.360 57.460 ;
-      RECT 37.490 58.360 46.960 58.660 ;
-      RECT 32.940 58.960 45.760 59.260 ;
-      RECT 37.320 59.560 50.560 59.860 ;
-      RECT 35.130 62.060 46.960 62.360 ;
-      RECT 32.940 62.660 45.760 62.960 ;
-      RECT 43.320 63.260 49.360 63.560 ;
-      RECT 38.130 65.060 49.360 65.360 ;
+      RECT 10.350 1.060 10.950 1.360 ;
+      RECT 9.750 1.660 14.160 1.960 ;
+      RECT 6.750 2.260 16.600 2.560 ;
+      RECT -0.930 2.860 11.230 3.160 ;
+      RECT 13.310 2.860 19.050 3.160 ;
+      RECT 5.190 3.490 10.650 3.790 ;
+      RECT 15.080 3.490 19.050 3.790 ;
+      RECT 9.750 4.090 12.420 4.390 ;
+      RECT 5.790 5.860 21.670 6.160 ;
+      RECT 5.240 6.460 8.250 6.760 ;
+      RECT 3.860 7.060 10.470 7.360 ;
+      RECT 1.380 7.660 7.050 7.960 ;
+      RECT 10.720 7.660 16.330 7.960 ;
+      RECT 0.000 8.260 11.250 8.560 ;
+      RECT 13.100 8.260 13.700 8.560 ;
+      RECT 18.750 8.260 19.350 8.560 ;
+      RECT 0.690 8.890 12.210 9.190 ;
+      RECT 13.350 8.890 15.140 9.190 ;
+      RECT 4.550 9.490 8.280 9.790 ;
+      RECT 9.750 9.490 18.070 9.790 ;
+      RECT 2.380 11.060 20.260 11.360 ;
+      RECT 0.000 11.660 17.880 11.960 ;
+      RECT 1.190 12.290 19.070 12.590 ;
+      RECT 2.380 13.970 20.260 14.270 ;
+      RECT 0.000 14.570 17.880 14.870 ;
+      RECT 1.190 15.200 19.070 15.500 ;
+      RECT 5.310 16.280 20.260 16.580 ;
+      RECT 2.930 16.880 17.880 17.180 ;
+      RECT -0.930 17.480 0.300 17.780 ;
+      RECT 2.380 17.480 10.050 17.780 ;
+      RECT 1.190 18.110 19.070 18.410 ;
+      RECT 19.300 18.990 19.700 19.390 ;
+      RECT 19.900 20.360 20.300 20.760 ;
+      RECT -0.930 21.370 0.300 21.670 ;
+      RECT 18.750 21.370 20.740 21.670 ;
+      RECT 10.220 22.000 13.650 22.300 ;
+      RECT 8.240 22.600 14.400 22.900 ;
+      RECT 5.310 23.200 10.050 23.500 ;
+      RECT 10.350 23.200 20.260 23.500 ;
+      RECT 2.380 23.800 7.050 24.100 ;
+      RECT 7.950 23.800 17.330 24.100 ;
+      RECT -0.930 24.400 17.880 24.700 ;
+      RECT 1.190 25.030 19.070 25.330 ;
     LAYER Metal3 ;
-      RECT 45.460 0.130 45.760 74.420 ;
-      RECT 23.660 0.340 23.960 74.420 ;
-      RECT 49.660 1.360 49.960 65.660 ;
-      RECT 27.260 1.570 27.560 70.420 ;
-      RECT 50.260 2.560 50.560 65.660 ;
-      RECT 24.860 2.770 25.160 72.820 ;
-      RECT 46.060 3.760 46.360 71.620 ;
-      RECT 26.060 3.970 26.360 68.020 ;
-      RECT 24.260 5.170 24.560 71.620 ;
-      RECT 26.660 6.370 26.960 69.220 ;
-      RECT 25.460 11.070 25.760 74.020 ;
-      RECT 47.260 29.060 47.560 74.020 ;
-      RECT 47.860 30.260 48.160 74.420 ;
-      RECT 50.860 31.460 51.160 65.660 ;
-      RECT 49.060 38.560 49.360 74.420 ;
-      RECT 48.460 40.360 48.760 74.420 ;
-      RECT 46.660 48.060 46.960 72.820 ;
-    LAYER Metal4 ;
-      RECT 26.060 67.720 48.160 68.020 ;
-      RECT 23.660 68.320 25.660 68.620 ;
-      RECT 26.660 68.920 48.760 69.220 ;
-      RECT 45.460 69.520 47.460 69.820 ;
-      RECT 27.260 70.120 49.360 70.420 ;
-      RECT 24.260 71.320 46.360 71.620 ;
-      RECT 24.860 72.520 46.960 72.820 ;
-      RECT 25.460 73.720 47.560 74.020 ;
+      RECT 10.350 1.060 10.650 24.730 ;
+      RECT 9.750 1.660 10.050 23.500 ;
+      RECT 6.750 2.260 7.050 24.730 ;
+      RECT 18.750 2.860 19.050 21.670 ;
+      RECT 7.950 6.460 8.250 24.100 ;
+      RECT 8.550 7.060 8.850 17.180 ;
+      RECT 10.950 8.260 11.250 16.580 ;
+      RECT 13.350 8.260 13.650 24.730 ;
+      RECT 19.350 19.040 19.650 24.730 ;
+      RECT 19.950 20.410 20.250 24.730 ;
+      RECT 6.750 25.330 7.050 25.480 ;
+      RECT 10.350 25.330 10.650 25.480 ;
+      RECT 13.350 25.330 13.650 25.480 ;
+      RECT 19.350 25.330 19.650 25.480 ;
+      RECT 19.950 25.330 20.250 25.480 ;
   END
 END cmp_bias
 
