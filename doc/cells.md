@@ -8,7 +8,8 @@ The matched cells hold the matched devices of the comparator: the two input pair
 | --- | --- | --- |
 | cmp_pair_n | INP, INN | gates of M1N and M2N |
 | | DN1, DN2 | drains of M1N and M2N |
-| | VBN | gate of the tail |
+| | VBN | gate of the tail MTAIL |
+| | VCN | gate of the tail cascode MTC |
 | | VSS | ground, tail source, substrate and p-tap ring |
 | cmp_pair_p | INP, INN | gates of M1P and M2P |
 | | DP1, DP2 | drains of M1P and M2P |
@@ -32,20 +33,23 @@ A closed tap ring with contacts and first metal surrounds each cell: p-tap in pS
 
 ## Bias, buffer and top cell
 
-cmp_bias and cmp_buffer hold devices of both polarities and no matched group, and are drawn on ihp-sg13g2 only so far. Each is drawn as blocks, one for its PMOS devices in an n-well with an n-tap ring tied to VDD, one for its NMOS devices in a p-tap ring tied to VSS, and in cmp_bias one for the resistor R1 in a p-tap ring tied to its body net (VSS). Inside a block the fingers stand in rows of one length, in the order of the cell's device list, and a row is cut where it would grow wider than 12 um or its widest finger. These rows carry no dummies, because no device of the two cells is matched to another. Channels, trunks and the ring are drawn as in the matched cells, and a block has a pin for each net that it shares with another block or with the cell's ports.
+cmp_bias and cmp_buffer hold devices of both polarities and no matched group, and are drawn on ihp-sg13g2 only so far. Their rows carry no dummies, because no device of the two cells is matched to another.
+
+cmp_bias is drawn in compact rows. Its NMOS fingers stand in rows inside one p-tap ring tied to VSS, and its PMOS fingers in rows above them inside one n-tap ring in an n-well tied to VDD, 0.6 um apart. The fingers go into the rows in the order of the cell's device list, each into the first row where it fits without the row growing wider than the widest finger of the cell, so the mirror devices MP1 to MP5 stand side by side in one row and the long start-up device MS1 sets the width. The fingers of a row are aligned at the top of their active areas, so their gate contacts lie on one line. The routing runs over the devices and has no channel of its own: each row has second-metal tracks over its sources and drains, reached by a via on the strip or by a first-metal stub below it, and tracks on its gate contacts, reached by a via on the contact or a stub above it. The nets of a band share its tracks where their spans lie at least 0.55 um apart (left-edge assignment), and the row below moves down by as many tracks as the bands need. A net that joins two bands or is a port climbs a third-metal column near the middle of its terminals; the ports go on to their pins at the top of the n-tap ring's content. The rails run along their tracks into the side of their ring, and VDD and VSS climb from their rings to their pins. The area estimate runs the same plan without KLayout, and the drawing refuses a kit finger whose shape differs from the one the plan assumed.
+
+cmp_buffer is drawn as blocks, one for its PMOS devices in an n-well with an n-tap ring tied to VDD and one for its NMOS devices in a p-tap ring tied to VSS. Inside a block the fingers stand in rows of one length, in the order of the cell's device list, and a row is cut where it would grow wider than 12 um or its widest finger. Channels, trunks and the ring are drawn as in the matched cells, and a block has a pin for each net that it shares with another block or with the cell's ports.
 
 | Cell | Port | Net |
 | --- | --- | --- |
-| cmp_bias | VBN | gate of the NMOS tail, diode MN3 |
+| cmp_bias | VBN | gate of the NMOS tail and of MN3 |
 | | VBP | gate of the PMOS tail, diode MP1 |
+| | VCN | gate of the tail cascode MTC, diode MCB |
 | | VDD, VSS | supply and ground, with the n-tap and p-tap rings |
 | cmp_buffer | OP, ON | gates of MB2 and MB3 |
 | | OUT | output inverter MB8 and MB9 |
 | | VDD, VSS | supply and ground, with the n-tap and p-tap rings |
 
-R1 is a chain of straight segments of the kit's rppd PCell, drawn side by side 1 um apart and joined head to head by first metal in a serpentine, so that both ends of a chain of an even count lie at the bottom. The PCell's own pin shapes are removed, because they would name its heads in the extraction.
-
-The blocks of a cell stand in one row, 2 um apart, below a routing channel. Every pin runs up on third metal to its net's horizontal track on fourth metal (Metal4, joined by Via3). A rail or an empty track separates every two signal tracks, because the coupling between neighbouring tracks along a channel loads the decision and buffer nodes more than their own devices do. A port of the cell goes on up on third metal to the top edge, where it carries the pin and the label, so that the top cell meets it in the same way as the pins of a matched cell.
+The blocks of cmp_buffer stand in one row, 2 um apart, below a routing channel. Every pin runs up on third metal to its net's horizontal track on fourth metal (Metal4, joined by Via3). A rail or an empty track separates every two signal tracks, because the coupling between neighbouring tracks along a channel loads the decision and buffer nodes more than their own devices do. A port of the cell goes on up on third metal to the top edge, where it carries the pin and the label, so that the top cell meets it in the same way as the pins of a matched cell.
 
 The top cell comparator places the six cells in two rows that face one channel, the upper row mirrored so that its pins point down. Every order of the cells and every split between the rows is tried, and the one with the least summed length of the signal tracks plus four times the width of the wider row is drawn. The pins and labels of the placed cells are removed, and VDD, VSS, INP, INN and OUT are labelled on their Metal4 tracks (pin 50/2, text 50/25). The top cell is drawn from the GDS of its parts in the same build folder, so `dibso build` names them all to make, and a top cell drawn without its parts fails.
 

@@ -50,7 +50,7 @@ The command prints the chosen finger counts, the offset sigma with each pair's s
 
 ## Area
 
-The area of each cell is estimated from its device sizes by `cell_area_um2` in dibso/area.py, and `comparator_area_um2` gives every cell of the comparator together with the top cell. For the drawn cells the estimate lays out the same common-centroid rows, channels, trunks and tap ring as the layout code, and it equals the bounding box of the drawn cell on both kits at the committed sizings and at other sizes (report Area estimate against the drawn cells). The bias, the mirror and the buffer are estimated as one block of two rows per polarity in the same style, and the bias resistor as its segments side by side in a tap ring. The comparator is the sum of its cells plus an assumed quarter for placement and routing. These figures remain estimates until the cells are drawn.
+The area of each cell is estimated from its device sizes by `cell_area_um2` in dibso/area.py, and `comparator_area_um2` gives every cell of the comparator together with the top cell. For the drawn cells the estimate lays out the same common-centroid rows, channels, trunks and tap ring as the layout code, and it equals the bounding box of the drawn cell on both kits at the committed sizings and at other sizes (report Area estimate against the drawn cells). On ihp-sg13g2 the estimate of cmp_bias runs the plan of compact rows that the layout draws, and equals its bounding box too. The buffer, and the bias on sky130A, are estimated as one block of two rows per polarity in the style of the row cells, which puts the ihp-sg13g2 buffer 18% above its drawn box. The comparator is the sum of its cells plus an assumed quarter for placement and routing, 33% under the drawn top cell on ihp-sg13g2, because the estimate does not place the cells around their channel.
 
 ## Budgets compared with simulation
 
