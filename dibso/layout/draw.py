@@ -95,9 +95,9 @@ def draw_compact(primitives, layout, plan, devices):
     for finger in drawn.fingers:
         shape = primitives.finger(finger.polarity, finger.width_nm, finger.length_nm)
         activ = shape.activ
-        expected = (finger.activ_width, finger.activ_height, STRIP_INSET, STRIP_WIDTH, GATE_PAD_CENTER)
-        found = (activ.width(), activ.height(), shape.source.left - activ.left, shape.source.width(),
-                 shape.gate.center().y - activ.top)
+        expected = (finger.activ_width, finger.activ_height, STRIP_INSET, STRIP_INSET, STRIP_WIDTH, GATE_PAD_CENTER)
+        found = (activ.width(), activ.height(), shape.source.left - activ.left, activ.right - shape.drain.right,
+                 shape.source.width(), shape.gate.center().y - activ.top)
         if found != expected:
             raise RuntimeError(f"{plan.name}: the finger of {finger.device} is {found}, the plan assumed {expected}")
         top.insert(db.CellInstArray(shape.cell.cell_index(),
