@@ -2,17 +2,19 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
-from types import MappingProxyType
-from typing import Mapping
 
+from .curves import OutputCurves
 from .kits import Kit
 from .model import (BOLTZMANN_OVER_CHARGE, PointPrediction, corner_temperatures, device_data, device_size,
                     predict_point, table_device)
 from .pelgrom import interpolate
 from .tables import ROOT
 from .units import DataError, DeviceSize, Sizing
+
+# bracket of the reference search
+REFERENCE_FLOOR_UA = 0.02
+REFERENCE_CEILING_UA = 1.5
 
 
 @dataclass(frozen=True)
@@ -39,13 +41,6 @@ class DelayBudget:
     @property
     def total_ns(self) -> float:
         return self.slew_ns + self.regeneration_ns + self.buffer_ns
-
-
-@lru_cache(maxsize=None)
-def _corner_processes(kit: str) -> Mapping[str, str]:
-    from .char import corners, simulator
-
-    return MappingProxyType({corner["name"]: corner["process"] for corner in corners(simulator(kit))})
 
 
 def _falling_root(function, below: float, above: float) -> float:
@@ -80,19 +75,6 @@ def gate_capacitance_ff(table, corner: str, size: DeviceSize, current_ua: float)
     return gm_per_um / (2 * math.pi * ft_ghz) * size.total_width_um
 
 
-def resistor_ohm(kit: Kit, size: DeviceSize, corner: str) -> float:
-    """Series segments of the bias resistor at the corner's sheet resistance and temperature."""
-    resistor = kit.bias_resistor
-    if resistor is None:
-        raise DataError(f"{kit.name}: no bias resistor")
-    process = _corner_processes(kit.name).get(corner)
-    sheets = {"tt": resistor.sheet_ohm, "ss": resistor.sheet_high_ohm, "ff": resistor.sheet_low_ohm}
-    if process not in sheets:
-        raise DataError(f"{kit.name}: no resistor corner for {corner!r}")
-    segment = resistor.segment_ohm(size.width_um, size.length_um, sheets[process])
-    return size.fingers * segment * resistor.temperature_factor(corner_temperatures(kit.name)[corner])
-
-
 def gate_voltage_v(table, corner: str, size: DeviceSize, current_ua: float, drain_v: float | None = None) -> float:
     """VGS at a drain current, extended below the table along its weak-inversion slope.
 
@@ -123,52 +105,117 @@ def _output_conductance_per_v(table, corner: str, size: DeviceSize, current_ua: 
     return bias.gm_over_id_per_v / bias.intrinsic_gain
 
 
-def reference_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> float:
-    """Current of MP1 where VGS(MN1) - VGS(MN2) equals the drop across R1.
+@dataclass(frozen=True)
+class ReferencePoint:
+    """Operating point of the self-cascode reference: the current of MP1 and the nodes of the cell."""
+    current_ua: float
+    gate_v: float
+    source_v: float
+    cascode_gate_v: float
+    degenerated_drain_v: float
+    bias_gate_v: float
+    slope_factor: float
 
-    MN1 and MN2 stand at VDS of VGS and of VDD - VSG(MP1), which the drain-induced shift of each
-    takes from the table's VDS. MP2 stands at a larger VDS than the diode MP1 and delivers more
-    than the reference into MN1. MN2's source sits on R1 with its body on VSS, so its threshold
-    rises by (n - 1) times the drop, with the slope factor n read from the weak-inversion plateau
-    of its table. The body and drain terms move the current by 10 % to 25 % each, in opposite
-    senses.
+
+def _supply_drain_factor(pmos, corner: str, load: DeviceSize, current_ua: float, supply_v: float):
+    """VSG of the diode MP1 and a function giving the extra current of a copy at another drain voltage."""
+    bias = pmos.bias(corner, load.length_um, load.total_width_um, current_ua)
+    conductance = bias.gm_over_id_per_v / bias.intrinsic_gain
+
+    def copy_ua(ratio: float, drain_v: float) -> float:
+        return current_ua * ratio * (1 + (supply_v - drain_v - bias.vgs_v) * conductance)
+
+    return bias.vgs_v, copy_ua
+
+
+def _long_equivalent(table, corner: str, size: DeviceSize) -> DeviceSize:
+    """A device longer than every table, taken as the longest tabulated length at the same W/L."""
+    longest = max(table.lengths())
+    if size.length_um <= longest:
+        return size
+    table.curve(corner, longest)
+    return DeviceSize(size.width_um * longest / size.length_um, longest, size.fingers)
+
+
+def reference_point(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> ReferencePoint:
+    """Current of MP1 where MR carries the currents of MN2 and MSC.
+
+    MN1 and MN2 share their gate NG, so the source NR of MN2 rises until MN2 carries the
+    reference at its width. With the body on VSS a source raised by V moves the gate by n V,
+    so n V(NR) is the difference of the two gate voltages of the table, with n the slope factor
+    of the steepest gm/ID. MSC stands on NR with the same body shift, so its gate NSC lies at
+    its own table VGS plus n V(NR), and n drops out of V(NSC). MR, with its gate at NSC and
+    its drain at NR, is read from the output curves at its own size, because it works in the
+    triode region, which the sweep tables do not hold. The drain of MN2 sits one cascode VGS
+    below VCN, the diode voltage of MCB, which is longer than the tables and is read at the
+    longest length with the same W/L. MP2 and MP4 stand at larger source-drain voltages than
+    the diode MP1 and deliver more than the reference, by their output conductance.
     """
     nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
-    diode, degenerated = device_size(sizing, "cmp_bias", "MN1"), device_size(sizing, "cmp_bias", "MN2")
-    load, mirror = device_size(sizing, "cmp_bias", "MP1"), device_size(sizing, "cmp_bias", "MP2")
-    resistance = resistor_ohm(kit, device_size(sizing, "cmp_bias", "R1"), corner)
+    curves = OutputCurves(kit.name, table_device(kit.nmos_model), Path(data))
+    sizes = {name: device_size(sizing, "cmp_bias", name)
+             for name in ("MP1", "MP2", "MP4", "MP5", "MN1", "MN2", "MC2", "MSC", "MR", "MCB")}
+    load = sizes["MP1"]
+    triode = sizes["MR"]
+    curves.vgs_range(corner, triode.width_um, triode.length_um)
+    diode_bias = _long_equivalent(nmos, corner, sizes["MCB"])
 
     # the lowest rows of a table can sit on the leakage floor, so n comes from the greatest gm/ID
     thermal = BOLTZMANN_OVER_CHARGE * (corner_temperatures(kit.name)[corner] + 273.15)
-    body = 1 / (thermal * max(row.gm_over_id_per_v for row in nmos.curve(corner, degenerated.length_um))) - 1
+    slope = 1 / (thermal * max(row.gm_over_id_per_v for row in nmos.curve(corner, sizes["MN2"].length_um)))
 
-    def excess(log_current):
-        current = math.exp(log_current)
-        source_v = current * 1e-6 * resistance
-        diode_v = pmos.bias(corner, load.length_um, load.total_width_um, current).vgs_v
-        first = current * _ratio(mirror, load)
+    def operating(current):
+        diode_v, copy_ua = _supply_drain_factor(pmos, corner, load, current, kit.supply_v)
+
+        # NG, with MN1 at the current of MP2
+        first, gate_v = current, 0.0
         for _ in range(3):
-            gate_v = gate_voltage_v(nmos, corner, diode, first)
-            step_v = kit.supply_v - gate_v - diode_v
-            first = current * _ratio(mirror, load) * (1 + step_v * _output_conductance_per_v(pmos, corner, mirror, first))
-        gate_v = gate_voltage_v(nmos, corner, diode, first, drain_v=gate_v)
-        drain_v = kit.supply_v - diode_v - source_v
-        drop = gate_v - gate_voltage_v(nmos, corner, degenerated, current, drain_v=drain_v) - body * source_v
-        return drop - source_v
+            gate_v = gate_voltage_v(nmos, corner, sizes["MN1"], first)
+            gate_v = gate_voltage_v(nmos, corner, sizes["MN1"], first, drain_v=gate_v)
+            first = copy_ua(_ratio(sizes["MP2"], load), gate_v)
 
-    # bracket from 10 nA
-    ceiling = min(row.current_density_ua_per_um for curve in (nmos.curve(corner, diode.length_um),
-                                                             pmos.curve(corner, load.length_um))
-                  for row in curve[-1:])
-    widths = (diode.total_width_um, degenerated.total_width_um, load.total_width_um, mirror.total_width_um)
-    below = math.log(1e-2)
-    above = math.log(ceiling * min(widths) / 2)
-    if below >= above or excess(below) <= 0:
-        raise DataError(f"{kit.name} {corner}: the reference has no operating point above 10 nA")
-    if excess(above) > 0:
-        raise DataError(f"{kit.name} {corner}: the reference current lies above the tables")
-    return math.exp(_falling_root(excess, below, above))
+        # VCN and the drain D2 under the cascode MC2
+        cascode_v = gate_voltage_v(nmos, corner, diode_bias, current)
+        for _ in range(3):
+            cascode_v = gate_voltage_v(nmos, corner, diode_bias, copy_ua(_ratio(sizes["MP5"], load), cascode_v),
+                                       drain_v=cascode_v)
+        drain_v = 0.0
+        for _ in range(3):
+            step_v = gate_voltage_v(nmos, corner, sizes["MC2"], current, drain_v=kit.supply_v - diode_v - drain_v)
+            drain_v = (cascode_v - step_v) / slope
+
+        # NR from the gate difference of MN1 and MN2
+        source_v = 0.0
+        for _ in range(3):
+            shift_v = gate_v - gate_voltage_v(nmos, corner, sizes["MN2"], current, drain_v=drain_v - source_v)
+            source_v = shift_v / slope
+
+        # NSC, with MSC at the current of MP4
+        bias_v = gate_voltage_v(nmos, corner, sizes["MSC"], current) + shift_v
+        for _ in range(3):
+            second = copy_ua(_ratio(sizes["MP4"], load), bias_v)
+            own_v = gate_voltage_v(nmos, corner, sizes["MSC"], second)
+            own_v = gate_voltage_v(nmos, corner, sizes["MSC"], second, drain_v=bias_v - source_v)
+            bias_v = own_v + shift_v
+        carried = curves.current_ua(corner, triode.width_um, triode.length_um, bias_v, source_v) * triode.fingers
+        point = ReferencePoint(current, gate_v, source_v, cascode_v, drain_v, bias_v, slope)
+        return carried - current - second, point
+
+    below, above = math.log(REFERENCE_FLOOR_UA), math.log(REFERENCE_CEILING_UA)
+    try:
+        low, high = operating(math.exp(below))[0], operating(math.exp(above))[0]
+    except DataError as error:
+        raise DataError(f"{kit.name} {corner}: the reference between {REFERENCE_FLOOR_UA} uA and "
+                        f"{REFERENCE_CEILING_UA} uA leaves the tables ({error})") from None
+    if not low > 0 > high:
+        raise DataError(f"{kit.name} {corner}: the reference has no operating point between "
+                        f"{REFERENCE_FLOOR_UA} uA and {REFERENCE_CEILING_UA} uA")
+    return operating(math.exp(_falling_root(lambda value: operating(math.exp(value))[0], below, above)))[1]
+
+
+def reference_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> float:
+    return reference_point(kit, sizing, corner, data).current_ua
 
 
 def _ratio(numerator: DeviceSize, denominator: DeviceSize) -> float:
@@ -176,12 +223,33 @@ def _ratio(numerator: DeviceSize, denominator: DeviceSize) -> float:
 
 
 def tail_currents_ua(sizing: Sizing, reference_ua: float) -> TailCurrents:
-    """Tails mirrored from the reference by W/L, the NMOS tail through MP3 and MN3."""
+    """Tails mirrored from the reference by W/L, the NMOS tail through MP3 and MN3.
+
+    MN3 and MTAIL sit under the cascodes MC3 and MTC on the same gate VCN, so the NMOS tail
+    copies MN3 at an equal drain voltage.
+    """
     reference = device_size(sizing, "cmp_bias", "MP1")
     pmos = reference_ua * _ratio(device_size(sizing, "cmp_pair_p", "MTAIL"), reference)
     second = reference_ua * _ratio(device_size(sizing, "cmp_bias", "MP3"), reference)
     nmos = second * _ratio(device_size(sizing, "cmp_pair_n", "MTAIL"), device_size(sizing, "cmp_bias", "MN3"))
+    device_size(sizing, "cmp_pair_n", "MTC")
     return TailCurrents(nmos, pmos)
+
+
+def startup_current_ua(kit: Kit, sizing: Sizing, corner: str, reference_ua: float,
+                       data: Path = ROOT / "data") -> float:
+    """Current of MS1 once the reference runs, with its gate on VBN and MS2 holding SX near VSS.
+
+    MS1 is longer than the PMOS tables and is read at the longest length with the same W/L.
+    """
+    nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
+    pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
+    mirrored = reference_ua * _ratio(device_size(sizing, "cmp_bias", "MP3"), device_size(sizing, "cmp_bias", "MP1"))
+    diode = device_size(sizing, "cmp_bias", "MN3")
+    bias_v = gate_voltage_v(nmos, corner, diode, mirrored)
+    bias_v = gate_voltage_v(nmos, corner, diode, mirrored, drain_v=bias_v)
+    return current_at_ua(pmos, corner, _long_equivalent(pmos, corner, device_size(sizing, "cmp_bias", "MS1")),
+                         kit.supply_v - bias_v)
 
 
 def buffer_currents_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> BufferCurrents:
@@ -206,14 +274,20 @@ def buffer_currents_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT 
 
 def supply_branches_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data",
                        reference_ua: float | None = None) -> dict[str, float]:
-    """Static current of every branch from VDD; the start-up branch carries none once the reference runs."""
+    """Static current of every branch from VDD, the start-up branch included once the reference runs."""
     reference = reference_current_ua(kit, sizing, corner, data) if reference_ua is None else reference_ua
     tails = tail_currents_ua(sizing, reference)
     buffer = buffer_currents_ua(kit, sizing, corner, data)
-    mirrored = reference * _ratio(device_size(sizing, "cmp_bias", "MP3"), device_size(sizing, "cmp_bias", "MP1"))
+    load = device_size(sizing, "cmp_bias", "MP1")
+    copies = {name: reference * _ratio(device_size(sizing, "cmp_bias", name), load)
+              for name in ("MP2", "MP3", "MP4", "MP5")}
     return {
-        "reference (MP1, MP2)": 2 * reference,
-        "NMOS tail mirror (MP3)": mirrored,
+        "reference (MP1)": reference,
+        "NMOS diode MN1 (MP2)": copies["MP2"],
+        "NMOS tail mirror (MP3)": copies["MP3"],
+        "self-cascode diode MSC (MP4)": copies["MP4"],
+        "cascode bias MCB (MP5)": copies["MP5"],
+        "start-up (MS1)": startup_current_ua(kit, sizing, corner, reference, data),
         "PMOS pair": tails.pmos_ua,
         # the NMOS pair's current flows again in M5 and M6
         "NMOS pair through M3, M4": tails.nmos_ua,

@@ -25,7 +25,7 @@ OVERDRIVE_V = 0.01
 
 # devices whose drain current is reported, summed over their fingers
 PROBES = {
-    "reference": ("xbias", "MN1"),
+    "reference": ("xbias", "MP1"),
     "tail_n": ("xpair_n", "MTAIL"),
     "tail_p": ("xpair_p", "MTAIL"),
     "buffer_tail": ("xbuffer", "MB1"),
