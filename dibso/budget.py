@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from .curves import OutputCurves
@@ -138,6 +139,14 @@ def _long_equivalent(table, corner: str, size: DeviceSize) -> DeviceSize:
 
 
 def reference_point(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> ReferencePoint:
+    sizes = tuple((name, device_size(sizing, "cmp_bias", name))
+                  for name in ("MP1", "MP2", "MP4", "MP5", "MN1", "MN2", "MC2", "MSC", "MR", "MCB"))
+    return _reference_point(kit.name, kit.nmos_model, kit.pmos_model, kit.supply_v, sizes, corner, Path(data))
+
+
+@lru_cache(maxsize=256)
+def _reference_point(kit_name: str, nmos_model: str, pmos_model: str, supply_v: float,
+                     devices: tuple[tuple[str, DeviceSize], ...], corner: str, data: Path) -> ReferencePoint:
     """Current of MP1 where MR carries the currents of MN2 and MSC.
 
     MN1 and MN2 share their gate NG, so the source NR of MN2 rises until MN2 carries the
@@ -151,22 +160,21 @@ def reference_point(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "
     longest length with the same W/L. MP2 and MP4 stand at larger source-drain voltages than
     the diode MP1 and deliver more than the reference, by their output conductance.
     """
-    nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
-    pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
-    curves = OutputCurves(kit.name, table_device(kit.nmos_model), Path(data))
-    sizes = {name: device_size(sizing, "cmp_bias", name)
-             for name in ("MP1", "MP2", "MP4", "MP5", "MN1", "MN2", "MC2", "MSC", "MR", "MCB")}
+    nmos = device_data(kit_name, table_device(nmos_model), data)
+    pmos = device_data(kit_name, table_device(pmos_model), data)
+    curves = OutputCurves(kit_name, table_device(nmos_model), data)
+    sizes = dict(devices)
     load = sizes["MP1"]
     triode = sizes["MR"]
     curves.vgs_range(corner, triode.width_um, triode.length_um)
     diode_bias = _long_equivalent(nmos, corner, sizes["MCB"])
 
     # the lowest rows of a table can sit on the leakage floor, so n comes from the greatest gm/ID
-    thermal = BOLTZMANN_OVER_CHARGE * (corner_temperatures(kit.name)[corner] + 273.15)
+    thermal = BOLTZMANN_OVER_CHARGE * (corner_temperatures(kit_name)[corner] + 273.15)
     slope = 1 / (thermal * max(row.gm_over_id_per_v for row in nmos.curve(corner, sizes["MN2"].length_um)))
 
     def operating(current):
-        diode_v, copy_ua = _supply_drain_factor(pmos, corner, load, current, kit.supply_v)
+        diode_v, copy_ua = _supply_drain_factor(pmos, corner, load, current, supply_v)
 
         # NG, with MN1 at the current of MP2
         first, gate_v = current, 0.0
@@ -182,7 +190,7 @@ def reference_point(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "
                                        drain_v=cascode_v)
         drain_v = 0.0
         for _ in range(3):
-            step_v = gate_voltage_v(nmos, corner, sizes["MC2"], current, drain_v=kit.supply_v - diode_v - drain_v)
+            step_v = gate_voltage_v(nmos, corner, sizes["MC2"], current, drain_v=supply_v - diode_v - drain_v)
             drain_v = (cascode_v - step_v) / slope
 
         # NR from the gate difference of MN1 and MN2
@@ -206,10 +214,10 @@ def reference_point(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "
     try:
         low, high = operating(math.exp(below))[0], operating(math.exp(above))[0]
     except DataError as error:
-        raise DataError(f"{kit.name} {corner}: the reference between {REFERENCE_FLOOR_UA} uA and "
+        raise DataError(f"{kit_name} {corner}: the reference between {REFERENCE_FLOOR_UA} uA and "
                         f"{REFERENCE_CEILING_UA} uA leaves the tables ({error})") from None
     if not low > 0 > high:
-        raise DataError(f"{kit.name} {corner}: the reference has no operating point between "
+        raise DataError(f"{kit_name} {corner}: the reference has no operating point between "
                         f"{REFERENCE_FLOOR_UA} uA and {REFERENCE_CEILING_UA} uA")
     return operating(math.exp(_falling_root(lambda value: operating(math.exp(value))[0], below, above)))[1]
 

@@ -22,7 +22,6 @@ FOLD_STEP = 2 ** 0.25
 # finger counts of matched devices are even, for the two rows of each common-centroid group
 FINGER_STEP = 2
 MOST_FINGERS = 48
-MOST_SEGMENTS = 60
 ROUNDS = 3
 
 # devices of each matched group, and the search knob that holds their finger count
@@ -32,10 +31,10 @@ KNOBS = {
     "mirror": tuple(("cmp_mirror", name) for name in ("M3", "M4", "M5", "M6")),
     "diode": (("cmp_latch", "M10"), ("cmp_latch", "M13")),
     "cross": (("cmp_latch", "M11"), ("cmp_latch", "M12")),
-    "tail_n": (("cmp_pair_n", "MTAIL"),),
+    # the cascode MTC is drawn at the size of MTAIL
+    "tail_n": (("cmp_pair_n", "MTAIL"), ("cmp_pair_n", "MTC")),
     "tail_p": (("cmp_pair_p", "MTAIL"),),
     "second": (("cmp_bias", "MP3"),),
-    "segments": (("cmp_bias", "R1"),),
 }
 GROUPS = (("tail_n", "tail_p", "second"), ("diode", "cross"), ("input_n", "input_p", "mirror"))
 MATCHED_CELLS = ("cmp_pair_n", "cmp_pair_p", "cmp_latch", "cmp_mirror")
@@ -146,7 +145,7 @@ def scale_area(sizing: Sizing, kit: Kit, scale: float, basis: str) -> Sizing:
     for cell_name, cell in sizing.cells.items():
         devices = {}
         for name, size in cell.devices.items():
-            if cell_name in MATCHED_CELLS and name != "MTAIL":
+            if cell_name in MATCHED_CELLS and name not in ("MTAIL", "MTC"):
                 size = DeviceSize(snapped(size.width_um, kit.min_width_um),
                                   snapped(size.length_um, kit.min_length_um), size.fingers)
             devices[name] = size
@@ -208,8 +207,7 @@ def _band_margin(point: PointPrediction, window: Bound, count: float) -> float:
 
 
 def gate_area_um2(sizing: Sizing) -> float:
-    return sum(size.gate_area_um2 for cell in sizing.cells.values() for name, size in cell.devices.items()
-               if name != "R1")
+    return sum(size.gate_area_um2 for cell in sizing.cells.values() for size in cell.devices.values())
 
 
 def evaluate(kit: Kit, sizing: Sizing, specification: Specification, data: Path = ROOT / "data",
@@ -302,15 +300,6 @@ def worst_checks(checks) -> dict[str, RowCheck]:
     return worst
 
 
-def reference_centring(kit: Kit, sizing: Sizing, specification: Specification, data: Path) -> float:
-    """Log distance of the geometric mean of the extreme references from that of the target window."""
-    target = specification.targets.reference_current_ua
-    extremes = specification.targets.hysteresis_extreme_corners
-    currents = [reference_current_ua(kit, sizing, corner, data) for corner in extremes]
-    return abs(sum(math.log(current) for current in currents) / len(currents)
-               - math.log(math.sqrt(target.minimum * target.maximum)))
-
-
 def hysteresis_centring(evaluation: Evaluation, window: Bound) -> float:
     """Log distance of the geometric mean of the least and greatest V_H from that of the window."""
     values = [point.hysteresis.hysteresis_mv for point in evaluation.points.values()]
@@ -344,8 +333,7 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
                     progress: Callable[[str], None] | None = None) -> SizingResult:
     """Smallest gate area that meets every searched row with margin, from the base sizing's finger sizes.
 
-    The bias resistor is set first to centre the extreme references on the target window. Then
-    each group of knobs (tails, decision stage, inputs and mirror) moves one knob at a time,
+    Each group of knobs (tails, decision stage, inputs and mirror) moves one knob at a time,
     for at most ROUNDS passes and the given count of evaluations. A candidate is better when it
     misses fewer rows, then when its shortfalls sum to less, then (for the decision stage only)
     when its hysteresis is better centred, then when its gate area is smaller. A candidate that breaks
@@ -357,15 +345,6 @@ def size_comparator(kit: Kit, base: Sizing, specification: Specification, data: 
         raise DataError(f"the search needs at least one evaluation, not {limit}")
     folds = FoldTable(kit, Path(data))
     choice = choice_of(base)
-
-    # bias resistor segments
-    best_segments, best_distance = choice["segments"], math.inf
-    for segments in range(1, MOST_SEGMENTS + 1):
-        distance = reference_centring(kit, apply_choice(base, {**choice, "segments": segments}, basis),
-                                      specification, Path(data))
-        if distance < best_distance - 1e-12:
-            best_segments, best_distance = segments, distance
-    choice["segments"] = best_segments
 
     count, refused, first_refusal = 0, 0, ""
     best = None
