@@ -9,10 +9,12 @@ SPEC = importlib.util.spec_from_file_location("budget_comparison", SCRIPT)
 comparison = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(comparison)
 
-CURRENTS = {"reference_high_ua": 0.7575, "tail_n_high_ua": 6.734, "tail_p_high_ua": 2.925,
-            "supply_high_ua": 21.6, "supply_low_ua": 20.92}
-DELAYS = {"delay_rise_0v4_ns": 66.6, "delay_fall_0v4_ns": 76.82, "delay_rise_0v6_ns": 63.79,
-          "delay_fall_0v6_ns": 73.75, "delay_rise_0v8_ns": 71.62, "delay_fall_0v8_ns": 77.28}
+BRINGUP = Path(__file__).parent / "cases" / "budget"
+FF_HOT = comparison.read_printout(BRINGUP / "ihp-sg13g2_ff_hot.txt")[2]
+SS_COLD = comparison.read_printout(BRINGUP / "ihp-sg13g2_ss_cold.txt")[2]
+CURRENTS = {name: FF_HOT[name] for name in ("reference_high_ua", "tail_n_high_ua", "tail_p_high_ua",
+                                            "supply_high_ua", "supply_low_ua")}
+DELAYS = {name: value for name, value in SS_COLD.items() if name.startswith("delay_")}
 
 
 def printout(folder, kit_name, corner, figures, extra=""):
@@ -23,7 +25,7 @@ def printout(folder, kit_name, corner, figures, extra=""):
 
 
 def bench_pair(folder, kit_name="ihp-sg13g2", currents=None, delays=None):
-    slow = {"reference_high_ua": 0.3096, **(DELAYS if delays is None else delays)}
+    slow = {"reference_high_ua": SS_COLD["reference_high_ua"], **(DELAYS if delays is None else delays)}
     return [printout(folder, kit_name, "ff_hot", CURRENTS if currents is None else currents),
             printout(folder, kit_name, "ss_cold", slow)]
 
@@ -125,15 +127,25 @@ BIAS_SCRIPT = Path(__file__).parent / "cases" / "bias_points.py"
 BIAS_SPEC = importlib.util.spec_from_file_location("bias_points", BIAS_SCRIPT)
 bias_points = importlib.util.module_from_spec(BIAS_SPEC)
 BIAS_SPEC.loader.exec_module(bias_points)
-SWEEP = [(0.0, 1e-9), (0.1, 1e-8), (0.2, 1e-7), (0.3, 1e-6)]
 
 
-def test_gate_interpolates_in_log_current():
-    assert bias_points.gate_at(SWEEP, math.sqrt(1e-8 * 1e-7)) == pytest.approx(0.15)
-    assert bias_points.gate_at(SWEEP, 1e-6) == pytest.approx(0.3)
+def test_printed_figures_are_in_microamperes_and_millivolts():
+    assert bias_points.printed("reference_0v6_a", 4.2e-7) == "reference_0v6_ua = 0.42"
+    assert bias_points.printed("nr_v", 0.0937) == "nr_mv = 93.7"
 
 
-@pytest.mark.parametrize("current", [5e-10, 2e-6])
-def test_gate_outside_the_sweep_fails(current):
-    with pytest.raises(bias_points.BringupError, match="does not reach"):
-        bias_points.gate_at(SWEEP, current)
+def test_deck_reads_every_common_mode_and_both_supplies(kit, sizing):
+    deck = bias_points.deck(kit.name, {"process": "tt", "temp": 27}, sizing)
+    for common_mode in (0.4, 0.6, 0.8):
+        assert f"alter Vinn dc={common_mode}" in deck
+        assert f"alter Vinp dc={common_mode + 0.05}" in deck
+    assert f"alter Vdd dc={0.9 * kit.supply_v:.4f}" in deck and f"alter Vdd dc={1.1 * kit.supply_v:.4f}" in deck
+    assert all(f"echo {name} = " in deck for name in bias_points.expected_figures())
+
+
+def test_a_figure_that_ngspice_did_not_print_fails(monkeypatch, tmp_path, capsys):
+    figures = {name: 1e-7 for name in bias_points.expected_figures() if name != "tail_p_0v8_a"}
+    monkeypatch.setattr(bias_points, "run_ngspice", lambda deck, folder, kit_name: figures)
+    assert bias_points.main(["--kit", "ihp-sg13g2", "--corner", "tt", "--work", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "printed no tail_p_0v8_a" in captured.err
