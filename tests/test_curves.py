@@ -250,7 +250,7 @@ def test_an_added_width_only_adds_rows(tmp_path):
 
 # committed tables
 
-COMMITTED = [("ihp-sg13g2", "sg13g2", "sg13_lv_nmos", DATA, [(0.5, 4.0)]),
+COMMITTED = [("ihp-sg13g2", "sg13g2", "sg13_lv_nmos", DATA, [(0.5, 4.0), (1.0, 4.0)]),
              ("ihp-sg13g2", "sg13g2", "sg13_lv_pmos", DATA, [(2.0, 1.0)]),
              ("sky130", "sky130", "nfet_01v8", DATA, [(1.0, 4.0)]),
              ("sky130", "sky130", "pfet_01v8", DATA, [(2.0, 2.0)]),

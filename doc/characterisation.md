@@ -50,9 +50,9 @@ DEVICE_output.tsv holds the corner, the finger width and length, VGS, VDS and cu
 
 | Table | Device | Finger sizes (W x L in um) |
 | --- | --- | --- |
-| data/sg13g2/sg13_lv_nmos_output.tsv | sg13_lv_nmos | 0.5 x 4 |
+| data/sg13g2/sg13_lv_nmos_output.tsv | sg13_lv_nmos | 0.5 x 4, the decision stage, and 1 x 4, the triode device MR of the reference |
 | data/sg13g2/sg13_lv_pmos_output.tsv | sg13_lv_pmos | 2 x 1 |
-| data/sky130/nfet_01v8_output.tsv | nfet_01v8 | 1 x 4 |
+| data/sky130/nfet_01v8_output.tsv | nfet_01v8 | 1 x 4, the decision stage and the triode device MR of the reference |
 | data/sky130/pfet_01v8_output.tsv | pfet_01v8 | 2 x 2 |
 | tests/cases/first_cut/sg13g2/sg13_lv_nmos_output.tsv | sg13_lv_nmos | 2 x 2 and 2.5 x 2, the first-cut decision stage |
 
