@@ -7,10 +7,9 @@ from pathlib import Path
 
 from .curves import OutputCurves
 from .kits import Kit
-from .model import (BOLTZMANN_OVER_CHARGE, PointPrediction, corner_temperatures, device_data, device_size,
-                    predict_point, table_device)
+from .model import PointPrediction, device_data, device_size, predict_point, table_device
 from .pelgrom import interpolate
-from .tables import ROOT
+from .tables import ROOT, BodyRow, kit_folder, read_table
 from .units import DataError, DeviceSize, Sizing
 
 # bracket of the reference search
@@ -115,7 +114,61 @@ class ReferencePoint:
     cascode_gate_v: float
     degenerated_drain_v: float
     bias_gate_v: float
-    slope_factor: float
+    body_factor: float
+
+
+@lru_cache(maxsize=None)
+def _body_curves(path: Path) -> dict[tuple[str, float, float, float], list[BodyRow]]:
+    curves: dict[tuple[str, float, float, float], list[BodyRow]] = {}
+    for row in read_table(path, BodyRow)[1]:
+        curves.setdefault((row.corner, row.width_um, row.length_um, row.source_v), []).append(row)
+    return {key: sorted(rows, key=lambda row: row.vgs_v) for key, rows in curves.items()}
+
+
+class BodySweeps:
+    """Gate voltages of single fingers at their own width, with the source on the body or raised above it."""
+
+    def __init__(self, kit_name: str, table, data: Path = ROOT / "data"):
+        self.table = table
+        self.path = kit_folder(data, kit_name) / f"{table.device}_body.tsv"
+        self.curves = _body_curves(self.path)
+        self.raised_v = max(source for *_, source in self.curves)
+
+    def _rows(self, corner: str, size: DeviceSize, source_v: float) -> list[BodyRow]:
+        key = (corner, size.width_um, size.length_um, source_v)
+        if key not in self.curves:
+            sizes = sorted({(width, length) for _, width, length, _ in self.curves})
+            raise DataError(f"{self.path}: no body sweep at {corner}, W = {size.width_um:g} um, "
+                            f"L = {size.length_um:g} um (sizes {', '.join(f'{w:g} x {l:g} um' for w, l in sizes)})")
+        return self.curves[key]
+
+    def gate_v(self, corner: str, size: DeviceSize, current_ua: float, source_v: float = 0.0,
+               drain_v: float | None = None) -> float:
+        """VGS at a drain current of all fingers, moved by the drain-induced shift as gate_voltage_v does."""
+        rows = self._rows(corner, size, source_v)
+        logs = [math.log(row.current_density_ua_per_um) for row in rows]
+        target = math.log(current_ua / size.total_width_um)
+        if not logs[0] <= target <= logs[-1]:
+            raise DataError(f"{self.path}: {current_ua / size.total_width_um:.3g} uA/um lies outside the body "
+                            f"sweep at {corner}, W = {size.width_um:g} um, L = {size.length_um:g} um")
+        vgs = interpolate(logs, [row.vgs_v for row in rows], target)
+        if drain_v is not None:
+            # intrinsic gain of the sweep at the same density, held at its ends beyond them
+            curve = self.table.curve(corner, size.length_um)
+            densities = [math.log(row.current_density_ua_per_um) for row in curve]
+            point = min(max(target, densities[0]), densities[-1])
+            gain = interpolate(densities, [row.intrinsic_gain for row in curve], point)
+            vgs += (rows[0].vds_v - drain_v) / gain
+        return vgs
+
+    def body_factor(self, corner: str, size: DeviceSize, current_ua: float) -> float:
+        """Gate shift per volt of source above the body, plus one, at a drain current.
+
+        It is the factor n of the charge-sheet relation VG = VT0 + n (VS + U_T F(i)), read at
+        the same current with the source on the body and raised above it.
+        """
+        raised = self.gate_v(corner, size, current_ua, self.raised_v)
+        return 1 + (raised - self.gate_v(corner, size, current_ua)) / self.raised_v
 
 
 def _supply_drain_factor(pmos, corner: str, load: DeviceSize, current_ua: float, supply_v: float):
@@ -151,8 +204,9 @@ def _reference_point(kit_name: str, nmos_model: str, pmos_model: str, supply_v: 
 
     MN1 and MN2 share their gate NG, so the source NR of MN2 rises until MN2 carries the
     reference at its width. With the body on VSS a source raised by V moves the gate by n V,
-    so n V(NR) is the difference of the two gate voltages of the table, with n the slope factor
-    of the steepest gm/ID. MSC stands on NR with the same body shift, so its gate NSC lies at
+    so n V(NR) is the difference of the two gate voltages of the table, with n read from the
+    body sweep. The subthreshold slope factor of the sweep is larger (1.15 to 1.29 against
+    1.13 to 1.18 on ihp-sg13g2) and would put NR up to 13% low. MSC stands on NR with the same body shift, so its gate NSC lies at
     its own table VGS plus n V(NR), and n drops out of V(NSC). MR, with its gate at NSC and
     its drain at NR, is read from the output curves at its own size, because it works in the
     triode region, which the sweep tables do not hold. The drain of MN2 sits one cascode VGS
@@ -163,15 +217,12 @@ def _reference_point(kit_name: str, nmos_model: str, pmos_model: str, supply_v: 
     nmos = device_data(kit_name, table_device(nmos_model), data)
     pmos = device_data(kit_name, table_device(pmos_model), data)
     curves = OutputCurves(kit_name, table_device(nmos_model), data)
+    own = BodySweeps(kit_name, nmos, data)
     sizes = dict(devices)
     load = sizes["MP1"]
     triode = sizes["MR"]
     curves.vgs_range(corner, triode.width_um, triode.length_um)
     diode_bias = _long_equivalent(nmos, corner, sizes["MCB"])
-
-    # the lowest rows of a table can sit on the leakage floor, so n comes from the greatest gm/ID
-    thermal = BOLTZMANN_OVER_CHARGE * (corner_temperatures(kit_name)[corner] + 273.15)
-    slope = 1 / (thermal * max(row.gm_over_id_per_v for row in nmos.curve(corner, sizes["MN2"].length_um)))
 
     def operating(current):
         diode_v, copy_ua = _supply_drain_factor(pmos, corner, load, current, supply_v)
@@ -179,8 +230,8 @@ def _reference_point(kit_name: str, nmos_model: str, pmos_model: str, supply_v: 
         # NG, with MN1 at the current of MP2
         first, gate_v = current, 0.0
         for _ in range(3):
-            gate_v = gate_voltage_v(nmos, corner, sizes["MN1"], first)
-            gate_v = gate_voltage_v(nmos, corner, sizes["MN1"], first, drain_v=gate_v)
+            gate_v = own.gate_v(corner, sizes["MN1"], first)
+            gate_v = own.gate_v(corner, sizes["MN1"], first, drain_v=gate_v)
             first = copy_ua(_ratio(sizes["MP2"], load), gate_v)
 
         # VCN and the drain D2 under the cascode MC2
@@ -189,25 +240,24 @@ def _reference_point(kit_name: str, nmos_model: str, pmos_model: str, supply_v: 
             cascode_v = gate_voltage_v(nmos, corner, diode_bias, copy_ua(_ratio(sizes["MP5"], load), cascode_v),
                                        drain_v=cascode_v)
         drain_v = 0.0
+        cascode_body = own.body_factor(corner, sizes["MC2"], current)
         for _ in range(3):
-            step_v = gate_voltage_v(nmos, corner, sizes["MC2"], current, drain_v=supply_v - diode_v - drain_v)
-            drain_v = (cascode_v - step_v) / slope
+            step_v = own.gate_v(corner, sizes["MC2"], current, drain_v=supply_v - diode_v - drain_v)
+            drain_v = (cascode_v - step_v) / cascode_body
 
         # NR from the gate difference of MN1 and MN2
-        source_v = 0.0
+        source_v, body = 0.0, own.body_factor(corner, sizes["MN2"], current)
         for _ in range(3):
-            shift_v = gate_v - gate_voltage_v(nmos, corner, sizes["MN2"], current, drain_v=drain_v - source_v)
-            source_v = shift_v / slope
+            shift_v = gate_v - own.gate_v(corner, sizes["MN2"], current, drain_v=drain_v - source_v)
+            source_v = shift_v / body
 
         # NSC, with MSC at the current of MP4
-        bias_v = gate_voltage_v(nmos, corner, sizes["MSC"], current) + shift_v
+        bias_v = own.gate_v(corner, sizes["MSC"], current) + shift_v
         for _ in range(3):
             second = copy_ua(_ratio(sizes["MP4"], load), bias_v)
-            own_v = gate_voltage_v(nmos, corner, sizes["MSC"], second)
-            own_v = gate_voltage_v(nmos, corner, sizes["MSC"], second, drain_v=bias_v - source_v)
-            bias_v = own_v + shift_v
+            bias_v = own.gate_v(corner, sizes["MSC"], second, drain_v=bias_v - source_v) + shift_v
         carried = curves.current_ua(corner, triode.width_um, triode.length_um, bias_v, source_v) * triode.fingers
-        point = ReferencePoint(current, gate_v, source_v, cascode_v, drain_v, bias_v, slope)
+        point = ReferencePoint(current, gate_v, source_v, cascode_v, drain_v, bias_v, body)
         return carried - current - second, point
 
     below, above = math.log(REFERENCE_FLOOR_UA), math.log(REFERENCE_CEILING_UA)

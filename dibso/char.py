@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .pelgrom import fit_area_law, interpolate, sigma, solve_pair
-from .tables import MismatchRow, OutputRow, PelgromFit, SweepRow, read_table, write_table
+from .tables import BodyRow, MismatchRow, OutputRow, PelgromFit, SweepRow, read_table, write_table
 from .units import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,6 +84,9 @@ SIMULATORS = {
 }
 
 SWEEP_STEP_V = 0.01
+# the body sweep starts below the source, where a raised source reaches the currents of the sweep
+BODY_BELOW_V = 0.3
+BODY_SOURCES_V = (0.0, 0.1)
 MISMATCH_WIDTHS_UM = (1.0, 2.0, 4.0)
 MISMATCH_PAIRS = 100
 # strong-inversion bias point of the mismatch solve, where gm/ID falls to this value
@@ -203,6 +206,42 @@ def sweep(sim: Simulator, device: str, corner: dict, width_um: float, length_um:
             intrinsic_gain=gm[index] / gds[index], vth_v=abs(vth[index])))
     if len(rows) < len(vgs) // 2:
         raise SimulationError(f"{folder}: fewer than half of the sweep points are usable")
+    return rows
+
+
+def body_deck(sim: Simulator, device: str, process: str, temp: float, width_um: float, length_um: float,
+              source_v: float) -> str:
+    """The sweep of sweep_deck from below the source, with the source source_v from the body towards the supply."""
+    _, sign = _bias(sim, device)
+    body = 0.0 if sign > 0 else sim.supply_v
+    vds = sign * sim.supply_v / 2
+    return "\n".join([
+        f"* dibso char body {device} w={width_um:g} l={length_um:g} {process} {temp:g} source {source_v:g}",
+        sim.library(process),
+        f".temp {temp:g}",
+        f"Vb b 0 {body:g}",
+        f"Vs s b {sign * source_v:g}",
+        "Vg g s 0",
+        f"Vd d s {vds:g}",
+        sim.instance("1", "d", "g", "s", "b", device, width_um, length_um),
+        ".control",
+        f"dc Vg {-sign * BODY_BELOW_V:g} {sign * sim.supply_v:g} {sign * SWEEP_STEP_V:g}",
+        "wrdata body.txt i(Vd)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def body_sweep(sim: Simulator, device: str, corner: dict, width_um: float, length_um: float, source_v: float,
+               folder: Path) -> list[BodyRow]:
+    run_ngspice(body_deck(sim, device, corner["process"], corner["temp"], width_um, length_um, source_v), folder, sim)
+    _, sign = _bias(sim, device)
+    vgs, current = read_wrdata(folder / "body.txt", 1)
+    rows = [BodyRow(corner["name"], length_um, width_um, sim.supply_v / 2, source_v, round(sign * gate, 6),
+                    abs(drain) * 1e6 / width_um)
+            for gate, drain in zip(vgs, current) if abs(drain) > 0]
+    if len(rows) < len(vgs) // 2:
+        raise SimulationError(f"{folder}: fewer than half of the body sweep points are usable")
     return rows
 
 
@@ -343,8 +382,10 @@ def fit(rows: list[MismatchRow]) -> tuple[PelgromFit, list[MismatchRow]]:
 def characterise(kit_name: str, device: str, lengths: list[float], output: Path, work: Path,
                  jobs: int, pairs: int = MISMATCH_PAIRS, widths: tuple[float, ...] = MISMATCH_WIDTHS_UM,
                  sweep_width_um: float = 1.0, command: str = "", mismatch_run: bool = True,
-                 curve_widths: tuple[float, ...] = ()) -> dict[str, Path]:
-    """Write the sweep, mismatch and Pelgrom tables, or with curve_widths the output curves alone."""
+                 curve_widths: tuple[float, ...] = (), body_widths: tuple[float, ...] = ()) -> dict[str, Path]:
+    """Write the sweep, mismatch and Pelgrom tables, with curve_widths the output curves alone, or with
+    body_widths the sweeps of single fingers of those widths with the source on the body and raised
+    above it alone."""
     sim = simulator(kit_name)
     if device not in sim.devices:
         raise DataError(f"unknown device {device!r} on {kit_name}; the devices are {', '.join(sim.devices)}")
@@ -352,19 +393,24 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
         raise DataError("no length to characterise")
     corner_list = corners(sim)
     if curve_widths:
-        tasks = [("output", corner, length, width)
+        tasks = [("output", corner, length, width, 0.0)
                  for corner in corner_list for width in curve_widths for length in lengths]
+    elif body_widths:
+        tasks = [("body", corner, length, width, source) for corner in corner_list for width in body_widths
+                 for length in lengths for source in BODY_SOURCES_V]
     else:
-        tasks = [("sweep", corner, length, sweep_width_um) for corner in corner_list for length in lengths]
+        tasks = [("sweep", corner, length, sweep_width_um, 0.0) for corner in corner_list for length in lengths]
         if mismatch_run:
-            tasks += [("mismatch", None, length, width) for length in lengths for width in widths]
+            tasks += [("mismatch", None, length, width, 0.0) for length in lengths for width in widths]
 
     started = time.monotonic()
     done = 0
 
     def run(task):
-        kind, corner, length, width = task
+        kind, corner, length, width, source = task
         tag = f"{kind}_{corner['name'] if corner else 'tt'}_w{width:g}_l{length:g}"
+        if kind == "body":
+            tag += f"_s{source:g}"
         folder = work / kit_name / device / tag
         if folder.exists():
             shutil.rmtree(folder)
@@ -373,12 +419,14 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
             result = sweep(sim, device, corner, width, length, folder)
         elif kind == "output":
             result = output_curves(sim, device, corner, width, length, folder)
+        elif kind == "body":
+            result = body_sweep(sim, device, corner, width, length, source, folder)
         else:
             result = mismatch(sim, device, width, length, pairs, seed=mismatch_seed(device, width, length), folder=folder)
         return task, tag, result, time.monotonic() - begin
 
-    sweeps, mismatches, curves = [], [], []
-    spent = {"sweep": 0.0, "mismatch": 0.0, "output": 0.0}
+    sweeps, mismatches, curves, bodies = [], [], [], []
+    spent = {"sweep": 0.0, "mismatch": 0.0, "output": 0.0, "body": 0.0}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for task, tag, result, seconds in pool.map(run, tasks):
             done += 1
@@ -388,6 +436,8 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
                 sweeps.extend(result)
             elif task[0] == "output":
                 curves.extend(result)
+            elif task[0] == "body":
+                bodies.extend(result)
             else:
                 mismatches.append(result)
 
@@ -396,10 +446,13 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
     if curve_widths:
         written["output"] = folder / f"{device}_output.tsv"
         write_table(written["output"], command, curves)
+    elif body_widths:
+        written["body"] = folder / f"{device}_body.tsv"
+        write_table(written["body"], command, bodies)
     else:
         written["sweep"] = folder / f"{device}_sweep.tsv"
         write_table(written["sweep"], command, sweeps)
-    if mismatch_run and not curve_widths:
+    if mismatch_run and not curve_widths and not body_widths:
         pelgrom, fitted = fit(mismatches)
         written["mismatch"] = folder / f"{device}_mismatch.tsv"
         written["pelgrom"] = folder / f"{device}_pelgrom.tsv"
@@ -407,7 +460,9 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
         write_table(written["pelgrom"], command, [pelgrom])
     for name, path in written.items():
         print(f"wrote {path}")
-    if curve_widths:
+    if body_widths:
+        print(f"body sweeps {spent['body']:.1f} s of ngspice, {time.monotonic() - started:.1f} s in all on {jobs} jobs")
+    elif curve_widths:
         print(f"output curves {spent['output']:.1f} s of ngspice, {time.monotonic() - started:.1f} s in all on {jobs} jobs")
     else:
         print(f"sweeps {spent['sweep']:.1f} s, mismatch {spent['mismatch']:.1f} s of ngspice, "
@@ -422,6 +477,7 @@ HELD_TABLES = {
     "sweep": (SweepRow, ("corner", "length_um", "vgs_v"), ()),
     "mismatch": (MismatchRow, ("width_um", "length_um"), ("avt_residual_pct", "abeta_residual_pct")),
     "output": (OutputRow, ("corner", "width_um", "length_um", "vgs_v", "vds_v"), ()),
+    "body": (BodyRow, ("corner", "width_um", "length_um", "source_v", "vgs_v"), ()),
 }
 
 

@@ -60,6 +60,18 @@ class OutputRow:
 
 
 @dataclass(frozen=True)
+class BodyRow:
+    """One point of a sweep with the source raised above the body by source_v."""
+    corner: str
+    length_um: float
+    width_um: float
+    vds_v: float
+    source_v: float
+    vgs_v: float
+    current_density_ua_per_um: float
+
+
+@dataclass(frozen=True)
 class PelgromFit:
     avt_mv_um: float
     abeta_pct_um: float

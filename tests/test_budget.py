@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from dibso.budget import (comparator_delay_ns, current_at_ua, gate_voltage_v, reference_current_ua, reference_point,
+from dibso.budget import (BodySweeps, comparator_delay_ns, current_at_ua, reference_current_ua, reference_point,
                           startup_current_ua, supply_branches_ua, supply_current_ua, tail_currents_ua)
 from dibso.char import corners, simulator
 from dibso.curves import OutputCurves
 from dibso.model import device_data, table_device
-from dibso.units import CellSizing, DataError, read_sizing
+from dibso.units import CellSizing, DataError, DeviceSize, read_sizing
 
 CASES = Path(__file__).parent / "cases"
 SPEC = importlib.util.spec_from_file_location("budget_comparison", CASES / "budget_comparison.py")
@@ -20,8 +20,7 @@ LOAD_FF = 50.0
 # the hand reference lies this close to the bias printouts at every corner
 REFERENCE_BAND = 0.10
 # corners where it does not, kept as listed misses
-REFERENCE_MISSES = {("ihp-sg13g2", "tt"), ("ihp-sg13g2", "ss_hot"), ("ihp-sg13g2", "ff_cold"),
-                    ("ihp-sg13g2", "ff_hot"), ("sky130", "ss_hot"), ("sky130", "ff_hot")}
+REFERENCE_MISSES = {("ihp-sg13g2", "ff_hot")}
 
 
 def bench(kit_name, folder, corner):
@@ -72,7 +71,7 @@ def test_corner_that_is_not_a_corner_fails(kit_sizing):
 
 def test_untabulated_length_of_mn2_fails(kit_sizing):
     kit, sizing = kit_sizing
-    with pytest.raises(DataError, match="tabulated lengths"):
+    with pytest.raises(DataError, match="no body sweep at tt, W = 2 um, L = 1.05 um"):
         reference_current_ua(kit, resized(sizing, "cmp_bias", "MN2", length_um=1.05), "tt")
 
 
@@ -111,11 +110,49 @@ def test_mr_carries_mn2_and_msc_at_the_solution(kit_sizing):
 def test_source_of_mn2_is_the_gate_difference_over_n(kit_sizing):
     kit, sizing = kit_sizing
     point = reference_point(kit, sizing, "tt")
-    nmos = device_data(kit.name, table_device(kit.nmos_model))
+    sweeps = BodySweeps(kit.name, device_data(kit.name, table_device(kit.nmos_model)))
     devices = sizing.cells["cmp_bias"].devices
-    grounded = gate_voltage_v(nmos, "tt", devices["MN2"], point.current_ua,
-                              drain_v=point.degenerated_drain_v - point.source_v)
-    assert point.source_v == pytest.approx((point.gate_v - grounded) / point.slope_factor, rel=1e-3)
+    grounded = sweeps.gate_v("tt", devices["MN2"], point.current_ua, drain_v=point.degenerated_drain_v - point.source_v)
+    assert point.source_v == pytest.approx((point.gate_v - grounded) / point.body_factor, rel=1e-3)
+
+
+# body sweeps
+
+def test_body_factor_lies_between_one_and_the_slope_factor(kit_sizing):
+    kit, sizing = kit_sizing
+    sweeps = BodySweeps(kit.name, device_data(kit.name, table_device(kit.nmos_model)))
+    factor = sweeps.body_factor("tt", sizing.cells["cmp_bias"].devices["MN2"], 0.4)
+    assert 1.05 < factor < 1.4
+
+
+def test_body_factor_of_mn2_on_ihp_sg13g2_against_a_second_simulation(kit, sizing):
+    # MN2 alone at 0.41 uA over 20 fingers and VDS 0.2 V, its source at 93.7 mV against ground
+    # (ngspice 45, sg13g2 tt, the run Reference and tail currents of the self-cascode bias)
+    sweeps = BodySweeps(kit.name, device_data(kit.name, table_device(kit.nmos_model)))
+    assert sweeps.body_factor("tt", sizing.cells["cmp_bias"].devices["MN2"], 0.41) == pytest.approx(1.141, abs=0.01)
+
+
+@pytest.mark.parametrize("size, message", [(DeviceSize(3.0, 2.0, 1), "no body sweep at tt, W = 3 um"),
+                                           (DeviceSize(2.0, 0.5, 1), "no body sweep at tt, W = 2 um, L = 0.5 um")])
+def test_untabulated_body_sweep_fails(kit_sizing, size, message):
+    kit, _ = kit_sizing
+    sweeps = BodySweeps(kit.name, device_data(kit.name, table_device(kit.nmos_model)))
+    with pytest.raises(DataError, match=message):
+        sweeps.gate_v("tt", size, 0.4)
+
+
+@pytest.mark.parametrize("current", [1e-9, 1e5])
+def test_current_outside_the_body_sweep_fails(kit_sizing, current):
+    kit, _ = kit_sizing
+    sweeps = BodySweeps(kit.name, device_data(kit.name, table_device(kit.nmos_model)))
+    with pytest.raises(DataError, match="lies outside the body sweep"):
+        sweeps.gate_v("tt", DeviceSize(2.0, 2.0, 1), current)
+
+
+def test_missing_body_table_fails(kit_sizing, tmp_path):
+    kit, _ = kit_sizing
+    with pytest.raises(DataError, match="cannot read table"):
+        BodySweeps(kit.name, device_data(kit.name, table_device(kit.nmos_model)), tmp_path)
 
 
 # against the bias printouts, at every corner
@@ -124,8 +161,9 @@ def test_source_of_mn2_is_the_gate_difference_over_n(kit_sizing):
 def test_reference_against_the_bench(kit_sizing, corner, request):
     kit, sizing = kit_sizing
     if (kit.name, corner) in REFERENCE_MISSES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="the hand NR lies 7 to 17 mV under the bench at "
-                                              "the hot corners and the reference follows it"))
+        request.applymarker(pytest.mark.xfail(strict=True, reason="MN1 and MSC stand at about four thermal voltages "
+                                              "of VDS, where the hand NG and NSC lie 5 mV low, and the reference "
+                                              "10.8% low"))
     figure = bench(kit.name, "bias_points", corner)["reference_0v6_ua"]
     assert reference_current_ua(kit, sizing, corner) == pytest.approx(figure, rel=REFERENCE_BAND)
 

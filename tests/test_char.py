@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from dibso.char import SIMULATORS, characterise, compare_rows, run_ngspice
+from dibso.char import BODY_SOURCES_V, SIMULATORS, body_deck, characterise, compare_rows, run_ngspice
 from dibso.cli import main
-from dibso.tables import MismatchRow, PelgromFit, SweepRow, read_table, write_table
+from dibso.tables import BodyRow, MismatchRow, PelgromFit, SweepRow, read_table, write_table
 from dibso.units import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -148,6 +148,33 @@ def test_rerun_holds_to_committed_table(tmp_path, capsys):
                  "--hold-to", str(DATA)]
     assert main(arguments) == 0
     assert "0 differ" in capsys.readouterr().out
+
+
+def test_body_rerun_holds_to_committed_table(tmp_path, capsys):
+    arguments = ["char", "--kit", "ihp-sg13g2", "--device", "sg13_lv_nmos", "--L", "1", "--body", "1",
+                 "--jobs", "2", "--out", str(tmp_path / "data"), "--work", str(tmp_path / "work"),
+                 "--hold-to", str(DATA)]
+    assert main(arguments) == 0
+    assert "sg13_lv_nmos_body.tsv: 1510 rows held to the committed table, 0 differ" in capsys.readouterr().out
+
+
+# body sweeps
+
+@pytest.mark.parametrize("kit, short, device", [("ihp-sg13g2", "sg13g2", "sg13_lv_nmos"), ("sky130", "sky130", "nfet_01v8")])
+def test_body_tables_cover_corners_sizes_and_sources(kit, short, device):
+    command, rows = read_table(DATA / short / f"{device}_body.tsv", BodyRow)
+    assert command.startswith(f"dibso char --kit {kit} --device {device} --L 1,2 --body 1,2,4")
+    keys = {(row.corner, row.width_um, row.length_um, row.source_v) for row in rows}
+    assert keys == {(corner, width, length, source) for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+                    for width in (1.0, 2.0, 4.0) for length in (1.0, 2.0) for source in BODY_SOURCES_V}
+
+
+@pytest.mark.parametrize("device, body, source", [("sg13_lv_nmos", "Vb b 0 0", "Vs s b 0.1"),
+                                                  ("sg13_lv_pmos", "Vb b 0 1.2", "Vs s b -0.1")])
+def test_body_deck_raises_the_source_from_the_body_towards_the_supply(device, body, source):
+    deck = body_deck(SIMULATORS["ihp-sg13g2"], device, "tt", 27, 2.0, 2.0, 0.1)
+    assert body in deck and source in deck
+    assert re.search(r"^X1 d g s b ", deck, re.M)
 
 
 def test_compare_rows_tolerance_and_missing_rows():

@@ -40,8 +40,8 @@ def test_tables_of_every_corner_on_both_kits(tmp_path, capsys):
     assert output.startswith("## ihp-sg13g2")
     assert "## sky130" in output
     assert "| ff_hot | 0.4233 uA | " in output
-    assert "Hand reference beyond 10 % of the bench: tt, ss_hot, ff_cold, ff_hot." in output
-    assert "Hand reference beyond 10 % of the bench: ss_hot, ff_hot." in output
+    assert "Hand reference beyond 10 % of the bench: ff_hot." in output
+    assert "Hand reference beyond 10 % of the bench: none." in output
 
 
 # missing and garbled input
@@ -140,12 +140,12 @@ def test_band_just_either_side_of_10_percent(hand, bench, missed):
 
 def test_doubled_bench_reference_is_missed():
     bench = {corner: committed("sky130", corner) for corner in CORNERS}
-    assert current_spread.misses(bench, hand_of("sky130")) == ["ss_hot", "ff_hot"]
+    assert current_spread.misses(bench, hand_of("sky130")) == []
     bench["tt"] = {**bench["tt"], "reference_0v6_ua": 2 * bench["tt"]["reference_0v6_ua"]}
-    assert "tt" in current_spread.misses(bench, hand_of("sky130"))
+    assert current_spread.misses(bench, hand_of("sky130")) == ["tt"]
 
 
 def test_swapped_slow_and_fast_corners_are_missed():
     bench = {corner: committed("sky130", corner) for corner in CORNERS}
     bench["ss_cold"], bench["ff_hot"] = bench["ff_hot"], bench["ss_cold"]
-    assert "ss_cold" in current_spread.misses(bench, hand_of("sky130"))
+    assert current_spread.misses(bench, hand_of("sky130")) == ["ss_cold", "ff_hot"]
