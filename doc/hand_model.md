@@ -30,19 +30,57 @@ The hand hysteresis lies within 10% of the schematic trip bench on ihp-sg13g2 an
 
 ## Bias
 
-The reference current is the current of MP1 at which VGS(MN1) minus VGS(MN2) equals the drop across R1. The resistor is the kit's bias resistor at the corner's sheet resistance (high at ss, low at ff), with its body and contact-head corrections and its temperature coefficients. Three second-order terms are kept: MN2's body effect, (n - 1) times the drop with n from the weak-inversion plateau of its table, the drain-induced shift of MN1 and MN2 at their own VDS over the intrinsic gain, and MP2's larger VDS against the diode MP1. The first two move the current by 10% to 25% each, in opposite senses. Below the sweep table a VGS is extended along the weak-inversion slope. The tails follow from the reference by the W/L ratios of the mirrors, the NMOS tail through MP3 and MN3.
+### Reference
+
+The reference is the resistorless self-cascode reference of CMOS current reference without resistance (Oguey and Aebischer) and A 2-nW 1.1-V self-biased current reference in CMOS technology (Camacho-Galeano, Galup-Montoro and Schneider). MP1 is a diode, and MP2, MP4 and MP5 copy its current I_ref into MN1, MSC and the cascode bias MCB. MN1 is a diode at NG. MN2, N times as wide (N is 20 on ihp-sg13g2 and 24 on sky130A), shares that gate with its source on NR and returns its current to MP1 through the cascode MC2 on VCN. MSC is a diode from NSC down to NR, and MR, with its gate on NSC and its drain on NR, works in the triode region in place of a resistor and carries the currents of MN2 and MSC. Every NMOS body is on VSS.
+
+In the charge-sheet model of those papers a device with its body on VSS obeys
+
+    V_G = V_T0 + n (V_S + U_T F(i_f)),    I_D = I_S (i_f - i_r),    F(i) = sqrt(1 + i) - 2 + ln(sqrt(1 + i) - 1)
+
+where V_T0 is the threshold at the body, n the body factor, U_T = kT/q, I_S = mu n C_ox U_T^2 (W/L) / 2 the specific current, and i_f and i_r the forward and reverse inversion levels, set by the source and the drain in the same way. MN1 and MN2 share their gate, so
+
+    n V(NR) = V_GS,MN1(I_ref) - V_GS,MN2(I_ref)
+
+with both gate voltages taken with the source on the body. In weak inversion the right side is n_s U_T ln N, with n_s the subthreshold slope factor, and V(NR) is about U_T ln N. MSC stands on NR at I_ref, so
+
+    V(NSC) = V_GS,MSC(I_ref) + n V(NR) = V_GS,MSC(I_ref) + V_GS,MN1(I_ref) - V_GS,MN2(I_ref)
+
+and n drops out of V(NSC). Both the forward level of MSC and the reverse level of MR are set by NSC against NR, so they are equal where the two devices share V_T0 and the sheet specific current. MR, whose source is on VSS and whose drain is NR, closes the loop:
+
+    I_MR(V_GS = V(NSC), V_DS = V(NR)) = I_MN2 + I_MSC = 2 I_ref
+
+Because MR carries I_S,MR (i_f - i_r), the reference follows the specific current of MR, the product of its mobility and oxide capacitance, rather than its threshold, which drops out to first order.
+
+The model reads every term from the tables of the characterisation instead of fitting V_T0, n and I_S. The gate voltages of MN1, MN2, MSC and MC2 come from the body sweeps of dibso char, run at the devices' own finger sizes (1, 2 and 4 um wide at L = 1 and 2 um), because the sky130A models are binned by width and a 2 um finger differs from the 1 um sweep by several millivolts. The body factor n is the gate shift per volt with the source raised 0.1 V above the body in the same sweeps, at the same current. It is 1.12 to 1.16 on ihp-sg13g2 and 1.24 to 1.26 on sky130A, where the subthreshold slope factor of the sweeps is 1.15 to 1.29 and 1.38 to 1.40. The current of MR at V(NSC) and V(NR) comes from the output curves at its own finger size (1 x 4 um on both kits), which hold the triode region. The bench MR current at the bench V(NSC) and V(NR) agrees with those curves within 1.7% on both kits.
+
+The second-order terms are kept. MN1, MSC and MN2 stand at their own VDS (VGS for the two diodes, and for MN2 the drain D2 one cascode VGS below VCN), and each gate voltage moves by the drain's distance from the sweep's VDS over the intrinsic gain of the 1 um sweep. VCN is the diode voltage of MCB at the current of MP5. MCB is longer than every table and is read at the longest tabulated length with its own W/L. MP2 and MP4 stand at larger source-drain voltages than the diode MP1 and deliver more than I_ref, by their output conductance from the PMOS sweep. The reference is the root of I_MR less I_MN2 less I_MSC, searched between 0.02 uA and 1.5 uA, and a sizing without an operating point there, or with a device outside its tables, is refused with the kit, corner and table named.
+
+Against the bench of the schematic at the five corners (run Reference and tail currents of the self-cascode bias) the hand reference lies within 6.4% on sky130A and within 5.3% at four corners on ihp-sg13g2. At ff_hot on ihp-sg13g2 it lies 10.8% low, because MN1 and MSC stand at about four thermal voltages of VDS there and the drain correction over the intrinsic gain at 0.6 V leaves NG and NSC 5 mV low.
+
+| Corner | ihp-sg13g2 hand | ihp-sg13g2 bench | sky130A hand | sky130A bench |
+| --- | --- | --- | --- | --- |
+| tt | 0.414 uA | 0.410 uA | 0.398 uA | 0.377 uA |
+| ss_cold | 0.444 uA | 0.421 uA | 0.378 uA | 0.366 uA |
+| ss_hot | 0.421 uA | 0.430 uA | 0.445 uA | 0.421 uA |
+| ff_cold | 0.368 uA | 0.368 uA | 0.410 uA | 0.389 uA |
+| ff_hot | 0.377 uA | 0.423 uA | 0.483 uA | 0.454 uA |
+
+### Tails and buffer
+
+The tails follow from the reference by the W/L ratios of the mirrors. The PMOS tail copies MP1. The NMOS tail copies MP3 through MN3, and MTAIL and MN3 sit under the cascodes MTC and MC3 on VCN, MTC at the size of MTAIL, so the copy is taken at equal drain voltages. The copies leave out the drain terms of MP3 and of the PMOS tail, and the bench NMOS tail of ihp-sg13g2 at ff_hot carries 12.9 times the reference against the drawn 12.
 
 The self-biased buffer is solved with its inputs balanced: MB1 at VDD - VB carries twice the current of the diode MB4 at VB, and MB6 shares the gate voltage VB.
 
 ## Supply and delay
 
-The supply current is the sum of the static branches: MP1 and MP2 of the reference, MP3, the PMOS tail, the NMOS tail twice (once in M3 and M4, again in M5 and M6), MB1 and MB6. The start-up branch is taken to carry no current once the reference runs.
+The supply current is the sum of the static branches: MP1, MP2, MP3, MP4 and MP5 of the bias at W/L copies of the reference, the start-up branch, the PMOS tail, the NMOS tail twice (once in M3 and M4, again in M5 and M6), MB1 and MB6. Once the reference runs MS2 holds SX near VSS, and MS1, with its gate on VBN, carries the current of the PMOS sweep at VSG = VDD - V(VBN). MS1 is longer than the PMOS tables and is read at the longest length with its own W/L. This lies within 0.03 uA of the bench at ff_hot on both kits.
 
 The delay is budgeted at ss_cold at each Monte Carlo common-mode point in three parts. The decision nodes first slew from the fold to the balanced point, half the fold difference, at the imbalance gm_tot times the 10 mV overdrive. They then regenerate from the balanced point with the time constant of the node capacitance over the net transconductance of the cross-coupled pair less the diodes, up to half the fold difference. The buffer adds the slews of its nodes Y, Z and OUT (50 fF) to half the supply at its own currents. The node capacitance is the gate capacitance gm/(2 pi ft) of M10, M12 and MB2 at their bias, and drain junctions are left out.
 
 ## Sizing
 
-`dibso size comparator --kit KIT --spec specs/supply_monitor.toml` starts from a sizing (the committed design unless `--sizing` names another), keeps its finger sizes and searches the finger counts. It first sets the number of R1 segments so that the references at ss_cold and ff_hot are centred geometrically on the target window of 0.25 uA to 0.5 uA. It then moves one knob at a time in groups (the tails and MP3, the decision stage, the inputs and mirror) by two and four fingers, for at most three passes and the count of evaluations in the specification. Matched groups keep even finger counts, and M11 and M12 keep more fingers than M10 and M13 but at most twice as many. Folds during the search are interpolated from a grid of total currents in steps of 2^(1/4), and the chosen sizing is evaluated again with the exact fold.
+`dibso size comparator --kit KIT --spec specs/supply_monitor.toml` starts from a sizing (the committed design unless `--sizing` names another), keeps its finger sizes and searches the finger counts. It moves one knob at a time in groups (the tails and MP3, the decision stage, the inputs and mirror) by two and four fingers, for at most three passes and the count of evaluations in the specification. The NMOS tail knob moves MTAIL and its cascode MTC together. The reference has no knob, since no search knob changes it. Matched groups keep even finger counts, and M11 and M12 keep more fingers than M10 and M13 but at most twice as many. Folds during the search are interpolated from a grid of total currents in steps of 2^(1/4), and the chosen sizing is evaluated again with the exact fold.
 
 A candidate is judged on every row of the specification it predicts, each with the margin of the specification (15% of the window or bound) at every corner and common-mode point: the offset sigma and spread at tt and at the extreme corners, the nominal hysteresis at every corner and common mode, the hysteresis band V_H plus and minus 2.5 sigma(V_H) at the Monte Carlo points, the supply current at every corner, the delay at ss_cold and the headroom. The nominal offset (zero in the model), the stretch rows and the area are reported but do not steer the search. A candidate is better when it misses fewer rows, then when its shortfalls sum to less, then when its gate area is smaller, so a row out of reach does not pull the others out with it. Within the decision stage the hysteresis centring comes before the gate area: the least and greatest V_H over every corner and common mode are centred geometrically on the window (10 mV to 30 mV), which gives equal ratio margins to both edges. A candidate out of saturation stays in the search with its shortfall. If the chosen sizing still breaks headroom it is refused, with exit code 1 and no sizing written, and a garbled input gives exit code 2.
 
@@ -50,19 +88,17 @@ The command prints the chosen finger counts, the offset sigma with each pair's s
 
 ## Area
 
-The area of each cell is estimated from its device sizes by `cell_area_um2` in dibso/area.py, and `comparator_area_um2` gives every cell of the comparator together with the top cell. For the drawn cells the estimate lays out the same common-centroid rows, channels, trunks and tap ring as the layout code, and it equals the bounding box of the drawn cell on both kits at the committed sizings and at other sizes (report Area estimate against the drawn cells). The bias, the mirror and the buffer are estimated as one block of two rows per polarity in the same style, and the bias resistor as its segments side by side in a tap ring. The comparator is the sum of its cells plus an assumed quarter for placement and routing. These figures remain estimates until the cells are drawn.
+The area of each cell is estimated from its device sizes by `cell_area_um2` in dibso/area.py, and `comparator_area_um2` gives every cell of the comparator together with the top cell. For the drawn cells the estimate lays out the same common-centroid rows, channels, trunks and tap ring as the layout code, and it equals the bounding box of the drawn cell on both kits at the committed sizings and at other sizes (report Area estimate against the drawn cells). The bias, the mirror and the buffer are estimated as one block of two rows per polarity in the same style. The comparator is the sum of its cells plus an assumed quarter for placement and routing. These figures remain estimates until the cells are drawn.
 
 ## Budgets compared with simulation
 
-The budgets were compared with the schematic bring-up of the committed sizings at tt, ff_hot and ss_cold (run Budgets against the schematic bring-up). On sky130A every current lies within 15% of the bench. On ihp-sg13g2 the reference lies 10% to 24% low and the tails and supply follow it, because the body term of MN2 taken from the subthreshold slope is about twice the shift of the kit model, and MN2 runs below the lowest VGS of its table at ff_hot. Every delay is 33% to 58% short, because the drain junctions and gate-drain overlaps on the decision nodes are left out.
+The budgets were compared with the schematic bring-up of the committed sizings at tt, ff_hot and ss_cold (run Reference and tail currents of the self-cascode bias, section Budgets against the bring-up). On ihp-sg13g2 the supply at ff_hot lies 12% to 15% under the bench, from the reference and the NMOS tail. On sky130A it lies 14% over the bench with OUT high and 27% over it with OUT low, because the NMOS tail is budgeted in saturation where the bench pair at 0.6 V is not, and the budget holds one figure for both output states. Every delay is 28% to 56% short, because the drain junctions and gate-drain overlaps on the decision nodes are left out.
 
 | Figure | Corner | ihp-sg13g2 hand | ihp-sg13g2 bench | sky130A hand | sky130A bench |
 | --- | --- | --- | --- | --- | --- |
-| reference current | tt | 0.389 uA | 0.460 uA | 0.330 uA | 0.349 uA |
-| reference current | ff_hot | 0.574 uA | 0.758 uA | 0.468 uA | 0.496 uA |
-| supply, OUT high | ff_hot | 15.8 uA | 21.6 uA | 17.6 uA | 17.1 uA |
-| delay at 0.8 V, slower edge | ss_cold | 37.7 ns | 77.3 ns | 254 ns | 382 ns |
+| supply, OUT high | ff_hot | 15.4 uA | 18.0 uA | 19.3 uA | 16.9 uA |
+| delay at 0.8 V, slower edge | ss_cold | 28.4 ns | 60.5 ns | 197 ns | 317 ns |
 
 ## Not yet in the model
 
-The node capacitance of the delay budget holds the gates of M10, M12 and MB2 only. The body term of MN2 rests on the subthreshold slope, which also holds the interface charge, so it reads too large. The tail mirrors are taken at equal drain voltages, and the supply budget holds one figure for both output states, although MB6 carries nearly no current with OUT low.
+The node capacitance of the delay budget holds the gates of M10, M12 and MB2 only. The drain correction of the reference is linear in VDS with the intrinsic gain at the sweep's VDS, which leaves it short near four thermal voltages. The tail mirrors are taken at equal drain voltages, and the supply budget holds one figure for both output states, although MB6 carries nearly no current with OUT low.

@@ -1,5 +1,7 @@
 # Budgets against the schematic bring-up
 
+The bias described here, a beta multiplier with the resistor R1, has since been replaced by a resistorless self-cascode reference, so these figures describe the earlier design only. The record Reference and tail currents of the self-cascode bias gives the present reference, tails and budgets.
+
 The budgets of dibso/budget.py (reference current, tail currents, supply current and comparator delay) were computed from the characterisation tables for the committed sizings of both kits and compared with the schematic bring-up of the comparator in ngspice 45. The currents are compared at ff_hot, where the supply current is greatest, and the delay at ss_cold, the corner at which the sizer judges the delay, at 0.4 V, 0.6 V and 0.8 V common mode. The reference current is also compared at tt.
 
 ## Commands

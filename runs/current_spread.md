@@ -1,5 +1,7 @@
 # Reference and tail currents across the corners
 
+The bias described here, a beta multiplier with the resistor R1, has since been replaced by a resistorless self-cascode reference, so these figures describe the earlier design only. The record Reference and tail currents of the self-cascode bias gives the present reference, tails and budgets.
+
 The bias cell of the comparator sets a reference current in MN1, and the two tails are mirrored from it. The PMOS tail copies the diode MP1 directly, and the NMOS tail copies it through MP3 and MN3. Because the delay row is judged at ss_cold and the supply row at ff_hot, the ratio of each current between these two corners sets what a faster comparator costs in supply current. This record gives the reference current and both tail currents at the five corners of the limits files on both kits, from the bench and from the hand budget, with the spread from ss_cold to ff_hot.
 
 Every figure is of the schematic and of the committed sizings at commit ceb36c5. Nothing here is extracted from a layout or drawn with mismatch.
