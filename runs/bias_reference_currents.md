@@ -188,6 +188,8 @@ Delay at ss_cold:
 
 The supply budget counts MP1, MP2, MP3, MP4, MP5, the start-up branch MS1, the PMOS tail, the NMOS tail twice and MB1 and MB6 of the buffer. On ihp-sg13g2 it lies 12% to 15% under the bench at ff_hot, most of it the reference (10.8% low) and the NMOS tail (16.9% low). The bench NMOS tail there is 12.9 times the reference against the drawn 12, because MP3 stands at 0.68 V more source-drain voltage than the diode MP1, and MC3, whose drain is VBN at 206 mV over X3 at 155 mV, is barely out of the triode region, so MN3 is not the replica of MTAIL that the cascode intends. On sky130A the budget lies 14% and 27% over the bench with OUT high and low. The NMOS tail is read at 0.6 V, where that pair is out of saturation on sky130A (2.97 uA against 3.62 uA at 0.8 V), and the budget holds one figure for both output states. The delay budgets still read 28% to 56% short (section Not yet in the model of the manual page Hand model).
 
+The supply bench of the sign-off was run once at ff_hot on the schematic of each kit with `signoff sim signoff/comparator_KIT.toml supply --schematic --corner ff_hot --samples 0 --out /tmp/model/signoff_supply_KIT`. It gave 17.49 uA to 18.03 uA on ihp-sg13g2, as the bring-up does, and 15.38 uA to 17.13 uA on sky130A, against 15.22 uA and 16.93 uA in the bring-up.
+
 ## Not run
 
-No layout was extracted, no mismatch was drawn, and the delay was run at ss_cold and ff_hot only. The supply bench of the sign-off (`signoff sim`) was not run. The bias figures come from one output state (OUT high).
+No layout was extracted, no mismatch was drawn, and the delay was run at ss_cold and ff_hot only. The supply bench of the sign-off was run at ff_hot only. The bias figures come from one output state (OUT high).
