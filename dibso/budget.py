@@ -296,14 +296,14 @@ def tail_currents_ua(sizing: Sizing, reference_ua: float) -> TailCurrents:
 
 def startup_current_ua(kit: Kit, sizing: Sizing, corner: str, reference_ua: float,
                        data: Path = ROOT / "data") -> float:
-    """Current of MS1 once the reference runs, with its gate on VBN and MS2 holding SX near VSS.
+    """Current of MS1 once the reference runs, with its gate on VCN and MS2 holding SX near VSS.
 
-    MS1 is longer than the PMOS tables and is read at the longest length with the same W/L.
+    MS1 and MCB are longer than the tables and are read at the longest length with the same W/L.
     """
     nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
-    mirrored = reference_ua * _ratio(device_size(sizing, "cmp_bias", "MP3"), device_size(sizing, "cmp_bias", "MP1"))
-    diode = device_size(sizing, "cmp_bias", "MN3")
+    mirrored = reference_ua * _ratio(device_size(sizing, "cmp_bias", "MP5"), device_size(sizing, "cmp_bias", "MP1"))
+    diode = _long_equivalent(nmos, corner, device_size(sizing, "cmp_bias", "MCB"))
     bias_v = gate_voltage_v(nmos, corner, diode, mirrored)
     bias_v = gate_voltage_v(nmos, corner, diode, mirrored, drain_v=bias_v)
     return current_at_ua(pmos, corner, _long_equivalent(pmos, corner, device_size(sizing, "cmp_bias", "MS1")),

@@ -124,7 +124,9 @@ CELL_PLANS = {
             _n("MCB", "VCN", "VCN", "VSS"),
             _n("MC3", "VBN", "VCN", "X3"),
             _n("MN3", "X3", "VBN", "VSS"),
-            _p("MS1", "SX", "VBN", "VDD"),
+            # MS1 takes its gate from VCN, which the diode MCB holds low while the reference is off;
+            # on VBN, which nothing holds in that state, it floated up on sky130A and kept the start-up off
+            _p("MS1", "SX", "VCN", "VDD"),
             _n("MS2", "SX", "NG", "VSS"),
             _n("MS3", "VBP", "SX", "NG"),
         ),

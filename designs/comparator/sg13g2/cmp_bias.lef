@@ -364,7 +364,7 @@ MACRO cmp_bias
       RECT 19.900 20.360 20.300 20.760 ;
       RECT -0.930 21.370 0.300 21.670 ;
       RECT 18.750 21.370 20.740 21.670 ;
-      RECT 10.220 22.000 13.650 22.300 ;
+      RECT 10.220 22.000 10.820 22.300 ;
       RECT 8.240 22.600 14.400 22.900 ;
       RECT 5.310 23.200 10.050 23.500 ;
       RECT 10.350 23.200 20.260 23.500 ;

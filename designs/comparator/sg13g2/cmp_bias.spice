@@ -35,7 +35,7 @@ XMR_1 NR NSC VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMCB_1 VCN VCN VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1
 XMC3_1 VBN VCN X3 VSS sg13_lv_nmos w=2u l=2u ng=1
 XMN3_1 X3 VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XMS1_1 SX VBN VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
+XMS1_1 SX VCN VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
 XMS2_1 SX NG VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMS2_2 SX NG VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMS3_1 VBP SX NG VSS sg13_lv_nmos w=0.15u l=2u ng=1

@@ -1003,7 +1003,7 @@ MACRO comparator
       RECT 89.390 51.020 94.130 51.320 ;
       RECT 94.430 51.020 104.340 51.320 ;
       RECT 92.320 51.620 98.480 51.920 ;
-      RECT 94.300 52.220 97.730 52.520 ;
+      RECT 94.300 52.220 94.900 52.520 ;
       RECT 83.150 52.850 84.380 53.150 ;
       RECT 102.830 52.850 104.820 53.150 ;
       RECT 103.980 53.760 104.380 54.160 ;
