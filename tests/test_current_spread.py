@@ -39,7 +39,7 @@ def test_tables_of_every_corner_on_both_kits(tmp_path, capsys):
     assert (code, error) == (0, "")
     assert output.startswith("## ihp-sg13g2")
     assert "## sky130" in output
-    assert "| ff_hot | 0.4233 uA | " in output
+    assert "| ff_hot | 0.4231 uA | " in output
     assert "Hand reference beyond 10 % of the bench: ff_hot." in output
     assert "Hand reference beyond 10 % of the bench: none." in output
 

@@ -74,7 +74,7 @@ The self-biased buffer is solved with its inputs balanced: MB1 at VDD - VB carri
 
 ## Supply and delay
 
-The supply current is the sum of the static branches: MP1, MP2, MP3, MP4 and MP5 of the bias at W/L copies of the reference, the start-up branch, the PMOS tail, the NMOS tail twice (once in M3 and M4, again in M5 and M6), MB1 and MB6. Once the reference runs MS2 holds SX near VSS, and MS1, with its gate on VBN, carries the current of the PMOS sweep at VSG = VDD - V(VBN). MS1 is longer than the PMOS tables and is read at the longest length with its own W/L. This lies within 0.03 uA of the bench at ff_hot on both kits.
+The supply current is the sum of the static branches: MP1, MP2, MP3, MP4 and MP5 of the bias at W/L copies of the reference, the start-up branch, the PMOS tail, the NMOS tail twice (once in M3 and M4, again in M5 and M6), MB1 and MB6. Once the reference runs MS2 holds SX near VSS, and MS1, with its gate on VCN, carries the current of the PMOS sweep at VSG = VDD - V(VCN), with V(VCN) the diode voltage of MCB at the current of MP5. MS1 and MCB are longer than the tables and are read at the longest length with their own W/L. This lies within 0.06 uA of the bench at every corner of both kits.
 
 The delay is budgeted at ss_cold at each Monte Carlo common-mode point in three parts. The decision nodes first slew from the fold to the balanced point, half the fold difference, at the imbalance gm_tot times the 10 mV overdrive. They then regenerate from the balanced point with the time constant of the node capacitance over the net transconductance of the cross-coupled pair less the diodes, up to half the fold difference. The buffer adds the slews of its nodes Y, Z and OUT (50 fF) to half the supply at its own currents. The node capacitance is the gate capacitance gm/(2 pi ft) of M10, M12 and MB2 at their bias, and drain junctions are left out.
 

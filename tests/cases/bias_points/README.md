@@ -1,8 +1,8 @@
 # Bias printouts
 
-Generated files. Each printout is the output of tests/cases/bias_points.py for one kit and corner, run on the tree of commit 91104e8 with ngspice 45, one run folder and one ngspice thread each:
+Generated files. Each printout is the output of tests/cases/bias_points.py for one kit and corner, run on the tree of commit f85fecc with ngspice 45, one run folder and one ngspice thread each:
 
     PYTHONPATH=$PWD taskset -c 1 python3 tests/cases/bias_points.py --kit KIT --corner CORNER \
-        --work /tmp/model/bias/work > tests/cases/bias_points/KIT_CORNER.txt
+        --work /tmp/lead/bias/work > tests/cases/bias_points/KIT_CORNER.txt
 
 for KIT ihp-sg13g2 and sky130 and CORNER tt, ss_cold, ss_hot, ff_cold and ff_hot.

@@ -1,10 +1,10 @@
 # Bring-up printouts for the budgets
 
-Generated files. Each printout is the output of tests/cases/bringup.py for one kit and corner, run on the tree of commit 91104e8 with ngspice 45, one run folder and one ngspice thread each:
+Generated files. Each printout is the output of tests/cases/bringup.py for one kit and corner, run on the tree of commit f85fecc with ngspice 45, one run folder and one ngspice thread each:
 
     PYTHONPATH=$PWD taskset -c 0 python3 tests/cases/bringup.py --kit KIT --corner tt --no-delay \
-        --work /tmp/model/bringup/work_KIT_tt > tests/cases/budget/KIT_tt.txt
+        --work /tmp/lead/bringup/work_KIT_tt > tests/cases/budget/KIT_tt.txt
     PYTHONPATH=$PWD taskset -c 0 python3 tests/cases/bringup.py --kit KIT --corner CORNER \
-        --work /tmp/model/bringup/work_KIT_CORNER > tests/cases/budget/KIT_CORNER.txt
+        --work /tmp/lead/bringup/work_KIT_CORNER > tests/cases/budget/KIT_CORNER.txt
 
 for KIT ihp-sg13g2 and sky130 and CORNER ff_hot and ss_cold.
