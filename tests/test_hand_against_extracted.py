@@ -30,7 +30,7 @@ def write_log(folder, text):
     return folder / "run.log"
 
 
-def spec_run(root, offsets=None, samples=40, delays=DELAYS_NS, supply=(20.92, 21.6)):
+def spec_run(root, offsets=None, samples=40, delays=DELAYS_NS, supply=(20.5, 21.1, 20.92, 21.6, 20.7, 21.3)):
     """A spec folder with the nominal trip runs, samples of both trip corners, supply at ff_hot and delay at ss_cold."""
     offsets = offsets or [0.1 * number for number in range(samples)]
     for corner in ("tt", "ss_cold"):
@@ -63,6 +63,25 @@ def test_whole_tables_from_a_spec_folder(tmp_path, capsys):
     assert out.startswith("## Trip bench")
     assert "| hysteresis at 0.8 V | ss_cold | " in out and "| offset sigma at 0.4 V | tt | " in out
     assert "| supply, OUT high | ff_hot | " in out and "| delay at 0.6 V, slower edge | ss_cold | " in out
+
+
+
+@pytest.mark.parametrize("supply, greatest", [
+    ((20.5, 21.1, 20.92, 21.6, 20.7, 21.3), (20.92, 21.6)),
+    ((20.92, 21.6, 20.5, 21.1, 20.7, 21.3), (20.92, 21.6)),
+    ((20.7, 21.3, 20.5, 21.1, 20.92, 21.6), (20.92, 21.6)),
+    ((20.92, 21.1, 20.5, 21.6, 20.7, 21.3), (20.92, 21.6)),
+])
+def test_supply_bench_takes_the_greatest_of_each_output_state(tmp_path, supply, greatest):
+    folder = write_log(tmp_path / "supply", "".join(f"idd_ua = {value:g}\n" for value in supply)).parent
+    assert compare.supply_bench(folder) == greatest
+
+
+def test_supply_bench_refuses_a_seventh_figure(tmp_path):
+    supply = (20.5, 21.1, 20.92, 21.6, 20.7, 21.3, 22.0)
+    folder = write_log(tmp_path / "supply", "".join(f"idd_ua = {value:g}\n" for value in supply)).parent
+    with pytest.raises(compare.ComparisonError, match="7 idd_ua figures, expected 6"):
+        compare.supply_bench(folder)
 
 
 # missing and garbled input
@@ -113,7 +132,7 @@ def _add_sample(spec):
     (_remove_log, "cannot read"),
     (_remove_folder, "no such run folder"),
     (_remove_trip, "no such run folder"),
-    (_replace("supply/ff_hot/run.log", "idd_ua = 20.92\n", ""), "1 idd_ua figures, expected 2"),
+    (_replace("supply/ff_hot/run.log", "idd_ua = 20.92\n", ""), "5 idd_ua figures, expected 6"),
     (_replace("delay/ss_cold/run.log", "delay_ns", "delay", -1), "no delay_ns figure"),
     (_replace("trip/tt/run.log", "offset_0v8_mv", "offset_0v8"), "no offset_0v8_mv figure"),
     (_replace("trip/ss_cold_sample_7/run.log", "hyst_mv = 22.6", "hyst_mv = 22.6 mV"), "garbled figure"),

@@ -21,6 +21,7 @@ KIT = "ihp-sg13g2"
 TRIP_CORNERS = ("tt", "ss_cold")
 TRIP_COMPARED_V = (0.4, 0.8)
 DELAY_COMMON_MODES_V = (0.4, 0.6, 0.8)
+SUPPLY_COMMON_MODES_V = (0.4, 0.6, 0.8)
 SAMPLES = 40
 SIGMA_PERCENT = 25.0
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -113,9 +114,12 @@ def trip_bench(trip, corner):
 
 
 def supply_bench(folder):
-    """Supply current with OUT low, then high, as the bench steps INP from below INN to above it."""
-    low, high = read_log(folder, {"idd_ua": 2}, positive=True)["idd_ua"]
-    return low, high
+    """Greatest supply current with OUT low and with OUT high over the bench's common-mode levels.
+
+    At each level the bench steps INP from below INN to above it, so OUT low comes first.
+    """
+    currents = read_log(folder, {"idd_ua": 2 * len(SUPPLY_COMMON_MODES_V)}, positive=True)["idd_ua"]
+    return max(currents[0::2]), max(currents[1::2])
 
 
 def delay_bench(folder):
