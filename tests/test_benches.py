@@ -9,22 +9,23 @@ from dibso.char import SIMULATORS, SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["cmp_bias", "cmp_pair_n", "cmp_pair_p", "cmp_mirror", "cmp_latch", "cmp_buffer", "comparator"]
-# the sky130A sign-off names the drain current of MS3 for the bias start-up bench in the same way
-SKY130_DRAIN = 'set startup_drain = "@m.xdut.xbias.xms3_1.msky130_fd_pr__nfet_01v8[id]"'
 
 
 # short name, supply and passives of each kit at tt, as the sign-off loads them
 KIT_SETUP = {"ihp-sg13g2": ("sg13g2", 1.2, (".lib cornerRES.lib res_typ",)), "sky130": ("sky130", 1.8, ())}
 
 
-def simulate(kit_name, bench, folder, cells=None, spiceinit=()):
-    # the sign-off supplies models, supply and cells in the same way
+def simulate(kit_name, bench, folder, cells=None, spiceinit=(), copy=None):
+    # the sign-off supplies models, supply, the configuration's include and cells in the same way
     simulator = SIMULATORS[kit_name]
     if spiceinit:
         simulator = dataclasses.replace(simulator, spiceinit=simulator.spiceinit + tuple(spiceinit))
     short, supply_v, passives = KIT_SETUP[kit_name]
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    lines = [body[0], simulator.library("tt"), *passives, f".param vdd={supply_v}", ".temp 27"]
+    deck = bench if isinstance(bench, Path) else ROOT / "benches" / f"{bench}.sp"
+    body = deck.read_text().splitlines()
+    copy = copy or ROOT / "benches" / "copies" / f"{short}.spice"
+    lines = [body[0], simulator.library("tt"), *passives, f".param vdd={supply_v}", ".temp 27",
+             f'.include "{copy}"']
     cells = cells or {}
     for cell in CELLS:
         path = cells.get(cell, ROOT / "designs" / "comparator" / short / f"{cell}.spice")
@@ -40,8 +41,8 @@ def figures_in(log, pattern):
     return figures
 
 
-def run_bench(bench, folder, cells=None):
-    return figures_in(simulate("ihp-sg13g2", bench, folder, cells), r"^(\w+) = (\S+)$")
+def run_bench(bench, folder, cells=None, copy=None):
+    return figures_in(simulate("ihp-sg13g2", bench, folder, cells, copy=copy), r"^(\w+) = (\S+)$")
 
 
 def test_trip_bench_prints_every_common_mode(tmp_path):
@@ -53,10 +54,13 @@ def test_trip_bench_prints_every_common_mode(tmp_path):
     assert figures["hyst_mv"][-1] == pytest.approx(23.0, abs=0.2)
 
 
-def test_supply_bench_gives_both_output_states(tmp_path):
+def test_supply_bench_gives_both_output_states_at_three_common_modes(tmp_path):
     figures = run_bench("supply", tmp_path)
-    # the bring-up operating points give 12.47 uA and 13.09 uA at tt
-    assert sorted(figures["idd_ua"]) == pytest.approx([12.47, 13.09], abs=0.05)
+    # OUT low, then high, at 0.4, 0.6 and 0.8 V
+    assert len(figures["idd_ua"]) == 6
+    assert all(5 < value < 25 for value in figures["idd_ua"])
+    low, high = figures["idd_ua"][0::2], figures["idd_ua"][1::2]
+    assert len(set(low)) == 3 and len(set(high)) == 3
 
 
 def test_delay_bench_gives_both_edges_at_three_points(tmp_path):
@@ -108,12 +112,6 @@ def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path):
     assert max(abs(value) for value in figures["offset_mv"]) < 0.1
 
 
-def run_sky130_bench(bench, folder, cells=None, drain=SKY130_DRAIN):
-    log = simulate("sky130", bench, folder, cells, () if drain is None else (drain,))
-    # meas lines pad the name with spaces, and the sign-off reads them as figures too
-    return figures_in(log, r"^(\w+) +=  ?(\S+)$"), log
-
-
 def patched_cell(cell, folder, drop=(), add=(), short="sg13g2"):
     # a copy of a committed cell built in the test's folder
     text = (ROOT / "designs" / "comparator" / short / f"{cell}.spice").read_text().splitlines()
@@ -133,115 +131,110 @@ def test_psrr_bench_prints_one_finite_figure(tmp_path):
     assert 20 < figures["psrr_db"][0] <= 72.05
 
 
-def test_startup_bench_starts_from_every_ramp(tmp_path):
+def test_startup_bench_reads_a_running_reference(tmp_path):
     figures = run_bench("startup", tmp_path)
-    assert figures["startup_ok"] == [1.0] * 6
-    # the voltage over R1 once the reference runs, 55.39 mV at tt
-    assert figures["bias_nr_mv"] == pytest.approx([55.39] * 6, abs=0.1)
+    # INP above INN after the three ramps and the dip, then below
+    assert figures["startup_ok"] == [1.0] * 8
+    assert figures["reference_pct"] == pytest.approx([100.0] * 4, abs=0.1)
+    assert all(abs(value) < 0.01 for value in figures["reference_drift_pct"])
+    assert figures["reference_before_dip_pct"] == pytest.approx([100.0], abs=0.1)
+    # the current of MP1 at tt on the schematic
+    assert figures["reference_ua"] == pytest.approx([0.410] * 4, abs=0.002)
 
 
-def test_reference_starts_without_its_startup_device(tmp_path):
-    # the reference leaves the zero state without MS4 at every ramp in simulation, so the
-    # bench cannot show a start-up failure by removing it
-    bias = patched_cell("cmp_bias", tmp_path, drop=["XMS4_1"])
-    figures = run_bench("startup", tmp_path / "run", cells={"cmp_bias": bias})
-    assert figures["startup_ok"] == [1.0] * 6
-    assert figures["bias_nr_mv"] == pytest.approx([55.39] * 6, abs=0.1)
+MP1_CURRENT = {"ihp-sg13g2": "@n.xdut.xbias.xmp1_1.nsg13_lv_pmos[ids]",
+               "sky130": "@m.xdut.xbias.xmp1_1.msky130_fd_pr__pfet_01v8[id]"}
 
 
-def test_output_check_passes_with_the_reference_held_off(tmp_path):
-    # with NG tied to VSS the comparator still resolves 50 mV on leakage, so only the
-    # voltage over R1 (about 1 mV instead of 55 mV) shows the dead reference
+@pytest.mark.parametrize("kit_name", ["ihp-sg13g2", "sky130"])
+def test_copy_carries_the_current_of_mp1(tmp_path, kit_name):
+    deck = ROOT / "tests" / "cases" / "reference_copy.sp"
+    log = simulate(kit_name, deck, tmp_path, spiceinit=(f'set mp1_current = "{MP1_CURRENT[kit_name]}"',))
+    figures = figures_in(log, r"^(\w+) = (\S+)$")
+    # a PMOS current flows out of its drain, so the kit reports it negative or positive
+    mp1 = abs(figures["mp1_ua"][0])
+    assert 0.3 < mp1 < 0.5
+    assert figures["copy_ua"][0] == pytest.approx(mp1, rel=0.002)
+
+
+def test_startup_bench_fails_a_reference_held_off(tmp_path):
+    # with NG tied to VSS and no injector MS3 the reference cannot run, and OUT still resolves
+    # 50 mV on leakage
+    bias = patched_cell("cmp_bias", tmp_path, drop=["XMS3_1"], add=["Vdead NG VSS 0"])
+    log = simulate("ihp-sg13g2", "startup", tmp_path / "run", cells={"cmp_bias": bias})
+    figures = figures_in(log, r"^(\w+) = (\S+)$")
+    assert figures["startup_ok"] == [1.0] * 8
+    assert figures["reference_pct"] == [0.0] * 4
+    assert max(figures["reference_ua"]) < 0.05
+    assert log.count("the reference did not start") == 4
+
+
+def test_injector_held_on_reads_far_above_the_reference(tmp_path):
+    # With NG tied to VSS, MS2 never senses a current, so MS3 stays on and sinks VBP to VSS.
+    # MP1 then carries about 8 uA, which the percentage row passes and the range row fails.
     bias = patched_cell("cmp_bias", tmp_path, add=["Vdead NG VSS 0"])
     figures = run_bench("startup", tmp_path / "run", cells={"cmp_bias": bias})
-    assert figures["startup_ok"] == [1.0] * 6
-    assert max(figures["bias_nr_mv"]) < 5
+    assert figures["reference_pct"] == pytest.approx([100.0] * 4, abs=0.1)
+    assert min(figures["reference_ua"]) > 5
 
 
 def test_startup_bench_flags_an_output_that_stays_low(tmp_path):
     buffer = patched_cell("cmp_buffer", tmp_path, drop=["XMB8_1"])
     figures = run_bench("startup", tmp_path / "run", cells={"cmp_buffer": buffer})
-    # INP above INN in the first three runs, below in the last three
-    assert figures["startup_ok"] == [0.0, 0.0, 0.0, 1.0, 1.0, 1.0]
+    # INP above INN in the first four runs, below in the last four
+    assert figures["startup_ok"] == [0.0] * 4 + [1.0] * 4
 
 
-@pytest.mark.xfail(strict=True, reason="on the sky130A schematic at tt the reference reaches 90% 10.8 us after "
-                   "the 100 us ramp, past the check 10 us after it")
-def test_bias_starts_from_both_ramps_on_sky130(tmp_path):
-    figures, _ = run_sky130_bench("bias_startup", tmp_path)
-    assert figures["bias_start_ok"] == [1.0, 1.0]
-
-
-def test_bias_start_times_on_sky130(tmp_path):
-    figures, _ = run_sky130_bench("bias_startup", tmp_path)
-    # 6.3 us after the 1 us ramp and 10.8 us after the 100 us ramp at tt, with 47 mV over R1
-    # that holds still over the second half of the hold
-    assert figures["bias_start_ok"] == [1.0, 0.0]
-    assert figures["bias_start_us"] == pytest.approx([6.3, 10.8], abs=0.3)
-    assert figures["final_v"] == pytest.approx([0.0467] * 2, abs=0.0005)
-    assert all(abs(value) < 0.01 for value in figures["bias_hold_drift_pct"])
-    # the start-up branch keeps a few picoamperes once the reference runs
-    assert all(0 < value < 0.1 for value in figures["startup_branch_na"])
-
-
-def test_bias_stays_off_without_its_startup_devices_on_sky130(tmp_path):
-    # MS3 stays so that the bench's current probe finds its device, and alone it cannot
-    # pull the reference out of the zero state
-    bias = patched_cell("cmp_bias", tmp_path, drop=["XMS1_1", "XMS2_1", "XMS4_1"], short="sky130")
-    figures, log = run_sky130_bench("bias_startup", tmp_path / "run", cells={"cmp_bias": bias})
-    assert figures["bias_start_ok"] == [0.0, 0.0]
-    assert max(figures["final_v"]) < 1e-4
-    assert "bias_start_us" not in figures
-    assert log.count("the reference did not start") == 2
-
-
-def stand_in_reference(folder, points):
-    # a comparator whose reference follows a given waveform after the ramp, for the bench's logic
-    wave = " ".join(f"{{ramp+{time}}} {value}" for time, value in points)
-    path = folder / "comparator.spice"
-    path.write_text(".subckt comparator vdd vss inp inn out\nXbias vdd vss stand_in_bias\n.ends\n"
-                    f".subckt stand_in_bias vdd vss\nVnr NR vss pwl(0 0 {wave})\n"
-                    "Rnr NR vss 1meg\n.ends\n")
+def stand_in(folder, points):
+    # a comparator whose VBP lies under VDD by a waveform after the end of the ramp, and a copy
+    # that turns each volt of it into 1 uA
+    wave = " ".join(f"{{rise+{time}}} {value}" for time, value in points)
+    comparator = folder / "comparator.spice"
+    comparator.write_text(".subckt comparator vdd vss inp inn out\n"
+                          f"Vreference vdd vbp pwl(0 0 {wave})\nRout out vss 1meg\n.ends\n")
+    copy = folder / "copy.spice"
+    copy.write_text(".subckt bias_mirror_copy d g s b\nGcopy s d s g 1u\n.ends\n")
     empty = folder / "empty.spice"
     empty.write_text("")
-    return {cell: empty for cell in CELLS} | {"comparator": path}
+    return {cell: empty for cell in CELLS} | {"comparator": comparator}, copy
 
 
-def run_stand_in(folder, points, drain='set startup_drain = "v(xdut.xbias.nr)"'):
-    cells = stand_in_reference(folder, points)
-    figures, log = run_sky130_bench("bias_startup", folder / "run", cells=cells, drain=drain)
-    return figures, log
+def run_stand_in(folder, points, rename=None):
+    cells, copy = stand_in(folder, points)
+    if rename:
+        cells["comparator"].write_text(cells["comparator"].read_text().replace(*rename))
+    log = simulate("ihp-sg13g2", "startup", folder / "run", cells=cells, copy=copy)
+    return figures_in(log, r"^(\w+) = (\S+)$"), log
 
 
-@pytest.mark.parametrize("at_check, passes", [(0.04495, 0.0), (0.04505, 1.0)])
-def test_bias_check_at_ninety_percent(tmp_path, at_check, passes):
-    figures, _ = run_stand_in(tmp_path, [("9u", 0), ("10u", at_check), ("20u", 0.05)])
-    assert figures["bias_start_ok"] == [passes] * 2
+@pytest.mark.parametrize("at_check, reached", [(0.4495, 89.9), (0.4505, 90.1)])
+def test_reference_is_read_ten_microseconds_after_each_ramp(tmp_path, at_check, reached):
+    figures, _ = run_stand_in(tmp_path, [("9u", 0), ("10u", at_check), ("20u", 0.5)])
+    # the dip run reads the final value at its check, so only the three ramps move
+    assert figures["reference_pct"][:3] == pytest.approx([reached] * 3, abs=1e-3)
+    assert figures["reference_ua"] == pytest.approx([0.5] * 4, abs=1e-6)
 
 
-def test_bias_start_time_is_the_first_crossing(tmp_path):
-    # 45 mV is passed at 5.93 us, lost over the check at 10 us and passed again at 14.93 us
-    points = [("3u", 0), ("6u", 0.046), ("8u", 0.046), ("9u", 0), ("12u", 0), ("15u", 0.046), ("20u", 0.05)]
-    figures, _ = run_stand_in(tmp_path, points)
-    assert figures["bias_start_us"] == pytest.approx([3 + 3 * 45 / 46] * 2, abs=1e-3)
-    assert figures["bias_start_ok"] == [0.0, 0.0]
-
-
-@pytest.mark.parametrize("final, passes", [(0.0099, 0.0), (0.0101, 1.0)])
-def test_bias_under_ten_millivolts_counts_as_no_start(tmp_path, final, passes):
+@pytest.mark.parametrize("final, reached", [(0.0499, 0.0), (0.0501, 100.0)])
+def test_final_current_under_fifty_nanoamperes_counts_as_no_start(tmp_path, final, reached):
     figures, log = run_stand_in(tmp_path, [("1u", 0), ("2u", final)])
-    assert figures["bias_start_ok"] == [passes] * 2
-    assert ("bias_start_us" in figures) == bool(passes)
-    assert ("the reference did not start" in log) == (not passes)
+    assert figures["reference_pct"] == pytest.approx([reached] * 4, abs=1e-3)
+    assert log.count("the reference did not start") == (0 if reached else 4)
 
 
-def test_bias_bench_stops_without_the_drain_name(tmp_path):
-    with pytest.raises(SimulationError, match="startup_drain"):
-        run_stand_in(tmp_path, [("1u", 0), ("2u", 0.05)], drain=None)
+@pytest.mark.parametrize("half, final, drift", [(0.5, 0.505, 100 * 0.005 / 0.505), (0.505, 0.5, -1.0)])
+def test_drift_is_the_change_over_the_second_half_of_the_hold(tmp_path, half, final, drift):
+    figures, _ = run_stand_in(tmp_path, [("2u", half), ("50u", half), ("60u", final)])
+    assert figures["reference_drift_pct"][:3] == pytest.approx([drift] * 3, abs=1e-3)
+    assert figures["reference_pct"][:3] == pytest.approx([100 * half / final] * 3, abs=1e-3)
 
 
-def test_bias_bench_stops_without_the_reference_node(tmp_path):
-    cells = stand_in_reference(tmp_path, [("1u", 0), ("2u", 0.05)])
-    cells["comparator"].write_text(cells["comparator"].read_text().replace("NR", "NX"))
+def test_reference_read_before_the_dip(tmp_path):
+    # the dip starts 50 us after the 10 us ramp, and the hold ends 252 us after the start
+    figures, _ = run_stand_in(tmp_path, [("40u", 0.25), ("41u", 0.5)])
+    assert figures["reference_before_dip_pct"] == pytest.approx([50.0], abs=1e-3)
+
+
+def test_startup_bench_stops_without_the_reference_net(tmp_path):
     with pytest.raises(SimulationError):
-        run_sky130_bench("bias_startup", tmp_path / "run", cells=cells, drain='set startup_drain = "v(xdut.xbias.nx)"')
+        run_stand_in(tmp_path, [("1u", 0), ("2u", 0.5)], rename=("vbp", "vbx"))
