@@ -8,11 +8,10 @@ The benches are plain ngspice decks in benches/, each with a title line. They in
 | trip_ramp | the same common-mode points, with INP ramped at 1 mV/us from 60 mV below INN to 60 mV above and back in one transient | offset_mv and hyst_mv at each common mode, offset_0v4_mv, offset_0v6_mv and offset_0v8_mv |
 | delay | at 0.4, 0.6 and 0.8 V the DC trip sweeps first, then INP steps with a 1 ns edge from 10 mV below the lower trip to 10 mV above the upper trip and back, 50 fF on OUT. The delay runs from the input midpoint to OUT at VDD/2. | delay_ns for each edge and common mode |
 | delay_ramp | the steps, load and delay of the delay bench at the same common-mode points, with the trips from ramps of INP. A ramp at 1 mV/us from 60 mV below INN to 60 mV above and back finds the trips roughly, and windows of 3.5 mV at 0.1 mV/us, which open 3 mV before each rough trip, find them again. | delay_ns for each edge and common mode |
-| supply | operating points at 0.6 V with INP 50 mV below and 50 mV above INN | idd_ua for each output state |
+| supply | operating points at 0.4, 0.6 and 0.8 V, each with INP 50 mV below and then 50 mV above INN | idd_ua for each output state at each common mode, six in all |
 | latch | cmp_latch alone, fed by two currents into OP and ON at totals of 2, 4 and 8 uA, whose share ramps from -0.5 to 0.5 and back over 2 ms each way (see Decision stage, section Latch-alone bench) | r_eff_up_NUA and r_eff_down_NUA, the current ratio at which OP and ON cross in each direction |
 | psrr | INN at 0.6 V. A ramp of INP at 1 mV/us from 20 mV below INN to 20 mV above and back finds the trips roughly. Windows of 1.5 mV at 0.1 mV/us then cross each trip, first without ripple and then with a 1 MHz ripple of 20 mV amplitude on VDD at eight phases 45 degrees apart, so that one run trips near the worst phase. PSRR is the ripple over the largest shift of either trip, in dB. | psrr_db |
-| startup | VDD ramped from 0 V to {vdd} in 1 us, 10 us and 1 ms, with INP 50 mV above INN at 0.6 V and then 50 mV below. OUT is read 10 us after the end of the ramp and must lie above 90% of VDD with INP above INN and under 10% with INP below. | startup_ok (1 or 0) and bias_nr_mv, the voltage over R1 of the reference, for each of the six runs |
-| bias_startup | VDD ramped from 0 V to {vdd} in 1 us and in 100 us and held for 1 ms after the ramp, with INP 50 mV above INN at 0.6 V. The voltage over R1 of the reference, v(xdut.xbias.nr), is read 10 us after the end of the ramp and must be at least 90% of its value at the end of the hold. | bias_start_ok (1 or 0), bias_start_us, startup_branch_na and bias_hold_drift_pct for each ramp |
+| startup | VDD ramped from 0 V to {vdd} in 1 us, 100 us and 1 ms, and a dip from {vdd} to 0.5 V and back 50 us after a 10 us ramp, each with INP 50 mV above INN at 0.6 V and then 50 mV below. OUT is read 10 us after the end of each ramp and of the dip. With INP above INN the current of MP1 of the reference is also read then, and 50 us and 100 us after. | startup_ok for each of the eight runs, and reference_pct, reference_drift_pct and reference_ua for the four runs with INP above INN, and reference_before_dip_pct |
 
 The offset is the mean of the two trips less the common mode and the hysteresis their difference, both rounded to 1 uV, because exact symmetry otherwise leaves residues near 1e-16 mV that read as a missing unit prefix.
 
@@ -22,30 +21,46 @@ Under the sign-off's ngspice settings the DC sweep of the sky130A comparator fal
 
 In delay_ramp the lag would add to the 10 mV overdrive of the steps and shorten the delay, so each trip is found again at a tenth of the slope. At 1 mV/us the trips lag by 0.25 to 0.31 mV on the ihp-sg13g2 schematic at tt and by 0.85 to 1.21 mV on the sky130A schematic, which leaves the windows at least 1.8 mV of lead. At tt on the ihp-sg13g2 schematic the six delays lie 0.1% to 0.6% under those of the delay bench. On sky130A, where the DC form cannot be run, windows at 0.02 mV/us instead of 0.1 mV/us move the trips by 0.18 to 0.22 mV and lengthen the delays by 1.2% to 1.5% at tt. The lags at the three slopes follow the square root of the slope, which puts the lag left at 0.1 mV/us near 0.3 to 0.4 mV, so delay_ramp reads about 2% to 2.5% short on sky130A. The figures are in the run record Delay bench from slow ramps.
 
-## Supply ripple and start-up
+## Supply ripple
 
 The ripple moves each trip by about 10 uV on the ihp-sg13g2 schematic, which is close to the error of the trips themselves at the bench's 40 ns step. Shifts under 5 uV therefore read as 5 uV, and psrr_db is at most 72.0 dB. The eight phases leave the worst phase at most 22.5 degrees away from a sampled one. The figure moves by 1.5 to 2 dB between a 40 ns and a 50 ns step, and at 50 ns the tt run stopped with a time step too small on OUT, so the step must not be raised.
 
-The start-up check reads OUT only. On the ihp-sg13g2 schematic the reference leaves the zero state without its start-up device MS4, and the comparator still resolves 50 mV with NG tied to VSS, where only bias_nr_mv (about 1 mV instead of 55 mV) shows the dead reference. The sign-off prints bias_nr_mv and the measured values beside startup_ok, and no row judges them.
+## Supply current
 
-## Bias start-up
+The supply bench reads the current at the three common-mode levels of the offset rows, because the tails of both input pairs follow the common mode and the supply row must hold at each. The six values come in the order 0.4 V with OUT low, 0.4 V with OUT high, then 0.6 V and 0.8 V in the same way. The supply_current row holds every one of them.
 
-The bias_startup bench judges the reference itself, which the start-up bench cannot do through OUT. The reference is read 10 us after the end of the ramp, because the start-up bench reads OUT then and that reading relies on a running bias. The final value is the voltage over R1 1 ms after the ramp. The slowest start on the sky130A schematic, at ss_cold after the 100 us ramp, ends about 135 us after the ramp (run Bias start-up on the sky130A schematic), so the hold is more than seven times longer, and bias_hold_drift_pct, the change over its second half, shows whether the value has settled.
+## Start-up
 
-A reference held in the zero state also reaches 90% of its own final value, which is close to zero. A final value under 10 mV therefore counts as no start, and the run prints `bias_start_ok = 0`, the line "the reference did not start" and no bias_start_us. The running reference holds 37 to 62 mV over R1 at the sky130A corners and the held-off one under 0.1 mV, so the floor lies far from both.
+The start-up bench judges the bias reference itself. OUT alone cannot show a dead reference, because the comparator still resolves 50 mV on leakage with the reference held off, and startup_ok then reads 1.
+
+### Reading the reference
+
+VBP is no port of the comparator, so the bench reads it as the net xdut.vbp of the top cell. The extracted netlist of the comparator keeps the schematic's name of that net (vbp in Magic's flat netlist of ihp-sg13g2), so the same probe serves the schematic and the layout. A bench-side copy of MP1, held with its gate and drain at an ideal copy of VBP and its source at VDD, turns that voltage into the reference current without loading VBP. The copy's subcircuit bias_mirror_copy is in benches/copies/KIT.spice, which each configuration loads through its [spice] include. Over a mismatch sample the copy draws its own mismatch, so reference_ua carries the copy's own error of a few percent, while reference_pct, a ratio of two readings of the same copy, does not.
 
 | Figure | Meaning |
 | --- | --- |
-| bias_start_ok | 1 where the final value is at least 10 mV and the reference 10 us after the ramp is at least 90% of it |
-| bias_start_us | time from the end of the ramp to the first rise of the reference through 90% of its final value, negative where it gets there while the supply still ramps |
-| startup_branch_na | drain current of MS3 at the end of the hold, the current that the start-up branch MS1, MS2, MS3 keeps drawing once the reference runs |
-| bias_hold_drift_pct | change of the final value between 500 us and 1 ms after the ramp, in percent of the final value |
+| startup_ok | 1 where OUT lies above 90% of VDD with INP above INN, or under 10% with INP below, 10 us after the end of the ramp or the dip |
+| reference_pct | current of the copy 10 us after the end of the ramp or the dip, in percent of its value 100 us after it, and 0 where that final value is under 50 nA |
+| reference_drift_pct | change of the copy's current between 50 us and 100 us after the end of the ramp or the dip, in percent of the final value (of 50 nA where the final value is smaller) |
+| reference_ua | final current of the copy |
+| reference_before_dip_pct | current of the copy just before the dip, in percent of its final value, which shows that the dip interrupts a running reference and is not its first start |
 
-The drain current of MS3 is a device vector whose name depends on the kit, so the configuration sets it in the ngspice variable startup_drain through its [spice] init lines. The sky130A configuration names `@m.xdut.xbias.xms3_1.msky130_fd_pr__nfet_01v8[id]`, and an ihp-sg13g2 configuration would name `@n.xdut.xbias.xms3_1.nsg13_lv_nmos[ids]`. A configuration that sets no name stops the run with an ngspice error. The save of the vector follows each reset, because reset drops device vectors from the save list. Extracted netlists renumber the devices, so once cmp_bias has a layout the bench must run with --schematic.
+A reference held in its zero state reaches 90% of its own final value, which is close to zero, so a final current under 50 nA counts as no start. The run then prints "the reference did not start" and reference_pct is 0. A running reference carries 0.37 uA to 0.46 uA at the corners of both kits and a held-off one under 0.3 nA, so the floor lies far from both. The reference_ua row holds the final current to 0.25 uA to 0.5 uA. It catches an injector that never turns off, which sinks VBP straight to VSS and makes MP1 carry several microamperes that the percentage alone would pass.
 
-The sky130A configuration lists the bench so that `signoff sim` runs it, but holds no row to its figure yet. On the sky130A schematic the reference is later than 10 us after the ramp at tt (100 us ramp), ss_cold and ff_cold (both ramps), although it starts in every run (run Bias start-up on the sky130A schematic), so such a row would fail there, and the sign-off runs no bench that no row uses.
+### Rows
 
-The transient step is at most 50 ns. With steps up to 1 us the start after the 1 us ramp at ss_cold came about 30 us early, and between 100 ns and 10 ns it moved by about 1 us.
+| Row | Figure | Limit |
+| --- | --- | --- |
+| startup | startup.reference_pct | at least 90% |
+| startup_output | startup.startup_ok | 1 |
+| startup_settled | startup.reference_drift_pct | within 1% either way |
+| startup_reference | startup.reference_ua | 0.25 uA to 0.5 uA |
+
+### Time step and cost
+
+The transient steps at most 50 ns on the 1 us ramp, 100 ns on the 100 us ramp and the dip, and 500 ns on the 1 ms ramp, which moves VDD by 0.05% a step. With 100 ns on the 1 us ramp the run with INP below INN stopped with a time step too small on OUT at ss_cold on the ihp-sg13g2 schematic, and 200 ns did the same. Near the zero state the start time depends on the step, and on the sky130A schematic at ss_cold the reference reached 90% 78.0 us, 91.5 us and 65.4 us after the 100 us ramp with steps of 20 ns, 100 ns and 1 us. A running reference is not sensitive to it, and on the ihp-sg13g2 schematic the three steps gave start times within 0.3 us of each other after every ramp and the dip. The runs with INP below INN stop 1 us after the output check, since the reference is read with INP above INN only.
+
+One run of the bench at one corner took 16.4 s to 17.1 s on the ihp-sg13g2 schematic and 9.8 s to 10.6 s on the sky130A schematic, on two cores with one ngspice thread, and 48 s at tt on the extracted ihp-sg13g2 comparator in an earlier form of the bench (run Start-up of the self-cascode reference).
 
 ## Cross-checks
 
@@ -57,11 +72,14 @@ The crossing runs put the supply and trip benches, without mismatch, at ten corn
 
 ## Faults of the specification rows
 
-Two faults of the ihp-sg13g2 sign-off plant a design error in the committed sizing, so that the netlists and the layouts are built with it, and must fail a row of the specification after extraction. They are patches in tests/faults, each fault copy is rebuilt with `make cells`, and the sign-off runs only the row that each must fail.
+Three faults plant a design error in the committed sizing, so that the netlists and the layouts are built with it, and must fail a row of the specification. They are patches in tests/faults, each fault copy is rebuilt with `make cells`, and the sign-off runs only the row that each must fail. The first two belong to the ihp-sg13g2 sign-off. The third belongs to both, and since cmp_bias has no sky130A layout, it also takes the start-up branch out of the committed netlist that the sky130A sign-off simulates.
 
 | Fault | Patch | Must fail |
 | --- | --- | --- |
 | wide_input | six fingers of M1N against the four of M2N, so the NMOS pair is 50% wider on one side | offset_spread_0v8, where the NMOS pair works alone |
 | doubled_latch | twelve fingers each of M11 and M12 against the four of M10 and M13, twice the cross-coupled width | hysteresis |
+| dead_start | the start-up branch MS1, MS2 and MS3 of cmp_bias left out of the cell plan, both sizings and the committed netlists of cmp_bias | startup |
 
 The faults change finger counts rather than finger widths, because a sizing with unequal finger widths in a matched group is refused.
+
+The dead_start fault is caught only at the corners where the reference stays in its zero state without the branch. On the ihp-sg13g2 schematic that is ss_cold alone, because at tt, ss_hot and ff_hot the reference starts on leakage within 10 us of every ramp and the dip (run Start-up of the self-cascode reference).
