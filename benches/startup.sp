@@ -35,8 +35,8 @@ foreach difference 0.05 -0.05
     strcmp ramp_run $event dip
 
     * A larger step moved the start of a reference held near its zero state, so only the
-    * 1 ms ramp, which moves VDD by 0.05% a step, steps by 500 ns. The 1 us ramp steps by
-    * 50 ns, because at 100 ns OUT stopped the run with a time step too small at ss_cold.
+    * 1 ms ramp, which moves VDD by 0.02% a step, steps by 200 ns. OUT stopped the run with a
+    * time step too small at ss_cold on the 1 us ramp at 100 ns and on the 1 ms ramp at 500 ns.
     let largest = 100n
     if $ramp_run = 0
       let edge = dip_end
@@ -50,7 +50,7 @@ foreach difference 0.05 -0.05
         let largest = 50n
       end
       if edge > 500u
-        let largest = 500n
+        let largest = 200n
       end
     end
     reset

@@ -58,7 +58,7 @@ A reference held in its zero state reaches 90% of its own final value, which is 
 
 ### Time step and cost
 
-The transient steps at most 50 ns on the 1 us ramp, 100 ns on the 100 us ramp and the dip, and 500 ns on the 1 ms ramp, which moves VDD by 0.05% a step. With 100 ns on the 1 us ramp the run with INP below INN stopped with a time step too small on OUT at ss_cold on the ihp-sg13g2 schematic, and 200 ns did the same. Near the zero state the start time depends on the step, and on the sky130A schematic at ss_cold the reference reached 90% 78.0 us, 91.5 us and 65.4 us after the 100 us ramp with steps of 20 ns, 100 ns and 1 us. A running reference is not sensitive to it, and on the ihp-sg13g2 schematic the three steps gave start times within 0.3 us of each other after every ramp and the dip. The runs with INP below INN stop 1 us after the output check, since the reference is read with INP above INN only.
+The transient steps at most 50 ns on the 1 us ramp, 100 ns on the 100 us ramp and the dip, and 200 ns on the 1 ms ramp, which moves VDD by 0.02% a step. On the ihp-sg13g2 schematic at ss_cold the run with INP below INN stopped with a time step too small on OUT with 100 ns and 200 ns on the 1 us ramp, and in 4 of 40 mismatch samples with 500 ns on the 1 ms ramp, which 100 ns and 200 ns passed. Near the zero state the start time depends on the step, and on the sky130A schematic at ss_cold the reference reached 90% 78.0 us, 91.5 us and 65.4 us after the 100 us ramp with steps of 20 ns, 100 ns and 1 us. A running reference is not sensitive to it, and on the ihp-sg13g2 schematic the three steps gave start times within 0.3 us of each other after every ramp and the dip. The runs with INP below INN stop 1 us after the output check, since the reference is read with INP above INN only.
 
 One run of the bench at one corner took 16.4 s to 17.1 s on the ihp-sg13g2 schematic and 9.8 s to 10.6 s on the sky130A schematic, on two cores with one ngspice thread, and 48 s at tt on the extracted ihp-sg13g2 comparator in an earlier form of the bench (run Start-up of the self-cascode reference).
 
