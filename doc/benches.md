@@ -45,7 +45,7 @@ VBP is no port of the comparator, so the bench reads it as the net xdut.vbp of t
 | reference_ua | final current of the copy |
 | reference_before_dip_pct | current of the copy just before the dip, in percent of its final value, which shows that the dip interrupts a running reference and is not its first start |
 
-A reference held in its zero state reaches 90% of its own final value, which is close to zero, so a final current under 50 nA counts as no start. The run then prints "the reference did not start" and reference_pct is 0. A running reference carries 0.37 uA to 0.46 uA at the corners of both kits and a held-off one under 0.3 nA, so the floor lies far from both. The reference_ua row holds the final current to 0.25 uA to 0.5 uA. It catches an injector that never turns off, which sinks VBP straight to VSS and makes MP1 carry several microamperes that the percentage alone would pass.
+A reference held in its zero state reaches 90% of its own final value, which is close to zero, so a final current under 50 nA counts as no start. The run then prints "the reference did not start" and reference_pct is 0. Without mismatch a running reference carries 0.37 uA to 0.46 uA at the corners of both kits and a held-off one under 0.3 nA, so the floor lies far from both. The startup_reference row holds the final current to 0.25 uA to 0.5 uA. It catches an injector that never turns off, which sinks VBP straight to VSS and makes MP1 carry several microamperes that the percentage alone would pass.
 
 ### Rows
 
@@ -58,9 +58,9 @@ A reference held in its zero state reaches 90% of its own final value, which is 
 
 ### Time step and cost
 
-The transient steps at most 50 ns on the 1 us ramp, 100 ns on the 100 us ramp and the dip, and 200 ns on the 1 ms ramp, which moves VDD by 0.02% a step. On the ihp-sg13g2 schematic at ss_cold the run with INP below INN stopped with a time step too small on OUT with 100 ns and 200 ns on the 1 us ramp, and in 4 of 40 mismatch samples with 500 ns on the 1 ms ramp, which 100 ns and 200 ns passed. Near the zero state the start time depends on the step, and on the sky130A schematic at ss_cold the reference reached 90% 78.0 us, 91.5 us and 65.4 us after the 100 us ramp with steps of 20 ns, 100 ns and 1 us. A running reference is not sensitive to it, and on the ihp-sg13g2 schematic the three steps gave start times within 0.3 us of each other after every ramp and the dip. The runs with INP below INN stop 1 us after the output check, since the reference is read with INP above INN only.
+The transient steps at most 50 ns on the 1 us ramp, 100 ns on the 100 us ramp and the dip, and 200 ns on the 1 ms ramp, which moves VDD by 0.02% a step. On the ihp-sg13g2 schematic at ss_cold the run with INP below INN stopped with a time step too small on OUT with 100 ns and 200 ns on the 1 us ramp, and in 4 of 40 mismatch samples with 500 ns on the 1 ms ramp, which 100 ns and 200 ns passed. Near the zero state the start time depends on the step. In a scratch deck that read the time of the last rise through 90%, the sky130A schematic at ss_cold reached it 78.0 us, 91.5 us and 65.4 us after the 100 us ramp with steps of 20 ns, 100 ns and 1 us. A reference that starts at once is hardly sensitive to it, and in the same deck on the ihp-sg13g2 schematic at tt, ss_cold and ff_hot the three steps moved that time by at most 0.05 us after the 1 us ramp and 2.3 us after the slower ramps, all long before the check. The runs with INP below INN stop 1 us after the output check, since the reference is read with INP above INN only.
 
-One run of the bench at one corner took 16.4 s to 17.1 s on the ihp-sg13g2 schematic and 9.8 s to 10.6 s on the sky130A schematic, on two cores with one ngspice thread, and 48 s at tt on the extracted ihp-sg13g2 comparator in an earlier form of the bench (run Start-up of the self-cascode reference).
+One run of the bench at one corner took 22.1 s to 22.7 s on the ihp-sg13g2 schematic, 27.6 s at tt on the extracted ihp-sg13g2 comparator and 12.9 s to 13.0 s on the sky130A schematic, with one ngspice thread (run Start-up of the self-cascode reference).
 
 ## Cross-checks
 
@@ -82,4 +82,4 @@ Three faults plant a design error in the committed sizing, so that the netlists 
 
 The faults change finger counts rather than finger widths, because a sizing with unequal finger widths in a matched group is refused.
 
-The dead_start fault is caught only at the corners where the reference stays in its zero state without the branch. On the ihp-sg13g2 schematic that is ss_cold alone, because at tt, ss_hot and ff_hot the reference starts on leakage within 10 us of every ramp and the dip (run Start-up of the self-cascode reference).
+The dead_start fault is caught only at the corners where the reference stays in its zero state without the branch. On the ihp-sg13g2 schematic these are ss_cold, and ff_cold after the 1 us ramp only, because at tt, ss_hot and ff_hot the reference starts without the branch within 10 us of every ramp and the dip. On sky130A the reference stays off without the branch at every corner (run Start-up of the self-cascode reference).
