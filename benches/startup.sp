@@ -19,9 +19,7 @@ Xcopy copy_drain copy_gate vdd vdd bias_mirror_copy
 
 * gear integration, because the default trapezoidal rule stopped the 1 ms ramp of the
 * extracted comparator at ss_cold with a timestep too small on OUT
-* A tighter truncation error (trtol 1 for the default 7) keeps the step from collapsing on
-* OUT and VBP during the ramps, which stopped 6 of 80 mismatch samples at ss_cold.
-.option method=gear trtol=1
+.option method=gear
 
 .control
 * dip 50 us after a 10 us ramp, with 1 us edges and 100 us at 0.5 V
