@@ -38,7 +38,7 @@ XMR_1 NR NSC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
 XMCB_1 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMC3_1 VBN VCN X3 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 XMN3_1 X3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
-XMS1_1 SX VCN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1
+XMS1_1 SX VCN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
 XMS2_1 SX NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 XMS2_2 SX NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 XMS3_1 VBP SX NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
