@@ -36,7 +36,8 @@ foreach difference 0.05 -0.05
 
     * A larger step moved the start of a reference held near its zero state, so only the
     * 1 ms ramp, which moves VDD by 0.02% a step, steps by 200 ns. OUT stopped the run with a
-    * time step too small at ss_cold on the 1 us ramp at 100 ns and on the 1 ms ramp at 500 ns.
+    * time step too small at ihp-sg13g2 ss_cold on the 1 us ramp at 50 ns and on the 1 ms
+    * ramp at 500 ns.
     let largest = 100n
     if $ramp_run = 0
       let edge = dip_end
@@ -47,7 +48,7 @@ foreach difference 0.05 -0.05
       alterparam rise=$event
       alterparam dip_start=1
       if edge < 5u
-        let largest = 50n
+        let largest = 20n
       end
       if edge > 500u
         let largest = 200n
