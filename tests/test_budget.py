@@ -21,7 +21,6 @@ LOAD_FF = 50.0
 REFERENCE_BAND = 0.10
 # corners where it does not, kept as listed misses
 REFERENCE_MISSES = {("ihp-sg13g2", "ff_hot")}
-STARTUP_MISSES = {("sky130", "ss_cold")}
 
 
 def bench(kit_name, folder, corner):
@@ -170,11 +169,8 @@ def test_reference_against_the_bench(kit_sizing, corner, request):
 
 
 @pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
-def test_startup_branch_against_the_bench(kit_sizing, corner, request):
+def test_startup_branch_against_the_bench(kit_sizing, corner):
     kit, sizing = kit_sizing
-    if (kit.name, corner) in STARTUP_MISSES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="MS1 carries 0.45 nA there, far below threshold, "
-                                              "and the hand figure from the table is 0.94 nA"))
     figures = bench(kit.name, "bias_points", corner)
     hand = startup_current_ua(kit, sizing, corner, figures["reference_0v6_ua"])
     assert hand == pytest.approx(figures["ms1_ua"], rel=0.4)

@@ -6,7 +6,7 @@ Every figure is of the schematic of the committed sizings. Nothing here is extra
 
 ## Commands
 
-The bench is tests/cases/bias_points.py, which runs one operating point of the whole comparator at each common mode with INP 50 mV above INN (OUT high), reads the drain currents of MP1 and both MTAIL devices summed over their fingers, the currents and nodes of the bias cell at 0.6 V, and the current of MP1 at 0.6 V with VDD at 0.9 and 1.1 times its nominal value. It ran on the tree of commit f85fecc with ngspice 45, one run folder and one ngspice thread for each kit and corner:
+The bench is tests/cases/bias_points.py, which runs one operating point of the whole comparator at each common mode with INP 50 mV above INN (OUT high), reads the drain currents of MP1 and both MTAIL devices summed over their fingers, the currents and nodes of the bias cell at 0.6 V, and the current of MP1 at 0.6 V with VDD at 0.9 and 1.1 times its nominal value. It ran on the tree of commit f85fecc for ihp-sg13g2 and of commit cd1df44 for sky130A with ngspice 45, one run folder and one ngspice thread for each kit and corner:
 
     PYTHONPATH=$PWD taskset -c 1 python3 tests/cases/bias_points.py --kit KIT --corner CORNER \
         --work /tmp/lead/bias/work_KIT_CORNER > tests/cases/bias_points/KIT_CORNER.txt
@@ -15,7 +15,7 @@ for KIT ihp-sg13g2 and sky130 and CORNER tt, ss_cold, ss_hot, ff_cold and ff_hot
 
     PYTHONPATH=$PWD python3 tests/cases/current_spread.py tests/cases/bias_points/*.txt
 
-with dibso/budget.py, the body sweeps and the output curves as committed in f85fecc. The hand reference is reference_current_ua at each corner, and the hand tails are tail_currents_ua of it, W/L copies that do not depend on the common mode. The error is the hand figure less the bench figure over the bench figure. The line change is the larger move of the bench reference at 0.9 or 1.1 times VDD from its value at VDD.
+with dibso/budget.py, the body sweeps and the output curves as committed in cd1df44. The hand reference is reference_current_ua at each corner, and the hand tails are tail_currents_ua of it, W/L copies that do not depend on the common mode. The error is the hand figure less the bench figure over the bench figure. The line change is the larger move of the bench reference at 0.9 or 1.1 times VDD from its value at VDD.
 
 ## ihp-sg13g2
 
@@ -64,7 +64,7 @@ Hand reference beyond 10 % of the bench: ff_hot.
 | ss_cold | 0.3662 uA | 0.3782 uA | +3.3 % | 0.3652 uA | 0.3671 uA | 0.28 % |
 | ss_hot | 0.4214 uA | 0.4445 uA | +5.5 % | 0.4205 uA | 0.4221 uA | 0.19 % |
 | ff_cold | 0.3890 uA | 0.4099 uA | +5.4 % | 0.3877 uA | 0.3901 uA | 0.32 % |
-| ff_hot | 0.4535 uA | 0.4827 uA | +6.4 % | 0.4526 uA | 0.4544 uA | 0.22 % |
+| ff_hot | 0.4535 uA | 0.4827 uA | +6.4 % | 0.4526 uA | 0.4931 uA | 8.72 % |
 | spread ss_cold to ff_hot | 1.239 | 1.277 | | | | |
 
 ### NMOS tail
@@ -108,13 +108,13 @@ The hand reference lies within 6.4% of the bench at every corner on sky130A and 
 | ihp-sg13g2 ss_hot | 22.86 nA | 23.69 nA | 127.4 mV | 127.2 mV | 388.7 mV | 391.1 mV | 209.7 mV | 213.6 mV | 1.155 |
 | ihp-sg13g2 ff_cold | 85.01 nA | 138.37 nA | 74.3 mV | 72.5 mV | 341.4 mV | 341.3 mV | 239.5 mV | 241.3 mV | 1.124 |
 | ihp-sg13g2 ff_hot | 62.51 nA | 85.47 nA | 127.0 mV | 129.9 mV | 284.7 mV | 297.9 mV | 120.9 mV | 132.2 mV | 1.157 |
-| sky130A tt | 24.64 nA | 23.34 nA | 109.1 mV | 108.0 mV | 747.1 mV | 740.2 mV | 591.0 mV | 588.2 mV | 1.252 |
-| sky130A ss_cold | 0.94 nA | 0.45 nA | 89.3 mV | 88.5 mV | 794.1 mV | 789.8 mV | 656.3 mV | 654.8 mV | 1.246 |
-| sky130A ss_hot | 96.93 nA | 90.92 nA | 141.3 mV | 140.7 mV | 753.1 mV | 744.5 mV | 548.9 mV | 545.4 mV | 1.261 |
-| sky130A ff_cold | 3.35 nA | 3.06 nA | 89.6 mV | 88.2 mV | 754.8 mV | 748.8 mV | 623.7 mV | 621.3 mV | 1.245 |
-| sky130A ff_hot | 181.74 nA | 204.41 nA | 141.9 mV | 140.7 mV | 712.5 mV | 702.8 mV | 517.1 mV | 513.2 mV | 1.260 |
+| sky130A tt | 49.27 nA | 51.45 nA | 109.1 mV | 108.0 mV | 747.1 mV | 740.2 mV | 591.0 mV | 588.2 mV | 1.252 |
+| sky130A ss_cold | 1.87 nA | 1.57 nA | 89.3 mV | 88.5 mV | 794.1 mV | 789.8 mV | 656.3 mV | 654.8 mV | 1.246 |
+| sky130A ss_hot | 193.85 nA | 167.28 nA | 141.3 mV | 140.7 mV | 753.1 mV | 744.5 mV | 548.9 mV | 545.4 mV | 1.261 |
+| sky130A ff_cold | 6.70 nA | 9.53 nA | 89.6 mV | 88.2 mV | 754.8 mV | 748.8 mV | 623.7 mV | 621.3 mV | 1.245 |
+| sky130A ff_hot | 363.48 nA | 399.68 nA | 141.9 mV | 140.7 mV | 712.5 mV | 702.8 mV | 517.1 mV | 513.2 mV | 1.260 |
 
-The start-up branch (MS1) is read from the PMOS sweep at L = 6 um or 4 um with the W/L of MS1 and its gate at VCN, the diode voltage of MCB at the current of MP5, at the bench reference. It lies 3% to 39% under the bench on ihp-sg13g2 and from 11% under to 109% over it on sky130A. The largest relative errors fall where MS1 runs far below threshold (0.45 nA at sky130A ss_cold, a listed miss of the model tests), and the hand figure lies within 0.06 uA of the bench at every corner of both kits.
+The start-up branch (MS1) is read from the PMOS sweep at L = 6 um or 4 um with the W/L of MS1 and its gate at VCN, the diode voltage of MCB at the current of MP5, at the bench reference. It lies 3% to 39% under the bench on ihp-sg13g2 and from 30% under to 19% over it on sky130A, and within 0.06 uA of the bench at every corner of both kits. The branch carries up to 0.40 uA at sky130A ff_hot, which the supply budget counts.
 
 The body factor n was read once against a second simulation. tests/cases/body_shift.py sweeps one finger of MN2 alone at its bench current and VDS = 0.2 V with its source grounded and at the bench V(NR), body on ground:
 
@@ -134,11 +134,11 @@ The subthreshold slope factor of the sweep tables, 1 / (U_T max gm/ID), is 1.15 
 
 ## Budgets against the bring-up
 
-The bring-up of the comparator (tests/cases/bringup.py, whose reference is now the current of MP1) ran on the tree of commit f85fecc at tt without delay and at ff_hot and ss_cold with delay on both kits, as listed in tests/cases/budget/README.md, and
+The bring-up of the comparator (tests/cases/bringup.py, whose reference is now the current of MP1) ran on the tree of commit f85fecc for ihp-sg13g2 and of commit cd1df44 for sky130A at tt without delay and at ff_hot and ss_cold with delay on both kits, as listed in tests/cases/budget/README.md, and
 
     PYTHONPATH=$PWD python3 tests/cases/budget_comparison.py tests/cases/budget/*.txt
 
-printed the comparison below with dibso/budget.py as committed in f85fecc.
+printed the comparison below with dibso/budget.py as committed in cd1df44.
 
 ### ihp-sg13g2
 
@@ -172,8 +172,8 @@ Delay at ss_cold:
 | reference current | ss_cold | 0.3782 uA | 0.3662 uA | +3.3 % |  |
 | NMOS tail | ff_hot | 3.862 uA | 2.97 uA | +30.0 % | yes |
 | PMOS tail | ff_hot | 5.793 uA | 5.397 uA | +7.3 % |  |
-| supply, OUT high | ff_hot | 19.17 uA | 16.88 uA | +13.6 % |  |
-| supply, OUT low | ff_hot | 19.17 uA | 15.16 uA | +26.4 % | yes |
+| supply, OUT high | ff_hot | 19.34 uA | 17.07 uA | +13.3 % |  |
+| supply, OUT low | ff_hot | 19.34 uA | 15.36 uA | +25.9 % | yes |
 | delay at 0.4 V, slowest edge | ss_cold | 161.7 ns | 344.7 ns | -53.1 % | yes |
 | delay at 0.6 V, slowest edge | ss_cold | 161.7 ns | 333.4 ns | -51.5 % | yes |
 | delay at 0.8 V, slowest edge | ss_cold | 196.8 ns | 317.5 ns | -38.0 % | yes |
@@ -186,9 +186,9 @@ Delay at ss_cold:
 | 0.6 V | 374 fF | 81.1 ns | 53.2 ns | 27.4 ns | 161.7 ns | 293.6 ns | 333.4 ns |
 | 0.8 V | 365 fF | 101.2 ns | 68.2 ns | 27.4 ns | 196.8 ns | 307.9 ns | 317.5 ns |
 
-The supply budget counts MP1, MP2, MP3, MP4, MP5, the start-up branch MS1, the PMOS tail, the NMOS tail twice and MB1 and MB6 of the buffer. On ihp-sg13g2 it lies 12% to 15% under the bench at ff_hot, most of it the reference (10.8% low) and the NMOS tail (16.9% low). The bench NMOS tail there is 12.9 times the reference against the drawn 12, because MP3 stands at 0.68 V more source-drain voltage than the diode MP1, and MC3, whose drain is VBN at 206 mV over X3 at 155 mV, is barely out of the triode region, so MN3 is not the replica of MTAIL that the cascode intends. On sky130A the budget lies 14% and 26% over the bench with OUT high and low. The NMOS tail is read at 0.6 V, where that pair is out of saturation on sky130A (2.97 uA against 3.62 uA at 0.8 V), and the budget holds one figure for both output states. The delay budgets still read 28% to 56% short (section Not yet in the model of the manual page Hand model).
+The supply budget counts MP1, MP2, MP3, MP4, MP5, the start-up branch MS1, the PMOS tail, the NMOS tail twice and MB1 and MB6 of the buffer. On ihp-sg13g2 it lies 12% to 15% under the bench at ff_hot, most of it the reference (10.8% low) and the NMOS tail (16.9% low). The bench NMOS tail there is 12.9 times the reference against the drawn 12, because MP3 stands at 0.68 V more source-drain voltage than the diode MP1, and MC3, whose drain is VBN at 206 mV over X3 at 155 mV, is barely out of the triode region, so MN3 is not the replica of MTAIL that the cascode intends. On sky130A the budget lies 13% and 26% over the bench with OUT high and low. The NMOS tail is read at 0.6 V, where that pair is out of saturation on sky130A (2.97 uA against 3.62 uA at 0.8 V), and the budget holds one figure for both output states. The delay budgets still read 28% to 56% short (section Not yet in the model of the manual page Hand model).
 
-The supply bench of the sign-off was run once at ff_hot on the schematic of each kit with `signoff sim signoff/comparator_KIT.toml supply --schematic --corner ff_hot --samples 0 --out /tmp/model/signoff_supply_KIT`. It gave 17.49 uA to 18.03 uA on ihp-sg13g2, as the bring-up does, and 15.38 uA to 17.13 uA on sky130A, against 15.22 uA and 16.93 uA in the bring-up.
+The supply bench of the sign-off, which reads 0.4, 0.6 and 0.8 V in both output states, was run once at ff_hot on the schematic of each kit on the tree of commit 718de10 with `signoff sim signoff/comparator_KIT.toml supply --schematic --corner ff_hot --samples 0 --out /tmp/lead/sup_KIT`. It gave 17.26 uA to 17.94 uA on ihp-sg13g2, as the bring-up does, and 11.25 uA to 18.54 uA on sky130A, where the lowest figure is that of 0.4 V, at which the NMOS pair is out of saturation.
 
 ## Not run
 
