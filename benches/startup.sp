@@ -36,9 +36,9 @@ foreach difference 0.05 -0.05
 
     * A larger step moved the start of a reference held near its zero state, so only the
     * 1 ms ramp, which moves VDD by 0.02% a step, steps by 200 ns. OUT stopped the run with a
-    * time step too small at ihp-sg13g2 ss_cold on the 1 us ramp at 50 ns and on the 1 ms
-    * ramp at 500 ns.
-    let largest = 100n
+    * time step too small on ihp-sg13g2 on the 1 us ramp at 50 ns (schematic, ss_cold), on
+    * the 100 us ramp at 100 ns (extracted, tt) and on the 1 ms ramp at 500 ns.
+    let largest = 50n
     if $ramp_run = 0
       let edge = dip_end
       alterparam rise=10u

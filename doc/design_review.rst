@@ -96,7 +96,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - The tail target of 1.6 on ihp-sg13g2 was missed by the trial reference itself. It spread 1.61, and the NMOS tail spread 1.135 times its reference because TN rose from 283 mV to 453 mV over the corners, more at 0.8 V, where that tail alone sets the slowest edge and no supply bench read.
      - wrong result
      - The NMOS tail is cascoded by MTC on VCN, and MN3 by MC3 on the same gate, so the tail and its mirror diode see the same drain voltage. The reference spread is held to 1.6 on ihp-sg13g2 and 1.4 on sky130A, each tail to 1.75 and 1.5 where its pair works, the supply bench reads 0.4, 0.6 and 0.8 V, and the tails are budgeted at 0.8 V (Bias reference).
-     - The table of the reference and both tails at five corners and three common-mode points on both kits (run Bias reference currents), and the supply row at every common mode in each ``signoff run``.
+     - The table of the reference and both tails at five corners and three common-mode points on both kits (run Reference and tail currents of the self-cascode bias): the reference spreads 1.004 and 1.239, the NMOS tail 1.06 to 1.11 on ihp-sg13g2 and 1.26 at 0.8 V on sky130A, the PMOS tail at most 1.06 and 1.28. The supply row reads 0.4, 0.6 and 0.8 V in each ``signoff run``.
    * - R20
      - The plan gave sky130A no route to 100 ns. The best simulated route reached 286 ns at ss_cold at 22.5 uA, and a tail spread of 1.4 gives at most 1.39 times the ss_cold current, which leaves about 206 ns before any wiring, because the delay there is set by the device capacitance of the decision nodes.
      - blocks sign-off
@@ -105,8 +105,8 @@ The table below holds the findings of the design review of the comparator plan, 
    * - R21
      - The start-up requirement stopped at a 100 us ramp without mismatch, while the startup row ramps over 1 ms. The zero state of a self-cascode reference can attract (a trial with the first-cut start-up read 0.6 nA at 20 us and none at 300 us at sky130A ss_cold), slow ramps are the harder case, and mismatch moves the unstable middle point.
      - wrong result
-     - MS2 senses the reference through NG and hands over on that current, well above the middle point, and MS3 injects into NG until it does. The startup row reads the reference itself 10 us after ramps of 1 us, 100 us and 1 ms and after a dip to 0.5 V and back (Bias reference, section Start-up).
-     - The startup row in each ``signoff run`` at every corner on both kits, the dead_start fault that removes the start-up branch, and the start-up record at the crossings and over 40 mismatch samples at ss_cold at nominal and 10% low supply (run Bias start-up).
+     - MS2 senses the reference through NG and hands over on that current, well above the middle point, and MS3 injects into NG until it does. The pull-up MS1 takes its gate from VCN, which the diode MCB holds low in the zero state, because on VBN it floated up and held the start-up off at three sky130A corners. The startup row reads the reference itself 10 us after ramps of 1 us, 100 us and 1 ms and after a dip to 0.5 V and back (Bias reference, section Start-up).
+     - The startup row in each ``signoff run`` at every corner on both kits (on the schematic of sky130A), the dead_start fault that removes the start-up branch, and the start-up record at ss_cold and ff_hot with 10% low supply and over 40 mismatch samples at ss_cold at nominal and 10% low supply (run Start-up of the self-cascode reference). Two samples of each ihp-sg13g2 mismatch set stopped on a time step too small and are not measured.
 
 Status
 ------

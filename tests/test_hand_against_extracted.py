@@ -57,8 +57,6 @@ def run(spec, tmp_path, capsys):
     return code, output.out, output.err
 
 
-@pytest.mark.xfail(strict=True, reason="the hand model still reads cells.cmp_bias.R1, which the sizing of the "
-                   "self-cascode reference no longer has")
 def test_whole_tables_from_a_spec_folder(tmp_path, capsys):
     code, out, err = run(spec_run(tmp_path / "spec"), tmp_path, capsys)
     assert code == 0 and err == ""

@@ -93,7 +93,7 @@ Hand reference beyond 10 % of the bench: none.
 
 ## Spread and line
 
-The reference spreads 1.004 from ss_cold to ff_hot on ihp-sg13g2 and 1.239 on sky130A, against the targets of 1.6 and 1.4. Over all five corners it lies between 0.368 uA and 0.430 uA on ihp-sg13g2 and between 0.366 uA and 0.454 uA on sky130A, inside the target of 0.25 uA to 0.5 uA. It moves at most 1.01% (ihp-sg13g2, ss_cold) and 0.32% (sky130A, ff_cold) for VDD at 0.9 and 1.1 times its value, against the bound of 10%.
+The reference spreads 1.004 from ss_cold to ff_hot on ihp-sg13g2 and 1.239 on sky130A, against the targets of 1.6 and 1.4. Over all five corners it lies between 0.368 uA and 0.430 uA on ihp-sg13g2 and between 0.366 uA and 0.454 uA on sky130A, inside the target of 0.25 uA to 0.5 uA. It moves at most 1.01% (ihp-sg13g2, ss_cold) and 8.72% (sky130A, ff_hot) for VDD at 0.9 and 1.1 times its value, against the bound of 10%. The sky130A figure is that of ff_hot at 1.1 VDD, where the start-up pull-up MS1 of 4 um is strongest. At the other sky130A corners the reference moves at most 0.32%, and it moved 0.22% at ff_hot with the earlier 20 um pull-up on VBN. The cause at ff_hot was not traced further, and the injector current at 1.1 VDD was not read.
 
 A tail is judged at the common modes where its pair works. On ihp-sg13g2 the NMOS tail spreads 1.06 to 1.11 at every common mode, and the PMOS tail 1.03 and 1.06 at 0.4 V and 0.6 V, against 1.75. At 0.8 V the PMOS pair of ihp-sg13g2 leaves its tail at 0.37 uA at ss_cold, where the NMOS pair works alone. On sky130A the NMOS tail spreads 1.26 at 0.8 V, the only common mode where its pair works at every corner, and the PMOS tail 1.25 and 1.28 at 0.4 V and 0.6 V, against 1.5. At 0.4 V and 0.6 V the NMOS tail of sky130A leaves saturation (its drain TN at 0.07 mV and 18 mV at ss_cold), and at 0.8 V the PMOS tail falls to 1.70 uA at ss_cold, so those spreads (up to 158) describe a pair that is off.
 
