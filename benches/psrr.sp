@@ -7,6 +7,9 @@ Vinp inp inn pwl(0 -0.02 2u -0.02 42u 0.02 44u 0.02 84u -0.02)
 Cload out 0 50f
 Xdut vdd vss inp inn out comparator
 
+* gear integration, as in the start-up bench
+.option method=gear
+
 .control
 * coarse trips without ripple, from 20 mV below INN to 20 mV above and back at 1 mV/us
 tran 10n 84u 0 200n
