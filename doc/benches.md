@@ -58,9 +58,9 @@ A reference held in its zero state reaches 90% of its own final value, which is 
 
 ### Time step and cost
 
-The transient steps at most 50 ns on the 1 us ramp, 100 ns on the 100 us ramp and the dip, and 200 ns on the 1 ms ramp, which moves VDD by 0.02% a step. On the ihp-sg13g2 schematic at ss_cold the run with INP below INN stopped with a time step too small on OUT with 100 ns and 200 ns on the 1 us ramp, and in 4 of 40 mismatch samples with 500 ns on the 1 ms ramp, which 100 ns and 200 ns passed. With the steps above, 2 of the 80 ihp-sg13g2 mismatch samples at ss_cold still stopped that way, and the sign-off counts such a run as a failure of its rows. Near the zero state the start time depends on the step. In a scratch deck that read the time of the last rise through 90%, the sky130A schematic at ss_cold reached it 78.0 us, 91.5 us and 65.4 us after the 100 us ramp with steps of 20 ns, 100 ns and 1 us. A reference that starts at once is hardly sensitive to it, and in the same deck on the ihp-sg13g2 schematic at tt, ss_cold and ff_hot the three steps moved that time by at most 0.05 us after the 1 us ramp and 2.3 us after the slower ramps, all long before the check. The runs with INP below INN stop 1 us after the output check, since the reference is read with INP above INN only.
+The transient steps at most 20 ns on the 1 us ramp, 50 ns on the 100 us ramp and the dip, and 200 ns on the 1 ms ramp, which moves VDD by 0.02% a step. With larger steps OUT stopped the run with a time step too small on ihp-sg13g2: on the 1 us ramp at 50 ns (schematic, ss_cold), on the 100 us ramp at 100 ns (extracted, tt) and on the 1 ms ramp at 500 ns (4 of 40 mismatch samples). With 200 ns on the 1 ms ramp, 2 of the 40 ihp-sg13g2 mismatch samples at ss_cold still stopped that way at nominal and at 10% low supply, and the sign-off counts such a run as a failure of its rows. Near the zero state the start time depends on the step. In a scratch deck that read the time of the last rise through 90%, the sky130A schematic at ss_cold with the first pull-up on VBN reached it 78.0 us, 91.5 us and 65.4 us after the 100 us ramp with steps of 20 ns, 100 ns and 1 us. A reference that starts at once is hardly sensitive to it, and in the same deck on the ihp-sg13g2 schematic at tt, ss_cold and ff_hot the three steps moved that time by at most 0.05 us after the 1 us ramp and 2.3 us after the slower ramps, all long before the check. The runs with INP below INN stop 1 us after the output check, since the reference is read with INP above INN only.
 
-One run of the bench at one corner took 22.1 s to 22.7 s on the ihp-sg13g2 schematic, 27.6 s at tt on the extracted ihp-sg13g2 comparator and 12.9 s to 13.0 s on the sky130A schematic, with one ngspice thread (run Start-up of the self-cascode reference).
+With the steps of an earlier form of the bench (50 ns, 100 ns and 200 ns), one run at one corner took 22.1 s to 22.7 s on the ihp-sg13g2 schematic, 27.6 s at tt on the extracted ihp-sg13g2 comparator and 12.9 s to 13.0 s on the sky130A schematic, with one ngspice thread (run Start-up of the self-cascode reference). The whole start-up bench over the five corners of the extracted ihp-sg13g2 comparator with the present steps took 194 s on two cores with two runs at a time.
 
 ## Cross-checks
 
