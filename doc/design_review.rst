@@ -111,4 +111,4 @@ The table below holds the findings of the design review of the comparator plan, 
 Status
 ------
 
-The repository holds the whole comparator on ihp-sg13g2, drawn and routed, which CI signs off for DRC, LVS, extraction and LEF and runs through every row of the specification after extraction, and the matched cells (cmp_pair_n, cmp_pair_p, cmp_latch and cmp_mirror) on sky130A, signed off in the same way, with the benches run there on the schematic of the comparator. It also holds the layout-structure check with its two layout faults, the two faults of the specification rows on ihp-sg13g2, the device characterisation with its Pelgrom fit and output curves, the hand model of the signal path with the decision stage solved at its fold, the bias, supply, delay and area budgets, the sizer `dibso size`, and the latch-alone bench with its check. The rows that still say Planned do not exist yet.
+The repository holds the whole comparator on ihp-sg13g2, drawn and routed, which CI signs off for DRC, LVS, extraction and LEF and runs through every row of the specification after extraction, and the matched cells (cmp_pair_n, cmp_pair_p, cmp_latch and cmp_mirror) on sky130A, signed off in the same way, with the benches run there on the schematic of the comparator. It also holds the layout-structure check with its two layout faults, the faults of the specification rows (wide_input and doubled_latch on ihp-sg13g2, dead_start on both kits), the device characterisation with its Pelgrom fit and output curves, the hand model of the signal path with the decision stage solved at its fold, the self-cascode bias reference with its hand model, the bias, supply, delay and area budgets, the sizer `dibso size`, and the latch-alone bench with its check. The rows that still say Planned do not exist yet.

@@ -1,6 +1,6 @@
 # Comparator on ihp-sg13g2
 
-The comparator is a continuous-time comparator with hysteresis for supply and power-on-reset monitors, drawn on ihp-sg13g2 for a 1.2 V supply. Its preamplifier has an NMOS and a PMOS input pair, so the input common mode may lie anywhere from 0.4 V to 0.8 V. The two pairs feed the decision nodes OP and ON, directly from the PMOS pair and through the mirror cmp_mirror from the NMOS pair. The decision stage cmp_latch loads them with a diode pair and a cross-coupled pair whose ratio sets the hysteresis. A self-biased amplifier and an inverter in cmp_buffer drive OUT rail to rail. The bias cmp_bias is a beta multiplier with an rppd resistor and a start-up branch, mirrored to both tails. The cells and their layouts are described in the manual page Cells, and the schematic in Comparator schematic.
+The comparator is a continuous-time comparator with hysteresis for supply and power-on-reset monitors, drawn on ihp-sg13g2 for a 1.2 V supply. Its preamplifier has an NMOS and a PMOS input pair, so the input common mode may lie anywhere from 0.4 V to 0.8 V. The two pairs feed the decision nodes OP and ON, directly from the PMOS pair and through the mirror cmp_mirror from the NMOS pair. The decision stage cmp_latch loads them with a diode pair and a cross-coupled pair whose ratio sets the hysteresis. A self-biased amplifier and an inverter in cmp_buffer drive OUT rail to rail. The bias cmp_bias is a resistorless self-cascode current reference with a sensed start-up, mirrored to both tails, the NMOS tail through a cascode (manual page Bias reference). The cells and their layouts are described in the manual page Cells, and the schematic in Comparator schematic.
 
 ## Pins
 

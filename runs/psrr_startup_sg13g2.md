@@ -1,5 +1,7 @@
 # Supply ripple and start-up on the ihp-sg13g2 schematic
 
+The bias of these runs, a beta multiplier with the resistor R1, has since been replaced by a resistorless self-cascode reference, so the bias figures here describe the earlier design only. The record Start-up of the self-cascode reference and the record Reference and tail currents of the self-cascode bias hold the present ones.
+
 The psrr and startup benches were run with `signoff sim` in ngspice 45 on the schematic of the comparator (every cell from its committed netlist, because none of the listed layouts is built in this worktree), without mismatch, at commit b4b39aa, on one core. The commands were
 
     PYTHONPATH=/work/wt-benches taskset -c 3 signoff sim signoff/comparator_sg13g2.toml psrr --schematic --corner CORNER

@@ -1,5 +1,7 @@
 # Schematic bring-up of the comparator
 
+The bias of these runs, a beta multiplier with the resistor R1, has since been replaced by a resistorless self-cascode reference, so the bias figures here describe the earlier design only. The record Start-up of the self-cascode reference and the record Reference and tail currents of the self-cascode bias hold the present ones.
+
 The top cell comparator, with the bias, mirror and buffer around the drawn central cells, was run in ngspice 45 from the committed netlists on both kits, with the decision stage and mirrors of the manual page Decision stage. Offset and hysteresis are nominal, without mismatch.
 
 Command: `python3 tests/cases/bringup.py --kit KIT --corner CORNER` for both kits and the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, on the working tree that became commit f2784a6, whose netlists it ran. Each kit and corner ran in its own folder under /tmp/latch/bringup with one ngspice thread and rndseed=1.
