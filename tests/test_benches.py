@@ -49,8 +49,14 @@ BRING_UP_MISS = ("the bring-up figures are of the beta-multiplier bias and have 
                  "self-cascode reference, under which the bench gives {}")
 
 
-def test_trip_bench_prints_every_common_mode(tmp_path):
-    figures = run_bench("trip", tmp_path)
+@pytest.fixture(scope="module")
+def trip_sweeps(tmp_path_factory):
+    # one DC trip run serves the sweep test and the ramp comparison
+    return run_bench("trip", tmp_path_factory.mktemp("trip"))
+
+
+def test_trip_bench_prints_every_common_mode(trip_sweeps):
+    figures = trip_sweeps
     assert len(figures["offset_mv"]) == len(figures["hyst_mv"]) == 5
     assert all(len(figures[f"offset_{point}_mv"]) == 1 for point in ("0v4", "0v6", "0v8"))
     # the bring-up sweeps give 22.6 mV at 0.4 V and 23.4 mV at 0.8 V at tt
@@ -107,9 +113,9 @@ def test_ramp_delay_bench_fails_without_a_trip(tmp_path):
         run_bench("delay_ramp", tmp_path / "run", cells={"cmp_buffer": buffer})
 
 
-def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path):
-    figures = run_bench("trip_ramp", tmp_path / "ramp")
-    sweeps = run_bench("trip", tmp_path / "dc")
+def test_ramp_bench_lags_the_dc_trips_by_its_delay(tmp_path, trip_sweeps):
+    figures = run_bench("trip_ramp", tmp_path)
+    sweeps = trip_sweeps
     assert len(figures["offset_mv"]) == len(figures["hyst_mv"]) == 5
     assert all(len(figures[f"offset_{point}_mv"]) == 1 for point in ("0v4", "0v6", "0v8"))
     # each trip lags by about 60 ns times 1 mV/us beyond the DC trips of the sweep bench
