@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .pelgrom import fit_area_law, interpolate, sigma, solve_pair
-from .tables import BodyRow, MismatchRow, OutputRow, PelgromFit, SweepRow, read_table, write_table
+from .tables import BodyRow, CapacitanceRow, MismatchRow, OutputRow, PelgromFit, SweepRow, read_table, write_table
 from .units import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +37,11 @@ class Simulator:
     probe: str
     overlaps: tuple[str, str]
     spiceinit: tuple[str, ...]
+    # drain junction of the operating point, and the sign that makes -dQx/dVy of an off-diagonal term
+    junction: str
+    transcapacitance_sign: float
+    # intrinsic gate, gate-drain, drain-gate and drain capacitances
+    capacitances: tuple[str, str, str, str] = ("cgg", "cgd", "cdg", "cdd")
 
     def library(self, process: str, mismatch: bool = False) -> str:
         if self.kit == "ihp-sg13g2":
@@ -69,6 +74,9 @@ SIMULATORS = {
             f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
             f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'",
         ),
+        # PSP gives -dQx/dVy
+        junction="cjd",
+        transcapacitance_sign=1.0,
     ),
     "sky130": Simulator(
         kit="sky130",
@@ -80,6 +88,9 @@ SIMULATORS = {
         probe="m.x{instance}.m{model}",
         overlaps=("cgso", "cgdo"),
         spiceinit=(),
+        # BSIM4 gives dQx/dVy
+        junction="capbd",
+        transcapacitance_sign=-1.0,
     ),
 }
 
@@ -98,6 +109,10 @@ OUTPUT_FINE_VDS_V = (0.02, 0.3, 0.02)
 OUTPUT_COARSE_VDS_V = (0.35, 0.05)
 OUTPUT_GMIN_S = 1e-15
 OUTPUT_ABSTOL_A = 1e-15
+# grid of the capacitance tables, VDS fine near zero and coarse up to the supply
+CAPACITANCE_VGS_STEP_V = 0.1
+CAPACITANCE_FINE_VDS_V = (0.02, 0.1, 0.04)
+CAPACITANCE_COARSE_VDS_V = (0.2, 0.2)
 
 
 def simulator(kit_name: str) -> Simulator:
@@ -299,6 +314,82 @@ def output_curves(sim: Simulator, device: str, corner: dict, width_um: float, le
     return sorted(rows, key=lambda row: (row.vgs_v, row.vds_v))
 
 
+def capacitance_grid(supply_v: float) -> tuple[list[float], list[float], list[float]]:
+    """VGS points and the fine and coarse VDS points of the capacitance tables, in volts."""
+    steps = math.floor(supply_v / CAPACITANCE_VGS_STEP_V + 1e-9)
+    vgs = [round(index * CAPACITANCE_VGS_STEP_V, 6) for index in range(steps + 1)]
+    start, stop, step = CAPACITANCE_FINE_VDS_V
+    fine = [round(start + index * step, 6) for index in range(round((stop - start) / step) + 1)]
+    start, step = CAPACITANCE_COARSE_VDS_V
+    coarse = [round(start + index * step, 6) for index in range(math.floor((supply_v - start) / step + 1e-9) + 1)]
+    return vgs, fine, coarse
+
+
+def _capacitance_quantities(sim: Simulator) -> list[str]:
+    return [*sim.capacitances, *sim.overlaps, sim.junction]
+
+
+def capacitance_deck(sim: Simulator, device: str, process: str, temp: float, widths_um: tuple[float, ...],
+                     length_um: float) -> str:
+    """One finger of every width on the same terminals, so that one run gives them all."""
+    source, sign = _bias(sim, device)
+    vgs, fine, coarse = capacitance_grid(sim.supply_v)
+    lines = [
+        f"* dibso char capacitance {device} w={','.join(f'{width:g}' for width in widths_um)} "
+        f"l={length_um:g} {process} {temp:g}",
+        sim.library(process),
+        f".temp {temp:g}",
+        source,
+        "Vg g s 0",
+        "Vd d s 0",
+        *(sim.instance(str(index), "d", "g", "s", "s", device, width, length_um)
+          for index, width in enumerate(widths_um, 1)),
+        ".control",
+    ]
+    variables = [sim.variable(str(index), device, quantity)
+                 for index in range(1, len(widths_um) + 1) for quantity in _capacitance_quantities(sim)]
+    lines.append("save " + " ".join(variables) + " v(g) v(s) v(d)")
+    # VGS inner, VDS outer
+    for name, points, vds_step in (("fine", fine, CAPACITANCE_FINE_VDS_V[2]),
+                                   ("coarse", coarse, CAPACITANCE_COARSE_VDS_V[1])):
+        lines += [
+            f"dc Vg 0 {sign * vgs[-1]:g} {sign * CAPACITANCE_VGS_STEP_V:g} "
+            f"Vd {sign * points[0]:g} {sign * points[-1]:g} {sign * vds_step:g}",
+            "let vgs = v(g) - v(s)",
+            "let vds = v(d) - v(s)",
+            f"wrdata {name}.txt vgs vds " + " ".join(variables),
+        ]
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
+
+
+def capacitances(sim: Simulator, device: str, corner: dict, widths_um: tuple[float, ...], length_um: float,
+                 folder: Path) -> list[CapacitanceRow]:
+    run_ngspice(capacitance_deck(sim, device, corner["process"], corner["temp"], widths_um, length_um), folder, sim)
+    vgs_grid, fine, coarse = capacitance_grid(sim.supply_v)
+    quantities = _capacitance_quantities(sim)
+    rows = []
+    for name, vds_grid in (("fine", fine), ("coarse", coarse)):
+        data = read_wrdata(folder / f"{name}.txt", 2 + len(widths_um) * len(quantities))
+        points = [(round(abs(gate), 6), round(abs(drain), 6)) for gate, drain in zip(data[1], data[2])]
+        if points != [(gate, drain) for drain in vds_grid for gate in vgs_grid]:
+            raise SimulationError(f"{folder}: {name}.txt does not hold the grid of {len(vgs_grid)} VGS "
+                                  f"by {len(vds_grid)} VDS points")
+        for index, width in enumerate(widths_um):
+            columns = data[3 + index * len(quantities):3 + (index + 1) * len(quantities)]
+            for point, (gate, gate_drain, drain_gate, drain, overlap_source, overlap_drain, junction) in zip(
+                    points, zip(*columns)):
+                values = [abs(gate) + abs(overlap_source) + abs(overlap_drain),
+                          sim.transcapacitance_sign * gate_drain + abs(overlap_drain),
+                          sim.transcapacitance_sign * drain_gate + abs(overlap_drain),
+                          drain + abs(overlap_drain) + abs(junction), abs(junction)]
+                if not all(math.isfinite(value) for value in values) or values[0] <= 0 or values[3] <= 0:
+                    raise SimulationError(f"{folder}: no usable capacitance at W = {width:g} um, "
+                                          f"VGS = {point[0]:g} V, VDS = {point[1]:g} V")
+                rows.append(CapacitanceRow(corner["name"], width, length_um, *point,
+                                           *(value * 1e15 for value in values)))
+    return sorted(rows, key=lambda row: (row.width_um, row.vgs_v, row.vds_v))
+
+
 def mismatch_deck(sim: Simulator, device: str, width_um: float, length_um: float, pairs: int, seed: int) -> str:
     source, sign = _bias(sim, device)
     vds = sign * sim.supply_v / 2
@@ -382,10 +473,11 @@ def fit(rows: list[MismatchRow]) -> tuple[PelgromFit, list[MismatchRow]]:
 def characterise(kit_name: str, device: str, lengths: list[float], output: Path, work: Path,
                  jobs: int, pairs: int = MISMATCH_PAIRS, widths: tuple[float, ...] = MISMATCH_WIDTHS_UM,
                  sweep_width_um: float = 1.0, command: str = "", mismatch_run: bool = True,
-                 curve_widths: tuple[float, ...] = (), body_widths: tuple[float, ...] = ()) -> dict[str, Path]:
-    """Write the sweep, mismatch and Pelgrom tables, with curve_widths the output curves alone, or with
+                 curve_widths: tuple[float, ...] = (), body_widths: tuple[float, ...] = (),
+                 capacitance_widths: tuple[float, ...] = ()) -> dict[str, Path]:
+    """Write the sweep, mismatch and Pelgrom tables, with curve_widths the output curves alone, with
     body_widths the sweeps of single fingers of those widths with the source on the body and raised
-    above it alone."""
+    above it alone, or with capacitance_widths the operating-point capacitances of single fingers alone."""
     sim = simulator(kit_name)
     if device not in sim.devices:
         raise DataError(f"unknown device {device!r} on {kit_name}; the devices are {', '.join(sim.devices)}")
@@ -398,6 +490,9 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
     elif body_widths:
         tasks = [("body", corner, length, width, source) for corner in corner_list for width in body_widths
                  for length in lengths for source in BODY_SOURCES_V]
+    elif capacitance_widths:
+        tasks = [("capacitance", corner, length, capacitance_widths, 0.0)
+                 for corner in corner_list for length in lengths]
     else:
         tasks = [("sweep", corner, length, sweep_width_um, 0.0) for corner in corner_list for length in lengths]
         if mismatch_run:
@@ -408,7 +503,8 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
 
     def run(task):
         kind, corner, length, width, source = task
-        tag = f"{kind}_{corner['name'] if corner else 'tt'}_w{width:g}_l{length:g}"
+        widths = ",".join(f"{value:g}" for value in width) if kind == "capacitance" else f"{width:g}"
+        tag = f"{kind}_{corner['name'] if corner else 'tt'}_w{widths}_l{length:g}"
         if kind == "body":
             tag += f"_s{source:g}"
         folder = work / kit_name / device / tag
@@ -421,12 +517,14 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
             result = output_curves(sim, device, corner, width, length, folder)
         elif kind == "body":
             result = body_sweep(sim, device, corner, width, length, source, folder)
+        elif kind == "capacitance":
+            result = capacitances(sim, device, corner, width, length, folder)
         else:
             result = mismatch(sim, device, width, length, pairs, seed=mismatch_seed(device, width, length), folder=folder)
         return task, tag, result, time.monotonic() - begin
 
-    sweeps, mismatches, curves, bodies = [], [], [], []
-    spent = {"sweep": 0.0, "mismatch": 0.0, "output": 0.0, "body": 0.0}
+    sweeps, mismatches, curves, bodies, charges = [], [], [], [], []
+    spent = {"sweep": 0.0, "mismatch": 0.0, "output": 0.0, "body": 0.0, "capacitance": 0.0}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for task, tag, result, seconds in pool.map(run, tasks):
             done += 1
@@ -438,6 +536,8 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
                 curves.extend(result)
             elif task[0] == "body":
                 bodies.extend(result)
+            elif task[0] == "capacitance":
+                charges.extend(result)
             else:
                 mismatches.append(result)
 
@@ -449,10 +549,13 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
     elif body_widths:
         written["body"] = folder / f"{device}_body.tsv"
         write_table(written["body"], command, bodies)
+    elif capacitance_widths:
+        written["capacitance"] = folder / f"{device}_capacitance.tsv"
+        write_table(written["capacitance"], command, charges)
     else:
         written["sweep"] = folder / f"{device}_sweep.tsv"
         write_table(written["sweep"], command, sweeps)
-    if mismatch_run and not curve_widths and not body_widths:
+    if mismatch_run and not curve_widths and not body_widths and not capacitance_widths:
         pelgrom, fitted = fit(mismatches)
         written["mismatch"] = folder / f"{device}_mismatch.tsv"
         written["pelgrom"] = folder / f"{device}_pelgrom.tsv"
@@ -464,6 +567,9 @@ def characterise(kit_name: str, device: str, lengths: list[float], output: Path,
         print(f"body sweeps {spent['body']:.1f} s of ngspice, {time.monotonic() - started:.1f} s in all on {jobs} jobs")
     elif curve_widths:
         print(f"output curves {spent['output']:.1f} s of ngspice, {time.monotonic() - started:.1f} s in all on {jobs} jobs")
+    elif capacitance_widths:
+        print(f"capacitances {spent['capacitance']:.1f} s of ngspice, {time.monotonic() - started:.1f} s in all "
+              f"on {jobs} jobs")
     else:
         print(f"sweeps {spent['sweep']:.1f} s, mismatch {spent['mismatch']:.1f} s of ngspice, "
               f"{time.monotonic() - started:.1f} s in all on {jobs} jobs")
@@ -478,6 +584,7 @@ HELD_TABLES = {
     "mismatch": (MismatchRow, ("width_um", "length_um"), ("avt_residual_pct", "abeta_residual_pct")),
     "output": (OutputRow, ("corner", "width_um", "length_um", "vgs_v", "vds_v"), ()),
     "body": (BodyRow, ("corner", "width_um", "length_um", "source_v", "vgs_v"), ()),
+    "capacitance": (CapacitanceRow, ("corner", "width_um", "length_um", "vgs_v", "vds_v"), ()),
 }
 
 

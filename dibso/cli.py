@@ -61,6 +61,8 @@ def main(argv: list[str] | None = None) -> int:
     modes.add_argument("--curves", help="output curves only, at these finger widths in um, comma separated")
     modes.add_argument("--body", help="sweeps only, with the source on the body and raised above it, at these "
                                        "finger widths in um, comma separated")
+    modes.add_argument("--capacitance", help="operating-point capacitances only, at these finger widths in um, "
+                                              "comma separated")
     char_parser.add_argument("--hold-to", type=Path, help="compare with the committed tables in this folder")
     size_parser = commands.add_parser("size", help="size a block from the tables and the hand model")
     size_parser.add_argument("block", choices=["comparator"])
@@ -112,7 +114,9 @@ def _char(arguments, argv: list[str] | None) -> int:
         written = characterise(arguments.kit, arguments.device, list(lengths), arguments.out, arguments.work,
                                jobs=arguments.jobs, pairs=arguments.pairs, widths=widths, command=command,
                                mismatch_run=not arguments.sweeps_only, curve_widths=curve_widths,
-                               body_widths=_sizes("--body", arguments.body) if arguments.body else ())
+                               body_widths=_sizes("--body", arguments.body) if arguments.body else (),
+                               capacitance_widths=(_sizes("--capacitance", arguments.capacitance)
+                                                   if arguments.capacitance else ()))
         if arguments.hold_to:
             differences = hold_to_committed(written, arguments.hold_to)
             for line in differences:

@@ -72,6 +72,25 @@ class BodyRow:
 
 
 @dataclass(frozen=True)
+class CapacitanceRow:
+    """Operating-point capacitances of one finger, overlaps included, each in fF.
+
+    The gate-drain and drain-gate terms are -dQg/dVd and -dQd/dVg, which differ in saturation, and
+    the drain term holds the drain junction, which is also given alone.
+    """
+    corner: str
+    width_um: float
+    length_um: float
+    vgs_v: float
+    vds_v: float
+    gate_ff: float
+    gate_drain_ff: float
+    drain_gate_ff: float
+    drain_ff: float
+    junction_ff: float
+
+
+@dataclass(frozen=True)
 class PelgromFit:
     avt_mv_um: float
     abeta_pct_um: float
