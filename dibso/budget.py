@@ -1,13 +1,16 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from collections.abc import Mapping
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+from types import MappingProxyType
 
+from .capacitances import CapacitanceTable
 from .curves import OutputCurves
 from .kits import Kit
-from .model import PointPrediction, device_data, device_size, predict_point, table_device
+from .model import DecisionStage, PointPrediction, device_data, device_size, predict_point, table_device
 from .pelgrom import interpolate
 from .tables import ROOT, BodyRow, kit_folder, read_table
 from .units import DataError, DeviceSize, Sizing
@@ -15,6 +18,11 @@ from .units import DataError, DeviceSize, Sizing
 # bracket of the reference search
 REFERENCE_FLOOR_UA = 0.02
 REFERENCE_CEILING_UA = 1.5
+OUTPUT_STATES = ("high", "low")
+# the decision transient: largest node step, most steps, and the grid of the node capacitances
+DECISION_STEP_V = 0.002
+DECISION_STEPS = 20000
+NODE_GRID_V = 0.005
 
 
 @dataclass(frozen=True)
@@ -33,14 +41,23 @@ class BufferCurrents:
 
 @dataclass(frozen=True)
 class DelayBudget:
+    """Slew to the crossing of OP and ON, regeneration and the buffer of the slower edge of OUT."""
     slew_ns: float
     regeneration_ns: float
     buffer_ns: float
     node_capacitance_ff: float
+    edge: str = ""
+    buffer_rise_ns: float = 0.0
+    buffer_fall_ns: float = 0.0
+    node_terms_ff: Mapping[str, float] = field(default_factory=dict)
 
     @property
     def total_ns(self) -> float:
         return self.slew_ns + self.regeneration_ns + self.buffer_ns
+
+    @property
+    def after_crossing_ns(self) -> float:
+        return self.regeneration_ns + self.buffer_ns
 
 
 def _falling_root(function, below: float, above: float) -> float:
@@ -311,7 +328,10 @@ def startup_current_ua(kit: Kit, sizing: Sizing, corner: str, reference_ua: floa
 
 
 def buffer_currents_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data") -> BufferCurrents:
-    """Self-biased amplifier with its inputs balanced: MB1 at VDD - VB carries twice the current of MB4 at VB."""
+    """Self-biased amplifier with its inputs balanced: MB1 at VDD - VB carries twice the current of MB4 at VB.
+
+    MB6 shares VB and is read at half the supply across it.
+    """
     nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
     tail, diode, gain = (device_size(sizing, "cmp_buffer", name) for name in ("MB1", "MB4", "MB6"))
@@ -326,13 +346,34 @@ def buffer_currents_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT 
     if not (excess(below) > 0 > excess(above)):
         raise DataError(f"{kit.name} {corner}: the buffer bias has no solution inside the tables")
     bias = _falling_root(excess, below, above)
-    return BufferCurrents(current_at_ua(pmos, corner, tail, supply - bias),
-                          current_at_ua(pmos, corner, gain, supply - bias), bias)
+    # MB6 from its own finger, which the width scaling of the sweep reads 2.4 times low on sky130A
+    gain_ua = _capacitances(kit, data)[1].current_ua(corner, gain, supply - bias, supply / 2)
+    return BufferCurrents(current_at_ua(pmos, corner, tail, supply - bias), gain_ua, bias)
+
+
+def gain_stage_ua(kit: Kit, sizing: Sizing, corner: str, output: str, buffer: BufferCurrents,
+                  data: Path = ROOT / "data") -> float:
+    """Current of MB6 in one output state at the buffer's bias VB.
+
+    With OUT high MB7 holds Z near VSS, so MB6 stands at the whole supply. With OUT low MB7 is off
+    and MB6 carries nothing.
+    """
+    if output not in OUTPUT_STATES:
+        raise DataError(f"unknown output state {output!r}; the states are {', '.join(OUTPUT_STATES)}")
+    if output == "low":
+        return 0.0
+    gain = device_size(sizing, "cmp_buffer", "MB6")
+    return _capacitances(kit, data)[1].current_ua(corner, gain, kit.supply_v - buffer.bias_v, kit.supply_v)
 
 
 def supply_branches_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data",
-                       reference_ua: float | None = None) -> dict[str, float]:
-    """Static current of every branch from VDD, the start-up branch included once the reference runs."""
+                       reference_ua: float | None = None, output: str = "high") -> dict[str, float]:
+    """Static current of every branch from VDD in one output state, the start-up branch included once
+    the reference runs.
+
+    The buffer amplifier MB1 is taken at its balanced bias in both states, because MB4 and MB5
+    together still carry its current when one side of the pair takes it all.
+    """
     reference = reference_current_ua(kit, sizing, corner, data) if reference_ua is None else reference_ua
     tails = tail_currents_ua(sizing, reference)
     buffer = buffer_currents_ua(kit, sizing, corner, data)
@@ -351,77 +392,232 @@ def supply_branches_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT 
         "NMOS pair through M3, M4": tails.nmos_ua,
         "M5, M6": tails.nmos_ua,
         "buffer amplifier (MB1)": buffer.amplifier_ua,
-        "buffer gain stage (MB6)": buffer.gain_stage_ua,
+        "buffer gain stage (MB6)": gain_stage_ua(kit, sizing, corner, output, buffer, data),
     }
 
 
 def supply_current_ua(kit: Kit, sizing: Sizing, corner: str, data: Path = ROOT / "data",
-                      reference_ua: float | None = None) -> float:
-    return sum(supply_branches_ua(kit, sizing, corner, data, reference_ua).values())
+                      reference_ua: float | None = None, output: str | None = None) -> float:
+    """Supply current in one output state, or without output that of the state that draws more."""
+    states = OUTPUT_STATES if output is None else (output,)
+    return max(sum(supply_branches_ua(kit, sizing, corner, data, reference_ua, state).values()) for state in states)
 
 
-def decision_node_capacitance_ff(kit: Kit, sizing: Sizing, corner: str, node_current_ua: float,
-                                 data: Path = ROOT / "data", buffer: BufferCurrents | None = None) -> float:
-    """Gates on one decision node (M10 and M12 on OP) and the buffer input on it, at half the node current.
+def _capacitances(kit: Kit, data: Path) -> tuple[CapacitanceTable, CapacitanceTable]:
+    return (CapacitanceTable(kit.name, table_device(kit.nmos_model), Path(data)),
+            CapacitanceTable(kit.name, table_device(kit.pmos_model), Path(data)))
 
-    Drain junctions are not tabulated and are left out.
+
+class DecisionNodes:
+    """Capacitances on one decision node from the tables, with the devices beside it at their bias.
+
+    The other node moves against this one, so the cross-coupled M11 and M12 are counted with their
+    gate-drain and drain-gate terms twice (the Miller case), the diode M10 with its gate and drain
+    tied, and the input device M2P, the mirror output M5 and the buffer input MB2 with their own
+    drain or gate alone. OP and ON are mirror images, MB3 standing for MB2.
     """
-    nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
+
+    def __init__(self, kit: Kit, sizing: Sizing, corner: str, common_mode_v: float, nmos_tail_ua: float,
+                 pmos_tail_ua: float, buffer: BufferCurrents, data: Path = ROOT / "data"):
+        pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
+        self.nmos, self.pmos = _capacitances(kit, data)
+        self.corner = corner
+        self.supply_v = kit.supply_v
+        self.common_mode_v = common_mode_v
+        self.bias_v = buffer.bias_v
+        self.sizes = {name: device_size(sizing, "cmp_latch", name) for name in ("M10", "M11", "M12")}
+        self.sizes.update(M2P=device_size(sizing, "cmp_pair_p", "M2P"), M5=device_size(sizing, "cmp_mirror", "M5"),
+                          MB2=device_size(sizing, "cmp_buffer", "MB2"))
+
+        def gate_v(size, current_ua):
+            return pmos.bias(corner, size.length_um, size.total_width_um, current_ua).vgs_v
+
+        # the source TP of the input device held at most at the supply
+        self.source_v = min(common_mode_v + gate_v(self.sizes["M2P"], pmos_tail_ua / 2), kit.supply_v)
+        self.mirror_v = gate_v(device_size(sizing, "cmp_mirror", "M3"), max(nmos_tail_ua, 1e-6) / 2)
+        self.amplifier_v = gate_v(self.sizes["MB2"], buffer.amplifier_ua / 2)
+        self._cache: dict[tuple[float, float], float] = {}
+
+    def terms_ff(self, node_v: float, other_v: float) -> dict[str, float]:
+        corner, sizes = self.corner, self.sizes
+        return {
+            "M10 gate and drain": self.nmos.at(corner, sizes["M10"], node_v, node_v).diode_ff,
+            "M11 drain": self.nmos.at(corner, sizes["M11"], other_v, node_v).drain_opposed_ff,
+            "M12 gate": self.nmos.at(corner, sizes["M12"], node_v, other_v).gate_opposed_ff,
+            "M2P drain": self.pmos.at(corner, sizes["M2P"], self.source_v - self.common_mode_v,
+                                      self.source_v - node_v).drain_ff,
+            "M5 drain": self.pmos.at(corner, sizes["M5"], self.mirror_v, self.supply_v - node_v).drain_ff,
+            "MB2 gate": self.pmos.at(corner, sizes["MB2"], self.amplifier_v,
+                                     node_v + self.amplifier_v - self.bias_v).gate_ff,
+        }
+
+    def total_ff(self, node_v: float, other_v: float) -> float:
+        """Sum of terms_ff, read on a 5 mV grid of both nodes and kept, since the transient asks for it often."""
+        key = (round(node_v / NODE_GRID_V) * NODE_GRID_V, round(other_v / NODE_GRID_V) * NODE_GRID_V)
+        if key not in self._cache:
+            self._cache[key] = sum(self.terms_ff(*key).values())
+        return self._cache[key]
+
+
+@dataclass(frozen=True)
+class Decision:
+    """The two-node transient of the decision stage after the input step."""
+    crossing_ns: float
+    regeneration_ns: float
+    start_difference_v: float
+    steps: int
+
+
+def decision_transient(stage: DecisionStage, nodes: DecisionNodes, point: PointPrediction,
+                       overdrive_mv: float, steps: int = DECISION_STEPS) -> Decision:
+    """Time from an input step past the trip until OP and ON cross, then until they part by half the fold difference.
+
+    The stage starts latched with OP high at an input overdrive_mv beyond the opposite trip, and
+    the input steps to overdrive_mv past its own trip. The pairs feed OP and ON with half the total
+    current each, split by gm_tot times the input, and the two nodes are integrated against the
+    output curves of M10 to M13 with the capacitances of the tables at each step. Each step moves
+    the faster node by at most DECISION_STEP_V.
+    """
+    fold = point.fold
+    total_ua = sum(fold.currents_ua.values())
+    trip_v = point.hysteresis.first_order_mv / 2e3
+    drive_v = trip_v + overdrive_mv * 1e-3
+
+    # latched start, where the branch with OP high meets the starting split of the current
+    start_ratio = (total_ua - point.total_gm_us * drive_v) / (total_ua + point.total_gm_us * drive_v)
+    if start_ratio <= 0:
+        raise DataError("the input step takes the whole current to one decision node")
+
+    def ratio_error(low_v):
+        result = stage.ratio(low_v, total_ua)
+        return (result[0] if result else math.inf) - start_ratio
+
+    low_v = stage.lowest_v
+    if ratio_error(low_v) < 0:
+        low_v = _rising_root(ratio_error, stage.lowest_v, fold.low_v)
+    high_v = stage.high_node(low_v, total_ua)
+    difference = min(max(point.total_gm_us * -drive_v, -total_ua), total_ua)
+    feed = (total_ua / 2 + difference / 2, total_ua / 2 - difference / 2)
+
+    def slope(op_v, on_v):
+        currents = stage.branch_currents(op_v, on_v)
+        # uA over fF is V per ns
+        return ((feed[0] - currents["M10"] - currents["M11"]) / nodes.total_ff(op_v, on_v),
+                (feed[1] - currents["M12"] - currents["M13"]) / nodes.total_ff(on_v, op_v))
+
+    op_v, on_v, time_ns, crossing = high_v, low_v, 0.0, None
+    end_v = fold.node_difference_v / 2
+    for step in range(1, steps + 1):
+        first = slope(op_v, on_v)
+        dt = DECISION_STEP_V / max(abs(first[0]), abs(first[1]), 1e-12)
+        second = slope(op_v + first[0] * dt / 2, on_v + first[1] * dt / 2)
+        third = slope(op_v + second[0] * dt / 2, on_v + second[1] * dt / 2)
+        fourth = slope(op_v + third[0] * dt, on_v + third[1] * dt)
+        op_v += dt * (first[0] + 2 * second[0] + 2 * third[0] + fourth[0]) / 6
+        on_v += dt * (first[1] + 2 * second[1] + 2 * third[1] + fourth[1]) / 6
+        time_ns += dt
+        if crossing is None and on_v >= op_v:
+            crossing = time_ns
+        if crossing is not None and on_v - op_v >= end_v:
+            return Decision(crossing, time_ns - crossing, high_v - low_v, step)
+    raise DataError(f"the decision nodes do not {'cross' if crossing is None else 'part'} within {steps} steps")
+
+
+def _rising_root(function, below: float, above: float) -> float:
+    """Root of a function that is negative at below and not at above, by bisection."""
+    for _ in range(60):
+        middle = (below + above) / 2
+        if function(middle) < 0:
+            below = middle
+        else:
+            above = middle
+    return (below + above) / 2
+
+
+@dataclass(frozen=True)
+class BufferEdge:
+    y_ns: float
+    z_ns: float
+    output_ns: float
+
+    @property
+    def total_ns(self) -> float:
+        return self.y_ns + self.z_ns + self.output_ns
+
+
+def buffer_edges_ns(kit: Kit, sizing: Sizing, corner: str, node_v: float, load_ff: float, buffer: BufferCurrents,
+                    data: Path = ROOT / "data") -> dict[str, BufferEdge]:
+    """Delay of the buffer from the decision to OUT at half the supply, for OUT rising and falling.
+
+    With OUT falling ON rises and MB3 turns off, so MB5 pulls Y down at its own current to where
+    MB7 sinks no more than MB6 gives, and MB6 then lifts Z to half the supply at the buffer's
+    self-biased current. With OUT rising MB3 charges Y at the tail current less that of MB5, and
+    MB7 pulls Z down against MB6. Each node is charged with its capacitances at the switching
+    level of Y, half the supply on Z and OUT, and the gates of MB7, MB8 and MB9 in the Miller case.
+    """
     pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
-    diode, cross = device_size(sizing, "cmp_latch", "M10"), device_size(sizing, "cmp_latch", "M12")
-    share = node_current_ua / (diode.total_width_um / diode.length_um + cross.total_width_um / cross.length_um)
-    latch = (gate_capacitance_ff(nmos, corner, diode, share * diode.total_width_um / diode.length_um)
-             + gate_capacitance_ff(nmos, corner, cross, share * cross.total_width_um / cross.length_um))
-    buffer = buffer or buffer_currents_ua(kit, sizing, corner, data)
-    return latch + gate_capacitance_ff(pmos, corner, device_size(sizing, "cmp_buffer", "MB2"), buffer.amplifier_ua / 2)
+    nmos_caps, pmos_caps = _capacitances(kit, data)
+    devices = {name: device_size(sizing, "cmp_buffer", name) for name in ("MB2", "MB3", "MB5", "MB6", "MB7", "MB8", "MB9")}
+    supply = kit.supply_v
+    half = supply / 2
+    if min(buffer.amplifier_ua, buffer.gain_stage_ua) <= 0:
+        raise DataError(f"{kit.name} {corner}: a buffer node has no current to switch with")
+    # each device read at its own finger size
+    switch_v = nmos_caps.gate_voltage_v(corner, devices["MB7"], buffer.gain_stage_ua, half)
+    pull_down_ua = nmos_caps.current_ua(corner, devices["MB5"], buffer.bias_v, switch_v)
+    amplifier_v = pmos.bias(corner, devices["MB3"].length_um, devices["MB3"].total_width_um,
+                            buffer.amplifier_ua / 2).vgs_v
+    top_v = node_v + amplifier_v
+
+    y_ff = (pmos_caps.at(corner, devices["MB3"], amplifier_v, top_v - switch_v).drain_ff
+            + nmos_caps.at(corner, devices["MB5"], buffer.bias_v, switch_v).drain_ff
+            + nmos_caps.at(corner, devices["MB7"], switch_v, half).gate_opposed_ff)
+    z_ff = (pmos_caps.at(corner, devices["MB6"], supply - buffer.bias_v, half).drain_ff
+            + nmos_caps.at(corner, devices["MB7"], switch_v, half).drain_opposed_ff
+            + pmos_caps.at(corner, devices["MB8"], half, half).gate_opposed_ff
+            + nmos_caps.at(corner, devices["MB9"], half, half).gate_opposed_ff)
+    out_ff = (load_ff + pmos_caps.at(corner, devices["MB8"], half, half).drain_opposed_ff
+              + nmos_caps.at(corner, devices["MB9"], half, half).drain_opposed_ff)
+
+    charge_ua = buffer.amplifier_ua - pull_down_ua
+    discharge_ua = nmos_caps.current_ua(corner, devices["MB7"], top_v, half) - buffer.gain_stage_ua
+    if min(pull_down_ua, charge_ua, discharge_ua, buffer.gain_stage_ua) <= 0:
+        raise DataError(f"{kit.name} {corner}: a buffer node has no current to switch with")
+    falling = BufferEdge(y_ff * (top_v - switch_v) / pull_down_ua, z_ff * half / buffer.gain_stage_ua,
+                         out_ff * half / nmos_caps.current_ua(corner, devices["MB9"], supply, half))
+    rising = BufferEdge(y_ff * switch_v / charge_ua, z_ff * half / discharge_ua,
+                        out_ff * half / pmos_caps.current_ua(corner, devices["MB8"], supply, half))
+    return {"rise": rising, "fall": falling}
+
+
+def slower_edge(edges: dict[str, BufferEdge]) -> str:
+    return max(edges, key=lambda name: edges[name].total_ns)
 
 
 def comparator_delay_ns(kit: Kit, sizing: Sizing, corner: str, common_mode_v: float, overdrive_mv: float,
                         load_ff: float, data: Path = ROOT / "data", fold_solver=None,
                         point: PointPrediction | None = None) -> DelayBudget:
-    """Delay from an input step overdrive_mv past the trip to OUT at half the supply.
+    """Delay from an input step overdrive_mv past the trip to OUT at half the supply, on the slower edge.
 
-    The decision nodes leave the fold at the imbalance gm_tot times the overdrive until they meet,
-    then regenerate at the net transconductance of the balanced latch up to half the fold
-    difference. The buffer is counted as three slews at its own currents. A point already
-    predicted at this corner and common mode may be passed in.
+    The slew lasts until OP and ON cross and the regeneration until they part by half the fold
+    difference (decision_transient), and the buffer follows on each edge (buffer_edges_ns). The
+    latch is symmetric, so both edges share the decision. A point already predicted at this
+    corner and common mode may be passed in.
     """
-    nmos = device_data(kit.name, table_device(kit.nmos_model), Path(data))
-    pmos = device_data(kit.name, table_device(kit.pmos_model), Path(data))
+    tails = tail_currents_ua(sizing, reference_current_ua(kit, sizing, corner, data))
     if point is None:
-        tails = tail_currents_ua(sizing, reference_current_ua(kit, sizing, corner, data))
         point = predict_point(kit, sizing, corner, common_mode_v, tails.nmos_ua, tails.pmos_ua, data=data,
                               fold_solver=fold_solver)
-    total_ua = sum(point.fold.currents_ua.values())
     buffer = buffer_currents_ua(kit, sizing, corner, data)
-    node = decision_node_capacitance_ff(kit, sizing, corner, total_ua / 2, data, buffer)
-    gm_total_us = point.total_gm_us
-    imbalance_ua = gm_total_us * overdrive_mv * 1e-3
-    swing_v = point.fold.node_difference_v / 2
+    nodes = DecisionNodes(kit, sizing, corner, common_mode_v, tails.nmos_ua, tails.pmos_ua, buffer, data)
+    latch = {name: device_size(sizing, "cmp_latch", name) for name in ("M10", "M11", "M12", "M13")}
+    stage = DecisionStage(OutputCurves(kit.name, table_device(kit.nmos_model), Path(data)), corner, latch)
+    decision = decision_transient(stage, nodes, point, overdrive_mv)
 
-    # slew to the balanced point
-    slew_ns = node * swing_v / imbalance_ua
-
-    # regeneration from the balanced point
-    diode, cross = device_size(sizing, "cmp_latch", "M10"), device_size(sizing, "cmp_latch", "M12")
-    diode_weight, cross_weight = (size.total_width_um / size.length_um for size in (diode, cross))
-    half = total_ua / 2
-    net_us = 0.0
-    for size, weight, sign in ((cross, cross_weight, 1.0), (diode, diode_weight, -1.0)):
-        current = half * weight / (diode_weight + cross_weight)
-        net_us += sign * current * nmos.bias(corner, size.length_um, size.total_width_um, current).gm_over_id_per_v
-    if net_us <= 0:
-        raise DataError(f"{kit.name} {corner}: the cross-coupled pair does not outweigh the diodes")
-    regeneration_ns = node / net_us * math.log(1 + net_us * swing_v / imbalance_ua)
-
-    # buffer nodes Y, Z and OUT
-    stage = {name: device_size(sizing, "cmp_buffer", name) for name in ("MB7", "MB8", "MB9")}
-    half_supply = kit.supply_v / 2
-    y_ff = gate_capacitance_ff(nmos, corner, stage["MB7"], buffer.gain_stage_ua)
-    z_ff = (gate_capacitance_ff(pmos, corner, stage["MB8"], buffer.gain_stage_ua)
-            + gate_capacitance_ff(nmos, corner, stage["MB9"], buffer.gain_stage_ua))
-    output_ua = min(current_at_ua(pmos, corner, stage["MB8"], half_supply * 2),
-                    current_at_ua(nmos, corner, stage["MB9"], half_supply * 2))
-    buffer_ns = (y_ff * half_supply / buffer.amplifier_ua + z_ff * half_supply / buffer.gain_stage_ua
-                 + load_ff * half_supply / output_ua)
-    return DelayBudget(slew_ns, regeneration_ns, buffer_ns, node)
+    # capacitances where the nodes cross
+    balanced_v = (point.fold.high_v + point.fold.low_v) / 2
+    terms = nodes.terms_ff(balanced_v, balanced_v)
+    edges = buffer_edges_ns(kit, sizing, corner, balanced_v, load_ff, buffer, data)
+    edge = slower_edge(edges)
+    return DelayBudget(decision.crossing_ns, decision.regeneration_ns, edges[edge].total_ns, sum(terms.values()),
+                       edge, edges["rise"].total_ns, edges["fall"].total_ns, MappingProxyType(terms))

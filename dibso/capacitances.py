@@ -1,10 +1,11 @@
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .curves import _bracket
+from .curves import CURRENT_FLOOR_UA, _bracket
 from .tables import ROOT, CapacitanceRow, kit_folder, read_table
 from .units import DataError, DeviceSize
 
@@ -52,9 +53,11 @@ def _grids(path: Path) -> dict[tuple[str, float, float], _Grid]:
         if (row.vgs_v, row.vds_v) in grid:
             raise DataError(f"{path}:{number}: a second row at {row.corner}, W = {row.width_um:g} um, "
                             f"L = {row.length_um:g} um, VGS = {row.vgs_v:g} V, VDS = {row.vds_v:g} V")
-        values = tuple(getattr(row, name) for name in TERMS)
+        values = (*(getattr(row, name) for name in TERMS), math.log(max(row.current_ua, CURRENT_FLOOR_UA)))
         if row.gate_ff <= 0 or row.drain_ff <= 0 or row.junction_ff < 0:
             raise DataError(f"{path}:{number}: a gate or drain capacitance not above zero")
+        if row.current_ua < 0:
+            raise DataError(f"{path}:{number}: a drain current below zero")
         grid[(row.vgs_v, row.vds_v)] = values
     grids = {}
     for (corner, width, length), grid in points.items():
@@ -68,7 +71,8 @@ def _grids(path: Path) -> dict[tuple[str, float, float], _Grid]:
 
 
 class CapacitanceTable:
-    """Capacitances of single fingers on a VGS by VDS grid at every corner, from dibso char --capacitance."""
+    """Capacitances and drain currents of single fingers on a VGS by VDS grid at every corner, from
+    dibso char --capacitance."""
 
     def __init__(self, kit_name: str, device: str, data: Path = ROOT / "data"):
         self.device = device
@@ -83,8 +87,7 @@ class CapacitanceTable:
                             f"L = {size.length_um:g} um (sizes {', '.join(f'{w:g} x {l:g} um' for w, l in sizes)})")
         return self.grids[key]
 
-    def at(self, corner: str, size: DeviceSize, vgs_v: float, vds_v: float) -> DeviceCapacitance:
-        """Capacitances of every finger at the gate and drain voltage magnitudes, interpolated on the grid."""
+    def _interpolated(self, corner: str, size: DeviceSize, vgs_v: float, vds_v: float) -> list[float]:
         grid = self._grid(corner, size)
         gate, drain = _bracket(grid.vgs_v, vgs_v), _bracket(grid.vds_v, vds_v)
         if gate is None or drain is None:
@@ -95,7 +98,33 @@ class CapacitanceTable:
         (row, across), (column, up) = gate, drain
         corners = [(grid.vgs_v[row + a], grid.vds_v[column + b], (1 - across if a == 0 else across)
                     * (1 - up if b == 0 else up)) for a in (0, 1) for b in (0, 1)]
-        totals = [sum(weight * grid.values[(x, y)][index] for x, y, weight in corners)
-                  for index in range(len(TERMS))]
+        return [sum(weight * grid.values[(x, y)][index] for x, y, weight in corners)
+                for index in range(len(TERMS) + 1)]
+
+    def at(self, corner: str, size: DeviceSize, vgs_v: float, vds_v: float) -> DeviceCapacitance:
+        """Capacitances of every finger at the gate and drain voltage magnitudes, interpolated on the grid."""
+        totals = self._interpolated(corner, size, vgs_v, vds_v)[:len(TERMS)]
         return DeviceCapacitance(*(value * size.fingers for value in totals))
 
+    def current_ua(self, corner: str, size: DeviceSize, vgs_v: float, vds_v: float) -> float:
+        """Drain current of every finger, interpolated in its logarithm.
+
+        A finger of its own width is read, because narrow sky130A fingers carry far more than their
+        share of a 1 um finger (0.42 x 4 um pfet_01v8 about as much as 1 x 4 um at ss_cold).
+        """
+        return math.exp(self._interpolated(corner, size, vgs_v, vds_v)[-1]) * size.fingers
+
+    def gate_voltage_v(self, corner: str, size: DeviceSize, current_ua: float, vds_v: float) -> float:
+        """VGS at which every finger together carries a drain current, by bisection on the grid."""
+        grid = self._grid(corner, size)
+        below, above = grid.vgs_v[0], grid.vgs_v[-1]
+        if not self.current_ua(corner, size, below, vds_v) < current_ua < self.current_ua(corner, size, above, vds_v):
+            raise DataError(f"{self.path}: {current_ua:.3g} uA lies outside the currents at {corner}, "
+                            f"W = {size.width_um:g} um, L = {size.length_um:g} um, VDS = {vds_v:.3f} V")
+        for _ in range(50):
+            middle = (below + above) / 2
+            if self.current_ua(corner, size, middle, vds_v) < current_ua:
+                below = middle
+            else:
+                above = middle
+        return (below + above) / 2

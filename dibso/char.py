@@ -37,7 +37,9 @@ class Simulator:
     probe: str
     overlaps: tuple[str, str]
     spiceinit: tuple[str, ...]
-    # drain junction of the operating point, and the sign that makes -dQx/dVy of an off-diagonal term
+    # drain current and drain junction of the operating point, and the sign that makes -dQx/dVy of
+    # an off-diagonal term
+    current: str
     junction: str
     transcapacitance_sign: float
     # intrinsic gate, gate-drain, drain-gate and drain capacitances
@@ -75,6 +77,7 @@ SIMULATORS = {
             f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'",
         ),
         # PSP gives -dQx/dVy
+        current="ids",
         junction="cjd",
         transcapacitance_sign=1.0,
     ),
@@ -89,6 +92,7 @@ SIMULATORS = {
         overlaps=("cgso", "cgdo"),
         spiceinit=(),
         # BSIM4 gives dQx/dVy
+        current="id",
         junction="capbd",
         transcapacitance_sign=-1.0,
     ),
@@ -326,7 +330,7 @@ def capacitance_grid(supply_v: float) -> tuple[list[float], list[float], list[fl
 
 
 def _capacitance_quantities(sim: Simulator) -> list[str]:
-    return [*sim.capacitances, *sim.overlaps, sim.junction]
+    return [*sim.capacitances, *sim.overlaps, sim.junction, sim.current]
 
 
 def capacitance_deck(sim: Simulator, device: str, process: str, temp: float, widths_um: tuple[float, ...],
@@ -376,7 +380,7 @@ def capacitances(sim: Simulator, device: str, corner: dict, widths_um: tuple[flo
                                   f"by {len(vds_grid)} VDS points")
         for index, width in enumerate(widths_um):
             columns = data[3 + index * len(quantities):3 + (index + 1) * len(quantities)]
-            for point, (gate, gate_drain, drain_gate, drain, overlap_source, overlap_drain, junction) in zip(
+            for point, (gate, gate_drain, drain_gate, drain, overlap_source, overlap_drain, junction, current) in zip(
                     points, zip(*columns)):
                 values = [abs(gate) + abs(overlap_source) + abs(overlap_drain),
                           sim.transcapacitance_sign * gate_drain + abs(overlap_drain),
@@ -386,7 +390,7 @@ def capacitances(sim: Simulator, device: str, corner: dict, widths_um: tuple[flo
                     raise SimulationError(f"{folder}: no usable capacitance at W = {width:g} um, "
                                           f"VGS = {point[0]:g} V, VDS = {point[1]:g} V")
                 rows.append(CapacitanceRow(corner["name"], width, length_um, *point,
-                                           *(value * 1e15 for value in values)))
+                                           *(value * 1e15 for value in values), abs(current) * 1e6))
     return sorted(rows, key=lambda row: (row.width_um, row.vgs_v, row.vds_v))
 
 

@@ -73,7 +73,7 @@ class BodyRow:
 
 @dataclass(frozen=True)
 class CapacitanceRow:
-    """Operating-point capacitances of one finger, overlaps included, each in fF.
+    """Operating-point capacitances of one finger, overlaps included, each in fF, and its drain current.
 
     The gate-drain and drain-gate terms are -dQg/dVd and -dQd/dVg, which differ in saturation, and
     the drain term holds the drain junction, which is also given alone.
@@ -88,6 +88,7 @@ class CapacitanceRow:
     drain_gate_ff: float
     drain_ff: float
     junction_ff: float
+    current_ua: float
 
 
 @dataclass(frozen=True)

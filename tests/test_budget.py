@@ -4,13 +4,20 @@ from pathlib import Path
 
 import pytest
 
-from dibso.budget import (BodySweeps, comparator_delay_ns, current_at_ua, reference_current_ua, reference_point,
-                          startup_current_ua, supply_branches_ua, supply_current_ua, tail_currents_ua)
+import dibso.budget as budget
+from dibso.budget import (BodySweeps, BufferCurrents, BufferEdge, DecisionNodes, buffer_currents_ua, buffer_edges_ns,
+                          comparator_delay_ns, current_at_ua, decision_transient, gain_stage_ua, reference_current_ua,
+                          reference_point, slower_edge, startup_current_ua, supply_branches_ua, supply_current_ua,
+                          tail_currents_ua)
+from dibso.capacitances import CapacitanceTable
+from dibso.model import DecisionStage, device_size, predict_point
 from dibso.char import corners, simulator
 from dibso.curves import OutputCurves
 from dibso.model import device_data, table_device
+from dibso.tables import CapacitanceRow, read_table
 from dibso.units import CellSizing, DataError, DeviceSize, read_sizing
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 SPEC = importlib.util.spec_from_file_location("budget_comparison", CASES / "budget_comparison.py")
 comparison = importlib.util.module_from_spec(SPEC)
@@ -234,19 +241,208 @@ def test_delay_grows_with_load(kit_sizing):
     assert heavy.slew_ns == light.slew_ns and heavy.regeneration_ns == light.regeneration_ns
 
 
-@pytest.mark.parametrize("stronger", ["MB8", "MB9"])
-def test_output_stage_is_timed_by_the_weaker_device(kit_sizing, stronger):
+@pytest.mark.parametrize("edge, device", [("fall", "MB9"), ("rise", "MB8")])
+def test_each_edge_drives_the_load_with_its_own_output_device(kit_sizing, edge, device):
     kit, sizing = kit_sizing
-    sizing = resized(sizing, "cmp_buffer", stronger, fingers=sizing.cells["cmp_buffer"].devices[stronger].fingers * 20)
-    buffer = sizing.cells["cmp_buffer"].devices
-    nmos = device_data(kit.name, table_device(kit.nmos_model))
-    pmos = device_data(kit.name, table_device(kit.pmos_model))
-    currents = {"MB8": current_at_ua(pmos, "ss_cold", buffer["MB8"], kit.supply_v),
-                "MB9": current_at_ua(nmos, "ss_cold", buffer["MB9"], kit.supply_v)}
-    assert currents[stronger] == max(currents.values())
-    light, heavy = (comparator_delay_ns(kit, sizing, "ss_cold", 0.6, OVERDRIVE_MV, load) for load in (20.0, 80.0))
-    expected = 60.0 * kit.supply_v / 2 / min(currents.values())
-    assert heavy.buffer_ns - light.buffer_ns == pytest.approx(expected, rel=1e-9)
+    buffer = buffer_currents_ua(kit, sizing, "ss_cold")
+    light, heavy = (buffer_edges_ns(kit, sizing, "ss_cold", 0.5, load, buffer)[edge] for load in (20.0, 80.0))
+    table = CapacitanceTable(kit.name, table_device(kit.nmos_model if device == "MB9" else kit.pmos_model))
+    current = table.current_ua("ss_cold", sizing.cells["cmp_buffer"].devices[device], kit.supply_v, kit.supply_v / 2)
+    assert heavy.output_ns - light.output_ns == pytest.approx(60.0 * kit.supply_v / 2 / current, rel=1e-9)
+    assert (heavy.y_ns, heavy.z_ns) == (light.y_ns, light.z_ns)
+
+
+def test_falling_output_waits_for_the_gain_stage(kit_sizing):
+    # with OUT falling MB6 alone lifts Z, so Z takes its capacitance times half the supply over the
+    # current of MB6, and the switching level of Y that moves with that current shifts the
+    # capacitances by a little
+    kit, sizing = kit_sizing
+    buffer = buffer_currents_ua(kit, sizing, "ss_cold")
+    single = buffer_edges_ns(kit, sizing, "ss_cold", 0.5, LOAD_FF, buffer)
+    doubled = buffer_edges_ns(kit, sizing, "ss_cold", 0.5, LOAD_FF,
+                              dataclasses.replace(buffer, gain_stage_ua=2 * buffer.gain_stage_ua))
+    assert doubled["fall"].z_ns == pytest.approx(single["fall"].z_ns / 2, rel=0.03)
+    assert single["fall"].total_ns > single["rise"].total_ns
+
+
+@pytest.mark.parametrize("rise, fall, slower", [(3.0, 5.0, "fall"), (5.0, 3.0, "rise")])
+def test_slower_edge_is_the_greater_either_way(rise, fall, slower):
+    edges = {"rise": BufferEdge(rise, 1.0, 1.0), "fall": BufferEdge(fall, 1.0, 1.0)}
+    assert slower_edge(edges) == slower
+
+
+@pytest.mark.parametrize("field, value, fails", [("gain_stage_ua", 0.0, True), ("gain_stage_ua", 1e-6, False)])
+def test_buffer_without_current_to_switch_fails(kit_sizing, field, value, fails):
+    kit, sizing = kit_sizing
+    buffer = dataclasses.replace(buffer_currents_ua(kit, sizing, "ss_cold"), **{field: value})
+    if fails:
+        with pytest.raises(DataError, match="no current to switch with"):
+            buffer_edges_ns(kit, sizing, "ss_cold", 0.5, LOAD_FF, buffer)
+    else:
+        assert buffer_edges_ns(kit, sizing, "ss_cold", 0.5, LOAD_FF, buffer)["fall"].z_ns > 0
+
+
+def test_delay_reports_both_edges_and_takes_the_slower(kit_sizing):
+    kit, sizing = kit_sizing
+    delay = comparator_delay_ns(kit, sizing, "ss_cold", 0.6, OVERDRIVE_MV, LOAD_FF)
+    assert delay.buffer_ns == max(delay.buffer_rise_ns, delay.buffer_fall_ns)
+    assert delay.edge == ("fall" if delay.buffer_fall_ns > delay.buffer_rise_ns else "rise")
+    assert delay.after_crossing_ns == pytest.approx(delay.regeneration_ns + delay.buffer_ns, rel=1e-12)
+
+
+# decision nodes
+
+def _nodes(kit, sizing, corner="ss_cold", common_mode=0.6):
+    tails = tail_currents_ua(sizing, reference_current_ua(kit, sizing, corner))
+    return DecisionNodes(kit, sizing, corner, common_mode, tails.nmos_ua, tails.pmos_ua,
+                         buffer_currents_ua(kit, sizing, corner))
+
+
+def _table_point(kit, model, size, vgs, vds):
+    """The row of the committed capacitance table at a grid point, read by hand."""
+    short = {"ihp-sg13g2": "sg13g2", "sky130": "sky130"}[kit.name]
+    rows = read_table(ROOT / "data" / short / f"{table_device(model)}_capacitance.tsv", CapacitanceRow)[1]
+    return next(row for row in rows if (row.corner, row.width_um, row.length_um, row.vgs_v, row.vds_v)
+                == ("ss_cold", size.width_um, size.length_um, vgs, vds))
+
+
+def test_latch_terms_against_the_table_by_hand(kit_sizing):
+    kit, sizing = kit_sizing
+    terms = _nodes(kit, sizing).terms_ff(0.6, 0.4)
+    devices = sizing.cells["cmp_latch"].devices
+    diode = _table_point(kit, kit.nmos_model, devices["M10"], 0.6, 0.6)
+    cross = _table_point(kit, kit.nmos_model, devices["M11"], 0.4, 0.6)
+    gate = _table_point(kit, kit.nmos_model, devices["M12"], 0.6, 0.4)
+    fingers = {name: devices[name].fingers for name in ("M10", "M11", "M12")}
+    assert terms["M10 gate and drain"] == pytest.approx(
+        fingers["M10"] * (diode.gate_ff + diode.drain_ff - diode.gate_drain_ff - diode.drain_gate_ff), rel=1e-9)
+    assert terms["M11 drain"] == pytest.approx(fingers["M11"] * (cross.drain_ff + cross.drain_gate_ff), rel=1e-9)
+    assert terms["M12 gate"] == pytest.approx(fingers["M12"] * (gate.gate_ff + gate.gate_drain_ff), rel=1e-9)
+
+
+@pytest.mark.parametrize("cell, device, term", [("cmp_pair_p", "M2P", "M2P drain"), ("cmp_mirror", "M5", "M5 drain"),
+                                                ("cmp_latch", "M12", "M12 gate")])
+def test_node_term_follows_the_finger_count(kit_sizing, cell, device, term):
+    kit, sizing = kit_sizing
+    count = sizing.cells[cell].devices[device].fingers
+    single = _nodes(kit, sizing).terms_ff(0.6, 0.6)[term]
+    doubled = _nodes(kit, resized(sizing, cell, device, fingers=2 * count)).terms_ff(0.6, 0.6)[term]
+    # the bias of M2P and M5 moves with their width, so only their own term is held
+    assert doubled == pytest.approx(2 * single, rel=0.05 if device != "M12" else 1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.55, 0.65), (0.65, 0.55)])
+def test_node_sees_its_own_diode_and_the_gate_of_the_other_side(kit_sizing, first, second):
+    kit, sizing = kit_sizing
+    nodes = _nodes(kit, sizing)
+    # the diode term of a node follows that node, not the other one
+    assert nodes.terms_ff(first, second)["M10 gate and drain"] == pytest.approx(
+        nodes.terms_ff(first, first)["M10 gate and drain"], rel=1e-12)
+
+
+def test_missing_capacitance_table_fails(kit_sizing, tmp_path):
+    kit, sizing = kit_sizing
+    with pytest.raises(DataError, match="capacitance.tsv: cannot read table"):
+        CapacitanceTable(kit.name, table_device(kit.nmos_model), tmp_path)
+
+
+def test_decision_node_off_the_capacitance_grid_fails(kit_sizing):
+    kit, sizing = kit_sizing
+    with pytest.raises(DataError, match="lies outside the grid"):
+        _nodes(kit, sizing).terms_ff(0.6, 0.01)
+
+
+# the decision transient
+
+def _transient_parts(kit, sizing, common_mode=0.6):
+    corner = "ss_cold"
+    tails = tail_currents_ua(sizing, reference_current_ua(kit, sizing, corner))
+    point = predict_point(kit, sizing, corner, common_mode, tails.nmos_ua, tails.pmos_ua)
+    latch = {name: device_size(sizing, "cmp_latch", name) for name in ("M10", "M11", "M12", "M13")}
+    stage = DecisionStage(OutputCurves(kit.name, table_device(kit.nmos_model)), corner, latch)
+    return stage, _nodes(kit, sizing, corner, common_mode), point
+
+
+def test_transient_stops_at_its_step_count(kit_sizing):
+    kit, sizing = kit_sizing
+    stage, nodes, point = _transient_parts(kit, sizing)
+    decision = decision_transient(stage, nodes, point, OVERDRIVE_MV)
+    assert decision_transient(stage, nodes, point, OVERDRIVE_MV, steps=decision.steps) == decision
+    with pytest.raises(DataError, match=f"do not part within {decision.steps - 1} steps"):
+        decision_transient(stage, nodes, point, OVERDRIVE_MV, steps=decision.steps - 1)
+
+
+@pytest.mark.parametrize("low, high", [(5.0, 20.0), (20.0, 5.0)])
+def test_larger_overdrive_decides_sooner_either_way(kit_sizing, low, high):
+    kit, sizing = kit_sizing
+    stage, nodes, point = _transient_parts(kit, sizing)
+    first, second = (decision_transient(stage, nodes, point, overdrive).crossing_ns for overdrive in (low, high))
+    assert (second < first) == (high > low)
+
+
+def test_slew_against_a_hand_calculation(kit_sizing):
+    # with one fixed node capacitance the difference of the nodes falls at the feed imbalance less
+    # the latch's own imbalance over C, which lies between gm_tot times the overdrive and gm_tot
+    # times the whole step, so the crossing lies between C times the starting difference over those two
+    kit, sizing = kit_sizing
+    stage, nodes, point = _transient_parts(kit, sizing)
+    capacitance = nodes.total_ff(*(2 * [(point.fold.high_v + point.fold.low_v) / 2]))
+    nodes.total_ff = lambda node_v, other_v: capacitance
+    decision = decision_transient(stage, nodes, point, OVERDRIVE_MV)
+    total_ua = sum(point.fold.currents_ua.values())
+    imbalance_ua = point.total_gm_us * OVERDRIVE_MV * 1e-3
+    step_ua = min(point.total_gm_us * 2 * (point.hysteresis.first_order_mv / 2e3 + OVERDRIVE_MV * 1e-3), 2 * total_ua)
+    difference = decision.start_difference_v
+    assert capacitance * difference / step_ua < decision.crossing_ns < capacitance * difference / imbalance_ua
+
+
+def test_step_that_takes_the_whole_current_fails(kit_sizing):
+    kit, sizing = kit_sizing
+    stage, nodes, point = _transient_parts(kit, sizing)
+    overdrive = 1e3 * sum(point.fold.currents_ua.values()) / point.total_gm_us
+    with pytest.raises(DataError, match="whole current to one decision node"):
+        decision_transient(stage, nodes, point, overdrive)
+
+
+# supply in each output state
+
+def test_gain_stage_carries_nothing_with_out_low_and_more_than_balanced_with_out_high(kit_sizing):
+    kit, sizing = kit_sizing
+    buffer = buffer_currents_ua(kit, sizing, "ff_hot")
+    assert gain_stage_ua(kit, sizing, "ff_hot", "low", buffer) == 0.0
+    assert buffer.gain_stage_ua < gain_stage_ua(kit, sizing, "ff_hot", "high", buffer) < 1.3 * buffer.gain_stage_ua
+
+
+def test_gain_stage_is_read_at_its_own_finger(kit_sizing):
+    # the committed MB6 of sky130A is one finger of 0.42 x 4 um, which carries about what a 1 um
+    # finger does, so the width-scaled sweep would read it 2.4 times low
+    kit, sizing = kit_sizing
+    buffer = buffer_currents_ua(kit, sizing, "ss_cold")
+    gain = sizing.cells["cmp_buffer"].devices["MB6"]
+    swept = current_at_ua(device_data(kit.name, table_device(kit.pmos_model)), "ss_cold", gain,
+                          kit.supply_v - buffer.bias_v)
+    ratio = buffer.gain_stage_ua / swept
+    assert (ratio > 2) == (kit.name == "sky130"), ratio
+
+
+def test_unknown_output_state_fails(kit_sizing):
+    kit, sizing = kit_sizing
+    with pytest.raises(DataError, match="unknown output state 'middle'"):
+        supply_branches_ua(kit, sizing, "ff_hot", output="middle")
+
+
+@pytest.mark.parametrize("high, low", [(20.0, 18.0), (18.0, 20.0)])
+def test_supply_takes_the_state_that_draws_more_either_way(kit_sizing, monkeypatch, high, low):
+    kit, sizing = kit_sizing
+    monkeypatch.setattr(budget, "supply_branches_ua", lambda *arguments: {"only": {"high": high, "low": low}[arguments[-1]]})
+    assert supply_current_ua(kit, sizing, "ff_hot") == 20.0
+    assert supply_current_ua(kit, sizing, "ff_hot", output="low") == low
+
+
+def test_states_differ_by_the_gain_stage_alone(kit_sizing):
+    kit, sizing = kit_sizing
+    high, low = (supply_branches_ua(kit, sizing, "ff_hot", output=state) for state in ("high", "low"))
+    assert [name for name in high if high[name] != low[name]] == ["buffer gain stage (MB6)"]
 
 
 # against the bring-up printouts at ff_hot and ss_cold
@@ -256,10 +452,25 @@ def test_supply_at_ff_hot_against_the_bench(kit, sizing):
     assert supply_current_ua(kit, sizing, "ff_hot") == pytest.approx(figure, rel=0.27)
 
 
-@pytest.mark.xfail(strict=True, reason="the decision node of the budget leaves out the drain junctions and "
-                                       "overlaps on OP, so the budget reads the delay short")
-def test_delay_at_ss_cold_0v8_against_the_bench(kit, sizing):
+# delays beyond 20% of the bench, kept as listed misses
+DELAY_MISSES = {
+    ("ihp-sg13g2", 0.4): "the model takes the NMOS pair as off at ss_cold and 0.4 V, so the PMOS pair alone "
+                         "drives the nodes and the crossing reads twice the bench",
+    ("sky130", 0.4): "the crossing reads 25% over the bench and the buffer's falling edge 60 ns, which the "
+                     "bench spends partly before the crossing",
+    ("sky130", 0.6): "the crossing reads 29% over the bench and the buffer's falling edge 60 ns",
+    ("sky130", 0.8): "the model takes the PMOS pair as off at ss_cold and 0.8 V, and the crossing reads 78% "
+                     "over the bench",
+}
+
+
+@pytest.mark.parametrize("common_mode", [0.4, 0.6, 0.8])
+def test_delay_at_ss_cold_against_the_bench(kit_sizing, common_mode, request):
+    kit, sizing = kit_sizing
+    if (kit.name, common_mode) in DELAY_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=DELAY_MISSES[(kit.name, common_mode)]))
     figures = bench(kit.name, "budget", "ss_cold")
-    delay = comparator_delay_ns(kit, sizing, "ss_cold", 0.8, OVERDRIVE_MV, LOAD_FF)
-    slowest = max(figures["delay_rise_0v8_ns"], figures["delay_fall_0v8_ns"])
+    label = f"{common_mode:.1f}".replace(".", "v")
+    delay = comparator_delay_ns(kit, sizing, "ss_cold", common_mode, OVERDRIVE_MV, LOAD_FF)
+    slowest = max(figures[f"delay_rise_{label}_ns"], figures[f"delay_fall_{label}_ns"])
     assert delay.total_ns == pytest.approx(slowest, rel=0.20)

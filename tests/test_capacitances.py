@@ -7,6 +7,7 @@ import pytest
 from dibso.capacitances import CapacitanceTable, DeviceCapacitance
 from dibso.char import SIMULATORS, SimulationError, capacitance_deck, capacitance_grid, capacitances, run_ngspice
 from dibso.cli import DEFAULT_SIZING, main
+from dibso.curves import OutputCurves
 from dibso.model import table_device
 from dibso.kits import kit_named
 from dibso.tables import CapacitanceRow, read_table, write_table
@@ -20,7 +21,7 @@ DEVICES = [("ihp-sg13g2", "sg13g2", "sg13_lv_nmos"), ("ihp-sg13g2", "sg13g2", "s
 # devices whose capacitances the delay budget reads
 BUDGETED = {"cmp_latch": ("M10", "M11", "M12"), "cmp_pair_p": ("M2P",), "cmp_mirror": ("M5",),
             "cmp_buffer": ("MB2", "MB3", "MB5", "MB6", "MB7", "MB8", "MB9")}
-CANDIDATE = ROOT / "tests" / "cases" / "budget" / "candidate_sky130.json"
+CANDIDATE = ROOT / "tests" / "cases" / "budget" / "candidate" / "sky130.json"
 
 
 def table_rows(short, device):
@@ -28,7 +29,7 @@ def table_rows(short, device):
 
 
 def row(**fields):
-    base = CapacitanceRow("tt", 1.0, 1.0, 0.5, 0.6, 2.0, 0.3, 0.8, 1.0, 0.4)
+    base = CapacitanceRow("tt", 1.0, 1.0, 0.5, 0.6, 2.0, 0.3, 0.8, 1.0, 0.4, 0.1)
     return replace(base, **fields)
 
 
@@ -200,12 +201,26 @@ def test_table_with_a_second_row_at_a_point_fails(tmp_path):
         written(tmp_path, [*grid_rows(), grid_rows()[0]])
 
 
-@pytest.mark.parametrize("fields", [{"gate_ff": 0.0}, {"drain_ff": -1.0}, {"junction_ff": -0.1}])
-def test_table_with_a_capacitance_not_above_zero_fails(tmp_path, fields):
+@pytest.mark.parametrize("fields, message", [({"gate_ff": 0.0}, "not above zero"), ({"drain_ff": -1.0}, "not above zero"),
+                                            ({"junction_ff": -0.1}, "not above zero"),
+                                            ({"current_ua": -1e-9}, "current below zero")])
+def test_table_with_a_capacitance_not_above_zero_or_a_negative_current_fails(tmp_path, fields, message):
     rows = grid_rows()
     rows[1] = replace(rows[1], **fields)
-    with pytest.raises(DataError, match="not above zero"):
+    with pytest.raises(DataError, match=message):
         written(tmp_path, rows)
+
+
+def test_current_is_interpolated_in_its_logarithm_and_inverted(tmp_path):
+    currents = {(0.4, 0.2): 0.01, (0.4, 0.6): 0.01, (0.6, 0.2): 1.0, (0.6, 0.6): 1.0}
+    rows = [row(vgs_v=gate, vds_v=drain, current_ua=value) for (gate, drain), value in currents.items()]
+    table = written(tmp_path, rows)
+    size = DeviceSize(1.0, 1.0, 2)
+    assert table.current_ua("tt", size, 0.5, 0.4) == pytest.approx(2 * 0.1, rel=1e-9)
+    assert table.gate_voltage_v("tt", size, 0.2, 0.4) == pytest.approx(0.5, abs=1e-9)
+    for current in (0.02, 2.0):
+        with pytest.raises(DataError, match="lies outside the currents"):
+            table.gate_voltage_v("tt", size, current, 0.4)
 
 
 def test_garbled_table_fails(tmp_path):
@@ -223,13 +238,13 @@ def test_deck_puts_every_width_on_the_same_terminals():
     assert re.search(r"^X1 d g s s sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1$", deck, re.M)
     assert re.search(r"^X2 d g s s sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1$", deck, re.M)
     assert "Vs s 0 1.8" in deck and deck.count("\ndc Vg 0 -1.8 -0.1 Vd ") == 2
-    for quantity in ("cgg", "cgd", "cdg", "cdd", "cgso", "cgdo", "capbd"):
+    for quantity in ("cgg", "cgd", "cdg", "cdd", "cgso", "cgdo", "capbd", "id"):
         assert f"@m.x2.msky130_fd_pr__pfet_01v8[{quantity}]" in deck
 
 
 def test_deck_of_ihp_sg13g2_reads_the_psp_names():
     deck = capacitance_deck(SIMULATORS["ihp-sg13g2"], "sg13_lv_nmos", "tt", 27, (0.5,), 4.0)
-    for quantity in ("cgsol", "cgdol", "cjd"):
+    for quantity in ("cgsol", "cgdol", "cjd", "ids"):
         assert f"@n.x1.nsg13_lv_nmos[{quantity}]" in deck
 
 
@@ -241,7 +256,7 @@ def test_result_off_the_grid_fails(tmp_path, monkeypatch):
         lines = []
         for drain in points:
             for gate in vgs[:-1]:
-                values = [gate, drain, 1e-15, -1e-17, -4e-16, 2e-17, 1e-16, 1e-16, 1e-16]
+                values = [gate, drain, 1e-15, -1e-17, -4e-16, 2e-17, 1e-16, 1e-16, 1e-16, 1e-7]
                 lines.append(" ".join(f"{gate:g} {value:g}" for value in values))
         (tmp_path / f"{name}.txt").write_text("\n".join(lines) + "\n")
     corner = {"name": "tt", "process": "tt", "temp": 27.0}
@@ -280,3 +295,16 @@ def test_unit_of_the_table_is_the_femtofarad():
     gate = next(entry.gate_ff for entry in rows
                 if (entry.corner, entry.width_um, entry.length_um, entry.vgs_v, entry.vds_v) == ("tt", 1.0, 1.0, 1.8, 1.0))
     assert 3 < gate < 30
+
+
+@pytest.mark.parametrize("kit_name, device, width, length", [("sky130", "nfet_01v8", 0.42, 2.0),
+                                                            ("sky130", "nfet_01v8", 1.0, 4.0),
+                                                            ("ihp-sg13g2", "sg13_lv_nmos", 0.5, 4.0)])
+@pytest.mark.parametrize("vgs", [0.3, 0.5, 0.7])
+def test_current_matches_the_output_curves(kit_name, device, width, length, vgs):
+    # the output curves come from a separate dc run on a finer grid
+    curves = OutputCurves(kit_name, device)
+    table = CapacitanceTable(kit_name, device)
+    for corner in ("ss_cold", "ff_hot"):
+        expected = curves.current_ua(corner, width, length, vgs, 0.6)
+        assert table.current_ua(corner, DeviceSize(width, length, 1), vgs, 0.6) == pytest.approx(expected, rel=0.02)

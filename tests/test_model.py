@@ -84,10 +84,16 @@ def test_pair_sigma_at_a_tabulated_size_and_between_sizes():
     assert sigma_dvt < between < narrow
 
 
-@pytest.mark.parametrize("width, length", [(0.5, 1.0), (8.0, 1.0), (2.0, 3.0)])
+@pytest.mark.parametrize("width, length", [(0.41, 1.0), (8.0, 1.0), (2.0, 3.0)])
 def test_pair_sigma_never_extrapolates(width, length):
     with pytest.raises(DataError):
         DeviceData("sky130", "nfet_01v8").pair_sigma(width, length, 1)
+
+
+def test_pair_sigma_at_the_narrowest_tabulated_width():
+    data = DeviceData("sky130", "nfet_01v8")
+    row = next(row for row in data.mismatch_rows if row.width_um == 0.42 and row.length_um == 2.0)
+    assert data.pair_sigma(0.42, 2.0, 1)[0] == pytest.approx(row.sigma_dvt_mv, rel=1e-4)
 
 
 def test_unknown_kit_and_missing_table_fail():

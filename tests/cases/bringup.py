@@ -84,9 +84,9 @@ def run_ngspice(deck, folder, kit_name):
     return figures
 
 
-def _cells(kit_name):
-    folder = ROOT / "designs" / "comparator" / SHORT[kit_name]
-    return "\n".join((folder / f"{cell}.spice").read_text() for cell in CELL_PLANS)
+def _cells(kit_name, folder=None):
+    folder = folder or ROOT / "designs" / "comparator" / SHORT[kit_name]
+    return "\n".join((Path(folder) / f"{cell}.spice").read_text() for cell in CELL_PLANS)
 
 
 def _probe(kit_name, instance, device, finger):
@@ -100,8 +100,8 @@ def _probe(kit_name, instance, device, finger):
     return f"@m.{path}.m{model}[id]"
 
 
-def _currents(kit_name, state):
-    sizing = read_sizing(ROOT / DEFAULT_SIZING[kit_name])
+def _currents(kit_name, state, sizing_path=None):
+    sizing = read_sizing(sizing_path or ROOT / DEFAULT_SIZING[kit_name])
     lines = ["let i_supply = -i(Vdd)"]
     for name, (instance, device) in PROBES.items():
         fingers = sizing.cells[CELL_OF_INSTANCE[instance]].devices[device].fingers
@@ -114,7 +114,7 @@ def _label(common_mode):
     return f"{common_mode:.1f}".replace(".", "v")
 
 
-def dc_deck(kit_name, corner, sweeps=True):
+def dc_deck(kit_name, corner, sweeps=True, cells=None, sizing=None):
     headroom = []
     for common_mode in COMMON_MODES_V:
         label = _label(common_mode)
@@ -132,8 +132,9 @@ def dc_deck(kit_name, corner, sweeps=True):
                    f"dc Vinp {high:.4f} {low:.4f} {-SWEEP_STEP_V}", f"wrdata down_{label}.txt v(OUT)"]
     kit = kit_named(kit_name)
     return (CASES / "bringup_dc.sp").read_text().format(
-        models="\n".join(model_lines(kit_name, corner)), temp=corner["temp"], cells=_cells(kit_name),
-        vdd=kit.supply_v, currents_high=_currents(kit_name, "high"), currents_low=_currents(kit_name, "low"),
+        models="\n".join(model_lines(kit_name, corner)), temp=corner["temp"], cells=_cells(kit_name, cells),
+        vdd=kit.supply_v, currents_high=_currents(kit_name, "high", sizing),
+        currents_low=_currents(kit_name, "low", sizing),
         headroom="\n".join(headroom), sweeps="\n".join(sweep_lines))
 
 
@@ -146,9 +147,9 @@ def crossing(path, level):
     return None
 
 
-def dc_figures(kit_name, corner_name, folder, sweeps=True):
+def dc_figures(kit_name, corner_name, folder, sweeps=True, cells=None, sizing=None):
     corner = corners(kit_name)[corner_name]
-    figures = run_ngspice(dc_deck(kit_name, corner, sweeps), folder, kit_name)
+    figures = run_ngspice(dc_deck(kit_name, corner, sweeps, cells, sizing), folder, kit_name)
     half = kit_named(kit_name).supply_v / 2
     for common_mode in COMMON_MODES_V if sweeps else ():
         label = _label(common_mode)
@@ -164,7 +165,7 @@ def dc_figures(kit_name, corner_name, folder, sweeps=True):
     return figures
 
 
-def delay_figures(kit_name, corner_name, folder, dc):
+def delay_figures(kit_name, corner_name, folder, dc, cells=None):
     corner = corners(kit_name)[corner_name]
     kit = kit_named(kit_name)
     figures = {}
@@ -175,12 +176,15 @@ def delay_figures(kit_name, corner_name, folder, dc):
         low = common_mode + dc[f"trip_down_{label}_v"] - OVERDRIVE_V
         high = common_mode + dc[f"trip_up_{label}_v"] + OVERDRIVE_V
         deck = (CASES / "bringup_delay.sp").read_text().format(
-            models="\n".join(model_lines(kit_name, corner)), temp=corner["temp"], cells=_cells(kit_name),
+            models="\n".join(model_lines(kit_name, corner)), temp=corner["temp"], cells=_cells(kit_name, cells),
             vdd=kit.supply_v, common_mode=common_mode, low=f"{low:.5f}", high=f"{high:.5f}",
             middle=f"{(low + high) / 2:.5f}", half=kit.supply_v / 2)
         result = run_ngspice(deck, folder / f"delay_{label}", kit_name)
-        figures[f"delay_rise_{label}_s"] = result["delay_rise_s"]
-        figures[f"delay_fall_{label}_s"] = result["delay_fall_s"]
+        for edge in ("rise", "fall"):
+            for name in (f"delay_{edge}", f"crossing_{edge}"):
+                if f"{name}_s" not in result:
+                    raise BringupError(f"{folder / f'delay_{label}'}: ngspice printed no {name}_s")
+                figures[f"{name}_{label}_s"] = result[f"{name}_s"]
     return figures
 
 
@@ -197,12 +201,14 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner names of the limits file, tt by default")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "bringup")
     parser.add_argument("--no-delay", action="store_true")
+    parser.add_argument("--cells", type=Path, help="folder of the cell netlists, the committed ones by default")
+    parser.add_argument("--sizing", type=Path, help="sizing of those netlists, for the finger counts of the probes")
     arguments = parser.parse_args(argv)
     for corner_name in arguments.corner or ["tt"]:
         folder = arguments.work / SHORT[arguments.kit] / corner_name
-        figures = dc_figures(arguments.kit, corner_name, folder)
+        figures = dc_figures(arguments.kit, corner_name, folder, cells=arguments.cells, sizing=arguments.sizing)
         if not arguments.no_delay:
-            figures.update(delay_figures(arguments.kit, corner_name, folder, figures))
+            figures.update(delay_figures(arguments.kit, corner_name, folder, figures, arguments.cells))
         print(f"# {arguments.kit} {corner_name}")
         for name, value in figures.items():
             print(printed(name, value))

@@ -16,5 +16,12 @@ meas tran rise_s trig v(INP) val={middle} rise=1 targ v(OUT) val={half} rise=1
 meas tran fall_s trig v(INP) val={middle} fall=1 targ v(OUT) val={half} fall=1
 echo delay_rise_s = $&rise_s
 echo delay_fall_s = $&fall_s
+
+* crossing of the decision nodes after each step
+let decision = v(xdut.OP) - v(xdut.ON)
+meas tran crossing_rise_s trig v(INP) val={middle} rise=1 targ decision val=0 rise=1 td=200n
+meas tran crossing_fall_s trig v(INP) val={middle} fall=1 targ decision val=0 fall=1 td=1.2u
+echo crossing_rise_s = $&crossing_rise_s
+echo crossing_fall_s = $&crossing_fall_s
 .endc
 .end

@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from dibso.budget import (comparator_delay_ns, reference_current_ua, supply_current_ua,  # noqa: E402
-                          tail_currents_ua)
+from dibso.budget import (OUTPUT_STATES, comparator_delay_ns, reference_current_ua,  # noqa: E402
+                          supply_branches_ua, tail_currents_ua)
 from dibso.char import corners, simulator  # noqa: E402
 from dibso.cli import DEFAULT_SIZING  # noqa: E402
 from dibso.kits import kit_named  # noqa: E402
@@ -23,6 +23,8 @@ DELAY_CORNER = "ss_cold"
 REFERENCE_CORNERS = ("tt", CURRENT_CORNER, DELAY_CORNER)
 COMMON_MODES_V = (0.4, 0.6, 0.8)
 FLAGGED_PERCENT = 20.0
+# a branch budgeted at zero may carry this much on the bench, in uA
+ABSOLUTE_BAND = 0.05
 HEADER = re.compile(r"^# (\S+) (\S+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -38,6 +40,8 @@ class Row:
     unit: str
     hand: float
     bench: float
+    # compared by the difference alone, in the row's unit, against ABSOLUTE_BAND
+    absolute: bool = False
 
     @property
     def difference_percent(self) -> float:
@@ -45,6 +49,8 @@ class Row:
 
     @property
     def flagged(self) -> bool:
+        if self.absolute:
+            return abs(self.hand - self.bench) > ABSOLUTE_BAND
         return abs(self.difference_percent) > FLAGGED_PERCENT
 
 
@@ -110,23 +116,47 @@ def _figure(bench, kit_name, corner, name):
     return figures[name]
 
 
-def slowest_ns(bench, kit_name, common_mode_v):
+def slower_edge(bench, kit_name, common_mode_v):
+    """Name of the slower bench edge at a common mode, rise or fall."""
     label = _label(common_mode_v)
-    return max(_figure(bench, kit_name, DELAY_CORNER, f"delay_rise_{label}_ns"),
-               _figure(bench, kit_name, DELAY_CORNER, f"delay_fall_{label}_ns"))
+    rise = _figure(bench, kit_name, DELAY_CORNER, f"delay_rise_{label}_ns")
+    fall = _figure(bench, kit_name, DELAY_CORNER, f"delay_fall_{label}_ns")
+    return "fall" if fall > rise else "rise"
 
 
-def hand_figures(kit_name):
+def slowest_ns(bench, kit_name, common_mode_v):
+    edge = slower_edge(bench, kit_name, common_mode_v)
+    return _figure(bench, kit_name, DELAY_CORNER, f"delay_{edge}_{_label(common_mode_v)}_ns")
+
+
+def crossing_ns(bench, kit_name, common_mode_v):
+    """Time from the step to the crossing of OP and ON, on the slower edge."""
+    edge = slower_edge(bench, kit_name, common_mode_v)
+    label = _label(common_mode_v)
+    crossing = _figure(bench, kit_name, DELAY_CORNER, f"crossing_{edge}_{label}_ns")
+    if crossing >= _figure(bench, kit_name, DELAY_CORNER, f"delay_{edge}_{label}_ns"):
+        raise ComparisonError(f"the {kit_name} {DELAY_CORNER} printout has OP and ON cross at or after OUT "
+                              f"on the {edge} edge at {common_mode_v:.1f} V")
+    return crossing
+
+
+def hand_figures(kit_name, sizing_path=None):
     kit = kit_named(kit_name)
-    sizing = read_sizing(ROOT / DEFAULT_SIZING[kit_name])
+    sizing = read_sizing(sizing_path or ROOT / DEFAULT_SIZING[kit_name])
     conditions = read_specification(ROOT / "specs" / "supply_monitor.toml").conditions
     references = {corner: reference_current_ua(kit, sizing, corner) for corner in REFERENCE_CORNERS}
     tails = tail_currents_ua(sizing, references[CURRENT_CORNER])
+    branches = {state: supply_branches_ua(kit, sizing, CURRENT_CORNER, output=state) for state in OUTPUT_STATES}
     delays = {common_mode: comparator_delay_ns(kit, sizing, DELAY_CORNER, common_mode, conditions.overdrive_mv,
                                                conditions.load_ff)
               for common_mode in COMMON_MODES_V}
-    return {"references_ua": references, "tails": tails, "supply_ua": supply_current_ua(kit, sizing, CURRENT_CORNER),
-            "delays": delays}
+    return {"references_ua": references, "tails": tails, "branches_ua": branches,
+            "supply_ua": {state: sum(values.values()) for state, values in branches.items()}, "delays": delays}
+
+
+# branches that the bring-up reads, by the name of the budget and of the printout
+BRANCHES = (("buffer amplifier (MB1)", "buffer_tail"), ("buffer gain stage (MB6)", "gain_stage"),
+            ("start-up (MS1)", "startup_sense"))
 
 
 def comparison_rows(kit_name, hand, bench):
@@ -137,16 +167,31 @@ def comparison_rows(kit_name, hand, bench):
         rows.append(Row("reference current", corner, "uA", hand["references_ua"][corner],
                         _figure(bench, kit_name, corner, "reference_high_ua")))
 
-    # currents with OUT high at 0.6 V common mode
+    # currents at 0.6 V common mode, INP 50 mV above or below INN
     for figure, hand_ua, name in (("NMOS tail", hand["tails"].nmos_ua, "tail_n_high_ua"),
-                                  ("PMOS tail", hand["tails"].pmos_ua, "tail_p_high_ua"),
-                                  ("supply, OUT high", hand["supply_ua"], "supply_high_ua"),
-                                  ("supply, OUT low", hand["supply_ua"], "supply_low_ua")):
+                                  ("PMOS tail", hand["tails"].pmos_ua, "tail_p_high_ua")):
         rows.append(Row(figure, CURRENT_CORNER, "uA", hand_ua, _figure(bench, kit_name, CURRENT_CORNER, name)))
+    for state in ("high", "low"):
+        rows.append(Row(f"supply, OUT {state}", CURRENT_CORNER, "uA", hand["supply_ua"][state],
+                        _figure(bench, kit_name, CURRENT_CORNER, f"supply_{state}_ua")))
+        for branch, name in BRANCHES:
+            bench_ua = _figure(bench, kit_name, CURRENT_CORNER, f"{name}_{state}_ua")
+            # a branch that carries nearly nothing in one state is compared in microamperes
+            if hand["branches_ua"][state][branch] == 0:
+                rows.append(Row(f"{branch}, OUT {state}", CURRENT_CORNER, "uA", 0.0, bench_ua, absolute=True))
+                continue
+            rows.append(Row(f"{branch}, OUT {state}", CURRENT_CORNER, "uA", hand["branches_ua"][state][branch],
+                            bench_ua))
 
     for common_mode in COMMON_MODES_V:
+        delay = hand["delays"][common_mode]
         rows.append(Row(f"delay at {common_mode:.1f} V, slowest edge", DELAY_CORNER, "ns",
-                        hand["delays"][common_mode].total_ns, slowest_ns(bench, kit_name, common_mode)))
+                        delay.total_ns, slowest_ns(bench, kit_name, common_mode)))
+        crossing = crossing_ns(bench, kit_name, common_mode)
+        rows.append(Row(f"delay at {common_mode:.1f} V, to the crossing of OP and ON", DELAY_CORNER, "ns",
+                        delay.slew_ns, crossing))
+        rows.append(Row(f"delay at {common_mode:.1f} V, crossing to OUT", DELAY_CORNER, "ns",
+                        delay.after_crossing_ns, slowest_ns(bench, kit_name, common_mode) - crossing))
     return rows
 
 
@@ -154,21 +199,37 @@ def comparison_table(rows):
     lines = [f"| Figure | Corner | Hand | Bench | Difference | Beyond {FLAGGED_PERCENT:g} % |",
              "| --- | --- | --- | --- | --- | --- |"]
     for row in rows:
+        difference = (f"{row.hand - row.bench:+.3g} {row.unit}" if row.absolute
+                      else f"{row.difference_percent:+.1f} %")
         lines.append(f"| {row.figure} | {row.corner} | {row.hand:.4g} {row.unit} | {row.bench:.4g} {row.unit} | "
-                     f"{row.difference_percent:+.1f} % | {'yes' if row.flagged else ''} |")
+                     f"{difference} | {'yes' if row.flagged else ''} |")
     return lines
 
 
 def delay_table(kit_name, hand, bench):
-    lines = ["| Common mode | Node capacitance | Slew | Regeneration | Buffer | Hand total | Bench rise | Bench fall |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| Common mode | Node capacitance | Slew | Regeneration | Buffer rise | Buffer fall | Hand total | "
+             "Bench crossing rise | Bench crossing fall | Bench rise | Bench fall |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for common_mode in COMMON_MODES_V:
         delay, label = hand["delays"][common_mode], _label(common_mode)
-        rise = _figure(bench, kit_name, DELAY_CORNER, f"delay_rise_{label}_ns")
-        fall = _figure(bench, kit_name, DELAY_CORNER, f"delay_fall_{label}_ns")
+        bench_ns = {name: _figure(bench, kit_name, DELAY_CORNER, f"{name}_{label}_ns")
+                    for name in ("crossing_rise", "crossing_fall", "delay_rise", "delay_fall")}
         lines.append(f"| {common_mode:.1f} V | {delay.node_capacitance_ff:.0f} fF | {delay.slew_ns:.1f} ns | "
-                     f"{delay.regeneration_ns:.1f} ns | {delay.buffer_ns:.1f} ns | {delay.total_ns:.1f} ns | "
-                     f"{rise:.1f} ns | {fall:.1f} ns |")
+                     f"{delay.regeneration_ns:.1f} ns | {delay.buffer_rise_ns:.1f} ns | {delay.buffer_fall_ns:.1f} ns | "
+                     f"{delay.total_ns:.1f} ns | {bench_ns['crossing_rise']:.1f} ns | {bench_ns['crossing_fall']:.1f} ns | "
+                     f"{bench_ns['delay_rise']:.1f} ns | {bench_ns['delay_fall']:.1f} ns |")
+    return lines
+
+
+def node_table(hand):
+    """Capacitances on OP where the decision nodes cross, by device, at each common mode."""
+    delays = hand["delays"]
+    terms = list(next(iter(delays.values())).node_terms_ff)
+    lines = ["| Device | " + " | ".join(f"{common_mode:.1f} V" for common_mode in delays) + " |",
+             "| --- |" + " --- |" * len(delays)]
+    for term in terms:
+        lines.append(f"| {term} | " + " | ".join(f"{delay.node_terms_ff[term]:.1f} fF" for delay in delays.values())
+                     + " |")
     return lines
 
 
@@ -176,15 +237,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the budgets of dibso.budget against schematic bring-up printouts")
     parser.add_argument("printouts", nargs="+", type=Path,
                         help="saved output of tests/cases/bringup.py, one kit and corner in each")
+    parser.add_argument("--sizing", type=Path, help="sizing of the printouts, which must be of one kit "
+                                                    "(the committed sizing by default)")
     arguments = parser.parse_args(argv)
     try:
         bench = read_printouts(arguments.printouts)
         kits = [kit_name for kit_name in KITS if any(key[0] == kit_name for key in bench)]
+        if arguments.sizing and len(kits) > 1:
+            raise ComparisonError(f"--sizing names one sizing, but the printouts are of {' and '.join(kits)}")
         output = []
         for kit_name in kits:
-            hand = hand_figures(kit_name)
+            hand = hand_figures(kit_name, arguments.sizing)
             output += [f"## {kit_name}", "", *comparison_table(comparison_rows(kit_name, hand, bench)), "",
-                       f"Delay at {DELAY_CORNER}:", "", *delay_table(kit_name, hand, bench), ""]
+                       f"Delay at {DELAY_CORNER}:", "", *delay_table(kit_name, hand, bench), "",
+                       f"Capacitance on OP where OP and ON cross at {DELAY_CORNER}:", "", *node_table(hand), ""]
     except (ComparisonError, DataError) as error:
         print(f"budget_comparison: {error}", file=sys.stderr)
         return 1
