@@ -39,11 +39,13 @@ build: install cells
 cells:
 	$(PYTHON) -m dibso.cli build --kit $(KIT) $(BUILD)
 
-# one length of one device per kit and one set of output curves, rerun and held to the committed tables
+# one length of one device per kit, one set of output curves and one of capacitances, rerun and
+# held to the committed tables
 check-char:
 	$(PYTHON) -m dibso.cli char --kit ihp-sg13g2 --device sg13_lv_nmos --L 1 --out build/char-check --hold-to data
 	$(PYTHON) -m dibso.cli char --kit sky130 --device nfet_01v8 --L 1 --out build/char-check --hold-to data
 	$(PYTHON) -m dibso.cli char --kit ihp-sg13g2 --device sg13_lv_nmos --L 4 --curves 0.5 --out build/char-check --hold-to data
+	$(PYTHON) -m dibso.cli char --kit ihp-sg13g2 --device sg13_lv_nmos --L 4 --capacitance 0.5 --out build/char-check --hold-to data
 
 check-structure:
 	$(PYTHON) -m dibso.checks.structure --kit $(KIT) --netlists $(BUILD) $(CELLS:%=$(BUILD)/%.gds)

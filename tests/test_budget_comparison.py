@@ -13,8 +13,10 @@ BRINGUP = Path(__file__).parent / "cases" / "budget"
 FF_HOT = comparison.read_printout(BRINGUP / "ihp-sg13g2_ff_hot.txt")[2]
 SS_COLD = comparison.read_printout(BRINGUP / "ihp-sg13g2_ss_cold.txt")[2]
 CURRENTS = {name: FF_HOT[name] for name in ("reference_high_ua", "tail_n_high_ua", "tail_p_high_ua",
-                                            "supply_high_ua", "supply_low_ua")}
-DELAYS = {name: value for name, value in SS_COLD.items() if name.startswith("delay_")}
+                                            "supply_high_ua", "supply_low_ua", "buffer_tail_high_ua",
+                                            "buffer_tail_low_ua", "gain_stage_high_ua", "gain_stage_low_ua",
+                                            "startup_sense_high_ua", "startup_sense_low_ua")}
+DELAYS = {name: value for name, value in SS_COLD.items() if name.startswith(("delay_", "crossing_"))}
 
 
 def printout(folder, kit_name, corner, figures, extra=""):
@@ -149,3 +151,61 @@ def test_a_figure_that_ngspice_did_not_print_fails(monkeypatch, tmp_path, capsys
     assert bias_points.main(["--kit", "ihp-sg13g2", "--corner", "tt", "--work", str(tmp_path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "printed no tail_p_0v8_a" in captured.err
+
+
+# crossing of the decision nodes
+
+@pytest.mark.parametrize("rise, fall, crossing", [(70.0, 80.0, 55.0), (80.0, 70.0, 45.0)])
+def test_crossing_is_read_on_the_slower_edge_either_way(rise, fall, crossing):
+    bench = {("sky130", "ss_cold"): {"delay_rise_0v6_ns": rise, "delay_fall_0v6_ns": fall,
+                                     "crossing_rise_0v6_ns": 45.0, "crossing_fall_0v6_ns": 55.0}}
+    assert comparison.crossing_ns(bench, "sky130", 0.6) == crossing
+
+
+@pytest.mark.parametrize("crossing, fails", [(79.999, False), (80.0, True), (80.001, True)])
+def test_crossing_at_or_after_out_fails(crossing, fails):
+    bench = {("sky130", "ss_cold"): {"delay_rise_0v6_ns": 70.0, "delay_fall_0v6_ns": 80.0,
+                                     "crossing_rise_0v6_ns": 45.0, "crossing_fall_0v6_ns": crossing}}
+    if fails:
+        with pytest.raises(comparison.ComparisonError, match="cross at or after OUT"):
+            comparison.crossing_ns(bench, "sky130", 0.6)
+    else:
+        assert comparison.crossing_ns(bench, "sky130", 0.6) == crossing
+
+
+@pytest.mark.parametrize("bench, flagged", [(0.0499, False), (0.0501, True)])
+def test_branch_budgeted_at_zero_is_flagged_past_its_band(bench, flagged):
+    row = comparison.AbsoluteRow("buffer gain stage (MB6), OUT low", "ff_hot", "uA", 0.0, bench)
+    assert row.flagged == flagged
+    assert row.difference() == f"{-bench:+.3g} uA"
+
+
+@pytest.mark.parametrize("name", ["crossing_fall_0v4_ns", "gain_stage_low_ua", "startup_sense_high_ua"])
+def test_missing_crossing_or_branch_is_named(tmp_path, capsys, name):
+    currents = {key: value for key, value in CURRENTS.items() if key != name}
+    delays = {key: value for key, value in DELAYS.items() if key != name}
+    assert comparison.main([str(path) for path in bench_pair(tmp_path, currents=currents, delays=delays)]) == 1
+    assert f"lacks {name}" in capsys.readouterr().err
+
+
+def test_rows_hold_both_output_states_and_the_parts_of_the_delay(tmp_path):
+    bench = comparison.read_printouts(bench_pair(tmp_path))
+    figures = [row.figure for row in comparison.comparison_rows("ihp-sg13g2", comparison.hand_figures("ihp-sg13g2"),
+                                                                bench)]
+    assert "supply, OUT low" in figures and "buffer gain stage (MB6), OUT high" in figures
+    assert "delay at 0.8 V, to the crossing of OP and ON" in figures and "delay at 0.8 V, crossing to OUT" in figures
+
+
+def test_one_sizing_for_printouts_of_two_kits_fails(tmp_path, capsys):
+    paths = [*bench_pair(tmp_path), printout(tmp_path, "sky130", "ff_hot", CURRENTS)]
+    sizing = Path(__file__).parent / "cases" / "budget" / "candidate" / "sky130.json"
+    assert comparison.main(["--sizing", str(sizing), *map(str, paths)]) == 1
+    assert "--sizing names one sizing" in capsys.readouterr().err
+
+
+def test_candidate_table_from_its_printouts(capsys):
+    folder = Path(__file__).parent / "cases" / "budget" / "candidate"
+    assert comparison.main(["--sizing", str(folder / "sky130.json"), str(folder / "sky130_ff_hot.txt"),
+                            str(folder / "sky130_ss_cold.txt")]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("## sky130") and "| M12 gate |" in output

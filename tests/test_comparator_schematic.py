@@ -109,3 +109,19 @@ def test_out_follows_input_at_tt(kit_name, tmp_path):
     assert figures["out_low_v"] < 0.1 * supply
     for state in ("high", "low"):
         assert 0 < figures[f"supply_{state}_a"] * 1e6 < SUPPLY_LIMIT_UA
+
+
+def test_delay_deck_measures_the_crossing_after_each_step():
+    deck = (Path(__file__).parent / "cases" / "bringup_delay.sp").read_text()
+    assert "let decision = v(xdut.OP) - v(xdut.ON)" in deck
+    assert "targ decision val=0 rise=1 td=200n" in deck and "targ decision val=0 fall=1 td=1.2u" in deck
+
+
+def test_delay_without_a_printed_crossing_fails(tmp_path, monkeypatch):
+    module = bringup()
+    monkeypatch.setattr(module, "run_ngspice", lambda deck, folder, kit_name: {
+        "delay_rise_s": 5e-8, "delay_fall_s": 6e-8, "crossing_rise_s": 4e-8})
+    dc = {f"trip_{side}_{label}_v": value for label in ("0v4", "0v6", "0v8")
+          for side, value in (("up", 0.007), ("down", -0.007))}
+    with pytest.raises(module.BringupError, match="printed no crossing_fall_s"):
+        module.delay_figures("ihp-sg13g2", "ss_cold", tmp_path, dc)

@@ -252,7 +252,7 @@ def test_an_added_width_only_adds_rows(tmp_path):
 
 COMMITTED = [("ihp-sg13g2", "sg13g2", "sg13_lv_nmos", DATA, [(0.5, 4.0), (1.0, 4.0)]),
              ("ihp-sg13g2", "sg13g2", "sg13_lv_pmos", DATA, [(2.0, 1.0)]),
-             ("sky130", "sky130", "nfet_01v8", DATA, [(1.0, 4.0)]),
+             ("sky130", "sky130", "nfet_01v8", DATA, [(0.42, 2.0), (0.42, 4.0), (1.0, 2.0), (1.0, 4.0)]),
              ("sky130", "sky130", "pfet_01v8", DATA, [(2.0, 2.0)]),
              ("ihp-sg13g2", "sg13g2", "sg13_lv_nmos", FIRST_CUT, [(2.0, 2.0), (2.5, 2.0)])]
 TABLE_NAMES = ["sg13_lv_nmos", "sg13_lv_pmos", "nfet_01v8", "pfet_01v8", "first_cut"]
@@ -272,6 +272,8 @@ WIDTH_MISSES = {
     "sg13_lv_nmos": "a 0.5 um finger carries -24% (ss_cold) to +33% (ff_cold) per um against the 1 um sweep",
     "sg13_lv_pmos": "a 2 um finger carries -17% (ff_cold) to -3% (ss_hot) per um against the 1 um sweep",
     "pfet_01v8": "a 2 um finger carries -63% (tt) to -54% (ff_hot) per um against the 1 um sweep",
+    "nfet_01v8": "a 0.42 um finger carries +13% (ss_cold, L = 4 um) to +128% (ff_hot, L = 2 um) per um against the "
+                 "1 um sweep, while the 1 um fingers lie within 0.8%",
     "first_cut": "2 and 2.5 um fingers carry up to +59% (ss_cold, 2.5 um) per um against the 1 um sweep",
 }
 DRAIN_LAW_MISSES = {
@@ -283,8 +285,9 @@ DRAIN_LAW_MISSES = {
 @pytest.mark.parametrize("kit, short, device, data, sizes", tables())
 def test_committed_curves_cover_the_grid(kit, short, device, data, sizes):
     command, rows = read_table(data / short / f"{device}_output.tsv", OutputRow)
-    widths = ",".join(f"{width:g}" for width, _ in sizes)
-    assert command.startswith(f"dibso char --kit {kit} --device {device} --L {sizes[0][1]:g} --curves {widths}")
+    widths = ",".join(f"{width:g}" for width in sorted({width for width, _ in sizes}))
+    lengths = ",".join(f"{length:g}" for length in sorted({length for _, length in sizes}))
+    assert command.startswith(f"dibso char --kit {kit} --device {device} --L {lengths} --curves {widths}")
     curves = OutputCurves(kit, device, data)
     assert curves.sizes() == sizes
     vgs, fine, coarse = output_grid(SIMULATORS[kit].supply_v)

@@ -205,7 +205,7 @@ def _hand(hysteresis_mv, sigma_mv, supply_ua, delay_ns):
     point = SimpleNamespace(hysteresis=SimpleNamespace(hysteresis_mv=hysteresis_mv), offset_sigma_mv=sigma_mv)
     points = {(corner, common_mode): point for corner in ("tt", "ss_cold") for common_mode in (0.4, 0.8)}
     delays = {common_mode: SimpleNamespace(total_ns=delay_ns) for common_mode in (0.4, 0.6, 0.8)}
-    return points, {"supply_ua": supply_ua, "delays": delays}
+    return points, {"supply_ua": {"high": supply_ua, "low": supply_ua}, "delays": delays}
 
 
 @pytest.mark.parametrize("ratio, flagged", [(1.199, False), (1.201, True), (0.801, False), (0.799, True)])

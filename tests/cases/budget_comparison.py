@@ -40,8 +40,6 @@ class Row:
     unit: str
     hand: float
     bench: float
-    # compared by the difference alone, in the row's unit, against ABSOLUTE_BAND
-    absolute: bool = False
 
     @property
     def difference_percent(self) -> float:
@@ -49,9 +47,21 @@ class Row:
 
     @property
     def flagged(self) -> bool:
-        if self.absolute:
-            return abs(self.hand - self.bench) > ABSOLUTE_BAND
         return abs(self.difference_percent) > FLAGGED_PERCENT
+
+    def difference(self) -> str:
+        return f"{self.difference_percent:+.1f} %"
+
+
+class AbsoluteRow(Row):
+    """A branch budgeted at zero, compared by its difference in the row's unit against ABSOLUTE_BAND."""
+
+    @property
+    def flagged(self) -> bool:
+        return abs(self.hand - self.bench) > ABSOLUTE_BAND
+
+    def difference(self) -> str:
+        return f"{self.hand - self.bench:+.3g} {self.unit}"
 
 
 def _label(common_mode_v):
@@ -178,7 +188,7 @@ def comparison_rows(kit_name, hand, bench):
             bench_ua = _figure(bench, kit_name, CURRENT_CORNER, f"{name}_{state}_ua")
             # a branch that carries nearly nothing in one state is compared in microamperes
             if hand["branches_ua"][state][branch] == 0:
-                rows.append(Row(f"{branch}, OUT {state}", CURRENT_CORNER, "uA", 0.0, bench_ua, absolute=True))
+                rows.append(AbsoluteRow(f"{branch}, OUT {state}", CURRENT_CORNER, "uA", 0.0, bench_ua))
                 continue
             rows.append(Row(f"{branch}, OUT {state}", CURRENT_CORNER, "uA", hand["branches_ua"][state][branch],
                             bench_ua))
@@ -199,10 +209,8 @@ def comparison_table(rows):
     lines = [f"| Figure | Corner | Hand | Bench | Difference | Beyond {FLAGGED_PERCENT:g} % |",
              "| --- | --- | --- | --- | --- | --- |"]
     for row in rows:
-        difference = (f"{row.hand - row.bench:+.3g} {row.unit}" if row.absolute
-                      else f"{row.difference_percent:+.1f} %")
         lines.append(f"| {row.figure} | {row.corner} | {row.hand:.4g} {row.unit} | {row.bench:.4g} {row.unit} | "
-                     f"{difference} | {'yes' if row.flagged else ''} |")
+                     f"{row.difference()} | {'yes' if row.flagged else ''} |")
     return lines
 
 

@@ -189,8 +189,8 @@ def comparison_rows(bench, points, hand):
             trip.append(BandedRow(f"offset sigma at {common_mode:.1f} V", corner, "mV", point.offset_sigma_mv,
                                   spread[common_mode], SIGMA_PERCENT))
     low, high = bench["supply"]
-    supply.append(BandedRow("supply, OUT low", CURRENT_CORNER, "uA", hand["supply_ua"], low))
-    supply.append(BandedRow("supply, OUT high", CURRENT_CORNER, "uA", hand["supply_ua"], high))
+    supply.append(BandedRow("supply, OUT low", CURRENT_CORNER, "uA", hand["supply_ua"]["low"], low))
+    supply.append(BandedRow("supply, OUT high", CURRENT_CORNER, "uA", hand["supply_ua"]["high"], high))
     for common_mode in DELAY_COMMON_MODES_V:
         delays.append(BandedRow(f"delay at {common_mode:.1f} V, slower edge", DELAY_CORNER, "ns",
                                 hand["delays"][common_mode].total_ns, slowest_ns(bench["delay"], KIT, common_mode)))
