@@ -13,6 +13,7 @@ from dibso.capacitances import CapacitanceTable
 from dibso.model import DecisionStage, device_size, predict_point
 from dibso.char import corners, simulator
 from dibso.curves import OutputCurves
+from dibso.kits import kit_named
 from dibso.model import device_data, table_device
 from dibso.tables import CapacitanceRow, read_table
 from dibso.units import CellSizing, DataError, DeviceSize, read_sizing
@@ -455,13 +456,20 @@ def test_supply_at_ff_hot_against_the_bench(kit, sizing):
 # delays beyond 20% of the bench, kept as listed misses
 DELAY_MISSES = {
     ("ihp-sg13g2", 0.4): "the model takes the NMOS pair as off at ss_cold and 0.4 V, so the PMOS pair alone "
-                         "drives the nodes and the crossing reads twice the bench",
-    ("sky130", 0.4): "the crossing reads 25% over the bench and the buffer's falling edge 60 ns, which the "
-                     "bench spends partly before the crossing",
-    ("sky130", 0.6): "the crossing reads 29% over the bench and the buffer's falling edge 60 ns",
-    ("sky130", 0.8): "the model takes the PMOS pair as off at ss_cold and 0.8 V, and the crossing reads 78% "
-                     "over the bench",
+                         "drives the nodes and the delay reads 93% over the bench",
+    ("sky130", 0.4): "the crossing of OP and ON reads 25% over the bench and the delay 26% over",
+    ("sky130", 0.6): "the crossing of OP and ON reads 29% over the bench and the delay 30% over",
+    ("sky130", 0.8): "the model takes the PMOS pair as off at ss_cold and 0.8 V, so the NMOS pair alone "
+                     "drives the nodes and the delay reads 74% over the bench",
+    ("candidate", 0.8): "the model takes the PMOS pair as off at ss_cold and 0.8 V, and the delay reads 47% over "
+                        "the bench",
 }
+CANDIDATE = CASES / "budget" / "candidate"
+
+
+def _slowest(figures, common_mode):
+    label = f"{common_mode:.1f}".replace(".", "v")
+    return max(figures[f"delay_rise_{label}_ns"], figures[f"delay_fall_{label}_ns"])
 
 
 @pytest.mark.parametrize("common_mode", [0.4, 0.6, 0.8])
@@ -469,8 +477,23 @@ def test_delay_at_ss_cold_against_the_bench(kit_sizing, common_mode, request):
     kit, sizing = kit_sizing
     if (kit.name, common_mode) in DELAY_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=DELAY_MISSES[(kit.name, common_mode)]))
-    figures = bench(kit.name, "budget", "ss_cold")
-    label = f"{common_mode:.1f}".replace(".", "v")
     delay = comparator_delay_ns(kit, sizing, "ss_cold", common_mode, OVERDRIVE_MV, LOAD_FF)
-    slowest = max(figures[f"delay_rise_{label}_ns"], figures[f"delay_fall_{label}_ns"])
-    assert delay.total_ns == pytest.approx(slowest, rel=0.20)
+    assert delay.total_ns == pytest.approx(_slowest(bench(kit.name, "budget", "ss_cold"), common_mode), rel=0.20)
+
+
+@pytest.mark.parametrize("common_mode", [0.4, 0.6, 0.8])
+def test_delay_of_the_sky130_candidate_against_its_bench(common_mode, request):
+    if ("candidate", common_mode) in DELAY_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=DELAY_MISSES[("candidate", common_mode)]))
+    figures = comparison.read_printout(CANDIDATE / "sky130_ss_cold.txt")[2]
+    delay = comparator_delay_ns(kit_named("sky130"), read_sizing(CANDIDATE / "sky130.json"), "ss_cold", common_mode,
+                                OVERDRIVE_MV, LOAD_FF)
+    assert delay.total_ns == pytest.approx(_slowest(figures, common_mode), rel=0.20)
+
+
+def test_supply_of_the_sky130_candidate_against_its_bench():
+    figures = comparison.read_printout(CANDIDATE / "sky130_ff_hot.txt")[2]
+    sizing = read_sizing(CANDIDATE / "sky130.json")
+    for state in ("high", "low"):
+        hand = supply_current_ua(kit_named("sky130"), sizing, "ff_hot", output=state)
+        assert hand == pytest.approx(figures[f"supply_{state}_ua"], rel=0.20)
