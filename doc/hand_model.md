@@ -70,13 +70,19 @@ Against the bench of the schematic at the five corners (run Reference and tail c
 
 The tails follow from the reference by the W/L ratios of the mirrors. The PMOS tail copies MP1. The NMOS tail copies MP3 through MN3, and MTAIL and MN3 sit under the cascodes MTC and MC3 on VCN, MTC at the size of MTAIL, so the copy is taken at equal drain voltages. The copies leave out the drain terms of MP3 and of the PMOS tail, and the bench NMOS tail of ihp-sg13g2 at ff_hot carries 12.9 times the reference against the drawn 12.
 
-The self-biased buffer is solved with its inputs balanced: MB1 at VDD - VB carries twice the current of the diode MB4 at VB, and MB6 shares the gate voltage VB.
+The self-biased buffer is solved with its inputs balanced: MB1 at VDD - VB carries twice the current of the diode MB4 at VB, and MB6 shares the gate voltage VB. MB6 and the other buffer devices of the delay budget are read from the currents of the capacitance tables at their own finger size, because a narrow sky130A finger carries far more than its share of the 1 um sweep (a 0.42 x 4 um pfet_01v8 finger about as much as a 1 x 4 um one).
 
 ## Supply and delay
 
-The supply current is the sum of the static branches: MP1, MP2, MP3, MP4 and MP5 of the bias at W/L copies of the reference, the start-up branch, the PMOS tail, the NMOS tail twice (once in M3 and M4, again in M5 and M6), MB1 and MB6. Once the reference runs MS2 holds SX near VSS, and MS1, with its gate on VCN, carries the current of the PMOS sweep at VSG = VDD - V(VCN), with V(VCN) the diode voltage of MCB at the current of MP5. MS1 and MCB are longer than the tables and are read at the longest length with their own W/L. This lies within 0.06 uA of the bench at every corner of both kits.
+The supply current is the sum of the static branches in one output state: MP1, MP2, MP3, MP4 and MP5 of the bias at W/L copies of the reference, the start-up branch, the PMOS tail, the NMOS tail twice (once in M3 and M4, again in M5 and M6), MB1 and MB6. Once the reference runs MS2 holds SX near VSS, and MS1, with its gate on VCN, carries the current of the PMOS sweep at VSG = VDD - V(VCN), with V(VCN) the diode voltage of MCB at the current of MP5. MS1 and MCB are longer than the tables and are read at the longest length with their own W/L. With OUT high MB7 holds Z near VSS, so MB6 stands at the whole supply at VSG = VDD - VB. With OUT low MB7 is off and MB6 carries nothing, and every other branch is the same in both states. MB1 is taken at its balanced bias in both states. The supply row is held to the state that draws more, which is OUT high.
 
-The delay is budgeted at ss_cold at each Monte Carlo common-mode point in three parts. The decision nodes first slew from the fold to the balanced point, half the fold difference, at the imbalance gm_tot times the 10 mV overdrive. They then regenerate from the balanced point with the time constant of the node capacitance over the net transconductance of the cross-coupled pair less the diodes, up to half the fold difference. The buffer adds the slews of its nodes Y, Z and OUT (50 fF) to half the supply at its own currents. The node capacitance is the gate capacitance gm/(2 pi ft) of M10, M12 and MB2 at their bias, and drain junctions are left out.
+The delay is budgeted at ss_cold at each Monte Carlo common-mode point in three parts, from a step of the input from 10 mV beyond one trip to 10 mV past the other.
+
+The slew lasts until OP and ON cross. The decision stage starts latched on the branch of its two-node equations (section Hysteresis) where the pairs split their total current by gm_tot times the starting input, and the input then steps to the overdrive past its trip. The two nodes are integrated in time, each fed half the total current plus or minus half of gm_tot times the input and drained by M10 to M13 through the output curves of their finger size, each into its own capacitance at the voltages of both nodes at that step. The integration moves the faster node by at most 2 mV a step and gives up after 20000 steps. The regeneration lasts from the crossing until the nodes part by half the fold difference.
+
+Every capacitance on a decision node comes from the capacitance tables of the characterisation (manual page Device characterisation, section Capacitances) at the finger size and bias of each device. On OP these are the diode M10 with its gate and drain tied, the drain of M11 and the gate of M12, both in the Miller case because ON swings the other way (their drain-gate and gate-drain terms counted twice), the drain of the input device M2P at its source TP, the drain of the mirror output M5 at the gate voltage of M3, and the gate of the buffer input MB2. ON carries the mirror image. The drain-gate term of a saturated finger is about a third of its gate term, so the diode reads about 0.6 of its gate alone and the drain of M11 about a third of the gate of M12.
+
+The buffer follows on each edge, and the slower one counts. With OUT falling ON rises and MB3 turns off, so MB5 pulls Y down at its own current to where MB7 sinks no more than MB6 gives, and MB6 then lifts Z to half the supply at its self-biased current. With OUT rising MB3 charges Y at the tail current less that of MB5 and MB7 pulls Z down against MB6. OUT then moves to half the supply with 50 fF and the drains of MB8 and MB9 on the current of MB9 or MB8 at full gate drive. Each buffer node is charged with its capacitances from the tables at the switching level of Y and at half the supply on Z and OUT, with the gates of MB7, MB8 and MB9 in the Miller case. The falling edge is the slower on both kits, by the low current of MB6.
 
 ## Sizing
 
@@ -92,13 +98,18 @@ The area of each cell is estimated from its device sizes by `cell_area_um2` in d
 
 ## Budgets compared with simulation
 
-The budgets were compared with the schematic bring-up of the committed sizings at tt, ff_hot and ss_cold (run Reference and tail currents of the self-cascode bias, section Budgets against the bring-up). On ihp-sg13g2 the supply at ff_hot lies 12% to 15% under the bench, from the reference and the NMOS tail. On sky130A it lies 14% over the bench with OUT high and 27% over it with OUT low, because the NMOS tail is budgeted in saturation where the bench pair at 0.6 V is not, and the budget holds one figure for both output states. Every delay is 28% to 56% short, because the drain junctions and gate-drain overlaps on the decision nodes are left out.
+The budgets were compared with the schematic bring-up of the committed sizings and of the sky130A candidate sizing at ff_hot and ss_cold (run Delay and supply budgets against the sky130A benches). The bring-up reads the crossing of OP and ON after each step as well as OUT, so the slew and the rest of the delay are compared apart.
 
-| Figure | Corner | ihp-sg13g2 hand | ihp-sg13g2 bench | sky130A hand | sky130A bench |
-| --- | --- | --- | --- | --- | --- |
-| supply, OUT high | ff_hot | 15.4 uA | 18.0 uA | 19.3 uA | 16.9 uA |
-| delay at 0.8 V, slower edge | ss_cold | 28.4 ns | 60.5 ns | 197 ns | 317 ns |
+| Figure | Corner | ihp-sg13g2 hand | ihp-sg13g2 bench | sky130A hand | sky130A bench | sky130A candidate hand | sky130A candidate bench |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| supply, OUT high | ff_hot | 15.4 uA | 17.9 uA | 19.5 uA | 17.1 uA | 24.0 uA | 21.2 uA |
+| supply, OUT low | ff_hot | 14.8 uA | 17.4 uA | 18.8 uA | 15.4 uA | 22.7 uA | 19.0 uA |
+| delay at 0.4 V, slower edge | ss_cold | 114.0 ns | 59.1 ns | 433.3 ns | 344.7 ns | 84.6 ns | 76.7 ns |
+| delay at 0.6 V, slower edge | ss_cold | 56.0 ns | 56.5 ns | 432.6 ns | 333.4 ns | 84.2 ns | 81.1 ns |
+| delay at 0.8 V, slower edge | ss_cold | 64.9 ns | 60.5 ns | 552.5 ns | 317.5 ns | 136.2 ns | 92.7 ns |
+
+Where both pairs work in the model the delay lies within 20% of the bench on ihp-sg13g2 (-1.0% and +7.3%) and for the sky130A candidate (+10.3% and +3.8%), and 26% and 30% over it for the committed sky130A sizing. At the common-mode end where the model takes one pair as off (0.4 V on ihp-sg13g2, 0.8 V on sky130A) the budget reads 47% to 93% over the bench, because the bench pair still carries part of its tail there. The supply lies 13% to 23% over the bench on sky130A and 14% to 15% under it on ihp-sg13g2.
 
 ## Not yet in the model
 
-The node capacitance of the delay budget holds the gates of M10, M12 and MB2 only. The drain correction of the reference is linear in VDS with the intrinsic gain at the sweep's VDS, which leaves it short near four thermal voltages. The tail mirrors are taken at equal drain voltages, and the supply budget holds one figure for both output states, although MB6 carries nearly no current with OUT low.
+An input pair is either on or off at a common-mode point, so at the end where the model takes one pair as off the delay budget drives the nodes with the other pair alone and reads the delay up to twice the bench. The buffer's slews are summed one after another, while on the bench Y starts to move before OP and ON cross. The drain correction of the reference is linear in VDS with the intrinsic gain at the sweep's VDS, which leaves it short near four thermal voltages. The tail mirrors are taken at equal drain voltages, and the NMOS tail is budgeted in saturation where the sky130A pair at 0.6 V and ff_hot is not (3.86 uA against 2.97 uA on the bench). MB1 is taken at its balanced bias in both output states, and the bias of the buffer comes from the 1 um sweep scaled by width. No wiring is counted.
