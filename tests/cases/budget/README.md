@@ -7,10 +7,10 @@ The printouts at tt were run on the tree of commit f85fecc for ihp-sg13g2 and of
     PYTHONPATH=$PWD taskset -c 0 python3 tests/cases/bringup.py --kit KIT --corner tt --no-delay \
         --work /tmp/lead/bringup/work_KIT_tt > tests/cases/budget/KIT_tt.txt
 
-The printouts at ff_hot and ss_cold were run again on the tree of commit d5c76fb with the bring-up script and delay deck of commit 7fa64ac, which print the crossing of OP and ON after each step:
+The printouts at ff_hot and ss_cold were run again on the tree of commit b9b7f39, whose bring-up script and delay deck print the crossing of OP and ON after each step:
 
     PYTHONPATH=$PWD taskset -c 6 python3 tests/cases/bringup.py --kit KIT --corner CORNER \
-        --work /tmp/model11/bringup/work_KIT_CORNER > tests/cases/budget/KIT_CORNER.txt
+        --work /tmp/model11/bringup3/work_KIT_CORNER > tests/cases/budget/KIT_CORNER.txt
 
 for KIT ihp-sg13g2 and sky130 and CORNER ff_hot and ss_cold. Every other figure equals that of the earlier printouts of commits f85fecc and cd1df44, since the cells have not changed since.
 
@@ -20,4 +20,4 @@ The folder candidate holds the candidate sizing of the sky130A decision stage (c
         --no-gds /tmp/model11/candidate
     PYTHONPATH=$PWD taskset -c 7 python3 tests/cases/bringup.py --kit sky130 --corner CORNER \
         --cells /tmp/model11/candidate --sizing tests/cases/budget/candidate/sky130.json \
-        --work /tmp/model11/bringup/work_candidate_CORNER > tests/cases/budget/candidate/sky130_CORNER.txt
+        --work /tmp/model11/bringup3/work_candidate_CORNER > tests/cases/budget/candidate/sky130_CORNER.txt
