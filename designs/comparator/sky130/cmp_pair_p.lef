@@ -10,14 +10,14 @@ MACRO cmp_pair_p
   CLASS BLOCK ;
   ORIGIN 1.650 1.420 ;
   FOREIGN cmp_pair_p ;
-  SIZE 29.430 BY 31.490 ;
+  SIZE 40.790 BY 31.490 ;
   SYMMETRY X Y ;
   PIN INP
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 23.210 28.420 23.530 28.880 ;
+        RECT 34.570 28.420 34.890 28.880 ;
     END
   END INP
   PIN INN
@@ -25,7 +25,7 @@ MACRO cmp_pair_p
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 23.670 28.420 23.990 28.880 ;
+        RECT 35.030 28.420 35.350 28.880 ;
     END
   END INN
   PIN DP1
@@ -33,7 +33,7 @@ MACRO cmp_pair_p
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 24.130 28.420 24.450 28.880 ;
+        RECT 35.490 28.420 35.810 28.880 ;
     END
   END DP1
   PIN DP2
@@ -41,7 +41,7 @@ MACRO cmp_pair_p
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 24.590 28.420 24.910 28.880 ;
+        RECT 35.950 28.420 36.270 28.880 ;
     END
   END DP2
   PIN VBP
@@ -49,7 +49,7 @@ MACRO cmp_pair_p
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 25.050 28.420 25.370 28.880 ;
+        RECT 36.410 28.420 36.730 28.880 ;
     END
   END VBP
   PIN VDD
@@ -57,30 +57,38 @@ MACRO cmp_pair_p
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 25.510 28.420 25.830 28.880 ;
+        RECT 36.870 28.420 37.190 28.880 ;
     END
   END VDD
   OBS
     LAYER li1 ;
-      RECT -1.430 -1.200 27.560 -0.870 ;
+      RECT -1.430 -1.200 38.920 -0.870 ;
       RECT -1.430 -0.870 -1.100 2.690 ;
-      RECT 27.230 -0.870 27.560 2.690 ;
+      RECT 38.590 -0.870 38.920 2.690 ;
       RECT 2.900 0.075 3.070 2.455 ;
       RECT 5.740 0.075 5.910 2.455 ;
       RECT 8.580 0.075 8.750 2.455 ;
       RECT 11.420 0.075 11.590 2.455 ;
       RECT 14.260 0.075 14.430 2.455 ;
       RECT 17.100 0.075 17.270 2.455 ;
+      RECT 19.940 0.075 20.110 2.455 ;
+      RECT 22.780 0.075 22.950 2.455 ;
+      RECT 25.620 0.075 25.790 2.455 ;
+      RECT 28.460 0.075 28.630 2.455 ;
       RECT 5.180 0.535 5.350 2.455 ;
       RECT 8.020 0.535 8.190 2.455 ;
       RECT 10.860 0.535 11.030 2.455 ;
       RECT 13.700 0.535 13.870 2.455 ;
       RECT 16.540 0.535 16.710 2.455 ;
       RECT 19.380 0.535 19.550 2.455 ;
+      RECT 22.220 0.535 22.390 2.455 ;
+      RECT 25.060 0.535 25.230 2.455 ;
+      RECT 27.900 0.535 28.070 2.455 ;
+      RECT 30.740 0.535 30.910 2.455 ;
       RECT 0.060 1.105 0.230 2.690 ;
       RECT 2.340 1.105 2.510 2.690 ;
-      RECT 19.940 1.105 20.110 2.690 ;
-      RECT 22.220 1.105 22.390 2.690 ;
+      RECT 31.300 1.105 31.470 2.690 ;
+      RECT 33.580 1.105 33.750 2.690 ;
       RECT -1.430 2.690 2.510 3.020 ;
       RECT 4.040 2.690 4.210 3.465 ;
       RECT 6.880 2.690 7.050 3.465 ;
@@ -88,25 +96,37 @@ MACRO cmp_pair_p
       RECT 12.560 2.690 12.730 3.465 ;
       RECT 15.400 2.690 15.570 3.465 ;
       RECT 18.240 2.690 18.410 3.465 ;
-      RECT 19.940 2.690 27.560 3.020 ;
+      RECT 21.080 2.690 21.250 3.465 ;
+      RECT 23.920 2.690 24.090 3.465 ;
+      RECT 26.760 2.690 26.930 3.465 ;
+      RECT 29.600 2.690 29.770 3.465 ;
+      RECT 31.300 2.690 38.920 3.020 ;
       RECT -1.430 3.020 -1.100 6.460 ;
-      RECT 27.230 3.020 27.560 6.460 ;
+      RECT 38.590 3.020 38.920 6.460 ;
       RECT 2.900 3.845 3.070 6.225 ;
       RECT 5.740 3.845 5.910 6.225 ;
       RECT 8.580 3.845 8.750 6.225 ;
       RECT 11.420 3.845 11.590 6.225 ;
       RECT 14.260 3.845 14.430 6.225 ;
       RECT 17.100 3.845 17.270 6.225 ;
+      RECT 19.940 3.845 20.110 6.225 ;
+      RECT 22.780 3.845 22.950 6.225 ;
+      RECT 25.620 3.845 25.790 6.225 ;
+      RECT 28.460 3.845 28.630 6.225 ;
       RECT 5.180 4.305 5.350 6.225 ;
       RECT 8.020 4.305 8.190 6.225 ;
       RECT 10.860 4.305 11.030 6.225 ;
       RECT 13.700 4.305 13.870 6.225 ;
       RECT 16.540 4.305 16.710 6.225 ;
       RECT 19.380 4.305 19.550 6.225 ;
+      RECT 22.220 4.305 22.390 6.225 ;
+      RECT 25.060 4.305 25.230 6.225 ;
+      RECT 27.900 4.305 28.070 6.225 ;
+      RECT 30.740 4.305 30.910 6.225 ;
       RECT 0.060 4.875 0.230 6.460 ;
       RECT 2.340 4.875 2.510 6.460 ;
-      RECT 19.940 4.875 20.110 6.460 ;
-      RECT 22.220 4.875 22.390 6.460 ;
+      RECT 31.300 4.875 31.470 6.460 ;
+      RECT 33.580 4.875 33.750 6.460 ;
       RECT -1.430 6.460 2.510 6.790 ;
       RECT 4.040 6.460 4.210 7.235 ;
       RECT 6.880 6.460 7.050 7.235 ;
@@ -114,9 +134,13 @@ MACRO cmp_pair_p
       RECT 12.560 6.460 12.730 7.235 ;
       RECT 15.400 6.460 15.570 7.235 ;
       RECT 18.240 6.460 18.410 7.235 ;
-      RECT 19.940 6.460 27.560 6.790 ;
+      RECT 21.080 6.460 21.250 7.235 ;
+      RECT 23.920 6.460 24.090 7.235 ;
+      RECT 26.760 6.460 26.930 7.235 ;
+      RECT 29.600 6.460 29.770 7.235 ;
+      RECT 31.300 6.460 38.920 6.790 ;
       RECT -1.430 6.790 -1.100 16.210 ;
-      RECT 27.230 6.790 27.560 16.210 ;
+      RECT 38.590 6.790 38.920 16.210 ;
       RECT 3.070 7.615 3.240 15.885 ;
       RECT 5.450 7.615 5.620 15.885 ;
       RECT 6.640 7.615 6.810 15.885 ;
@@ -146,9 +170,9 @@ MACRO cmp_pair_p
       RECT 7.515 16.210 7.685 16.985 ;
       RECT 8.705 16.210 8.875 17.905 ;
       RECT 9.895 16.210 10.065 16.985 ;
-      RECT 10.770 16.210 27.560 16.540 ;
+      RECT 10.770 16.210 38.920 16.540 ;
       RECT -1.430 16.540 -1.100 26.880 ;
-      RECT 27.230 16.540 27.560 26.880 ;
+      RECT 38.590 16.540 38.920 26.880 ;
       RECT 3.070 18.285 3.240 26.555 ;
       RECT 5.450 18.285 5.620 26.555 ;
       RECT 6.640 18.285 6.810 26.555 ;
@@ -178,39 +202,39 @@ MACRO cmp_pair_p
       RECT 7.515 26.880 7.685 27.655 ;
       RECT 8.705 26.880 8.875 28.575 ;
       RECT 9.895 26.880 10.065 27.655 ;
-      RECT 10.770 26.880 27.560 27.210 ;
+      RECT 10.770 26.880 38.920 27.210 ;
       RECT -1.430 27.210 -1.100 29.520 ;
-      RECT 27.230 27.210 27.560 29.520 ;
-      RECT -1.430 29.520 27.560 29.850 ;
+      RECT 38.590 27.210 38.920 29.520 ;
+      RECT -1.430 29.520 38.920 29.850 ;
     LAYER met1 ;
-      RECT -1.430 -1.200 27.560 -0.870 ;
+      RECT -1.430 -1.200 38.920 -0.870 ;
       RECT -1.430 -0.870 -1.100 29.520 ;
-      RECT 27.230 -0.870 27.560 29.520 ;
-      RECT 2.825 0.000 25.830 0.320 ;
-      RECT 5.105 0.460 26.290 0.780 ;
-      RECT 3.965 3.220 25.370 3.540 ;
-      RECT 2.825 3.770 25.830 4.090 ;
-      RECT 5.105 4.230 26.290 4.550 ;
-      RECT 3.965 6.990 25.370 7.310 ;
-      RECT 2.995 7.540 24.910 7.860 ;
-      RECT 1.805 8.460 24.450 8.780 ;
-      RECT 1.175 9.380 26.290 9.700 ;
-      RECT 1.490 16.740 23.530 17.060 ;
-      RECT 2.680 17.660 23.990 17.980 ;
-      RECT 2.995 18.210 24.450 18.530 ;
-      RECT 1.805 19.130 24.910 19.450 ;
-      RECT 1.175 20.050 26.290 20.370 ;
-      RECT 1.490 27.410 23.990 27.730 ;
-      RECT 2.680 28.330 23.530 28.650 ;
-      RECT -1.430 29.520 27.560 29.850 ;
+      RECT 38.590 -0.870 38.920 29.520 ;
+      RECT 2.825 0.000 37.190 0.320 ;
+      RECT 5.105 0.460 37.650 0.780 ;
+      RECT 3.965 3.220 36.730 3.540 ;
+      RECT 2.825 3.770 37.190 4.090 ;
+      RECT 5.105 4.230 37.650 4.550 ;
+      RECT 3.965 6.990 36.730 7.310 ;
+      RECT 2.995 7.540 36.270 7.860 ;
+      RECT 1.805 8.460 35.810 8.780 ;
+      RECT 1.175 9.380 37.650 9.700 ;
+      RECT 1.490 16.740 34.890 17.060 ;
+      RECT 2.680 17.660 35.350 17.980 ;
+      RECT 2.995 18.210 35.810 18.530 ;
+      RECT 1.805 19.130 36.270 19.450 ;
+      RECT 1.175 20.050 37.650 20.370 ;
+      RECT 1.490 27.410 35.350 27.730 ;
+      RECT 2.680 28.330 34.890 28.650 ;
+      RECT -1.430 29.520 38.920 29.850 ;
     LAYER met2 ;
-      RECT 25.510 -1.195 25.830 28.420 ;
-      RECT 25.970 0.460 26.290 28.880 ;
-      RECT 25.050 3.220 25.370 28.420 ;
-      RECT 24.590 7.540 24.910 28.420 ;
-      RECT 24.130 8.460 24.450 28.420 ;
-      RECT 23.210 16.740 23.530 28.420 ;
-      RECT 23.670 17.660 23.990 28.420 ;
+      RECT 36.870 -1.195 37.190 28.420 ;
+      RECT 37.330 0.460 37.650 28.880 ;
+      RECT 36.410 3.220 36.730 28.420 ;
+      RECT 35.950 7.540 36.270 28.420 ;
+      RECT 35.490 8.460 35.810 28.420 ;
+      RECT 34.570 16.740 34.890 28.420 ;
+      RECT 35.030 17.660 35.350 28.420 ;
   END
 END cmp_pair_p
 

@@ -28,4 +28,12 @@ XMTAIL_9 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
 XMTAIL_10 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
 XMTAIL_11 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
 XMTAIL_12 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_13 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_14 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_15 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_16 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_17 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_18 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_19 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
+XMTAIL_20 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=2 nf=1
 .ends
