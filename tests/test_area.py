@@ -18,14 +18,15 @@ SIZINGS = {
 }
 
 # bounding boxes of the drawn row cells and the compact bias in um2, from the builds and the measuring
-# script in the record Area estimate against the drawn cells:
+# script in the records Area estimate against the drawn cells and, for the committed sky130A cells,
+# Delay routes on the sky130A schematic with the self-cascode bias:
 # $PYTHON_EXE tests/cases/cell_areas.py ihp-sg13g2=/tmp/area_sg13g2 sky130=/tmp/area_sky130, and the same
 # with the other sizings through --sizing
 DRAWN_UM2 = {
     ("ihp-sg13g2", "committed"): {"cmp_pair_n": 927.95, "cmp_pair_p": 633.12, "cmp_mirror": 544.69,
                                   "cmp_latch": 802.70, "cmp_bias": 619.25},
-    ("sky130", "committed"): {"cmp_pair_n": 671.47, "cmp_pair_p": 926.75, "cmp_mirror": 608.24,
-                              "cmp_latch": 1218.72},
+    ("sky130", "committed"): {"cmp_pair_n": 671.47, "cmp_pair_p": 1284.48, "cmp_mirror": 608.24,
+                              "cmp_latch": 738.72},
     ("ihp-sg13g2", "other"): {"cmp_pair_n": 887.31, "cmp_pair_p": 747.91, "cmp_latch": 387.97,
                               "cmp_bias": 531.90},
     ("sky130", "other"): {"cmp_pair_n": 760.49, "cmp_pair_p": 727.31, "cmp_latch": 272.72},

@@ -17,9 +17,9 @@ The offset is the mean of the two trips less the common mode and the hysteresis 
 
 ## Ramp form on sky130A
 
-Under the sign-off's ngspice settings the DC sweep of the sky130A comparator falls back to gmin stepping at every step and jumps to the other branch, so the hysteresis reads negative and a run takes about 9 minutes (run DC trip bench on the sky130A schematic). The sky130A configuration therefore runs trip_ramp as its trip bench. It lists delay_ramp under that name for `signoff sim` only, so no row runs it: the delay row on the schematic would fail as an item that has no pending row, and rows cannot be added to the pending list here. Each trip lags the ramp by the delay times the slope. On trip_ramp this widens the hysteresis by about twice the delay in mV per us (about 0.8 mV at 400 ns) and leaves the offset alone.
+Under the sign-off's ngspice settings the DC sweep of the sky130A comparator falls back to gmin stepping at every step and jumps to the other branch, so the hysteresis reads negative and a run takes about 9 minutes (run DC trip bench on the sky130A schematic). The sky130A configuration therefore runs trip_ramp as its trip bench and delay_ramp as its delay bench, so the delay row is measured at every corner and common mode. Each trip lags the ramp by the delay times the slope. On trip_ramp this widens the hysteresis by about twice the delay in mV per us (about 0.8 mV at 400 ns) and leaves the offset alone.
 
-In delay_ramp the lag would add to the 10 mV overdrive of the steps and shorten the delay, so each trip is found again at a tenth of the slope. At 1 mV/us the trips lag by 0.25 to 0.31 mV on the ihp-sg13g2 schematic at tt and by 0.85 to 1.21 mV on the sky130A schematic, which leaves the windows at least 1.8 mV of lead. At tt on the ihp-sg13g2 schematic the six delays lie 0.1% to 0.6% under those of the delay bench. On sky130A, where the DC form cannot be run, windows at 0.02 mV/us instead of 0.1 mV/us move the trips by 0.18 to 0.22 mV and lengthen the delays by 1.2% to 1.5% at tt. The lags at the three slopes follow the square root of the slope, which puts the lag left at 0.1 mV/us near 0.3 to 0.4 mV, so delay_ramp reads about 2% to 2.5% short on sky130A. The figures are in the run record Delay bench from slow ramps.
+In delay_ramp the lag would add to the 10 mV overdrive of the steps and shorten the delay, so each trip is found again at a tenth of the slope. At 1 mV/us the trips lag by 0.25 to 0.31 mV on the ihp-sg13g2 schematic at tt and by 0.85 to 1.21 mV on the sky130A schematic, which leaves the windows at least 1.8 mV of lead. At tt on the ihp-sg13g2 schematic the six delays lie 0.1% to 0.6% under those of the delay bench (run Delay bench from slow ramps) and 0.03% to 0.9% under those of the bring-up transient (run Delay routes on the sky130A schematic with the self-cascode bias). On sky130A, where the DC form cannot be run, windows at 0.02 mV/us instead of 0.1 mV/us move the trips by 0.18 to 0.22 mV and lengthen the delays by 1.2% to 1.5% at tt. The lags at the three slopes follow the square root of the slope, which puts the lag left at 0.1 mV/us near 0.3 to 0.4 mV, so delay_ramp reads about 2% to 2.5% short on sky130A. The figures are in the run record Delay bench from slow ramps.
 
 ## Supply ripple
 

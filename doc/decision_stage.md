@@ -9,9 +9,9 @@ The ratio is set by finger count at one finger width and length, because a finge
 | Kit | M10, M13 | M11, M12 | Drawn ratio |
 | --- | --- | --- | --- |
 | ihp-sg13g2 | 4 fingers of 0.5 x 4 um | 6 fingers of 0.5 x 4 um | 1.5 |
-| sky130A | 8 fingers of 1 x 4 um | 10 fingers of 1 x 4 um | 1.25 |
+| sky130A | 8 fingers of 1 x 2 um | 10 fingers of 1 x 2 um | 1.25 |
 
-Both counts put an odd number of fingers of two devices into each row, so the latch is drawn as a row spread evenly over its devices with the reverse row above it (see Central cells, section Layout). The mirrors follow the same rule. On ihp-sg13g2 M3 to M6 have four fingers of 2 x 1 um each, and in both kits MN3 is one finger of the NMOS tail's 2 x 2 um with MP3 two fingers of MP1, so the NMOS tail copies eight times the reference. The sky130A PMOS tail has twelve fingers of MP1's 1.4 x 2 um.
+Both counts put an odd number of fingers of two devices into each row, so the latch is drawn as a row spread evenly over its devices with the reverse row above it (see Central cells, section Layout). The mirrors follow the same rule. On ihp-sg13g2 M3 to M6 have four fingers of 2 x 1 um each, and in both kits MN3 is one finger of the NMOS tail's 2 x 2 um with MP3 two fingers of MP1, so the NMOS tail copies eight times the reference. The sky130A PMOS tail has twenty fingers of MP1's 1.4 x 2 um.
 
 The same revision widened the ihp-sg13g2 input devices to four fingers of 4 x 1 um (NMOS) and 4 x 0.5 um (PMOS) at the same gate area, which lowers I_tot / gm_tot and brings the hysteresis of the larger ratio back into the window. The wider mirror raises the drain of M1N, which keeps at least 0.25 V across it at 0.8 V and every corner (see the report Schematic bring-up of the comparator).
 
@@ -46,7 +46,7 @@ The sizes hold V_H plus and minus 2.5 sigma(V_H) inside 10 mV to 30 mV at every 
 | ihp-sg13g2 | 14.2 to 23.1 mV | 13.1 to 25.3 mV | 14.6 to 25.0 mV | 13.8 to 24.4 mV |
 | sky130A | 14.5 to 21.4 mV | 11.1 to 24.1 mV | 17.0 to 23.5 mV | 15.6 to 25.5 mV |
 
-The sky130A trip bench is the ramp form, which widens the hysteresis by about 0.8 mV. The decision stage of 1 x 4 um fingers costs delay on sky130A, where the delay row is still open (see the pending list).
+The sky130A trip bench is the ramp form, which widens the hysteresis by about 0.8 mV. The sky130A row is of the earlier stage of 1 x 4 um fingers. Its fingers were shortened to 2 um for delay, and the trip bench figures of the present stage are given in Delay on sky130A.
 
 ## Responses compared
 

@@ -2,7 +2,7 @@
 
 The sizes in designs/comparator/sky130.json come from the hand equations of DIBSO architecture (sections Hysteresis, Offset and Budgets) with assumed operating points. They were made before the device tables existed and before `dibso size`. The central cells were sized without simulation. The bias, mirror and buffer were sized by hand and then brought up in ngspice with the central cells (see the report Schematic bring-up of the comparator), and the ngspice figures stand beside the hand figures in their sections. The sizer's own result from these sizes is recorded in the run dibso size on both kits, and the file keeps the hand sizes until the cells are rebuilt from it.
 
-The decision stage, the mirror ratios and the PMOS tail have since been resized so that the hysteresis holds at every corner, and designs/comparator/sky130.json holds those sizes (see Decision stage). The sections below keep the first cut and its figures.
+The decision stage, the mirror ratios and the PMOS tail have since been resized so that the hysteresis holds at every corner (see Decision stage), and the decision stage, the PMOS tail and the buffer gain stage again for delay (see Delay on sky130A). designs/comparator/sky130.json holds those sizes. The sections below keep the first cut and its figures.
 
 ## Assumptions
 
@@ -55,7 +55,7 @@ The NMOS tail has four fingers of 2 um at L = 2 um, as on ihp-sg13g2. The PMOS t
 
 The first cut used a beta multiplier in weak inversion with a chain of poly resistor. Its reference spread 1.91 from ss_cold to ff_hot in the bring-up, and the NMOS tail spread further because the pair left its drain about 10 mV above ground at ss_cold. The bias is now the resistorless self-cascode reference of the manual page Bias reference, and the NMOS tail has a cascode MTC of its own size.
 
-VBP is the gate of MP1 (one finger of 1.4 x 2 um), which the PMOS tail (twelve such fingers) mirrors by 12. MP3 (two such fingers) copies MP1 into the diode MN3 (one finger of 2 x 2 um under its cascode MC3), whose gate is VBN, and the NMOS tail (four fingers of 2 x 2 um under MTC) mirrors that by 4, so the NMOS tail carries 8 times the reference. The PMOS tail is the larger one because the PMOS pair works alone at 0.4 V, where the delay is slowest, and its current counts once in the supply.
+VBP is the gate of MP1 (one finger of 1.4 x 2 um), which the PMOS tail (twenty such fingers) mirrors by 20. MP3 (two such fingers) copies MP1 into the diode MN3 (one finger of 2 x 2 um under its cascode MC3), whose gate is VBN, and the NMOS tail (four fingers of 2 x 2 um under MTC) mirrors that by 4, so the NMOS tail carries 8 times the reference. The PMOS tail is the larger one because the PMOS pair works alone at 0.4 V, where the delay is slowest, and its current counts once in the supply.
 
 ## Mirror
 
