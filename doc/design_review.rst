@@ -46,7 +46,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - A 1 uA reference spreads by 3.4 (xhigh_po) to 4.2 (rhigh) from ss_cold to ff_hot. Tails that meet the delay limit at ss_cold (about 1.6 uA into 40 fF) reach 20 uA at ff_hot with the NMOS branch counted twice, and with the self-biased buffer growing tenfold from ss_cold to tt the supply limit is exceeded.
      - blocks sign-off
      - The reference runs at 0.25 uA to 0.5 uA and is mirrored up, and its resistor is chosen by temperature coefficient. The supply current is budgeted branch by branch at ff_hot, the delay at ss_cold with the buffer included, and the buffer current is solved at each corner (the comparator plan, section Budgets).
-     - On ihp-sg13g2 both rows run on the extracted comparator. The supply row is met (21.60 uA at ff_hot), and the delay row is missed (203.1 ns at ss_cold), lost to the wiring of the decision and buffer nodes (run Delay against the wiring capacitance on ihp-sg13g2). The per-branch supply estimate lies 24.5% and 26.9% under the extracted supply bench at ff_hot, and the delay budget 82% to 84% under the delay bench at ss_cold (run Hand model and budgets against the extracted ihp-sg13g2 comparator). On sky130A the supply row runs on the schematic, and the ramp form of the delay bench runs with `signoff sim` only, on the schematic, where it misses the row (200.5 ns to 440.4 ns, run Delay bench from slow ramps).
+     - On ihp-sg13g2 both rows run on the extracted comparator. The supply row is met (21.60 uA at ff_hot), and the delay row is missed (203.1 ns at ss_cold), lost to the wiring of the decision and buffer nodes (run Delay against the wiring capacitance on ihp-sg13g2). The per-branch supply estimate lies 24.5% and 26.9% under the extracted supply bench at ff_hot, and the delay budget 82% to 84% under the delay bench at ss_cold (run Hand model and budgets against the extracted ihp-sg13g2 comparator). On sky130A both rows run on the schematic, where the supply row is met (22.88 uA at ff_hot) and the delay row is missed (156.9 ns at ss_cold, Delay on sky130A).
    * - R8
      - sky130A applies its mismatch geometry factors per instance. A 16 um device written with nf draws once with a factor of 1.04, while the extracted layout has 16 fingers at 1.35 each, so the extracted sigma is up to 30% above the schematic one, and one A_VT fitted over all sizes misstates the input and latch devices by 10% to 40%.
      - wrong result
@@ -82,6 +82,16 @@ The table below holds the findings of the design review of the comparator plan, 
      - wrong result
      - The decision devices and the mirrors set their ratios by finger count at one finger width, which cell_devices enforces for every matched group of the drawn cells, and the output curves are taken at that finger size. r_eff carries the drain terms, and the bound of 10% and its target in the specification are gone. The latch is drawn as a spread row over its reverse, since both kits' counts put odd finger numbers of two devices in each row.
      - The hand hysteresis within 10% of the schematic trip bench on ihp-sg13g2 and within 19% of its ramp form on sky130A at tt, ss_cold and ff_hot, 0.4 V and 0.8 V (run Hand model against the schematic trip bench). The cell tests refuse a latch group with two finger widths, the first-cut latch among them.
+   * - R15
+     - A resistor whose temperature coefficient cancels the PTAT slope was to bring the sky130A reference spread to 1.5. The spread is the sheet corners times T_hot / T_cold over R(125 C) / R(-40 C), and the kit's poly resistors (+890, +510 and -2470 ppm/K) give 1.94 at best, where 1.5 needs about +3000 ppm/K.
+     - blocks sign-off
+     - The resistor is gone. The reference is the resistorless self-cascode reference, which spreads 1.24 from ss_cold to ff_hot on sky130A, and the delay is budgeted with that spread. Of the routes it leaves, less capacitance on the decision nodes gained most: the decision stage was shortened from 1 x 4 um to 1 x 2 um fingers, the PMOS tail widened to 20 fingers and the buffer gain stage MB6 doubled (Delay on sky130A).
+     - The delay row at every corner and common mode in each ``signoff run`` on sky130A, on the schematic: the slowest edge is 156.9 ns at ss_cold against 338 ns before, still open on the pending list, with the supply at 22.88 uA and the offset and hysteresis rows met. The routes compared are in the run Delay routes on the sky130A schematic with the self-cascode bias.
+   * - R16
+     - The trial at a spread of 1.9 reached 112 ns at 22.4 uA, about 100 ns to 104 ns at 25 uA. The self-biased buffer's roughly 40 ns at ss_cold does not follow the reference, so even a spread of 1.5 leaves about 91 ns before extraction.
+     - blocks sign-off
+     - The delay budget at ss_cold counts the buffer apart from the decision nodes, and the buffer is sized for its share. On sky130A the falling edge of OUT waits on Z, which MB6 charges at the buffer's self-biased current, so MB6 has two fingers. A larger amplifier current costs more at ff_hot than it gains at ss_cold and was not taken.
+     - The decision crossing and the buffer read from the step transient of the delay bench at ss_cold: with the decision stage of 0.42 x 2 um fingers the buffer took 16 ns on the rising and 36 ns on the falling edge, the decision nodes 48 ns to 71 ns (run Delay routes on the sky130A schematic with the self-cascode bias). Planned: the same after extraction.
    * - R17
      - The CI budget was set by a rule of thumb. A sign-off run costs 5.1 s on ihp-sg13g2 and 6.3 s on sky130A on two cores, so 270 runs a kit take 23 and 28 minutes, and with the study, the sky130A faults and the extracted sky130A comparator the CI would come to about 71 minutes, still about 62 with the tests at zero.
      - blocks sign-off
@@ -101,7 +111,7 @@ The table below holds the findings of the design review of the comparator plan, 
      - The plan gave sky130A no route to 100 ns. The best simulated route reached 286 ns at ss_cold at 22.5 uA, and a tail spread of 1.4 gives at most 1.39 times the ss_cold current, which leaves about 206 ns before any wiring, because the delay there is set by the device capacitance of the decision nodes.
      - blocks sign-off
      - A sky130A route that cuts the decision-node capacitance by about three: shorter or narrower latch fingers with output curves and mismatch tables at that size first, fewer fingers at the same ratio with a placement that passes the centroid rule, a PMOS pair with less drain area and the hysteresis recentred, with the budget held against the schematic bench before layout.
-     - Planned: the sky130A delay row in ``signoff run`` at every corner, first on the schematic, then after extraction. The row stays open on the pending list.
+     - The sky130A delay row runs in each ``signoff run`` at every corner on the schematic, where the decision stage of 1 x 2 um fingers halves its capacitance and the slowest edge falls from 338 ns to 156.9 ns. Narrower fingers of 0.42 um reached 92 ns to 102 ns but let the sample hysteresis leave its window, so the row stays open on the pending list (run Delay routes on the sky130A schematic with the self-cascode bias). Planned: the row after extraction.
    * - R21
      - The start-up requirement stopped at a 100 us ramp without mismatch, while the startup row ramps over 1 ms. The zero state of a self-cascode reference can attract (a trial with the first-cut start-up read 0.6 nA at 20 us and none at 300 us at sky130A ss_cold), slow ramps are the harder case, and mismatch moves the unstable middle point.
      - wrong result
