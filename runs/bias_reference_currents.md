@@ -80,14 +80,16 @@ Hand reference beyond 10 % of the bench: ff_hot.
 
 ### PMOS tail
 
+The PMOS tail was widened from 12 to 20 fingers for delay (Delay on sky130A), and its table was taken again on the tree of commit c6e3682 with the same commands. The reference and the NMOS tail of that run equal the tables above to every digit printed.
+
 | Corner | 0.4 V | 0.6 V | 0.8 V | Hand |
 | --- | --- | --- | --- | --- |
-| tt | 4.476 uA | 4.445 uA | 4.191 uA | 4.770 uA |
-| ss_cold | 4.322 uA | 4.203 uA | 1.696 uA | 4.538 uA |
-| ss_hot | 5.029 uA | 5.008 uA | 4.961 uA | 5.334 uA |
-| ff_cold | 4.597 uA | 4.521 uA | 2.623 uA | 4.919 uA |
-| ff_hot | 5.417 uA | 5.396 uA | 5.356 uA | 5.793 uA |
-| spread ss_cold to ff_hot | 1.253 | 1.284 | 3.159 | 1.277 |
+| tt | 7.454 uA | 7.393 uA | 6.663 uA | 7.949 uA |
+| ss_cold | 7.195 uA | 6.896 uA | 2.093 uA | 7.563 uA |
+| ss_hot | 8.377 uA | 8.339 uA | 8.237 uA | 8.891 uA |
+| ff_cold | 7.655 uA | 7.483 uA | 3.492 uA | 8.198 uA |
+| ff_hot | 9.023 uA | 8.987 uA | 8.905 uA | 9.655 uA |
+| spread ss_cold to ff_hot | 1.254 | 1.303 | 4.255 | 1.277 |
 
 Hand reference beyond 10 % of the bench: none.
 
@@ -95,7 +97,7 @@ Hand reference beyond 10 % of the bench: none.
 
 The reference spreads 1.004 from ss_cold to ff_hot on ihp-sg13g2 and 1.239 on sky130A, against the targets of 1.6 and 1.4. Over all five corners it lies between 0.368 uA and 0.430 uA on ihp-sg13g2 and between 0.366 uA and 0.454 uA on sky130A, inside the target of 0.25 uA to 0.5 uA. It moves at most 1.01% (ihp-sg13g2, ss_cold) and 8.72% (sky130A, ff_hot) for VDD at 0.9 and 1.1 times its value, against the bound of 10%. The sky130A figure is that of ff_hot at 1.1 VDD, where the start-up pull-up MS1 of 4 um is strongest. At the other sky130A corners the reference moves at most 0.32%, and it moved 0.22% at ff_hot with the earlier 20 um pull-up on VBN. The cause at ff_hot was not traced further, and the injector current at 1.1 VDD was not read.
 
-A tail is judged at the common modes where its pair works. On ihp-sg13g2 the NMOS tail spreads 1.06 to 1.11 at every common mode, and the PMOS tail 1.03 and 1.06 at 0.4 V and 0.6 V, against 1.75. At 0.8 V the PMOS pair of ihp-sg13g2 leaves its tail at 0.37 uA at ss_cold, where the NMOS pair works alone. On sky130A the NMOS tail spreads 1.26 at 0.8 V, the only common mode where its pair works at every corner, and the PMOS tail 1.25 and 1.28 at 0.4 V and 0.6 V, against 1.5. At 0.4 V and 0.6 V the NMOS tail of sky130A leaves saturation (its drain TN at 0.07 mV and 18 mV at ss_cold), and at 0.8 V the PMOS tail falls to 1.70 uA at ss_cold, so those spreads (up to 158) describe a pair that is off.
+A tail is judged at the common modes where its pair works. On ihp-sg13g2 the NMOS tail spreads 1.06 to 1.11 at every common mode, and the PMOS tail 1.03 and 1.06 at 0.4 V and 0.6 V, against 1.75. At 0.8 V the PMOS pair of ihp-sg13g2 leaves its tail at 0.37 uA at ss_cold, where the NMOS pair works alone. On sky130A the NMOS tail spreads 1.26 at 0.8 V, the only common mode where its pair works at every corner, and the PMOS tail of 20 fingers 1.25 and 1.30 at 0.4 V and 0.6 V, against 1.5. At 0.4 V and 0.6 V the NMOS tail of sky130A leaves saturation (its drain TN at 0.07 mV and 18 mV at ss_cold), and at 0.8 V the PMOS tail falls to 2.09 uA at ss_cold, so those spreads (up to 158) describe a pair that is off.
 
 ## Hand model against the bench
 
