@@ -45,6 +45,8 @@ Further sizings were run for their delay at ss_cold alone, or with the supply at
 | committed, PMOS tail 16, NMOS tail (MTAIL and MTC) 6 | 150.3 ns | 24.71 uA |
 | committed, M1N and M2N 4 um wide | 151.3 ns | |
 | committed, M1N and M2N at L = 1 um | 155.6 ns | |
+| committed, M1P and M2P at L = 0.15 um | 91.5 ns, with V_H 1.4 to 4.9 mV nominal at ss_cold | |
+| committed, M1P and M2P at L = 0.25 um | 128.2 ns, with V_H 12.3 to 14.4 mV nominal at ss_cold | |
 
 ## What sets the delay
 
@@ -60,6 +62,8 @@ A probe deck, which repeats the step transient of the delay bench with the trips
 The decision nodes take most of the delay, and the falling edge of OUT waits on Z, which rises through MB6 at the self-biased current of the buffer. At 0.8 V the PMOS tail leaves saturation at ss_cold and the NMOS pair drives the nodes through the mirror at about half the imbalance of 0.4 V.
 
 The capacitance of the decision stage is what the hysteresis rows need. The stage moves each trip through its devices' mismatch, so the spread of V_H over mismatch falls with the gate area of its fingers, and the same area loads OP and ON. A stage of 0.42 x 2 um fingers (routes 2 and 3) reaches 92 ns to 102 ns, but at tt the samples of route 2 span 12.4 mV about a nominal V_H of 14.6 mV to 15.8 mV, where those of the stage of 1 x 4 um span 5.4 mV about 20.2 mV to 20.9 mV, and the narrow fingers also lower the nominal V_H at the same ratio. With 8 and 10 fingers the samples fall to 7.8 mV, and with 6 and 8 fingers they reach 31.5 mV to 33.8 mV, so neither count keeps V_H inside 10 mV to 30 mV. The stage of 1 x 2 um keeps every sample inside at tt, ss_cold and ff_hot with 8 and 10 fingers, and 6 and 8 fingers take V_H over 30 mV at tt (route 4).
+
+A shorter PMOS pair lowers its VSG, so at 0.8 V its tail stays in saturation at ss_cold and the slowest edge moves to 0.6 V. Its lower output resistance pulls both trips inwards through the feed term, by about 2.7 mV of V_H at L = 0.25 um, and with the least sample of the committed sizing only 0.6 mV above the row that is more than the hysteresis rows allow.
 
 More current shortens the delay less than it costs at ff_hot. The buffer amplifier and its gain stage are self-biased, so doubling them (routes 4 and 5) took 7 ns to 8 ns off the slowest edge for 1.7 uA at ff_hot, and a larger NMOS tail moved the slowest edge from 0.8 V to 0.6 V without shortening it. No sizing tried keeps the hysteresis rows and reaches 100 ns within 25 uA. The committed sizing is the fastest that keeps V_H inside the window at every Monte Carlo corner with a supply margin of about 2 uA. It halves the delay of the sizing before it, and its least sample at ss_cold, 10.6 mV, stands 0.6 mV above the row.
 
