@@ -26,7 +26,7 @@ The decision stage keeps its ratio by finger count, so the routes change the fin
 | 5 | decision stage 1 x 2 um, PMOS tail 20, MB1, MB4 and MB5 2, MB6 4 | 148.6 ns | not run | 2.01 mV | 13.3 to 22.1 mV |
 | committed | decision stage 1 x 2 um, PMOS tail 20, MB6 2 | 156.9 ns | 22.88 uA | 2.01 mV at ss_cold, 1.88 mV at ff_hot | 10.6 to 20.0 mV at ss_cold, 15.2 to 24.2 mV at ff_hot |
 
-Further sizings were run for their delay at ss_cold alone, or with the supply at ff_hot:
+Further sizings were run for their delay at ss_cold alone, or with the supply at ff_hot. Where a trip width is given, it is the distance between the trips that the windows of the delay bench found at ss_cold over the three common modes, without mismatch:
 
 | Change from commit 6e6b460 | Slowest edge at ss_cold | Supply at ff_hot |
 | --- | --- | --- |
@@ -38,15 +38,15 @@ Further sizings were run for their delay at ss_cold alone, or with the supply at
 | route 2 with MB6 at L = 2 um | 95.5 ns | |
 | route 2 with MB1, MB4 and MB5 2, MB6 4 | 91.9 ns | |
 | route 2 with M1P and M2P 4 um wide | 104.1 ns | |
-| decision stage 4 and 6 fingers of 0.42 x 4 um, PMOS tail 20, MB6 2 | 125.2 ns, with V_H 27.7 to 31.0 mV nominal at ss_cold | |
+| decision stage 4 and 6 fingers of 0.42 x 4 um, PMOS tail 20, MB6 2 | 125.2 ns, with the trips 27.7 to 31.0 mV apart | |
 | decision stage 0.42 x 4 um, PMOS tail 20, MB6 2 | 167.0 ns | |
 | committed, MB6 at L = 2 um | 150.2 ns | 24.39 uA |
 | committed, MB1, MB4 and MB5 2 | 150.4 ns | 24.61 uA |
 | committed, PMOS tail 16, NMOS tail (MTAIL and MTC) 6 | 150.3 ns | 24.71 uA |
 | committed, M1N and M2N 4 um wide | 151.3 ns | |
 | committed, M1N and M2N at L = 1 um | 155.6 ns | |
-| committed, M1P and M2P at L = 0.15 um | 91.5 ns, with V_H 1.4 to 4.9 mV nominal at ss_cold | |
-| committed, M1P and M2P at L = 0.25 um | 128.2 ns, with V_H 12.3 to 14.4 mV nominal at ss_cold | |
+| committed, M1P and M2P at L = 0.15 um | 91.5 ns, with the trips 1.4 to 4.9 mV apart | |
+| committed, M1P and M2P at L = 0.25 um | 128.2 ns, with the trips 12.3 to 14.4 mV apart | |
 
 ## What sets the delay
 
@@ -63,7 +63,7 @@ The decision nodes take most of the delay, and the falling edge of OUT waits on 
 
 The capacitance of the decision stage is what the hysteresis rows need. The stage moves each trip through its devices' mismatch, so the spread of V_H over mismatch falls with the gate area of its fingers, and the same area loads OP and ON. A stage of 0.42 x 2 um fingers (routes 2 and 3) reaches 92 ns to 102 ns, but at tt the samples of route 2 span 12.4 mV about a nominal V_H of 14.6 mV to 15.8 mV, where those of the stage of 1 x 4 um span 5.4 mV about 20.2 mV to 20.9 mV, and the narrow fingers also lower the nominal V_H at the same ratio. With 8 and 10 fingers the samples fall to 7.8 mV, and with 6 and 8 fingers they reach 31.5 mV to 33.8 mV, so neither count keeps V_H inside 10 mV to 30 mV. The stage of 1 x 2 um keeps every sample inside at tt, ss_cold and ff_hot with 8 and 10 fingers, and 6 and 8 fingers take V_H over 30 mV at tt (route 4).
 
-A shorter PMOS pair lowers its VSG, so at 0.8 V its tail stays in saturation at ss_cold and the slowest edge moves to 0.6 V. Its lower output resistance pulls both trips inwards through the feed term, by about 2.7 mV of V_H at L = 0.25 um, and with the least sample of the committed sizing only 0.6 mV above the row that is more than the hysteresis rows allow.
+A shorter PMOS pair lowers its VSG, so at 0.8 V its tail stays in saturation at ss_cold and the slowest edge moves to 0.6 V. Its lower output resistance pulls both trips inwards through the feed term. At L = 0.25 um the trips lie 1.2 mV to 1.8 mV closer together than those of the committed sizing (14.1 mV to 15.7 mV apart), and with the least sample of the committed sizing only 0.6 mV above the row that is more than the hysteresis rows allow.
 
 More current shortens the delay less than it costs at ff_hot. The buffer amplifier and its gain stage are self-biased, so doubling them (routes 4 and 5) took 7 ns to 8 ns off the slowest edge for 1.7 uA at ff_hot, and a larger NMOS tail moved the slowest edge from 0.8 V to 0.6 V without shortening it. No sizing tried keeps the hysteresis rows and reaches 100 ns within 25 uA. The committed sizing is the fastest that keeps V_H inside the window at every Monte Carlo corner with a supply margin of about 2 uA. It halves the delay of the sizing before it, and its least sample at ss_cold, 10.6 mV, stands 0.6 mV above the row.
 
