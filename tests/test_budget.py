@@ -457,10 +457,8 @@ def test_supply_at_ff_hot_against_the_bench(kit, sizing):
 DELAY_MISSES = {
     ("ihp-sg13g2", 0.4): "the model takes the NMOS pair as off at ss_cold and 0.4 V, so the PMOS pair alone "
                          "drives the nodes and the delay reads 93% over the bench",
-    ("sky130", 0.4): "the crossing of OP and ON reads 25% over the bench and the delay 26% over",
-    ("sky130", 0.6): "the crossing of OP and ON reads 29% over the bench and the delay 30% over",
     ("sky130", 0.8): "the model takes the PMOS pair as off at ss_cold and 0.8 V, so the NMOS pair alone "
-                     "drives the nodes and the delay reads 74% over the bench",
+                     "drives the nodes and the delay reads 80% over the bench",
     ("candidate", 0.8): "the model takes the PMOS pair as off at ss_cold and 0.8 V, and the delay reads 47% over "
                         "the bench",
 }
