@@ -98,17 +98,17 @@ The area of each cell is estimated from its device sizes by `cell_area_um2` in d
 
 ## Budgets compared with simulation
 
-The budgets were compared with the schematic bring-up of the committed sizings and of the sky130A candidate sizing at ff_hot and ss_cold (run Delay and supply budgets against the sky130A benches). The bring-up reads the crossing of OP and ON after each step as well as OUT, so the slew and the rest of the delay are compared apart.
+The budgets were compared with the schematic bring-up of the committed sizings and of a sky130A candidate with latch fingers of 0.42 x 2 um at ff_hot and ss_cold (run Delay and supply budgets against the sky130A benches). The bring-up reads the crossing of OP and ON after each step as well as OUT, so the slew and the rest of the delay are compared apart.
 
 | Figure | Corner | ihp-sg13g2 hand | ihp-sg13g2 bench | sky130A hand | sky130A bench | sky130A candidate hand | sky130A candidate bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| supply, OUT high | ff_hot | 15.4 uA | 17.9 uA | 19.5 uA | 17.1 uA | 24.0 uA | 21.2 uA |
-| supply, OUT low | ff_hot | 14.8 uA | 17.4 uA | 18.8 uA | 15.4 uA | 22.7 uA | 19.0 uA |
-| delay at 0.4 V, slower edge | ss_cold | 114.0 ns | 59.1 ns | 433.3 ns | 344.7 ns | 84.6 ns | 76.7 ns |
-| delay at 0.6 V, slower edge | ss_cold | 56.0 ns | 56.5 ns | 432.6 ns | 333.4 ns | 84.2 ns | 81.1 ns |
-| delay at 0.8 V, slower edge | ss_cold | 64.9 ns | 60.5 ns | 552.5 ns | 317.5 ns | 136.2 ns | 92.7 ns |
+| supply, OUT high | ff_hot | 15.4 uA | 17.9 uA | 24.0 uA | 21.4 uA | 24.0 uA | 21.2 uA |
+| supply, OUT low | ff_hot | 14.8 uA | 17.4 uA | 22.7 uA | 19.0 uA | 22.7 uA | 19.0 uA |
+| delay at 0.4 V, slower edge | ss_cold | 114.0 ns | 59.1 ns | 154.7 ns | 129.2 ns | 84.6 ns | 76.7 ns |
+| delay at 0.6 V, slower edge | ss_cold | 56.0 ns | 56.5 ns | 154.3 ns | 132.7 ns | 84.2 ns | 81.1 ns |
+| delay at 0.8 V, slower edge | ss_cold | 64.9 ns | 60.5 ns | 284.7 ns | 158.3 ns | 136.2 ns | 92.7 ns |
 
-Where both pairs work in the model the delay lies within 20% of the bench on ihp-sg13g2 (-1.0% and +7.3%) and for the sky130A candidate (+10.3% and +3.8%), and 26% and 30% over it for the committed sky130A sizing. At the common-mode end where the model takes one pair as off (0.4 V on ihp-sg13g2, 0.8 V on sky130A) the budget reads 47% to 93% over the bench, because the bench pair still carries part of its tail there. The supply lies 13% to 23% over the bench on sky130A and 14% to 15% under it on ihp-sg13g2.
+Where both pairs work in the model the delay lies within 20% of the bench on ihp-sg13g2 (-1.0% and +7.3%), for the committed sky130A sizing (+19.8% and +16.3%) and for the candidate (+10.3% and +3.8%). The earlier sky130A sizing with latch fingers of 1 x 4 um read 26% and 30% over its bench there. At the common-mode end where the model takes one pair as off (0.4 V on ihp-sg13g2, 0.8 V on sky130A) the budget reads 47% to 93% over the bench, because the bench pair still carries part of its tail there. The supply lies 12% to 20% over the bench on sky130A and 14% to 15% under it on ihp-sg13g2.
 
 ## Not yet in the model
 
