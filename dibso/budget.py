@@ -82,16 +82,6 @@ def current_at_ua(table, corner: str, size: DeviceSize, vgs_v: float) -> float:
     return density * size.total_width_um
 
 
-def gate_capacitance_ff(table, corner: str, size: DeviceSize, current_ua: float) -> float:
-    """Gate capacitance at a drain current, as gm / (2 pi ft) of the sweep table."""
-    curve = table.curve(corner, size.length_um)
-    logs = [math.log(row.current_density_ua_per_um) for row in curve]
-    target = min(max(math.log(current_ua / size.total_width_um), logs[0]), logs[-1])
-    gm_per_um = math.exp(target) * interpolate(logs, [row.gm_over_id_per_v for row in curve], target)
-    ft_ghz = interpolate(logs, [row.ft_ghz for row in curve], target)
-    return gm_per_um / (2 * math.pi * ft_ghz) * size.total_width_um
-
-
 def gate_voltage_v(table, corner: str, size: DeviceSize, current_ua: float, drain_v: float | None = None) -> float:
     """VGS at a drain current, extended below the table along its weak-inversion slope.
 
@@ -492,9 +482,9 @@ def decision_transient(stage: DecisionStage, nodes: DecisionNodes, point: PointP
         result = stage.ratio(low_v, total_ua)
         return (result[0] if result else math.inf) - start_ratio
 
-    low_v = stage.lowest_v
-    if ratio_error(low_v) < 0:
-        low_v = _rising_root(ratio_error, stage.lowest_v, fold.low_v)
+    if ratio_error(stage.lowest_v) >= 0:
+        raise DataError(f"the latched start lies below the output curves ({stage.lowest_v:g} V on the low node)")
+    low_v = _rising_root(ratio_error, stage.lowest_v, fold.low_v)
     high_v = stage.high_node(low_v, total_ua)
     difference = min(max(point.total_gm_us * -drive_v, -total_ua), total_ua)
     feed = (total_ua / 2 + difference / 2, total_ua / 2 - difference / 2)

@@ -397,6 +397,28 @@ def test_slew_against_a_hand_calculation(kit_sizing):
     assert capacitance * difference / step_ua < decision.crossing_ns < capacitance * difference / imbalance_ua
 
 
+@pytest.mark.parametrize("lowest_ratio, fails", [(0.5 - 1e-6, False), (0.5, True)])
+def test_latched_start_below_the_output_curves_fails(kit_sizing, lowest_ratio, fails):
+    # a stand-in stage whose ratio rises from lowest_ratio at its lowest node, against a starting
+    # ratio of 0.5
+    kit, sizing = kit_sizing
+    stage, nodes, point = _transient_parts(kit, sizing)
+    total_ua = sum(point.fold.currents_ua.values())
+    overdrive_mv = 1e3 * total_ua / (3 * point.total_gm_us) - point.hysteresis.first_order_mv / 2
+    lowest = stage.lowest_v
+
+    def ratio(low_v, current_ua):
+        return lowest_ratio + (low_v - lowest), low_v + 0.2
+
+    stage.ratio = ratio
+    if fails:
+        with pytest.raises(DataError, match="latched start lies below the output curves"):
+            decision_transient(stage, nodes, point, overdrive_mv, steps=1)
+    else:
+        with pytest.raises(DataError, match="within 1 steps"):
+            decision_transient(stage, nodes, point, overdrive_mv, steps=1)
+
+
 def test_step_that_takes_the_whole_current_fails(kit_sizing):
     kit, sizing = kit_sizing
     stage, nodes, point = _transient_parts(kit, sizing)
