@@ -78,7 +78,7 @@ The supply current is the sum of the static branches in one output state: MP1, M
 
 The delay is budgeted at ss_cold at each Monte Carlo common-mode point in three parts, from a step of the input from 10 mV beyond one trip to 10 mV past the other.
 
-The slew lasts until OP and ON cross. The decision stage starts latched on the branch of its two-node equations (section Hysteresis) where the pairs split their total current by gm_tot times the starting input, and the input then steps to the overdrive past its trip. The two nodes are integrated in time, each fed half the total current plus or minus half of gm_tot times the input and drained by M10 to M13 through the output curves of their finger size, each into its own capacitance at the voltages of both nodes at that step. The integration moves the faster node by at most 2 mV a step and gives up after 20000 steps. The regeneration lasts from the crossing until the nodes part by half the fold difference.
+The slew lasts until OP and ON cross. The decision stage starts latched on the branch of its two-node equations (section Hysteresis) where the pairs split their total current by gm_tot times the starting input, and the input then steps to the overdrive past its trip. The two nodes are integrated in time, each fed half the total current plus or minus half of gm_tot times the input and drained by M10 to M13 through the output curves of their finger size, each into its own capacitance at the voltages of both nodes at that step, read on a 5 mV grid. The integration moves the faster node by at most 2 mV a step and gives up after 20000 steps. The regeneration lasts from the crossing until the nodes part by half the fold difference.
 
 Every capacitance on a decision node comes from the capacitance tables of the characterisation (manual page Device characterisation, section Capacitances) at the finger size and bias of each device. On OP these are the diode M10 with its gate and drain tied, the drain of M11 and the gate of M12, both in the Miller case because ON swings the other way (their drain-gate and gate-drain terms counted twice), the drain of the input device M2P at its source TP, the drain of the mirror output M5 at the gate voltage of M3, and the gate of the buffer input MB2. ON carries the mirror image. The drain-gate term of a saturated finger is about a third of its gate term, so the diode reads about 0.6 of its gate alone and the drain of M11 about a third of the gate of M12.
 
