@@ -227,7 +227,7 @@ At 0.8 V on sky130A and at 0.4 V on ihp-sg13g2 the model takes one input pair as
 
 The earlier budget counted the gates of M10, M12 and MB2 alone on a decision node, slewed each node from the fold to the balanced point at the whole imbalance gm_tot times the overdrive, and counted the buffer as three slews at balanced currents. It read the delay of the earlier sky130A sizing 161.7 ns, 161.7 ns and 196.8 ns (53 %, 52 % and 38 % short) and that of ihp-sg13g2 42.3 ns, 24.9 ns and 28.4 ns (28 % to 56 % short), with one supply figure for both output states (run Reference and tail currents of the self-cascode bias, section Budgets against the bring-up). Three things moved it. The node capacitance with every drain, overlap and Miller term is 376 fF on the earlier sky130A sizing against 374 fF of gates alone, because the diode M10 with its gate and drain tied and the drain of M11 hold less than their gates, so the capacitance alone did not explain the shortfall. The crossing starts from the latched state at 10 mV beyond the other trip, whose nodes lie 676 mV apart on that sizing against 200 mV at the fold, and the difference of the nodes moves at the imbalance over the node capacitance, where each node alone receives half of it. Each buffer device is read at its own finger size, which raises the sky130A MB6 from 0.055 uA to 0.124 uA at ss_cold.
 
-Two ihp-sg13g2 figures lie further from the bench than with the earlier budget. The delay at 0.4 V, which the earlier budget read 28.3 % short, now reads 93.0 % over, because the transient drives the nodes with the PMOS pair alone from the latched start, where the earlier budget's slew from the fold happened to come closer. The supply with OUT low, earlier 12.1 % under the bench, now lies 14.7 % under it, because MB6 is budgeted at zero in that state while the bench still gives it 0.025 uA and the rest of the shortfall, from the reference and the NMOS tail, stays.
+Two ihp-sg13g2 figures lie further from the bench than with the earlier budget. The delay at 0.4 V, which the earlier budget read 28.3 % short, now reads 93.0 % over, because the transient drives the nodes with the PMOS pair alone from the latched start, where the earlier budget's slew from the fold happened to come closer. The supply with OUT low, earlier 12.1 % under the bench, now lies 14.7 % under it, because MB6 is budgeted at zero in that state (0.025 uA on the bench). The earlier budget held MB6 at about 0.5 uA in both states, which made up part of the shortfall of the reference and the NMOS tail.
 
 ## Sizer
 
