@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import dibso.budget as budget
-from dibso.budget import (BodySweeps, BufferCurrents, BufferEdge, DecisionNodes, buffer_currents_ua, buffer_edges_ns,
+from dibso.budget import (BodySweeps, BufferEdge, DecisionNodes, buffer_currents_ua, buffer_edges_ns,
                           comparator_delay_ns, current_at_ua, decision_transient, gain_stage_ua, reference_current_ua,
                           reference_point, slower_edge, startup_current_ua, supply_branches_ua, supply_current_ua,
                           tail_currents_ua)
