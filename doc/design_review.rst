@@ -85,13 +85,13 @@ The table below holds the findings of the design review of the comparator plan, 
    * - R15
      - A resistor whose temperature coefficient cancels the PTAT slope was to bring the sky130A reference spread to 1.5. The spread is the sheet corners times T_hot / T_cold over R(125 C) / R(-40 C), and the kit's poly resistors (+890, +510 and -2470 ppm/K) give 1.94 at best, where 1.5 needs about +3000 ppm/K.
      - blocks sign-off
-     - The resistor is gone. The reference is the resistorless self-cascode reference, which spreads 1.24 from ss_cold to ff_hot on sky130A, and the delay is budgeted with that spread. Of the routes it leaves, less capacitance on the decision nodes gained most: the decision stage was shortened from 1 x 4 um to 1 x 2 um fingers, the PMOS tail widened to 20 fingers and the buffer gain stage MB6 doubled (Delay on sky130A).
+     - The resistor is gone. The reference is the resistorless self-cascode reference, which spreads 1.24 from ss_cold to ff_hot on sky130A, and the delay is budgeted with that spread. Of the routes it leaves, less capacitance on the decision nodes gained most in simulation and in the budget, which puts the slowest edge at 0.4 V and ss_cold at 84 ns for a stage of 6 and 8 fingers of 0.42 x 2 um and at 154 ns for the committed stage of 1 x 2 um, against 433 ns for the earlier sizing with 1 x 4 um fingers (run Delay and supply budgets against the sky130A benches). The decision stage was therefore shortened from 1 x 4 um to 1 x 2 um fingers, the narrowest that keeps the hysteresis rows, with the PMOS tail widened to 20 fingers and the buffer gain stage MB6 doubled (Delay on sky130A).
      - The delay row at every corner and common mode in each ``signoff run`` on sky130A, on the schematic: the slowest edge is 156.9 ns at ss_cold against 338 ns before, still open on the pending list, with the supply at 22.88 uA and the offset and hysteresis rows met. The routes compared are in the run Delay routes on the sky130A schematic with the self-cascode bias.
    * - R16
      - The trial at a spread of 1.9 reached 112 ns at 22.4 uA, about 100 ns to 104 ns at 25 uA. The self-biased buffer's roughly 40 ns at ss_cold does not follow the reference, so even a spread of 1.5 leaves about 91 ns before extraction.
      - blocks sign-off
      - The delay budget at ss_cold counts the buffer apart from the decision nodes, and the buffer is sized for its share. On sky130A the falling edge of OUT waits on Z, which MB6 charges at the buffer's self-biased current, so MB6 has two fingers. A larger amplifier current costs more at ff_hot than it gains at ss_cold and was not taken.
-     - The decision crossing and the buffer read from the step transient of the delay bench at ss_cold: with the decision stage of 0.42 x 2 um fingers the buffer took 16 ns on the rising and 36 ns on the falling edge, the decision nodes 48 ns to 71 ns (run Delay routes on the sky130A schematic with the self-cascode bias). Planned: the same after extraction.
+     - The bring-up prints the crossing of OP and ON in the step transient, and the budget gives the buffer per edge. For the committed sky130A sizing at ss_cold the part after the crossing reads 41.0 ns and 41.0 ns in the budget against 36.8 ns and 36.6 ns on the bench at 0.4 V and 0.6 V, and the crossing 113.7 ns and 113.3 ns against 92.4 ns and 96.1 ns. At 0.8 V, where the model takes the PMOS pair as off, both parts read 37% to 93% long (run Delay and supply budgets against the sky130A benches). Planned: the same after extraction.
    * - R17
      - The CI budget was set by a rule of thumb. A sign-off run costs 5.1 s on ihp-sg13g2 and 6.3 s on sky130A on two cores, so 270 runs a kit take 23 and 28 minutes, and with the study, the sky130A faults and the extracted sky130A comparator the CI would come to about 71 minutes, still about 62 with the tests at zero.
      - blocks sign-off

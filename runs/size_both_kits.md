@@ -215,3 +215,17 @@ Hysteresis centring (log distance from the window's geometric centre): 0.004.
 | offset_spread_extremes_0v8 | ss_cold, 0.8 V | 5.24 | 0.209 | 0.150 | yes |
 | delay | ss_cold, 0.8 V | 181 | -0.809 | 0.150 | NO |
 | area | comparator | 1.08e+04 | -2.600 | 0.150 | NO |
+
+## Second run with the transient delay budget
+
+The same two commands ran again on the tree of commit de16b82, where the delay budget integrates the decision transient with the capacitance tables and the sky130A sizing has the decision stage of 1 x 2 um fingers, the PMOS tail of 20 fingers and MB6 of 2 fingers. They wrote to /tmp and took 26 s (ihp-sg13g2) and 48 s (sky130A) on one core. Their sizings and reports were not committed.
+
+| Figure | ihp-sg13g2 | sky130A |
+| --- | --- | --- |
+| evaluations | 67, 42 out of saturation somewhere and 10 outside the tables | 87, 13 out of saturation somewhere and 18 outside the tables |
+| fingers chosen | input_n 2, input_p 4, mirror 6, diode 4, cross 6, tail_n 4 | input_n 12, input_p 12, mirror 4, diode 8, cross 10, tail_n 4, tail_p 14, second 2 |
+| predicted delay at ss_cold | 83.5 ns at 0.4 V, met with margin 0.165 | 266.7 ns at 0.8 V, missed (207.4 ns at 0.4 V) |
+| predicted area | 6090 um2, missed | 9288 um2, missed |
+| other rows missed | offset_spread_0v8 at margin 0.147 against the 0.15 asked, offset_sigma_stretch_0v8 | hysteresis_samples_extremes (margin -0.031 at ss_cold, 0.4 V), offset_sigma_stretch_0v4 and 0v6 |
+
+The sky130A delay of this run is the hand budget at 0.8 V, which reads 80% over the bench for the committed sizing because the model takes the PMOS pair as off there (run Delay and supply budgets against the sky130A benches). `dibso size --no-search` refuses the committed sky130A sizing itself at ss_cold and 0.7 V, where the model finds neither tail saturated.
