@@ -35,6 +35,10 @@ Every row but the delay is met. The slowest edge at each corner is:
 
 The delay misses the row at every corner, by 57% at ss_cold and 7% at ff_hot. The least sample hysteresis stands 0.6 mV above its row at ss_cold.
 
+## Budget
+
+The delay budget of the hand model (see Hand model) counts about 200 fF on each decision node at ss_cold, of which the gates and drains of the decision stage take 186 fF and the drain of M2P 11 to 12 fF. It puts the slowest edge at 154.7 ns at 0.4 V and 154.3 ns at 0.6 V, 20% and 16% over the bring-up bench, with the buffer after the crossing of OP and ON at 41 ns against 37 ns on the bench. At 0.8 V it reads 285 ns against 158 ns, because it takes the PMOS pair as off there. The comparison is in the run record Delay and supply budgets against the sky130A benches.
+
 ## Limits of the sizing
 
 The hysteresis rows set the size of the decision stage. Its mismatch moves the trips, so the sample hysteresis spreads by about the inverse square root of the gate area of its fingers, and the same area loads OP and ON. Fingers of 0.42 x 2 um brought the slowest edge to 92 ns to 102 ns, but their sample hysteresis left 10 mV to 30 mV with either finger count that gives a ratio near 1.25. The current that charges the nodes is bounded by the supply row. A larger self-biased buffer took about 7 ns for 1.7 uA at ff_hot, because its current grows from ss_cold to ff_hot more than the tails do. The routes and their figures are in the run record Delay routes on the sky130A schematic with the self-cascode bias.
