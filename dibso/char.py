@@ -264,15 +264,20 @@ def body_sweep(sim: Simulator, device: str, corner: dict, width_um: float, lengt
     return rows
 
 
-def output_grid(supply_v: float) -> tuple[list[float], list[float], list[float]]:
-    """VGS points and the fine and coarse VDS points of the output curves, in volts."""
-    vgs_steps = math.floor(OUTPUT_VGS_SPAN * supply_v / OUTPUT_VGS_STEP_V + 1e-9)
-    vgs = [round(index * OUTPUT_VGS_STEP_V, 6) for index in range(vgs_steps + 1)]
-    start, stop, step = OUTPUT_FINE_VDS_V
+def _bias_grid(vgs_stop_v: float, vgs_step_v: float, fine_vds_v: tuple[float, float, float],
+               coarse_vds_v: tuple[float, float], supply_v: float) -> tuple[list[float], list[float], list[float]]:
+    vgs = [round(index * vgs_step_v, 6) for index in range(math.floor(vgs_stop_v / vgs_step_v + 1e-9) + 1)]
+    start, stop, step = fine_vds_v
     fine = [round(start + index * step, 6) for index in range(round((stop - start) / step) + 1)]
-    start, step = OUTPUT_COARSE_VDS_V
+    start, step = coarse_vds_v
     coarse = [round(start + index * step, 6) for index in range(math.floor((supply_v - start) / step + 1e-9) + 1)]
     return vgs, fine, coarse
+
+
+def output_grid(supply_v: float) -> tuple[list[float], list[float], list[float]]:
+    """VGS points and the fine and coarse VDS points of the output curves, in volts."""
+    return _bias_grid(OUTPUT_VGS_SPAN * supply_v, OUTPUT_VGS_STEP_V, OUTPUT_FINE_VDS_V, OUTPUT_COARSE_VDS_V,
+                      supply_v)
 
 
 def output_deck(sim: Simulator, device: str, process: str, temp: float, width_um: float, length_um: float) -> str:
@@ -320,13 +325,7 @@ def output_curves(sim: Simulator, device: str, corner: dict, width_um: float, le
 
 def capacitance_grid(supply_v: float) -> tuple[list[float], list[float], list[float]]:
     """VGS points and the fine and coarse VDS points of the capacitance tables, in volts."""
-    steps = math.floor(supply_v / CAPACITANCE_VGS_STEP_V + 1e-9)
-    vgs = [round(index * CAPACITANCE_VGS_STEP_V, 6) for index in range(steps + 1)]
-    start, stop, step = CAPACITANCE_FINE_VDS_V
-    fine = [round(start + index * step, 6) for index in range(round((stop - start) / step) + 1)]
-    start, step = CAPACITANCE_COARSE_VDS_V
-    coarse = [round(start + index * step, 6) for index in range(math.floor((supply_v - start) / step + 1e-9) + 1)]
-    return vgs, fine, coarse
+    return _bias_grid(supply_v, CAPACITANCE_VGS_STEP_V, CAPACITANCE_FINE_VDS_V, CAPACITANCE_COARSE_VDS_V, supply_v)
 
 
 def _capacitance_quantities(sim: Simulator) -> list[str]:
