@@ -14,7 +14,7 @@ in ngspice 45 on an 8-core machine that other work shared, each with its own `--
 
 ## Routes
 
-The decision stage keeps its ratio by finger count, so the routes change the finger size of M10 to M13 or their counts (8 and 10, or 6 and 8). The delay is the slowest of the six edges at ss_cold, the supply the larger of both output states at ff_hot at 0.4, 0.6 and 0.8 V, the offset sigma the largest of the three common modes, and V_H the least and greatest over every sample. The Monte Carlo ran at tt unless the row says otherwise.
+The decision stage keeps its ratio by finger count, so the routes change the finger size of M10 to M13 or their counts (8 and 10, or 6 and 8). The delay is the slowest of the six edges at ss_cold, the supply the larger of both output states at ff_hot at 0.4, 0.6 and 0.8 V, the offset sigma the largest of the three common modes, and V_H the least and greatest over every sample. The Monte Carlo ran at tt unless the row says otherwise. The supply of the sizing before is that of the run Reference and tail currents of the self-cascode bias, and every other figure was run here.
 
 | Route | Change from commit 6e6b460 | Slowest edge at ss_cold | Supply at ff_hot | Offset sigma | V_H over the samples |
 | --- | --- | --- | --- | --- | --- |
@@ -96,7 +96,7 @@ where build/comparator_sg13g2_ramp.toml is signoff/comparator_sg13g2.toml with b
 | 0.8 V | rise | 57.29 ns | 56.80 ns | -0.9 % |
 | 0.8 V | fall | 62.16 ns | 61.88 ns | -0.5 % |
 
-The ramp form reads at most 0.9 % short, inside the 5 % asked of it, because its windows still lag the trips slightly.
+The ramp form reads at most 0.9 % short, well within 5 %, because its windows still lag the trips slightly.
 
 ## Not run
 
