@@ -12,4 +12,4 @@ Command: `env -i PATH=$PATH HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk taskset 
 | exit code | 0 |
 | wall time | 4340 s |
 
-The run ends green and takes 72 minutes on this machine, over the 60-minute bound of the design review (row R17). The tests take 13 minutes and the two spec groups 41 minutes together. The project's CI took 42 minutes for commit cf93529, which had every stage of this run but the sky130A delay bench and the budget and capacitance tests, so the same stages run about 1.7 times slower here. The sky130A delay bench at five corners adds about two minutes to the sky130A spec group.
+The run ends green and takes 72 minutes on this machine, over the 60-minute bound of the design review (row R17). The tests take 13 minutes and the two spec groups 41 minutes together. The project's CI took 42 minutes for commit cf93529, which had every stage of this run but the sky130A delay bench and the budget and capacitance tests, so this machine ran the run about 1.7 times as long as the project's CI ran the shorter one. The sky130A delay bench was not timed apart from the rest of its spec group.
