@@ -484,7 +484,7 @@ def decision_transient(stage: DecisionStage, nodes: DecisionNodes, point: PointP
 
     if ratio_error(stage.lowest_v) >= 0:
         raise DataError(f"the latched start lies below the output curves ({stage.lowest_v:g} V on the low node)")
-    low_v = _rising_root(ratio_error, stage.lowest_v, fold.low_v)
+    low_v = _falling_root(lambda value: -ratio_error(value), stage.lowest_v, fold.low_v)
     high_v = stage.high_node(low_v, total_ua)
     difference = min(max(point.total_gm_us * -drive_v, -total_ua), total_ua)
     feed = (total_ua / 2 + difference / 2, total_ua / 2 - difference / 2)
@@ -511,17 +511,6 @@ def decision_transient(stage: DecisionStage, nodes: DecisionNodes, point: PointP
         if crossing is not None and on_v - op_v >= end_v:
             return Decision(crossing, time_ns - crossing, high_v - low_v, step)
     raise DataError(f"the decision nodes do not {'cross' if crossing is None else 'part'} within {steps} steps")
-
-
-def _rising_root(function, below: float, above: float) -> float:
-    """Root of a function that is negative at below and not at above, by bisection."""
-    for _ in range(60):
-        middle = (below + above) / 2
-        if function(middle) < 0:
-            below = middle
-        else:
-            above = middle
-    return (below + above) / 2
 
 
 @dataclass(frozen=True)
